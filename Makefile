@@ -1,0 +1,31 @@
+# Build, test and sign off the RombicCells primitives.
+
+PYTHON3 ?= python3
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+export OMP_NUM_THREADS := 1
+
+.PHONY: all layouts netlists benches signoff test clean
+
+all: layouts
+
+$(VENV)/ready: requirements.txt
+	$(PYTHON3) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# one run writes every cell's Tcl, GDS and netlist
+layouts netlists: $(VENV)/ready
+	$(PYTHON) -m rombic.build
+
+benches: $(VENV)/ready
+	$(PYTHON) -m benches.pair
+
+signoff: layouts
+	signoff run signoff/primitives.toml
+
+test: $(VENV)/ready
+	$(PYTHON) -m pytest
+
+clean:
+	rm -rf build spec

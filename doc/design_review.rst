@@ -1,0 +1,87 @@
+Design review
+=============
+
+The table below holds the findings of the design review of the OTA plan, one row per finding, with the fix that was made and the test or run that covers it. The review was made by reading and hand calculation, and nothing was simulated, so every figure in it is a hand estimate.
+
+.. list-table:: Findings of the design review
+   :header-rows: 1
+   :widths: 16 32 8 24 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The ``ac``, ``yield`` and ``offset`` benches leave the DC loop open
+     - With the inputs biased to VCMI through resistors and only capacitive feedback, the offset is multiplied by a gain of 1000 to 1500, so at ss_hot mc_yield reads 0.1 to 0.25 against 0.9. With 1 GOhm bias resistors dc_gain also reads 17 dB low, and the probe sees the loop gain, which crosses near 40 MHz instead of above 50 MHz.
+     - high
+     - Unity feedback, with each output driving the opposite input through the Tian probe and an ideal source of VCMI minus VCM, absorbs the offset and lets the probe read the open-loop gain. The yield deck lists its measures in ``may_fail`` and prints ``pass = 0`` when one is missing.
+     - Not built yet. The ``ac`` bench is compared once with an open-loop run with an ideal DC servo at tt_room in step 5, OTA sizing and benches. The ``yield`` bench is shown to print 0 for a sample forced out of range in step 7, remaining benches, mismatch and faults.
+   * - Gain and the folding-node pole with a plain cascode
+     - At tt_room and 1.62 V with 120 uA top sources at L = 1 um, R_up is only 0.65 to 1.4 MOhm and the gain 53 to 60 dB. At L = 2 um the PMOS cascode grows to 100 to 240 um and puts 1 to 2 pF on the folding node, which pulls the pole to 72 to 124 MHz and leaves 35 to 56 degrees of phase margin.
+     - high
+     - The sizing code carries a plain and a gain-boosted candidate. The plain one is kept only if it meets dc_gain, unity_gain_frequency and 60 degrees of phase margin at ss_hot and ff_hot with the folding-node capacitance, the sense load and the 1 pF load.
+     - Not built yet. The sizing report's feasibility table, and a test that the chosen point's predicted gain and UGF agree with a schematic-level ``signoff sim`` at tt_room, come with step 5, OTA sizing and benches.
+   * - End dummies tied wholly to the rail cannot match in LVS
+     - In ``common_centroid_pair_1`` drawn as DABBAD, the dummy's inner diffusion is the drain of A, so Magic extracts a device from that drain to VSS while the template holds an all-VSS device that netgen drops. LVS would fail on every pair, mirror, cascode and switch cell.
+     - high
+     - The row engine puts an end dummy's gate on the rail and both its diffusions on the net it shares. The pair template takes every finger's nets, dummies included, from the row engine.
+     - Covered now. ``signoff run signoff/primitives.toml`` passes lvs on all six pair cells (``interdigitated_pair_1..3``, ``common_centroid_pair_1..3``), and the row-engine tests in ``tests/test_row.py`` check the pattern-to-netlist mapping. Mirrors, cascode stacks and switches get the same LVS check when steps 3 and 4 draw them.
+   * - The tail-ratio fault escapes the supply-current row
+     - At tt and 1.8 V a tail doubled to 240 uA needs each top source to go from 120 to 180 uA, but a 30 uA CMFB share with diode loads can at most double. The CMFB saturates, the outputs fall to VSS and the supply reads about 370 uA, under the 400 uA row, so the fault is missed.
+     - high
+     - The CMFB share can rise by I_tail / 2 on each side (at least 60 % of each top source, or a high-impedance drive), and the sizing code prints the doubled-tail supply current at tt and 1.8 V.
+     - Not built yet. The ``tail_mirror_ratio_doubled`` fault entry, and the sizing report line compared with a schematic run with the patch applied, come with step 7, remaining benches, mismatch and faults.
+   * - Cutting the metal1 spacing number moves no shape
+     - The strap gaps follow the contacted poly pitch (0.20 um at L = 0.15 um, 0.55 um at L = 0.5 um) and are all wider than m1.2 (0.14 um). Halving the value in the rules module changes no drawn shape, and both decks stay clean.
+     - high
+     - The router draws at least one metal1 gap at exactly m1.2, and the patch moves that gap.
+     - Not built yet. A test that the written OTA GDS holds a metal1 gap equal to m1.2, and the ``metal1_spacing_cut`` fault entry, come with step 6, OTA layout and layout faults.
+   * - Halving the cascode L may cost less than the gain margin
+     - At ff_hot a design with 63.5 dB at its worst corner loses about 3 dB when the PMOS cascode L goes from 1 to 0.5 um. It still has 60.5 dB, no corner fails, and a boosted design has more margin still.
+     - high
+     - The patch halves both the NMOS and the PMOS cascode L, a second entry names output_range, and the sizing code prints the worst-corner gain with the patch applied. The design is not weakened to catch the fault.
+     - Not built yet. The two ``cascode_length_halved`` fault entries and the sizing report line come with step 7, remaining benches, mismatch and faults. A fault the margin hides stays a listed miss.
+   * - 10 MOhm sense resistors cost more than 1 dB
+     - Each output sees R_s in parallel with its 1.5 to 3 MOhm output resistance, so 10 MOhm costs 1.2 to 2.3 dB at tt_room. At ff_hot the low res_xhigh_po corner and tc1 bring R_s near 7.4 MOhm and the loss to 3 dB.
+     - medium
+     - The CMFB study compares resistive averaging with about 33 MOhm drawn per resistor against two nfet_01v8_lvt sense pairs, which do not load the output.
+     - Not built yet. The CMFB study's table of differential gain with and without the sense network at every corner comes with step 5, OTA sizing and benches.
+   * - Switches at VCMI are off at the cold slow corners
+     - At sf or ss, -40 C and 1.62 V with the switch node at 1.05 V, the nfet has 0.57 V of VGS with 1.05 V of back bias and is off, and the pfet has 1.05 V of VSG against a threshold of 1.15 V or more. R_on exceeds 10 kOhm, too high to finish the charge transfer in a 45 ns phase.
+     - medium
+     - The switches at VCMI and at the summing nodes use pfet_01v8_lvt sized for under 1 kOhm at sf_cold, and the transmission-gate primitive takes the device flavour as a parameter.
+     - Not built yet. Step 4 (transmission gates and the MIM array) draws the transmission gate with a pfet_01v8_lvt set, step 8 (integrator bench) runs the integrator at every corner, and the corner-crossing run comes with step 9 (views, datasheet and corner crossings).
+   * - Integrator settling is marginal at ss_hot
+     - With Cs = Ci the feedback factor is about 0.43 and each output carries about 1.7 pF, so the loop crosses at 30 to 37 MHz at ss_hot. The time constant of 4.3 to 5.3 ns needs 30 to 37 ns to reach 0.1 %, and slewing adds about 3 ns before any switch RC.
+     - medium
+     - Cs / Ci is at most 0.5, the integrating phase is long enough for its end value to settle, and settling is measured from the start of the phase.
+     - Not built yet. The ``integrator`` bench, with its settling compared once with the hand estimate from the closed-loop bandwidth, comes with step 8, integrator bench.
+   * - Input noise at 1 MHz has no room at 85 C
+     - At tt_hot and ss_hot with the pair and the NMOS sinks at L = 1 um, thermal noise is about 12.5 nV/rtHz (45 % of it from the top sources). The nfet flicker noise of the pair and of the sinks adds about 10 nV/rtHz each, for 20.1 to 20.6 nV/rtHz in total.
+     - medium
+     - The pair keeps L of at least 1 um, the sinks at least 2 um, and the top sources run at low gm relative to gm1.
+     - Not built yet. The ``noise`` bench, compared once with the hand estimate, comes with step 7, remaining benches, mismatch and faults.
+   * - The CI time budget is unproven on 2 cores
+     - The OTA stage is about 190 ngspice runs on RC-extracted netlists plus seven rebuilt fault copies. That is 50 to 70 core-minutes by hand, against about 70 available in a 60-minute run on 2 cores.
+     - medium
+     - Every issue that adds a bench records a timed ``signoff run`` under ``taskset -c 0,1``, and benches stay in their short form.
+     - Partly covered. Each issue that adds a bench records a timed ``signoff run`` under ``taskset -c 0,1`` in its closing note, and the first is the primitives run of step 1, skeleton and pair primitives.
+
+Second review
+-------------
+
+A second review of the plan raised the case below. The plan, section Common-mode feedback, expects the symmetry of the two-pair sensor to hold the sensed level at the swing edges. This case, found by reading and not yet simulated, argues that mismatch can still move it.
+
+.. list-table:: Cases from the second review
+   :header-rows: 1
+   :widths: 16 34 30 20
+
+   * - Case
+     - Failing case
+     - Rule
+     - Covered by
+   * - The two-pair CMFB loses control of the common mode at the swing edges
+     - With the outputs at 1.05 V and 0.55 V and VCM at 0.8 V, the low-density sense pairs are almost fully switched and their summed current hardly moves. A 3 % mismatch in the top current with a 60 % CMFB share then asks the loop for about 0.12 V of common-mode rise at 85 C, which lifts the upper output to about 1.17 V, where the gain falls first.
+     - Symmetry does not prevent the shift, and mismatch is first simulated only after layout. Before a sensor is chosen, the CMFB study runs the ``swing`` bench with mismatch at ss_hot, records the output common mode at both swing edges, and rejects a sensor that misses the range there. The rule stands in the design notes and on the pending list (row ota:spec:mc_yield).
+     - Not built yet. The CMFB study comes with step 5, OTA sizing and benches.

@@ -1,0 +1,62 @@
+"""Builds the primitive cells: Tcl, GDS through Magic, and netlists, under build/."""
+
+import argparse
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from rombic import magic, primitives
+from rombic.tcl import script
+
+BUILD = Path("build")
+
+
+def generate(name):
+    module, parameters = primitives.cells()[name]
+    cell, netlist, row = module.build(name, parameters)
+    return cell, netlist
+
+
+def write(name, cell, netlist, build=BUILD):
+    for folder in ("tcl", "gds", "netlist", "magic"):
+        (build / folder).mkdir(parents=True, exist_ok=True)
+    gds = (build / "gds" / f"{name}.gds").resolve()
+    tcl = build / "tcl" / f"{name}.tcl"
+    tcl.write_text(script(cell, str(gds)))
+    (build / "netlist" / f"{name}.spice").write_text(netlist)
+    magic.run(tcl, build / "magic" / name)
+    if not gds.is_file():
+        raise magic.MagicError(f"Magic wrote no GDS for {name}")
+    return gds
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("cells", nargs="*", help="cell names (default: every primitive cell)")
+    parser.add_argument("--build", default=str(BUILD))
+    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    options = parser.parse_args(argv)
+
+    names = options.cells or list(primitives.cells())
+    unknown = [name for name in names if name not in primitives.cells()]
+    if unknown:
+        parser.error(f"unknown cells: {' '.join(unknown)}")
+
+    # every generator runs before anything is written, so a bad parameter writes nothing
+    generated = {name: generate(name) for name in names}
+    build = Path(options.build)
+    with ThreadPoolExecutor(max_workers=max(1, options.jobs)) as pool:
+        jobs = {name: pool.submit(write, name, *generated[name], build) for name in names}
+        failed = 0
+        for name, job in jobs.items():
+            try:
+                print(f"{name}: {job.result()}")
+            except Exception as error:
+                failed += 1
+                print(f"{name}: {error}", file=sys.stderr)
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

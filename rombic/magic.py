@@ -1,0 +1,41 @@
+"""Runs Magic in batch on a written script, one run folder per cell under build/."""
+
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+
+class MagicError(RuntimeError):
+    pass
+
+
+def rcfile():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise MagicError("PDK_ROOT is not set, so the sky130A start-up file cannot be found")
+    path = Path(root) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
+    if not path.is_file():
+        raise MagicError(f"no Magic start-up file at {path}")
+    return path
+
+
+def run(script_path, run_dir, timeout_count=600):
+    """Run one Magic script in its own folder; fail on any Magic error line."""
+    if shutil.which("magic") is None:
+        raise MagicError("magic is not on PATH")
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    command = ["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile()),
+               str(Path(script_path).resolve())]
+    result = subprocess.run(command, cwd=run_dir, capture_output=True, text=True,
+                            stdin=subprocess.DEVNULL, timeout=timeout_count)
+    log = result.stdout + result.stderr
+    (run_dir / "magic.log").write_text(log)
+    bad = [line for line in log.splitlines()
+           if line.startswith("Error") or "is not a valid" in line
+           or line.startswith("Unknown") or "bad layer" in line.lower()]
+    if result.returncode != 0 or bad:
+        raise MagicError(f"Magic failed on {script_path}: " + "; ".join(bad[:5] or [f"exit {result.returncode}"]))
+    return log
+

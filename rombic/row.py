@@ -1,0 +1,307 @@
+"""Transistor row: a finger pattern becomes diffusion, gates, contacts, straps and tracks.
+
+A pattern such as DABBAD names one gate per letter. Devices in a row share one source
+net, so neighbouring fingers of two devices meet on a source column and two fingers of
+one device meet on its drain. D marks a dummy at either end of the row. The engine also
+returns the netlist of what it drew, so the templates take their nets from here.
+"""
+
+from dataclasses import dataclass, field
+
+from rombic import rules as R
+from rombic.tcl import Cell, Rect
+
+
+class LayoutError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Flavour:
+    model: str
+    gate: str
+    diff: str
+    diff_contact: str
+    tap: str
+    tap_contact: str
+    well: str
+    rail: str
+
+
+FLAVOURS = {
+    "nfet_01v8": Flavour("sky130_fd_pr__nfet_01v8", "nfet", "ndiff", "ndc", "psd", "psc", "", "VSS"),
+    "nfet_01v8_lvt": Flavour("sky130_fd_pr__nfet_01v8_lvt", "nfetlvt", "ndiff", "ndc", "psd", "psc", "", "VSS"),
+    "pfet_01v8": Flavour("sky130_fd_pr__pfet_01v8", "pfet", "pdiff", "pdc", "nsd", "nsc", "nwell", "VDD"),
+    "pfet_01v8_lvt": Flavour("sky130_fd_pr__pfet_01v8_lvt", "pfetlvt", "pdiff", "pdc", "nsd", "nsc", "nwell", "VDD"),
+}
+
+DUMMY = "D"
+
+
+@dataclass(frozen=True)
+class Finger:
+    """One drawn gate and the nets on its terminals."""
+
+    index: int
+    device: str
+    drain: str
+    gate: str
+    source: str
+    body: str
+
+    @property
+    def dummy(self):
+        return self.device == DUMMY
+
+
+@dataclass
+class Row:
+    pattern: str
+    flavour: str
+    width: int
+    length: int
+    fingers: list
+    columns: list
+    pins: dict = field(default_factory=dict)
+
+    @property
+    def model(self):
+        return FLAVOURS[self.flavour].model
+
+
+def check_parameters(pattern, flavour, width, length):
+    """Stop, naming the parameter and the rule, before anything is drawn."""
+    if flavour not in FLAVOURS:
+        raise LayoutError(f"flavour {flavour!r} is not one of {sorted(FLAVOURS)}")
+    if not isinstance(width, int) or width < R.GATE_WIDTH_MIN:
+        raise LayoutError(f"W = {width / 1000} um is under the minimum transistor width "
+                          f"of {R.GATE_WIDTH_MIN / 1000} um (difftap.2)")
+    if width > R.WIDTH_MAX:
+        raise LayoutError(f"W = {width / 1000} um is over the {R.WIDTH_MAX / 1000} um that one finger may have")
+    if width % R.GRID:
+        raise LayoutError(f"W = {width / 1000} um is off the {R.GRID / 1000} um grid")
+    minimum = R.LENGTH_MIN[flavour]
+    if not isinstance(length, int) or length < minimum:
+        raise LayoutError(f"L = {length / 1000} um is under the {minimum / 1000} um that {flavour} "
+                          f"needs (poly.1a and the kit's model bins)")
+    if length > R.LENGTH_MAX or length % R.GRID:
+        raise LayoutError(f"L = {length / 1000} um is off the grid or over {R.LENGTH_MAX / 1000} um")
+    if not pattern:
+        raise LayoutError("pattern is empty: the row needs at least one finger")
+    for position, letter in enumerate(pattern):
+        if letter != DUMMY and not ("A" <= letter <= "C"):
+            raise LayoutError(f"pattern {pattern!r}: letter {letter!r} at {position} is not a device "
+                              f"(A, B, C) or a dummy (D)")
+    core = pattern.strip(DUMMY)
+    if not core:
+        raise LayoutError(f"pattern {pattern!r} has no device finger")
+    if DUMMY in core:
+        raise LayoutError(f"pattern {pattern!r}: a dummy inside the row would need its own diffusion break; "
+                          f"dummies stand only at the ends")
+    if len(set(core)) > 2:
+        raise LayoutError(f"pattern {pattern!r}: a row has two gate buses, so at most two devices")
+
+
+def assign_nets(pattern, drains, gates, source, rail):
+    """Nets of every diffusion column and finger; fails where the fingers cannot share diffusion."""
+    left = len(pattern) - len(pattern.lstrip(DUMMY))
+    core = pattern.strip(DUMMY)
+    for letter in set(core):
+        if letter not in drains or letter not in gates:
+            raise LayoutError(f"pattern {pattern!r}: device {letter} has no drain or gate net")
+
+    # columns between core fingers: a change of device is the shared source
+    inner = []
+    for index in range(1, len(core)):
+        before, after = core[index - 1], core[index]
+        inner.append(source if before != after else drains[before])
+    for index in range(1, len(inner)):
+        if (inner[index] == source) == (inner[index - 1] == source):
+            finger = core[index]
+            raise LayoutError(
+                f"pattern {pattern!r}: finger {left + index} ({finger}) would have "
+                f"{'its source' if inner[index] == source else 'a drain'} on both sides; devices sharing "
+                f"a source must alternate in runs of two fingers (for example AABB or ABBA)")
+
+    if inner:
+        outer_left = drains[core[0]] if inner[0] == source else source
+        outer_right = drains[core[-1]] if inner[-1] == source else source
+    else:
+        outer_left, outer_right = source, drains[core[0]]
+    core_columns = [outer_left] + inner + [outer_right]
+
+    columns = [outer_left] * left + core_columns + [outer_right] * (len(pattern) - left - len(core))
+    fingers = []
+    for index, letter in enumerate(pattern):
+        a, b = columns[index], columns[index + 1]
+        if letter == DUMMY:
+            fingers.append(Finger(index, DUMMY, a, rail, b, rail))
+        else:
+            drain = drains[letter]
+            if a == drain:
+                fingers.append(Finger(index, letter, a, gates[letter], b, rail))
+            else:
+                fingers.append(Finger(index, letter, b, gates[letter], a, rail))
+    return columns, fingers
+
+
+def draw_row(cell: Cell, pattern, flavour, width, length, drains, gates, source, labels=True):
+    """Draw one row into cell with its lower left diffusion corner at the origin."""
+    check_parameters(pattern, flavour, width, length)
+    kind = FLAVOURS[flavour]
+    rail = kind.rail
+    columns, fingers = assign_nets(pattern, drains, gates, source, rail)
+
+    W, L = width, length
+    contact = R.LICON
+    pitch = L + contact + 2 * R.LICON_GATE_SPACE
+    centers = [index * pitch for index in range(len(columns))]
+    diff_end = contact // 2 + R.DIFF_LICON_ENCLOSURE
+    assert diff_end + R.LICON_GATE_SPACE + contact // 2 >= R.DIFF_PAST_GATE
+
+    # diffusion and gates
+    diff = cell.paint(kind.diff, Rect(centers[0] - diff_end, 0, centers[-1] + diff_end, W))
+    gate_x = [(centers[index] + contact // 2 + R.LICON_GATE_SPACE,
+               centers[index] + contact // 2 + R.LICON_GATE_SPACE + L) for index in range(len(pattern))]
+
+    core = pattern.strip(DUMMY)
+    order = []
+    for letter in core:
+        if letter not in order:
+            order.append(letter)
+    top = order[0]
+    bottom = order[1] if len(order) > 1 else None
+
+    pad_half = max(L // 2, contact // 2 + R.POLY_LICON_ENCLOSURE)
+    bus_height = contact + 2 * R.POLY_LICON_ENCLOSURE_END
+    top_bus_y = W + R.POLY_ENDCAP + R.POLY_SPACE
+    bottom_bus_y = -(R.POLY_ENDCAP + R.POLY_SPACE) - bus_height
+    dummy_pad_y = bottom_bus_y - R.POLY_SPACE - bus_height
+
+    for index, letter in enumerate(pattern):
+        x1, x2 = gate_x[index]
+        if letter == top:
+            y1, y2 = -R.POLY_ENDCAP, top_bus_y
+        elif letter == bottom:
+            y1, y2 = bottom_bus_y + bus_height, W + R.POLY_ENDCAP
+        else:
+            y1, y2 = dummy_pad_y + bus_height, W + R.POLY_ENDCAP
+        cell.paint("poly", Rect(x1, y1, x2, y2))
+
+    def gate_center(index):
+        return (gate_x[index][0] + gate_x[index][1]) // 2
+
+    def bus(letter, y):
+        members = [index for index, each in enumerate(pattern) if each == letter]
+        x1 = gate_center(members[0]) - pad_half
+        x2 = gate_center(members[-1]) + pad_half
+        cell.paint("poly", Rect(x1, y, x2, y + bus_height))
+        contacts = []
+        for index in members:
+            xc = gate_center(index)
+            rect = Rect(xc - contact // 2, y + R.POLY_LICON_ENCLOSURE_END,
+                        xc + contact // 2, y + R.POLY_LICON_ENCLOSURE_END + contact)
+            cell.paint("pc", rect)
+            contacts.append(rect)
+        strip = Rect(contacts[0].x1 - R.LI_LICON_ENCLOSURE_END, contacts[0].y1,
+                     contacts[-1].x2 + R.LI_LICON_ENCLOSURE_END, contacts[0].y2)
+        return contacts, strip
+
+    # gate buses: the upper device leaves on locali to a metal1 pad past the row end
+    top_contacts, top_strip = bus(top, top_bus_y)
+    pad_x = centers[-1] + (R.VIA1_DRAWN // 2 + R.M1_SPACE) + 200 + 30
+    pad = Rect(pad_x - 200, top_strip.y1 + contact // 2 - 200, pad_x + 200, top_strip.y1 + contact // 2 + 200)
+    cell.paint("locali", Rect(top_strip.x1, top_strip.y1, pad_x + contact // 2, top_strip.y2))
+    pad_mcon = Rect(pad_x - contact // 2, top_strip.y1, pad_x + contact // 2, top_strip.y2)
+    cell.paint("mcon", pad_mcon)
+    cell.paint("metal1", pad)
+    pins = {gates[top]: ("metal1", pad)}
+
+    if bottom:
+        bottom_contacts, bottom_strip = bus(bottom, bottom_bus_y)
+        cell.paint("locali", bottom_strip)
+        for rect in bottom_contacts:
+            cell.paint("mcon", rect)
+        m1 = Rect(bottom_contacts[0].x1 - R.M1_MCON_ENCLOSURE_END, bottom_strip.y1 - R.M1_MCON_ENCLOSURE,
+                  bottom_contacts[-1].x2 + R.M1_MCON_ENCLOSURE_END, bottom_strip.y2 + R.M1_MCON_ENCLOSURE)
+        cell.paint("metal1", m1)
+        pins[gates[bottom]] = ("metal1", m1)
+
+    # substrate tap under the row, tied to the rail
+    tap_top = dummy_pad_y - 300
+    tap_height = contact + 2 * R.TAP_LICON_ENCLOSURE
+    tap_x1 = diff.x1
+    tap_x2 = pad.x2
+    tap = cell.paint(kind.tap, Rect(tap_x1, tap_top - tap_height, tap_x2, tap_top))
+    tap_contact = Rect(tap.x1 + R.TAP_LICON_ENCLOSURE, tap.y1 + R.TAP_LICON_ENCLOSURE,
+                       tap.x2 - R.TAP_LICON_ENCLOSURE, tap.y2 - R.TAP_LICON_ENCLOSURE)
+    cell.paint(kind.tap_contact, tap_contact)
+    tap_li = Rect(tap_contact.x1 - R.LI_LICON_ENCLOSURE_END, tap_contact.y1,
+                  tap_contact.x2 + R.LI_LICON_ENCLOSURE_END, tap_contact.y2)
+    cell.paint("locali", tap_li)
+    cell.paint("mcon", tap_contact)
+    rail_m1 = Rect(tap_contact.x1 - R.M1_MCON_ENCLOSURE_END, tap_contact.y1 - R.M1_MCON_ENCLOSURE,
+                   tap_contact.x2 + R.M1_MCON_ENCLOSURE_END, tap_contact.y2 + R.M1_MCON_ENCLOSURE)
+    cell.paint("metal1", rail_m1)
+    pins[rail] = ("metal1", rail_m1)
+
+    # end dummies: one poly pad per run of dummies, each gate contacted down to the tap
+    runs = []
+    for index, letter in enumerate(pattern):
+        if letter == DUMMY:
+            if runs and runs[-1][-1] == index - 1:
+                runs[-1].append(index)
+            else:
+                runs.append([index])
+    for run in runs:
+        x1 = gate_center(run[0]) - pad_half
+        x2 = gate_center(run[-1]) + pad_half
+        cell.paint("poly", Rect(x1, dummy_pad_y, x2, dummy_pad_y + bus_height))
+        for index in run:
+            xc = gate_center(index)
+            pc = Rect(xc - contact // 2, dummy_pad_y + R.POLY_LICON_ENCLOSURE_END,
+                      xc + contact // 2, dummy_pad_y + R.POLY_LICON_ENCLOSURE_END + contact)
+            cell.paint("pc", pc)
+            cell.paint("locali", Rect(pc.x1, tap_li.y1, pc.x2, pc.y2 + R.LI_LICON_ENCLOSURE_END))
+
+    # gate implant type over each channel
+    for index in range(len(pattern)):
+        cell.paint(kind.gate, Rect(gate_x[index][0], 0, gate_x[index][1], W))
+
+    # source and drain columns: contacts, locali, straps
+    nets = []
+    for net in [source] + [drains[letter] for letter in order]:
+        if net not in nets:
+            nets.append(net)
+    track_pitch = R.VIA1_DRAWN + R.M2_SPACE
+    track_base = top_bus_y + bus_height + 2 * R.M1_MCON_ENCLOSURE + R.M1_SPACE
+    track_y = {net: track_base + index * track_pitch for index, net in enumerate(nets)}
+    track_span = {}
+    for xc, net in zip(centers, columns):
+        column = Rect(xc - contact // 2, R.DIFF_LICON_ENCLOSURE, xc + contact // 2, W - R.DIFF_LICON_ENCLOSURE)
+        cell.paint(kind.diff_contact, column)
+        cell.paint("locali", column.grow(0, R.LI_LICON_ENCLOSURE_END))
+        cell.paint("mcon", column)
+        via_y = track_y[net]
+        via = Rect(xc - R.VIA1_DRAWN // 2, via_y, xc + R.VIA1_DRAWN // 2, via_y + R.VIA1_DRAWN)
+        cell.paint("metal1", Rect(column.x1 - R.M1_MCON_ENCLOSURE, 0, column.x2 + R.M1_MCON_ENCLOSURE, via.y1))
+        cell.paint("metal1", via.grow(0, R.M1_VIA1_ENCLOSURE_END - R.M1_VIA1_ENCLOSURE))
+        cell.paint("via1", via)
+        span = track_span.get(net)
+        track_span[net] = via if span is None else span.union(via)
+
+    for net, span in track_span.items():
+        track = span.grow(R.M2_VIA1_ENCLOSURE_END - R.M2_VIA1_ENCLOSURE, 0)
+        cell.paint("metal2", track)
+        pins[net] = ("metal2", track)
+
+    if kind.well:
+        body = diff.union(tap).union(pad)
+        cell.paint(kind.well, Rect(body.x1 - R.NWELL_DIFF_ENCLOSURE, tap.y1 - R.NWELL_TAP_ENCLOSURE,
+                                   body.x2 + R.NWELL_DIFF_ENCLOSURE, W + R.NWELL_DIFF_ENCLOSURE))
+
+    if labels:
+        for net, (layer, rect) in pins.items():
+            cell.label(net, layer, rect)
+
+    return Row(pattern, flavour, W, L, fingers, columns, pins)

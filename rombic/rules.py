@@ -1,0 +1,72 @@
+"""SKY130 layout numbers used by the generators, in nanometres, each with its rule name."""
+
+# Grid
+GRID = 5                      # manufacturing grid, 0.005 um
+
+# Diffusion and tap
+DIFF_WIDTH = 150              # difftap.1
+GATE_WIDTH_MIN = 420          # difftap.2, transistor width
+DIFF_SPACE = 270              # difftap.3
+TAP_LICON_ENCLOSURE = 120     # licon.7, tap enclosure of licon along the strip
+NWELL_DIFF_ENCLOSURE = 180    # difftap.8, nwell over p+ diffusion
+NWELL_TAP_ENCLOSURE = 180     # difftap.10, nwell over n+ tap
+NDIFF_NWELL_SPACE = 340       # difftap.9
+NWELL_WIDTH = 840             # nwell.1
+
+# Poly
+POLY_WIDTH = 150              # poly.1a
+POLY_SPACE = 210              # poly.2
+POLY_DIFF_SPACE = 75          # poly.4
+DIFF_PAST_GATE = 250          # poly.7
+POLY_ENDCAP = 130             # poly.8
+
+# Local interconnect contact
+LICON = 170                   # licon.1
+LICON_SPACE = 170             # licon.2
+DIFF_LICON_ENCLOSURE = 60     # licon.5c, on the wider pair of sides
+POLY_LICON_ENCLOSURE = 50     # licon.8
+POLY_LICON_ENCLOSURE_END = 80 # licon.8a, on one pair of opposite sides
+LICON_GATE_SPACE = 55         # licon.11
+POLY_LICON_DIFF_SPACE = 190   # licon.14
+
+# Local interconnect
+LI_WIDTH = 170                # li.1
+LI_SPACE = 170                # li.3
+LI_LICON_ENCLOSURE_END = 80   # li.5, on one pair of opposite sides
+
+# Metal1 contact and metal1
+MCON = 170                    # ct.1
+MCON_SPACE = 190              # ct.2
+M1_WIDTH = 140                # m1.1
+M1_SPACE = 140                # m1.2
+M1_MCON_ENCLOSURE = 30        # m1.4
+M1_MCON_ENCLOSURE_END = 60    # m1.5, on one pair of opposite sides
+M1_AREA = 83000               # m1.6, in square nanometres
+
+# Via1 and metal2
+VIA1 = 150                    # via.1a
+VIA1_SPACE = 170              # via.2
+M1_VIA1_ENCLOSURE = 55        # via.4a
+M1_VIA1_ENCLOSURE_END = 85    # via.5a, on one pair of opposite sides
+M2_WIDTH = 140                # m2.1
+M2_SPACE = 140                # m2.2
+M2_VIA1_ENCLOSURE = 55        # m2.4
+M2_VIA1_ENCLOSURE_END = 85    # m2.5, on one pair of opposite sides
+
+# Magic draws via1 as the cut plus its metal1 border, so its drawn square is wider than the cut
+VIA1_DRAWN = VIA1 + 2 * M1_VIA1_ENCLOSURE
+
+# Transistor lengths the kit's models bin
+LENGTH_MIN = {
+    "nfet_01v8": 150,
+    "nfet_01v8_lvt": 150,
+    "pfet_01v8": 150,
+    "pfet_01v8_lvt": 350,
+}
+LENGTH_MAX = 8000
+WIDTH_MAX = 100000
+
+
+def snap(value):
+    """Round a length in nanometres up to the manufacturing grid."""
+    return -(-int(round(value)) // GRID) * GRID

@@ -1,0 +1,115 @@
+"""Magic Tcl writer: rectangles in nanometres become box, paint and label commands."""
+
+from dataclasses import dataclass, field
+
+
+def um(value):
+    return f"{value / 1000:.3f}um"
+
+
+@dataclass(frozen=True)
+class Rect:
+    x1: int
+    y1: int
+    x2: int
+    y2: int
+
+    def __post_init__(self):
+        if self.x2 < self.x1 or self.y2 < self.y1:
+            raise ValueError(f"rectangle with negative size: {self}")
+
+    @property
+    def width(self):
+        return self.x2 - self.x1
+
+    @property
+    def height(self):
+        return self.y2 - self.y1
+
+    @property
+    def center(self):
+        return ((self.x1 + self.x2) / 2, (self.y1 + self.y2) / 2)
+
+    def grow(self, dx, dy=None):
+        dy = dx if dy is None else dy
+        return Rect(self.x1 - dx, self.y1 - dy, self.x2 + dx, self.y2 + dy)
+
+    def union(self, other):
+        return Rect(min(self.x1, other.x1), min(self.y1, other.y1),
+                    max(self.x2, other.x2), max(self.y2, other.y2))
+
+
+@dataclass
+class Shape:
+    layer: str
+    rect: Rect
+
+
+@dataclass
+class Label:
+    text: str
+    layer: str
+    rect: Rect
+    port: bool = True
+
+
+@dataclass
+class Cell:
+    """A cell as Magic will paint it: shapes in order, then labels."""
+
+    name: str
+    shapes: list = field(default_factory=list)
+    labels: list = field(default_factory=list)
+
+    def paint(self, layer, rect):
+        self.shapes.append(Shape(layer, rect))
+        return rect
+
+    def label(self, text, layer, rect, port=True):
+        self.labels.append(Label(text, layer, rect, port))
+
+    def bbox(self):
+        rects = [shape.rect for shape in self.shapes]
+        box = rects[0]
+        for rect in rects[1:]:
+            box = box.union(rect)
+        return box
+
+    def layers(self, layer):
+        return [shape.rect for shape in self.shapes if shape.layer == layer]
+
+
+def script(cell, gds_path, mag_dir=None):
+    """Magic batch script that draws the cell and writes its GDS."""
+    lines = [
+        "drc off",
+        "snap internal",
+        f"cellname rename (UNNAMED) {cell.name}",
+        f"load {cell.name} -quiet",
+        "box values 0 0 0 0",
+    ]
+    for shape in cell.shapes:
+        rect = shape.rect
+        lines.append(f"box {um(rect.x1)} {um(rect.y1)} {um(rect.x2)} {um(rect.y2)}")
+        lines.append(f"paint {shape.layer}")
+
+    index = 1
+    for label in cell.labels:
+        rect = label.rect
+        lines.append(f"box {um(rect.x1)} {um(rect.y1)} {um(rect.x2)} {um(rect.y2)}")
+        lines.append(f"label {label.text} c {label.layer}")
+        if label.port:
+            lines.append(f"port make {index}")
+            index += 1
+
+    lines += [
+        "select top cell",
+        "box values 0 0 0 0",
+    ]
+    if mag_dir:
+        lines.append(f"save {mag_dir}/{cell.name}.mag")
+    lines += [
+        f"gds write {gds_path}",
+        "quit -noprompt",
+    ]
+    return "\n".join(lines) + "\n"
