@@ -1,9 +1,14 @@
 """Runs Magic in batch on a written script, one run folder per cell under build/."""
 
 import os
+import re
 import shutil
 import subprocess
 from pathlib import Path
+
+from rombic.tcl import DONE
+
+BAD_LINE = re.compile(r"^\s*(Error|Unrecognized|Unknown|Cannot|Bad|Invalid)\b|is not a valid", re.IGNORECASE)
 
 
 class MagicError(RuntimeError):
@@ -32,10 +37,12 @@ def run(script_path, run_dir, timeout_count=600):
                             stdin=subprocess.DEVNULL, timeout=timeout_count)
     log = result.stdout + result.stderr
     (run_dir / "magic.log").write_text(log)
-    bad = [line for line in log.splitlines()
-           if line.startswith("Error") or "is not a valid" in line
-           or line.startswith("Unknown") or "bad layer" in line.lower()]
+
+    # Magic exits 0 after most mistakes, so its messages and the closing mark are read instead
+    bad = [line for line in log.splitlines() if BAD_LINE.search(line)]
     if result.returncode != 0 or bad:
         raise MagicError(f"Magic failed on {script_path}: " + "; ".join(bad[:5] or [f"exit {result.returncode}"]))
+    if DONE not in log:
+        raise MagicError(f"Magic stopped before the end of {script_path}")
     return log
 

@@ -36,6 +36,7 @@ FLAVOURS = {
 }
 
 DUMMY = "D"
+TAP_GAP = 300
 
 
 @dataclass(frozen=True)
@@ -145,6 +146,20 @@ def assign_nets(pattern, drains, gates, source, rail):
     return columns, fingers
 
 
+def tap_distance():
+    """Distance from the bottom edge of the diffusion down to the top edge of the tap."""
+    bus_height = R.LICON + 2 * R.POLY_LICON_ENCLOSURE_END
+    return R.POLY_ENDCAP + 2 * R.POLY_SPACE + 2 * bus_height + TAP_GAP
+
+
+def tap_reach(width):
+    """Distance from the far edge of the diffusion to the centre line of the tap contacts.
+
+    Magic's LU.2 and LU.3 grow 14.915 um out from the drawn tap contact, which is 15 um from its centre.
+    """
+    return width + tap_distance() + R.TAP_LICON_ENCLOSURE + R.LICON // 2
+
+
 def draw_row(cell: Cell, pattern, flavour, width, length, drains, gates, source, labels=True):
     """Draw one row into cell with its lower left diffusion corner at the origin."""
     check_parameters(pattern, flavour, width, length)
@@ -153,6 +168,11 @@ def draw_row(cell: Cell, pattern, flavour, width, length, drains, gates, source,
     columns, fingers = assign_nets(pattern, drains, gates, source, rail)
 
     W, L = width, length
+    reach = tap_reach(W)
+    if reach > R.TAP_REACH:
+        raise LayoutError(f"W = {W / 1000} um puts the far edge of the diffusion {reach / 1000} um from the "
+                          f"centre of the row's tap contacts, which LU.2 and LU.3 hold within {R.TAP_REACH / 1000} um; "
+                          f"use more fingers of a smaller W")
     contact = R.LICON
     pitch = L + contact + 2 * R.LICON_GATE_SPACE
     centers = [index * pitch for index in range(len(columns))]
@@ -177,6 +197,8 @@ def draw_row(cell: Cell, pattern, flavour, width, length, drains, gates, source,
     top_bus_y = W + R.POLY_ENDCAP + R.POLY_SPACE
     bottom_bus_y = -(R.POLY_ENDCAP + R.POLY_SPACE) - bus_height
     dummy_pad_y = bottom_bus_y - R.POLY_SPACE - bus_height
+    tap_top = dummy_pad_y - TAP_GAP
+    assert tap_top == -tap_distance()
 
     for index, letter in enumerate(pattern):
         x1, x2 = gate_x[index]
@@ -228,7 +250,6 @@ def draw_row(cell: Cell, pattern, flavour, width, length, drains, gates, source,
         pins[gates[bottom]] = ("metal1", m1)
 
     # substrate tap under the row, tied to the rail
-    tap_top = dummy_pad_y - 300
     tap_height = contact + 2 * R.TAP_LICON_ENCLOSURE
     tap_x1 = diff.x1
     tap_x2 = pad.x2

@@ -12,6 +12,7 @@ NWELL_DIFF_ENCLOSURE = 180    # difftap.8, nwell over p+ diffusion
 NWELL_TAP_ENCLOSURE = 180     # difftap.10, nwell over n+ tap
 NDIFF_NWELL_SPACE = 340       # difftap.9
 NWELL_WIDTH = 840             # nwell.1
+TAP_REACH = 15000             # LU.2 and LU.3, any diffusion to the centre of the nearest tap contact of its well
 
 # Poly
 POLY_WIDTH = 150              # poly.1a

@@ -2,6 +2,8 @@
 
 from dataclasses import dataclass, field
 
+DONE = "ROMBIC_SCRIPT_DONE"
+
 
 def um(value):
     return f"{value / 1000:.3f}um"
@@ -110,6 +112,7 @@ def script(cell, gds_path, mag_dir=None):
         lines.append(f"save {mag_dir}/{cell.name}.mag")
     lines += [
         f"gds write {gds_path}",
+        f'puts "{DONE}"',
         "quit -noprompt",
     ]
     return "\n".join(lines) + "\n"

@@ -102,3 +102,13 @@ def test_pmos_row_sits_in_an_nwell_with_an_ntap():
             assert well[0].x1 <= rect.x1 - 180 and rect.x2 + 180 <= well[0].x2
             assert well[0].y1 <= rect.y1 - 180 and rect.y2 + 180 <= well[0].y2
     assert {finger.body for finger in row.fingers} == {"VDD"}
+
+
+def test_tap_reach_just_inside_and_just_past_latch_up_rule():
+    # the tap contact centres sit 1.51 + 0.12 + 0.085 um below the diffusion
+    inside = 15000 - 1715
+    draw_row(Cell("row"), "DABBAD", "nfet_01v8", inside, 1000, DRAINS, GATES, "S")
+    with pytest.raises(LayoutError, match=r"W = 13.29 um .*LU.2"):
+        draw_row(Cell("row"), "DABBAD", "nfet_01v8", inside + 5, 1000, DRAINS, GATES, "S")
+    with pytest.raises(LayoutError, match="LU.2"):
+        draw_row(Cell("row"), "DAABBD", "pfet_01v8", inside + 5, 1000, DRAINS, GATES, "S")
