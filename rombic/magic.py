@@ -1,11 +1,11 @@
 """Runs Magic in batch on a written script, one run folder per cell under build/."""
 
-import os
 import re
 import shutil
 import subprocess
 from pathlib import Path
 
+from rombic import kit
 from rombic.tcl import DONE
 
 BAD_LINE = re.compile(r"^\s*(Error|Unrecognized|Unknown|Cannot|Bad|Invalid)\b|is not a valid", re.IGNORECASE)
@@ -16,13 +16,7 @@ class MagicError(RuntimeError):
 
 
 def rcfile():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise MagicError("PDK_ROOT is not set, so the sky130A start-up file cannot be found")
-    path = Path(root) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
-    if not path.is_file():
-        raise MagicError(f"no Magic start-up file at {path}")
-    return path
+    return kit.path("libs.tech", "magic", "sky130A.magicrc")
 
 
 def run(script_path, run_dir, timeout_count=600):

@@ -6,6 +6,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
+from rombic import kit
+
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
@@ -14,13 +16,7 @@ class SimulationError(RuntimeError):
 
 
 def model_library():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise SimulationError("PDK_ROOT is not set, so the sky130A models cannot be found")
-    path = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not path.is_file():
-        raise SimulationError(f"no model library at {path}")
-    return path
+    return kit.path("libs.tech", "combined", "sky130.lib.spice")
 
 
 def header(corner="tt", temp=27, vdd=1.62, includes=()):

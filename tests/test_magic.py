@@ -1,5 +1,6 @@
 import pytest
 
+from rombic import kit
 from rombic import magic
 from rombic.tcl import DONE, Cell, Rect, script
 
@@ -37,10 +38,10 @@ def test_script_that_stops_early_fails(tmp_path):
 
 def test_missing_kit_fails(tmp_path, monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
-    with pytest.raises(magic.MagicError, match="PDK_ROOT is not set"):
+    with pytest.raises(kit.KitError, match="PDK_ROOT is not set"):
         magic.run(write(tmp_path, "quit -noprompt\n"), tmp_path / "run")
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
-    with pytest.raises(magic.MagicError, match="no Magic start-up file"):
+    with pytest.raises(kit.KitError, match="the kit has no"):
         magic.run(write(tmp_path, "quit -noprompt\n"), tmp_path / "run")
 
 

@@ -1,5 +1,6 @@
 import pytest
 
+from rombic import kit
 from rombic import ngspice
 
 DIVIDER = """* divider
@@ -33,8 +34,8 @@ def test_missing_ngspice_fails(tmp_path, monkeypatch):
 
 def test_missing_kit_fails(tmp_path, monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
-    with pytest.raises(ngspice.SimulationError, match="PDK_ROOT is not set"):
+    with pytest.raises(kit.KitError, match="PDK_ROOT is not set"):
         ngspice.header()
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
-    with pytest.raises(ngspice.SimulationError, match="no model library"):
+    with pytest.raises(kit.KitError, match="the kit has no"):
         ngspice.header()
