@@ -192,7 +192,7 @@ def draw_row(cell: Cell, pattern, flavour, width, length, drains, gates, source,
     top = order[0]
     bottom = order[1] if len(order) > 1 else None
 
-    pad_half = max(L // 2, contact // 2 + R.POLY_LICON_ENCLOSURE)
+    pad_half = max(R.snap(L / 2), contact // 2 + R.POLY_LICON_ENCLOSURE)
     bus_height = contact + 2 * R.POLY_LICON_ENCLOSURE_END
     top_bus_y = W + R.POLY_ENDCAP + R.POLY_SPACE
     bottom_bus_y = -(R.POLY_ENDCAP + R.POLY_SPACE) - bus_height
@@ -210,8 +210,9 @@ def draw_row(cell: Cell, pattern, flavour, width, length, drains, gates, source,
             y1, y2 = dummy_pad_y + bus_height, W + R.POLY_ENDCAP
         cell.paint("poly", Rect(x1, y1, x2, y2))
 
+    # an odd multiple of the grid has no centre on it, so the contacts sit half a grid to the left
     def gate_center(index):
-        return (gate_x[index][0] + gate_x[index][1]) // 2
+        return gate_x[index][0] + L // 2 // R.GRID * R.GRID
 
     def bus(letter, y):
         members = [index for index, each in enumerate(pattern) if each == letter]

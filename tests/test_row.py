@@ -112,3 +112,12 @@ def test_tap_reach_just_inside_and_just_past_latch_up_rule():
         draw_row(Cell("row"), "DABBAD", "nfet_01v8", inside + 5, 1000, DRAINS, GATES, "S")
     with pytest.raises(LayoutError, match="LU.2"):
         draw_row(Cell("row"), "DAABBD", "pfet_01v8", inside + 5, 1000, DRAINS, GATES, "S")
+
+
+@pytest.mark.parametrize("length", [150, 155, 505, 1000, 1005])
+def test_every_shape_is_on_the_grid(length):
+    cell = Cell("row")
+    draw_row(cell, "DAABBD", "nfet_01v8", 1005, length, DRAINS, GATES, "S")
+    for shape in cell.shapes:
+        rect = shape.rect
+        assert all(value % 5 == 0 for value in (rect.x1, rect.y1, rect.x2, rect.y2)), (shape.layer, rect)
