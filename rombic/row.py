@@ -146,10 +146,15 @@ def assign_nets(pattern, drains, gates, source, rail):
     return columns, fingers
 
 
-def tap_distance():
-    """Distance from the bottom edge of the diffusion down to the top edge of the tap."""
-    bus_height = R.LICON + 2 * R.POLY_LICON_ENCLOSURE_END
-    return R.POLY_ENDCAP + 2 * R.POLY_SPACE + 2 * bus_height + TAP_GAP
+BUS_HEIGHT = R.LICON + 2 * R.POLY_LICON_ENCLOSURE_END
+
+
+def lower_levels():
+    """Bottom edges of the lower gate bus and the dummy pads, and the top edge of the tap."""
+    bottom_bus_y = -(R.POLY_ENDCAP + R.POLY_SPACE) - BUS_HEIGHT
+    dummy_pad_y = bottom_bus_y - R.POLY_SPACE - BUS_HEIGHT
+    tap_top = dummy_pad_y - TAP_GAP
+    return bottom_bus_y, dummy_pad_y, tap_top
 
 
 def tap_reach(width):
@@ -157,7 +162,7 @@ def tap_reach(width):
 
     Magic's LU.2 and LU.3 grow 14.915 um out from the drawn tap contact, which is 15 um from its centre.
     """
-    return width + tap_distance() + R.TAP_LICON_ENCLOSURE + R.LICON // 2
+    return width - lower_levels()[2] + R.TAP_LICON_ENCLOSURE + R.LICON // 2
 
 
 def draw_row(cell: Cell, pattern, flavour, width, length, drains, gates, source, labels=True):
@@ -193,12 +198,9 @@ def draw_row(cell: Cell, pattern, flavour, width, length, drains, gates, source,
     bottom = order[1] if len(order) > 1 else None
 
     pad_half = max(R.snap(L / 2), contact // 2 + R.POLY_LICON_ENCLOSURE)
-    bus_height = contact + 2 * R.POLY_LICON_ENCLOSURE_END
+    bus_height = BUS_HEIGHT
     top_bus_y = W + R.POLY_ENDCAP + R.POLY_SPACE
-    bottom_bus_y = -(R.POLY_ENDCAP + R.POLY_SPACE) - bus_height
-    dummy_pad_y = bottom_bus_y - R.POLY_SPACE - bus_height
-    tap_top = dummy_pad_y - TAP_GAP
-    assert tap_top == -tap_distance()
+    bottom_bus_y, dummy_pad_y, tap_top = lower_levels()
 
     for index, letter in enumerate(pattern):
         x1, x2 = gate_x[index]
