@@ -5,7 +5,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 export OMP_NUM_THREADS := 1
 
-.PHONY: all layouts netlists benches signoff test clean
+.PHONY: all layouts netlists benches check-centroid signoff test clean
 
 all: layouts
 
@@ -20,6 +20,10 @@ layouts netlists: $(VENV)/ready
 
 benches: $(VENV)/ready
 	$(PYTHON) -m benches.pair
+
+# reads the GDS that 'make layouts' wrote
+check-centroid: $(VENV)/ready
+	$(PYTHON) -m rombic.checks.centroid
 
 signoff: layouts
 	signoff run signoff/primitives.toml

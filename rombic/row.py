@@ -69,6 +69,14 @@ class Row:
     def model(self):
         return FLAVOURS[self.flavour].model
 
+    def device_gates(self):
+        """Gate net of each device in the order the pattern first names it, dummies left out."""
+        gates = {}
+        for finger in self.fingers:
+            if not finger.dummy:
+                gates.setdefault(finger.device, finger.gate)
+        return gates
+
 
 def check_parameters(pattern, flavour, width, length):
     """Stop, naming the parameter and the rule, before anything is drawn."""

@@ -57,6 +57,37 @@ M2_VIA1_ENCLOSURE_END = 85    # m2.5, on one pair of opposite sides
 # Magic draws via1 as the cut plus its metal1 border, so its drawn square is wider than the cut
 VIA1_DRAWN = VIA1 + 2 * M1_VIA1_ENCLOSURE
 
+# Smallest gate-to-gate pitch with a diffusion contact between: poly.1a, licon.1 and twice licon.11
+CONTACTED_POLY_PITCH = POLY_WIDTH + LICON + 2 * LICON_GATE_SPACE
+
+# GDS layer and datatype of each layer that the layout checks read
+GDS_LAYERS = {
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "licon1": (66, 44),
+    "li1": (67, 20),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "via": (68, 44),
+    "met2": (69, 20),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "via4": (71, 44),
+    "met5": (72, 20),
+}
+GDS_LABELS = {
+    "poly": (66, 5),
+    "li1": (67, 5),
+    "met1": (68, 5),
+    "met2": (69, 5),
+    "met3": (70, 5),
+    "met4": (71, 5),
+    "met5": (72, 5),
+}
+
 # Transistor lengths the kit's models bin
 LENGTH_MIN = {
     "nfet_01v8": 150,

@@ -15,3 +15,14 @@ def cells():
         for name, parameters in module.PARAMETER_SETS.items():
             found[name] = (module, parameters)
     return found
+
+
+def matched():
+    """Cells whose generator names a matching kind, with the gate nets of the devices it draws."""
+    found = {}
+    for name, (module, parameters) in cells().items():
+        kind = getattr(module, "MATCHING", None)
+        if kind is not None:
+            _, _, row = module.build(name, parameters)
+            found[name] = (kind, tuple(row.device_gates().values()))
+    return found

@@ -3,6 +3,8 @@
 from rombic.primitives import pair
 from rombic.primitives.pair import PairParameters
 
+MATCHING = "common_centroid"
+
 PARAMETER_SETS = {
     "common_centroid_pair_1": PairParameters("nfet_01v8", w=5.0, l=1.0, fingers=8, current=50),
     "common_centroid_pair_2": PairParameters("nfet_01v8", w=1.0, l=0.15, fingers=2, current=10),

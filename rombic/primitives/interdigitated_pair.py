@@ -3,6 +3,8 @@
 from rombic.primitives import pair
 from rombic.primitives.pair import PairParameters
 
+MATCHING = "interdigitated"
+
 PARAMETER_SETS = {
     "interdigitated_pair_1": PairParameters("nfet_01v8", w=4.0, l=1.0, fingers=8, current=40),
     "interdigitated_pair_2": PairParameters("nfet_01v8_lvt", w=0.5, l=0.15, fingers=2, current=5),

@@ -1,0 +1,272 @@
+from fractions import Fraction
+
+import klayout.db as db
+import pytest
+
+from rombic import build, primitives
+from rombic import rules as R
+from rombic.checks import centroid
+from rombic.checks.centroid import CentroidError, check_cell
+from tests.cases.centroid_layouts import PITCH, gates_aabb, gates_abba, write_layout
+
+PAIR = ("GA", "GB")
+
+
+def judge(tmp_path, gates, kind="common_centroid", nets=PAIR, labels=None):
+    gds = write_layout(tmp_path / "case.gds", gates, labels)
+    return check_cell("case", kind, nets, gds)
+
+
+def test_limit_is_half_the_contacted_poly_pitch():
+    assert R.CONTACTED_POLY_PITCH == 430
+    assert centroid.LIMIT == Fraction(215, 1000)
+
+
+# common centroid: just inside, at and just past the limit, on both axes and in both orders
+
+@pytest.mark.parametrize("offset", [210, 215, -210, -215])
+@pytest.mark.parametrize("axis", ["x", "y"])
+def test_common_centroid_within_limit_passes(tmp_path, axis, offset):
+    shift = {"dx": offset} if axis == "x" else {"dy": offset}
+    lines, failures = judge(tmp_path, gates_abba(**shift))
+    assert failures == []
+    # GA - GB, with B moved
+    assert f"d{axis} {-offset / 1000:+.4f} um" in lines[-1]
+
+
+@pytest.mark.parametrize("offset", [220, -220])
+@pytest.mark.parametrize("axis", ["x", "y"])
+def test_common_centroid_just_past_limit_fails(tmp_path, axis, offset):
+    shift = {"dx": offset} if axis == "x" else {"dy": offset}
+    _, failures = judge(tmp_path, gates_abba(**shift))
+    assert failures == [f"case: the centroids of GA and GB differ by 0.2200 um in {axis}, "
+                        f"over the 0.2150 um limit"]
+
+
+@pytest.mark.parametrize("dx, dy, axis", [(300, 100, "x"), (100, 300, "y"), (-300, 100, "x"), (100, -300, "y")])
+@pytest.mark.parametrize("nets", [("GA", "GB"), ("GB", "GA")])
+def test_unequal_offsets_fail_on_the_worse_axis_only(tmp_path, dx, dy, axis, nets):
+    lines, failures = judge(tmp_path, gates_abba(dx, dy), nets=nets)
+    assert len(failures) == 1
+    assert f"differ by 0.3000 um in {axis}," in failures[0]
+    assert f"{nets[0]} and {nets[1]}" in failures[0]
+    sign = 1 if nets == ("GB", "GA") else -1
+    assert f"dx {sign * dx / 1000:+.4f} um  dy {sign * dy / 1000:+.4f} um" in lines[-1]
+
+
+def test_both_axes_past_the_limit_give_two_failures(tmp_path):
+    _, failures = judge(tmp_path, gates_abba(400, -250))
+    assert [failure.split(" in ")[1][0] for failure in failures] == ["x", "y"]
+
+
+# interdigitated: one row, centroids one run of two fingers apart along it
+
+def test_interdigitated_one_run_apart_passes(tmp_path):
+    lines, failures = judge(tmp_path, gates_aabb(), kind="interdigitated")
+    assert failures == []
+    assert "within 2.000 um in x" in lines[0]
+
+
+def test_interdigitated_just_past_one_run_fails(tmp_path):
+    _, failures = judge(tmp_path, gates_aabb(dx=5), kind="interdigitated")
+    assert len(failures) == 1 and "2.0050 um in x, over the 2.0000 um limit" in failures[0]
+
+
+def test_interdigitated_just_past_limit_across_the_row_fails(tmp_path):
+    _, failures = judge(tmp_path, gates_aabb(dy=220), kind="interdigitated")
+    assert len(failures) == 1 and "0.2200 um in y" in failures[0]
+    _, failures = judge(tmp_path, gates_aabb(dy=210), kind="interdigitated")
+    assert failures == []
+
+
+def test_aabb_fails_as_common_centroid(tmp_path):
+    _, failures = judge(tmp_path, gates_aabb())
+    assert failures == ["case: the centroids of GA and GB differ by 2.0000 um in x, over the 0.2150 um limit"]
+
+
+# devices that cannot be found
+
+def test_unlabelled_gates_fail(tmp_path):
+    with pytest.raises(CentroidError, match="on no labelled net"):
+        judge(tmp_path, gates_abba(), labels={})
+
+
+def test_missing_device_fails(tmp_path):
+    gates = [gate for gate in gates_abba() if gate[0] == "GA"]
+    with pytest.raises(CentroidError, match="no gate is on the labelled net GB"):
+        judge(tmp_path, gates)
+
+
+def test_gates_on_other_labelled_nets_fail(tmp_path):
+    with pytest.raises(CentroidError, match="no gate is on the labelled net GA"):
+        judge(tmp_path, gates_abba(), labels={"GA": "GX", "GB": "GB"})
+
+
+def test_no_gate_at_all_fails(tmp_path):
+    with pytest.raises(CentroidError, match="no gate"):
+        judge(tmp_path, [])
+
+
+def test_gate_on_two_labels_fails(tmp_path):
+    gds = write_layout(tmp_path / "case.gds", gates_abba())
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    text_layer = layout.layer(*R.GDS_LABELS["met1"])
+    pad = next(top.shapes(text_layer).each()).text.trans.disp
+    top.shapes(text_layer).insert(db.Text("GB", db.Trans(pad)))
+    layout.write(str(gds))
+    with pytest.raises(CentroidError, match="one net labelled GA and GB|one net labelled GB and GA"):
+        check_cell("case", "common_centroid", PAIR, gds)
+
+
+def test_unknown_kind_and_wrong_device_count_fail(tmp_path):
+    with pytest.raises(CentroidError, match="neither common_centroid nor interdigitated"):
+        judge(tmp_path, gates_abba(), kind="mirror")
+    with pytest.raises(CentroidError, match="needs two devices"):
+        judge(tmp_path, gates_abba(), nets=("GA",))
+
+
+def test_interdigitated_needs_two_gate_columns(tmp_path):
+    with pytest.raises(CentroidError, match="gate pitch cannot be measured"):
+        judge(tmp_path, [("GA", 0, 0), ("GB", 0, 2 * PITCH)], kind="interdigitated")
+
+
+# unreadable files
+
+def test_missing_gds_fails(tmp_path):
+    with pytest.raises(CentroidError, match="no such GDS file"):
+        check_cell("case", "common_centroid", PAIR, tmp_path / "case.gds")
+
+
+def test_empty_gds_fails(tmp_path):
+    (tmp_path / "case.gds").write_bytes(b"")
+    with pytest.raises(CentroidError, match="empty"):
+        check_cell("case", "common_centroid", PAIR, tmp_path / "case.gds")
+
+
+@pytest.mark.parametrize("content", [b"\x00\x06\x00\x02\x02\x58\x00\x1c\x01\x02" + bytes(range(200)),
+                                     b"this is not a layout\n" * 20])
+def test_garbled_gds_fails(tmp_path, content):
+    (tmp_path / "case.gds").write_bytes(content)
+    with pytest.raises(CentroidError):
+        check_cell("case", "common_centroid", PAIR, tmp_path / "case.gds")
+
+
+def test_truncated_gds_fails(tmp_path):
+    gds = write_layout(tmp_path / "case.gds", gates_abba())
+    gds.write_bytes(gds.read_bytes()[:-40])
+    with pytest.raises(CentroidError):
+        check_cell("case", "common_centroid", PAIR, gds)
+
+
+# the command
+
+@pytest.fixture
+def one_cell(monkeypatch):
+    monkeypatch.setattr(primitives, "matched", lambda: {"case": ("common_centroid", PAIR)})
+
+
+def test_command_passes_and_prints_centroids(tmp_path, one_cell, capsys):
+    write_layout(tmp_path / "case.gds", gates_abba(dx=100))
+    assert centroid.main(["--gds", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    # gates 0.15 um long at 0, 1.1, 2.1 and 3 um, 1 um wide from 0
+    assert "GA       2 gates  x     1.5750 um  y     0.5000 um" in out
+    assert "GB       2 gates  x     1.6750 um  y     0.5000 um" in out
+    assert "centroid check passed: 1 cells" in out
+
+
+def test_command_fails_on_a_broken_centroid(tmp_path, one_cell, capsys):
+    write_layout(tmp_path / "case.gds", gates_aabb())
+    assert centroid.main(["--gds", str(tmp_path)]) == 1
+    assert "the centroids of GA and GB differ by 2.0000 um in x" in capsys.readouterr().err
+
+
+def test_command_fails_on_a_missing_file(tmp_path, one_cell, capsys):
+    assert centroid.main(["--gds", str(tmp_path / "nothing")]) == 1
+    assert "case: " in capsys.readouterr().err
+
+
+def test_command_fails_with_no_cells_or_unknown_cells(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(primitives, "matched", lambda: {})
+    assert centroid.main(["--gds", str(tmp_path)]) == 1
+    assert centroid.main(["--gds", str(tmp_path), "nocell"]) == 1
+
+
+# the cells come from the generators
+
+def test_matched_cells_come_from_the_generators():
+    matched = primitives.matched()
+    for index in (1, 2, 3):
+        assert matched[f"common_centroid_pair_{index}"] == ("common_centroid", PAIR)
+        assert matched[f"interdigitated_pair_{index}"] == ("interdigitated", PAIR)
+
+
+# picks and arithmetic
+
+@pytest.mark.parametrize("columns", [(0, 1000, 2500), (0, 1500, 2500)])
+def test_gate_pitch_is_the_least_spacing_in_either_order(columns):
+    gates = [centroid.Gate("GA", Fraction(1), Fraction(x, 1000), Fraction(0)) for x in columns]
+    assert centroid.gate_pitch(gates) == 1
+    assert centroid.gate_pitch(list(reversed(gates))) == 1
+
+
+def test_inner_point_of_an_l_shaped_gate():
+    shape = db.Polygon([db.Point(0, 0), db.Point(4000, 0), db.Point(4000, 1000), db.Point(1000, 1000),
+                        db.Point(1000, 4000), db.Point(0, 4000)])
+    assert not shape.inside(shape.bbox().center())
+    assert shape.inside(centroid.inner_point(shape))
+
+
+def test_two_top_cells_fail(tmp_path):
+    gds = write_layout(tmp_path / "case.gds", gates_abba())
+    layout = db.Layout()
+    layout.read(str(gds))
+    layout.create_cell("other")
+    layout.write(str(gds))
+    with pytest.raises(CentroidError, match="expected one top cell, found 2"):
+        check_cell("case", "common_centroid", PAIR, gds)
+
+
+def test_moments_of_an_l_shape_and_a_ring():
+    # L shape of a 4 x 1 bar and a 1 x 3 post
+    shape = db.Polygon([db.Point(0, 0), db.Point(4000, 0), db.Point(4000, 1000), db.Point(1000, 1000),
+                        db.Point(1000, 4000), db.Point(0, 4000)])
+    area, moment_x, moment_y = centroid.polygon_moments(shape, Fraction(1, 1000))
+    # bar: 4 um2 at (2, 0.5), post: 3 um2 at (0.5, 2.5)
+    assert area == 7
+    assert moment_x / area == Fraction(4 * 2 + 3 * Fraction(1, 2), 7)
+    assert moment_y / area == Fraction(4 * Fraction(1, 2) + 3 * Fraction(5, 2), 7)
+
+    # 4 x 4 square with a 1 x 1 hole at (2..3, 1..2)
+    ring = db.Polygon(db.Box(0, 0, 4000, 4000))
+    ring.insert_hole(db.Box(2000, 1000, 3000, 2000))
+    area, moment_x, moment_y = centroid.polygon_moments(ring, Fraction(1, 1000))
+    assert area == 15
+    assert moment_x / area == Fraction(16 * 2 - Fraction(5, 2), 15)
+    assert moment_y / area == Fraction(16 * 2 - Fraction(3, 2), 15)
+
+
+@pytest.mark.parametrize("name, first, second", [
+    # L 1 um: pitch 1 + 0.17 + 2 x 0.055 = 1.28 um, and gate k (dummy at 0) is centred at 0.64 + 1.28 k um.
+    # DABBAABBAABBAABBAD puts A at 1 4 5 8 9 12 13 16 and B at 2 3 6 7 10 11 14 15, both means 8.5,
+    # so both centroids are at 0.64 + 1.28 x 8.5 = 11.52 um, and at half the 5 um width.
+    ("common_centroid_pair_1", (Fraction("11.52"), Fraction("2.5")), (Fraction("11.52"), Fraction("2.5"))),
+    # DAABBAABBAABBAABBD puts A at 1 2 5 6 9 10 13 14 (mean 7.5) and B at 3 4 7 8 11 12 15 16 (mean 9.5):
+    # 0.64 + 1.28 x 7.5 = 10.24 um and 0.64 + 1.28 x 9.5 = 12.80 um, at half the 4 um width.
+    ("interdigitated_pair_1", (Fraction("10.24"), Fraction("2")), (Fraction("12.80"), Fraction("2"))),
+])
+def test_real_cell_matches_the_hand_calculation(tmp_path, name, first, second):
+    module, parameters = primitives.cells()[name]
+    cell, netlist, row = module.build(name, parameters)
+    gds = build.write(name, cell, netlist, tmp_path / "build")
+
+    layout, top = centroid.read_layout(gds)
+    gates = centroid.find_gates(layout, top)
+    found = [centroid.device(gates, net) for net in PAIR]
+    assert [(device.x, device.y) for device in found] == [first, second]
+    assert [device.gates for device in found] == [8, 8]
+
+    pitch = R.snap(parameters.l * 1000) + R.LICON + 2 * R.LICON_GATE_SPACE
+    assert centroid.gate_pitch(gates) == Fraction(pitch, 1000) == Fraction("1.28")
