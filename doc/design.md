@@ -45,7 +45,7 @@ The cells and their devices come from the generators. A primitive module names i
 
 The 0.215 um is half the kit's smallest contacted poly pitch of 0.43 um (poly.1a, licon.1 and twice licon.11), which is tighter than half the pitch of any of our rows. The interdigitated pair is matched in one dimension only. Its runs of two fingers put the two centroids exactly two gate pitches apart along the row, so the check holds it to one row and to that spacing, and a longer run (AAAABBBB) fails.
 
-The check ran on the six pair cells after `make layouts` (`make check-centroid` on this change). All three common-centroid cells read 0 um in both axes, and the interdigitated cells read 2.56, 0.86 and 1.56 um in x (two pitches of 1.28, 0.43 and 0.78 um) and 0 um in y. The centroids of `common_centroid_pair_1` and `interdigitated_pair_1` are compared in `tests/test_centroid.py` with the hand values from the row pitch (L + 0.28 um) and the finger indices, for example 11.52 um and 2.5 um for both devices of `common_centroid_pair_1`.
+The figures below are from the `make check-centroid` step of `.ci/run` on the commit that added this section, which checks the six pair cells after `make layouts`. All three common-centroid cells read 0 um in both axes, and the interdigitated cells read 2.56, 0.86 and 1.56 um in x (two pitches of 1.28, 0.43 and 0.78 um) and 0 um in y. The centroids of `common_centroid_pair_1` and `interdigitated_pair_1` are compared in `tests/test_centroid.py` with the hand values from the row pitch (L + 0.28 um) and the finger indices, for example 11.52 um and 2.5 um for both devices of `common_centroid_pair_1`.
 
 The planted fault `centroid_broken` (`tests/faults/centroid_broken.patch`) turns the common-centroid unit from ABBA into AABB. In signoff's fault run the check then reports 2.56, 0.86 and 1.56 um in x on `common_centroid_pair_1..3` and fails. The fault entry waits for the line `centroid check FAILED`, because the cell names print the word centroid on a passing run too.
 
