@@ -107,9 +107,9 @@ def connect_nets(layout, top):
     for name, (number, datatype) in R.GDS_LAYERS.items():
         index = layout.find_layer(number, datatype)
         layers[name] = netlist.make_layer(index, name) if index is not None else netlist.make_layer(name)
+    for name in sorted({name for cut in CUTS for name in cut}):
+        netlist.connect(layers[name])
     for lower, cut, upper in CUTS:
-        for name in (lower, cut, upper):
-            netlist.connect(layers[name])
         netlist.connect(layers[lower], layers[cut])
         netlist.connect(layers[cut], layers[upper])
     for name, (number, datatype) in R.GDS_LABELS.items():
@@ -180,11 +180,11 @@ def limits(kind, gates):
 def check_cell(name, kind, nets, gds):
     """Report lines and failures for one cell; a failure names the cell and the axis."""
     if len(nets) != 2:
-        raise CentroidError(f"{name}: a matched pair needs two devices, the generator names {len(nets)}")
+        raise CentroidError(f"a matched pair needs two devices, the generator names {len(nets)}")
     layout, top = read_layout(gds)
     gates = find_gates(layout, top)
     if not gates:
-        raise CentroidError(f"{name}: no gate (poly over diffusion) in {gds}")
+        raise CentroidError(f"no gate (poly over diffusion) in {gds}")
     first, second = (device(gates, net) for net in nets)
     limit_x, limit_y = limits(kind, gates)
 
@@ -225,8 +225,7 @@ def main(argv=None):
         try:
             lines, failed = check_cell(name, kind, nets, Path(options.gds) / f"{name}.gds")
         except CentroidError as error:
-            message = str(error) if str(error).startswith(name) else f"{name}: {error}"
-            lines, failed = [name], [message]
+            lines, failed = [name], [f"{name}: {error}"]
         print("\n".join(lines))
         failures += failed
 
