@@ -38,6 +38,9 @@ def run(deck_text, run_dir, timeout_count=600):
     run_dir.mkdir(parents=True, exist_ok=True)
     deck = run_dir / "deck.sp"
     deck.write_text(deck_text)
+
+    # ngspice starts two OpenMP threads whatever OMP_NUM_THREADS says
+    (run_dir / ".spiceinit").write_text("set num_threads=1\n")
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, capture_output=True, text=True,
                             stdin=subprocess.DEVNULL, env=environment, timeout=timeout_count)
