@@ -5,7 +5,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 export OMP_NUM_THREADS := 1
 
-.PHONY: all layouts netlists benches check-centroid signoff test clean
+.PHONY: all lut layouts netlists benches check-centroid signoff test clean
 
 all: layouts
 
@@ -13,6 +13,13 @@ $(VENV)/ready: requirements.txt
 	$(PYTHON3) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
+
+# gm/Id tables of the four 1.8 V flavours at every corner of the specification
+lut: build/lut/index.json
+	$(PYTHON) -m rombic.sizing.lut
+
+build/lut/index.json: $(VENV)/ready rombic/sizing/sweeps.py signoff/ota.limits.toml
+	$(PYTHON) -m rombic.sizing.sweeps
 
 # one run writes every cell's Tcl, GDS and netlist
 layouts netlists: $(VENV)/ready

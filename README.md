@@ -2,7 +2,7 @@
 
 RombicCells is a Python library of SKY130 layout primitives and the analog blocks made from them, for the switched-capacitor front end of a 1.8 V delta-sigma modulator that must still work at 1.62 V. Each primitive is a Jinja2 SPICE template and a Python generator that writes Magic Tcl. Magic draws the cell, and the machine's sign-off command judges layout and netlist together.
 
-The library so far holds the row engine, the two differential-pair primitives (`interdigitated_pair_1..3`, `common_centroid_pair_1..3`) and the centroid check, which reads the written GDS back and compares the centroids of each pair's devices. The first block, the first-integrator OTA, follows. The design is described in `doc/design.md`, and `doc/design_review.rst` records the design review and what covers each finding.
+The library so far holds the row engine, the two differential-pair primitives (`interdigitated_pair_1..3`, `common_centroid_pair_1..3`) and the centroid check, which reads the written GDS back and compares the centroids of each pair's devices. The sizing code holds the folded-cascode lecture's design example and the gm/Id tables of the kit's four 1.8 V transistor flavours at every corner of the specification, from which the first block, the first-integrator OTA, will be sized. The design is described in `doc/design.md`, and `doc/design_review.rst` records the design review and what covers each finding.
 
 ## Use
 
@@ -10,11 +10,12 @@ The library so far holds the row engine, the two differential-pair primitives (`
 |---|---|
 | `make signoff` | builds every cell (Tcl, GDS, netlist under `build/`) and runs `signoff run signoff/primitives.toml` |
 | `make test` | runs the tests |
+| `make lut` | sweeps nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt at the 15 corners into `build/lut/` and prints a summary at L = 1 um |
 | `make layouts` | builds the cells only |
 | `make check-centroid` | reads each matched cell's GDS under `build/gds/` and checks its device centroids (run `make layouts` first) |
 | `make benches` | writes `benches/pair.sp` again from the pair parameter sets |
 
-Each target installs what it needs into a local virtual environment (`.venv`, from `requirements.txt`) on first use. CI runs `.ci/run`, which checks the tools, runs `make test`, builds every cell from source, runs the centroid check and the sign-off, and prints the pending list.
+Each target installs what it needs into a local virtual environment (`.venv`, from `requirements.txt`) on first use. CI runs `.ci/run`, which checks the tools, runs `make test`, builds the gm/Id tables and every cell from source, runs the centroid check and the sign-off, and prints the pending list.
 
 ## Sign-off
 
@@ -29,6 +30,6 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF
 | netgen | 1.5 |
 | KLayout | 0.30 |
 | signoff | the machine's sign-off command |
-| Python | 3.11, with Jinja2, pytest and klayout (the KLayout 0.30 module) from PyPI |
+| Python | 3.11, with Jinja2, pytest, klayout (the KLayout 0.30 module), NumPy, SciPy and spicelib from PyPI |
 
-The kit is read from `$PDK_ROOT/sky130A`. The plan also names numpy, scipy and spicelib. No code imports them yet, so they are not installed yet. They join `requirements.txt` with the sizing code that uses them. No named package had to be replaced.
+The kit is read from `$PDK_ROOT/sky130A`. Every package that the plan names is served by PyPI at the version in `requirements.txt`, so none had to be replaced.

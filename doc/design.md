@@ -52,3 +52,68 @@ The planted fault `centroid_broken` (`tests/faults/centroid_broken.patch`) turns
 ## Common-mode feedback study (not built yet)
 
 The CMFB sensor is chosen in the CMFB study before the OTA layout starts. Besides the corner runs that the plan asks for, the study must run the `swing` bench with mismatch at ss_hot and record the output common mode at both swing edges. A sensor whose common mode leaves the output range there is rejected. The reason is that the two low-threshold pairs are almost fully switched at the edges, so a few percent of top-current mismatch can move the common mode by about 0.12 V at 85 C (hand estimate). Until the study is done this stays on the pending list as `ota:spec:mc_yield`.
+
+## Sizing
+
+### The lecture's design example
+
+Our sizing starts from the folded-cascode design example of Analog Integrated Circuits, Lecture 36 (slides "Design Example", "Optimum VICM" and "DC gain"). `rombic/sizing/lecture.py` writes its chain as plain functions, from the 9 mW budget to branch currents, from the overdrive split to the output levels and the common modes, and from there to W/L, gm, rds, r_up, r_down and the DC gain. `python -m rombic.sizing.lecture` prints the chain beside the slide's figures, and `tests/test_lecture.py` holds each figure to the slide's rounding.
+
+| Figure | Computed | Slide |
+|---|---|---|
+| W/L of M9, M10 | 400 | 400 |
+| W/L of M3, M4 | 312.5 | 313 |
+| W/L of M5 to M8 | 277.8 | 278 |
+| W/L of M1, M2 | 400 | about 400 |
+| gm1 | 6 mS | 6 mS |
+| gm3, gm4 | 3.75 mS | 3.8 mS |
+| rds1 = rds5..8 | 13.33 kOhm | 13.3 kOhm |
+| rds3 = 2 rds9 | 6.667 kOhm | 6.67 kOhm |
+| r_up | 66.67 kOhm | 66.5 kOhm |
+| r_down | 8.889 MOhm | 8.8 MOhm |
+| DC gain | 397 | about 400 |
+
+The slide states gm of M5 to M8 as 50 mS, and the spoken text agrees, but 2I/Vov gives 0.75 mA / 0.15 V = 5 mS, ten times less. The chain follows the slide by default, because the slide's r_down and gain follow from 50 mS. With 5 mS, r_down falls to 0.889 MOhm and the gain to 372, which still leaves r_up as the limit. The test prints both. r_up and r_down use the lecture's gm rds r form. The full form, rds + (1 + gm rds) r, gives 76 kOhm for r_up, because gm3 rds3 is only 25.
+
+### Operating-point sweeps
+
+The OTA is sized from gm/Id tables of our own. `make lut` (`rombic/sizing/sweeps.py`) runs one ngspice deck per corner of the locked specification, with the models from the kit's combined library. Only the process and the temperature of a corner enter the tables, since the supply is swept as VDS. Each deck holds one single-finger device per flavour, L and VSB, all on shared gate and drain sources, and sweeps VGS (outer) and VDS (inner) with `.dc`. PMOS devices hang below their grounded source on mirrored sources, so every axis is a magnitude. The corners are shared among the cores, and every run keeps to one thread and its own folder under `build/lut/run/`.
+
+| Axis | Points |
+|---|---|
+| L | 0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1, 1.5, 2, 3, 4 um (pfet_01v8_lvt from 0.35 um) |
+| VGS | 0 to 1.8 V in 25 mV steps |
+| VDS | 0 to 1.8 V in 50 mV steps |
+| VSB | 0, 0.2, 0.4, 0.6, 0.8 V |
+
+The devices are 10 um wide with the kit's schematic default of 0.29 um of diffusion on each side, and the tables hold every figure per um of width. Fingers from 7 um up fall in the same model bins, so the OTA's fingers should stay in that range or be checked against a direct run. Each point keeps id, gm, gds, gmb, vth and vdsat as the model reports them, and three capacitances. The model's own cgg, cgd and cdd are intrinsic only, so we add the overlap parts (cgso, cgdo) and the drain junction (capbd): cgg is the total gate capacitance, cgd the gate-drain (Miller) capacitance, and cdd the total drain capacitance. The tables are written as `build/lut/FLAVOUR/CORNER.npz` and never committed. Three timed builds of `make lut` from an empty `build/lut/`, pinned to two cores, took 103, 107 and 111 s of wall time and about 190 s of CPU time each, against a budget of 3 minutes.
+
+ngspice 45 on our machines starts two OpenMP threads for the device evaluation unless `num_threads` is set, and it ignores OMP_NUM_THREADS. When two runs shared two cores, their spinning threads stretched an 8 s sweep to between 47 and 110 s. Every run folder therefore gets a `.spiceinit` with `set num_threads=1`, in the sweeps and in `rombic/ngspice.py` alike. The sweeps also take the kit's `ngbehavior=hsa` and `ng_nomodcheck`, which cut the model loading from about 5 to 3.3 s per run.
+
+`rombic/sizing/lut.py` looks the tables up. `Table.load(flavour, corner)` opens one table, `value()` interpolates one figure, and `vgs_for_density()`, `vgs_for_gm_id()` and `size()` return the VGS and width for a current density or for a current and a gm/Id. Interpolation is linear in log L, VSB and VDS. Along VGS it is geometric for id, gm, gds and gmb, which grow near exponentially in weak inversion, so the inverse lookups return exactly the forward values. gm/Id is inverted only on the falling side of its peak. A request outside the grid stops with the variable and the range it missed (for example `L = 4.001 um is outside ... which covers 0.15 to 4 um`).
+
+### Checks on the tables
+
+`tests/test_lut_hand_checks.py` compares the tables with a second simulation and with the square law, on a tt_room sweep that the tests build themselves.
+
+| Check | Agreement |
+|---|---|
+| one grid point per flavour (L = 1 um, VDS = 0.6 V, VSB = 0.2 V) against a direct `.op` of the same device, biased 0.3 V (NMOS) or 1.8 V (PMOS) above ground | id, gm, gds, gmb, vth and vdsat within 1e-4 |
+| the same points against AC currents at each terminal | gm, gds and gmb within 0.5 %, cgg, cgd and cdd within 1.3 % |
+| strong inversion at L = 4 um, VDS = 1.2 V | gm within 16 % of 2 Id / Vov at 0.25 and 0.5 V of overdrive, and Id 3.5 to 4.4 times larger at twice the overdrive |
+| gate capacitance at L = 4 um from the kit's toxe (4.148 and 4.23 nm) | 7 and 4 % above 2/3 W L Cox in saturation, 7 and 9 % below W L Cox in triode (nfet_01v8, pfet_01v8) |
+
+The figures were read from the tables of the timed `make lut` runs below.
+
+### What the tables give
+
+`make lut` prints, for each flavour at L = 1 um and VDS = 0.3 V, the figures below. The plan's table of gate-source voltages (W/L 10/1, VDS 0.3 V) is repeated beside them.
+
+| Flavour | VGS at 0.5 uA/um, tt_room (plan) | gm/Id, gm/gds there | VGS at 0.5 uA/um, worst cold corner (plan) | gm/Id, gm/gds there | VGS at 2 uA/um, ss_cold (plan) |
+|---|---|---|---|---|---|
+| nfet_01v8 | 0.618 V (0.62) | 19.6 /V, 115 | 0.689 V at fs_cold (0.69, fs -40 C) | 22.7 /V, 122 | 0.748 V (0.75) |
+| nfet_01v8_lvt | 0.508 V (0.51) | 19.9 /V, 75 | 0.580 V at fs_cold (0.58, fs -40 C) | 23.0 /V, 74 | 0.642 V |
+| pfet_01v8 | 1.113 V (1.11) | 13.0 /V, 133 | 1.256 V at sf_cold (1.26, sf -40 C) | 15.6 /V, 166 | 1.344 V (1.34) |
+| pfet_01v8_lvt | 0.589 V (0.59) | 11.6 /V, 31 | 0.836 V at sf_cold (0.84, sf -40 C) | 14.6 /V, 40 | 0.907 V |
+
+The worst cold corner is the one with the highest VGS. For NMOS it is fs, not ss. The combined library's header calls fs fast N and slow P, but its fs parameters raise the nfet_01v8 threshold by 27 mV and lower its mobility and saturation velocity, while ss raises the threshold by only 15 mV. The same holds the other way round for PMOS at sf. Headroom studies must therefore take fs for the NMOS side and sf for the PMOS side, besides ss.
