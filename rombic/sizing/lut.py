@@ -210,9 +210,9 @@ def report_rows(folder=LUT, length=REPORT_LENGTH, vds=REPORT_VDS):
             return vgs, gm / current, gm / gds
 
         typical = figures("tt_room", REPORT_DENSITIES[0])
-        worst, _ = highest({corner: figures(corner, REPORT_DENSITIES[0])[0] for corner in cold})
-        rows.append((flavour, typical, worst, figures(worst, REPORT_DENSITIES[0]),
-                     figures("ss_cold", REPORT_DENSITIES[1])))
+        at_cold = {corner: figures(corner, REPORT_DENSITIES[0]) for corner in cold}
+        worst, _ = highest({corner: found[0] for corner, found in at_cold.items()})
+        rows.append((flavour, typical, worst, at_cold[worst], figures("ss_cold", REPORT_DENSITIES[1])))
     return rows
 
 
