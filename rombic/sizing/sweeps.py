@@ -150,17 +150,10 @@ def simulate(deck_text, run_dir, timeout=TIMEOUT):
     (run_dir / ".spiceinit").write_text(SPICEINIT)
     NGspiceSimulator.set_compatibility_mode("hsa")
 
-    environment_threads = os.environ.get("OMP_NUM_THREADS")
-    os.environ["OMP_NUM_THREADS"] = "1"
     try:
         code = NGspiceSimulator.run(netlist.name, timeout=timeout, cwd=run_dir, exe_log=True)
     except subprocess.TimeoutExpired:
         raise SweepError(f"ngspice did not finish within {timeout} s in {run_dir}") from None
-    finally:
-        if environment_threads is None:
-            os.environ.pop("OMP_NUM_THREADS", None)
-        else:
-            os.environ["OMP_NUM_THREADS"] = environment_threads
 
     log = "".join(path.read_text(errors="replace") for path in (run_dir / "sweep.log", run_dir / "sweep.exe.log")
                   if path.is_file())
