@@ -31,6 +31,14 @@ def with_header(deck_text, title, **options):
     return f"* {title}\n" + header(**options) + body
 
 
+def error_lines(log):
+    """The lines of an ngspice log that mean the run went wrong."""
+    return [line for line in log.splitlines()
+            if line.lstrip().lower().startswith("error")
+            or "fatal" in line.lower() or "could not find a valid modelname" in line
+            or "unknown subckt" in line.lower() or "is not available" in line]
+
+
 def run(deck_text, run_dir, timeout_count=600):
     if shutil.which("ngspice") is None:
         raise SimulationError("ngspice is not on PATH")
@@ -46,9 +54,7 @@ def run(deck_text, run_dir, timeout_count=600):
                             stdin=subprocess.DEVNULL, env=environment, timeout=timeout_count)
     log = result.stdout + result.stderr
     (run_dir / "ngspice.log").write_text(log)
-    errors = [line for line in log.splitlines()
-              if re.match(r"^\s*(Error|ERROR)\b", line) or "fatal" in line.lower()
-              or "could not find a valid modelname" in line or "unknown subckt" in line.lower()]
+    errors = error_lines(log)
     if result.returncode != 0 or errors:
         raise SimulationError(f"ngspice failed in {run_dir}: " + "; ".join(errors[:5] or [f"exit {result.returncode}"]))
     return log

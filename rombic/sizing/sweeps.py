@@ -15,7 +15,7 @@ import numpy as np
 from spicelib import RawRead
 from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 
-from rombic import kit
+from rombic import kit, ngspice
 
 LUT = Path("build/lut")
 SPECIFICATION = Path("signoff/ota.limits.toml")
@@ -105,7 +105,7 @@ def deck(corner, flavours):
     perimeter = 2 * (WIDTH + DIFFUSION)
     lines = [
         f"* operating-point sweep at {corner.name}",
-        f".lib {kit.path('libs.tech', 'combined', 'sky130.lib.spice')} {corner.process}",
+        f".lib {ngspice.model_library()} {corner.process}",
         f".temp {corner.temp}",
         "VG g 0 0",
         "VD d 0 0",
@@ -157,9 +157,7 @@ def simulate(deck_text, run_dir, timeout=TIMEOUT):
 
     log = "".join(path.read_text(errors="replace") for path in (run_dir / "sweep.log", run_dir / "sweep.exe.log")
                   if path.is_file())
-    errors = [line for line in log.splitlines()
-              if line.lstrip().lower().startswith("error") or "fatal" in line.lower()
-              or "could not find a valid modelname" in line or "is not available" in line]
+    errors = ngspice.error_lines(log)
     if code != 0 or errors:
         raise SweepError(f"ngspice failed in {run_dir}: " + "; ".join(errors[:5] or [f"exit {code}"]))
     raw = run_dir / "sweep.raw"
