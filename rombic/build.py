@@ -7,6 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from rombic import magic, primitives
+from rombic.row import LayoutError
 from rombic.tcl import script
 
 BUILD = Path("build")
@@ -14,8 +15,11 @@ BUILD = Path("build")
 
 def generate(name):
     module, parameters = primitives.cells()[name]
-    cell, netlist, row = module.build(name, parameters)
-    return cell, netlist
+    try:
+        built = module.build(name, parameters)
+    except LayoutError as error:
+        raise LayoutError(f"{name}: {error}") from None
+    return built.cell, built.netlist
 
 
 def write(name, cell, netlist, build=BUILD):
@@ -59,4 +63,7 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except LayoutError as error:
+        sys.exit(f"rombic.build: {error}; nothing was written")

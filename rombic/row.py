@@ -6,7 +6,7 @@ one device meet on its drain. D marks a dummy at either end of the row. The engi
 returns the netlist of what it drew, so the templates take their nets from here.
 """
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 from rombic import rules as R
 from rombic.tcl import Cell, Rect
@@ -64,10 +64,22 @@ class Row:
     fingers: list
     columns: list
     pins: dict = field(default_factory=dict)
+    gate_pads: dict = field(default_factory=dict)
+    tracks: dict = field(default_factory=dict)
+    rail: Rect = None
+    well: Rect = None
 
     @property
     def model(self):
         return FLAVOURS[self.flavour].model
+
+    def shift(self, dx, dy):
+        """The same row with every rectangle it reports moved, for a row drawn apart and placed."""
+        def moved(rects):
+            return {net: rect.shift(dx, dy) for net, rect in rects.items()}
+        pins = {net: (layer, rect.shift(dx, dy)) for net, (layer, rect) in self.pins.items()}
+        return replace(self, pins=pins, gate_pads=moved(self.gate_pads), tracks=moved(self.tracks),
+                       rail=self.rail.shift(dx, dy), well=self.well and self.well.shift(dx, dy))
 
     def device_gates(self):
         """Gate net of each device in the order the pattern first names it, dummies left out."""
@@ -111,6 +123,33 @@ def check_parameters(pattern, flavour, width, length):
         raise LayoutError(f"pattern {pattern!r}: a row has two gate buses, so at most two devices")
 
 
+def source_columns(core, drains, source, offset=0):
+    """Net of each diffusion column of the core, sources and drains alternating.
+
+    Sources take the even columns where that works, or else the odd ones. A drain column
+    must lie between two fingers of one device, so devices change only across a source.
+    """
+    misses = []
+    for parity in (0, 1):
+        columns = []
+        for index in range(len(core) + 1):
+            if index % 2 == parity:
+                columns.append(source)
+                continue
+            neighbours = set(core[max(index - 1, 0):index + 1])
+            if len(neighbours) > 1:
+                misses.append(index)
+                break
+            columns.append(drains[neighbours.pop()])
+        else:
+            return columns
+    first, second = (offset + miss for miss in misses)
+    raise LayoutError(
+        f"fingers {first - 1} and {first} (sources on the even columns) and fingers {second - 1} and "
+        f"{second} (sources on the odd columns) would meet on a drain of two devices; devices sharing a "
+        f"source may change only across a source column (for example AABB, ABBA or BBBBAABBBB)")
+
+
 def assign_nets(pattern, drains, gates, source, rail):
     """Nets of every diffusion column and finger; fails where the fingers cannot share diffusion."""
     left = len(pattern) - len(pattern.lstrip(DUMMY))
@@ -118,28 +157,13 @@ def assign_nets(pattern, drains, gates, source, rail):
     for letter in set(core):
         if letter not in drains or letter not in gates:
             raise LayoutError(f"pattern {pattern!r}: device {letter} has no drain or gate net")
+    try:
+        core_columns = source_columns(core, drains, source, left)
+    except LayoutError as error:
+        raise LayoutError(f"pattern {pattern!r}: {error}") from None
 
-    # columns between core fingers: a change of device is the shared source
-    inner = []
-    for index in range(1, len(core)):
-        before, after = core[index - 1], core[index]
-        inner.append(source if before != after else drains[before])
-    for index in range(1, len(inner)):
-        if (inner[index] == source) == (inner[index - 1] == source):
-            finger = core[index]
-            raise LayoutError(
-                f"pattern {pattern!r}: finger {left + index} ({finger}) would have "
-                f"{'its source' if inner[index] == source else 'a drain'} on both sides; devices sharing "
-                f"a source must alternate in runs of two fingers (for example AABB or ABBA)")
-
-    if inner:
-        outer_left = drains[core[0]] if inner[0] == source else source
-        outer_right = drains[core[-1]] if inner[-1] == source else source
-    else:
-        outer_left, outer_right = source, drains[core[0]]
-    core_columns = [outer_left] + inner + [outer_right]
-
-    columns = [outer_left] * left + core_columns + [outer_right] * (len(pattern) - left - len(core))
+    right = len(pattern) - left - len(core)
+    columns = [core_columns[0]] * left + core_columns + [core_columns[-1]] * right
     fingers = []
     for index, letter in enumerate(pattern):
         a, b = columns[index], columns[index + 1]
@@ -202,8 +226,13 @@ def draw_row(cell: Cell, pattern, flavour, width, length, drains, gates, source,
     for letter in core:
         if letter not in order:
             order.append(letter)
-    top = order[0]
-    bottom = order[1] if len(order) > 1 else None
+    # one gate bus per gate net: devices that share a gate share its bus
+    gate_nets = []
+    for letter in order:
+        if gates[letter] not in gate_nets:
+            gate_nets.append(gates[letter])
+    top = gate_nets[0]
+    bottom = gate_nets[1] if len(gate_nets) > 1 else None
 
     pad_half = max(R.snap(L / 2), contact // 2 + R.POLY_LICON_ENCLOSURE)
     bus_height = BUS_HEIGHT
@@ -212,20 +241,20 @@ def draw_row(cell: Cell, pattern, flavour, width, length, drains, gates, source,
 
     for index, letter in enumerate(pattern):
         x1, x2 = gate_x[index]
-        if letter == top:
-            y1, y2 = -R.POLY_ENDCAP, top_bus_y
-        elif letter == bottom:
-            y1, y2 = bottom_bus_y + bus_height, W + R.POLY_ENDCAP
-        else:
+        if letter == DUMMY:
             y1, y2 = dummy_pad_y + bus_height, W + R.POLY_ENDCAP
+        elif gates[letter] == top:
+            y1, y2 = -R.POLY_ENDCAP, top_bus_y
+        else:
+            y1, y2 = bottom_bus_y + bus_height, W + R.POLY_ENDCAP
         cell.paint("poly", Rect(x1, y1, x2, y2))
 
     # an odd multiple of the grid has no centre on it, so the contacts sit half a grid to the left
     def gate_center(index):
         return gate_x[index][0] + L // 2 // R.GRID * R.GRID
 
-    def bus(letter, y):
-        members = [index for index, each in enumerate(pattern) if each == letter]
+    def bus(net, y):
+        members = [index for index, each in enumerate(pattern) if each != DUMMY and gates[each] == net]
         x1 = gate_center(members[0]) - pad_half
         x2 = gate_center(members[-1]) + pad_half
         cell.paint("poly", Rect(x1, y, x2, y + bus_height))
@@ -248,7 +277,8 @@ def draw_row(cell: Cell, pattern, flavour, width, length, drains, gates, source,
     pad_mcon = Rect(pad_x - contact // 2, top_strip.y1, pad_x + contact // 2, top_strip.y2)
     cell.paint("mcon", pad_mcon)
     cell.paint("metal1", pad)
-    pins = {gates[top]: ("metal1", pad)}
+    pins = {top: ("metal1", pad)}
+    gate_pads = {top: pad}
 
     if bottom:
         bottom_contacts, bottom_strip = bus(bottom, bottom_bus_y)
@@ -258,7 +288,8 @@ def draw_row(cell: Cell, pattern, flavour, width, length, drains, gates, source,
         m1 = Rect(bottom_contacts[0].x1 - R.M1_MCON_ENCLOSURE_END, bottom_strip.y1 - R.M1_MCON_ENCLOSURE,
                   bottom_contacts[-1].x2 + R.M1_MCON_ENCLOSURE_END, bottom_strip.y2 + R.M1_MCON_ENCLOSURE)
         cell.paint("metal1", m1)
-        pins[gates[bottom]] = ("metal1", m1)
+        pins[bottom] = ("metal1", m1)
+        gate_pads[bottom] = m1
 
     # substrate tap under the row, tied to the rail
     tap_height = contact + 2 * R.TAP_LICON_ENCLOSURE
@@ -309,6 +340,7 @@ def draw_row(cell: Cell, pattern, flavour, width, length, drains, gates, source,
     track_base = top_bus_y + bus_height + 2 * R.M1_MCON_ENCLOSURE + R.M1_SPACE
     track_y = {net: track_base + index * track_pitch for index, net in enumerate(nets)}
     track_span = {}
+    tracks = {}
     for xc, net in zip(centers, columns):
         column = Rect(xc - contact // 2, R.DIFF_LICON_ENCLOSURE, xc + contact // 2, W - R.DIFF_LICON_ENCLOSURE)
         cell.paint(kind.diff_contact, column)
@@ -326,14 +358,33 @@ def draw_row(cell: Cell, pattern, flavour, width, length, drains, gates, source,
         track = span.grow(R.M2_VIA1_ENCLOSURE_END - R.M2_VIA1_ENCLOSURE, 0)
         cell.paint("metal2", track)
         pins[net] = ("metal2", track)
+        tracks[net] = track
 
+    well = None
     if kind.well:
         body = diff.union(tap).union(pad)
-        cell.paint(kind.well, Rect(body.x1 - R.NWELL_DIFF_ENCLOSURE, tap.y1 - R.NWELL_TAP_ENCLOSURE,
-                                   body.x2 + R.NWELL_DIFF_ENCLOSURE, W + R.NWELL_DIFF_ENCLOSURE))
+        well = cell.paint(kind.well, Rect(body.x1 - R.NWELL_DIFF_ENCLOSURE, tap.y1 - R.NWELL_TAP_ENCLOSURE,
+                                          body.x2 + R.NWELL_DIFF_ENCLOSURE, W + R.NWELL_DIFF_ENCLOSURE))
 
     if labels:
         for net, (layer, rect) in pins.items():
             cell.label(net, layer, rect)
 
-    return Row(pattern, flavour, W, L, fingers, columns, pins)
+    return Row(pattern, flavour, W, L, fingers, columns, pins, gate_pads, tracks, rail_m1, well)
+
+
+def tie_gate_to_track(cell: Cell, row: Row, net):
+    """Join the upper gate bus's pad to the metal2 track of the same net, as in a diode connection."""
+    pad = row.gate_pads.get(net)
+    track = row.tracks.get(net)
+    if pad is None or track is None:
+        raise LayoutError(f"net {net} needs both a gate pad and a track in the row to be tied")
+    if pad.y1 < 0:
+        raise LayoutError(f"net {net} is on the lower gate bus, which has no way up past the row")
+
+    # a via above the pad on the track's level, a metal1 riser from the pad, and the track run out to it
+    xc = (pad.x1 + pad.x2) // 2
+    via = Rect(xc - R.VIA1_DRAWN // 2, track.y1, xc + R.VIA1_DRAWN // 2, track.y1 + R.VIA1_DRAWN)
+    cell.paint("metal1", Rect(pad.x1, pad.y1, pad.x2, via.y2 + R.M1_VIA1_ENCLOSURE_END - R.M1_VIA1_ENCLOSURE))
+    cell.paint("via1", via)
+    cell.paint("metal2", track.union(via.grow(R.M2_VIA1_ENCLOSURE_END - R.M2_VIA1_ENCLOSURE, 0)))

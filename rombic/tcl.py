@@ -40,6 +40,9 @@ class Rect:
         return Rect(min(self.x1, other.x1), min(self.y1, other.y1),
                     max(self.x2, other.x2), max(self.y2, other.y2))
 
+    def shift(self, dx, dy):
+        return Rect(self.x1 + dx, self.y1 + dy, self.x2 + dx, self.y2 + dy)
+
 
 @dataclass
 class Shape:
@@ -79,6 +82,14 @@ class Cell:
 
     def layers(self, layer):
         return [shape.rect for shape in self.shapes if shape.layer == layer]
+
+    def place(self, other, dx=0, dy=0, labels=True):
+        """Paint another cell's shapes, and its labels unless told not to, moved by (dx, dy)."""
+        for shape in other.shapes:
+            self.paint(shape.layer, shape.rect.shift(dx, dy))
+        if labels:
+            for label in other.labels:
+                self.label(label.text, label.layer, label.rect.shift(dx, dy), label.port)
 
 
 def script(cell, gds_path, mag_dir=None):

@@ -259,7 +259,8 @@ def test_moments_of_an_l_shape_and_a_ring():
 ])
 def test_real_cell_matches_the_hand_calculation(tmp_path, name, first, second):
     module, parameters = primitives.cells()[name]
-    cell, netlist, row = module.build(name, parameters)
+    built = module.build(name, parameters)
+    cell, netlist = built.cell, built.netlist
     gds = build.write(name, cell, netlist, tmp_path / "build")
 
     layout, top = centroid.read_layout(gds)

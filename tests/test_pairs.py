@@ -7,7 +7,8 @@ from rombic import build, primitives
 from rombic.primitives import common_centroid_pair, interdigitated_pair
 from rombic.row import DUMMY, LayoutError
 
-ALL = primitives.cells()
+ALL = {name: entry for name, entry in primitives.cells().items()
+       if entry[0] in (interdigitated_pair, common_centroid_pair)}
 
 
 def instances(netlist):
@@ -17,7 +18,8 @@ def instances(netlist):
 @pytest.mark.parametrize("name", sorted(ALL))
 def test_netlist_is_the_drawn_row(name):
     module, parameters = ALL[name]
-    cell, netlist, row = module.build(name, parameters)
+    built = module.build(name, parameters)
+    cell, netlist, row = built.cell, built.netlist, built.row
     lines = instances(netlist)
     assert len(lines) == len(row.pattern)
     for line, finger in zip(lines, row.fingers):

@@ -1,6 +1,7 @@
 import pytest
 
-from rombic.row import LayoutError, assign_nets, check_parameters, draw_row
+from rombic import rules as R
+from rombic.row import LayoutError, assign_nets, check_parameters, draw_row, lower_levels, tie_gate_to_track
 from rombic.tcl import Cell
 
 DRAINS = {"A": "DA", "B": "DB"}
@@ -43,10 +44,33 @@ def test_every_device_finger_has_one_drain_and_one_source():
             assert sides == {"S", DRAINS[finger.device]}, pattern
 
 
-@pytest.mark.parametrize("pattern", ["ABAB", "DABABD", "AAAB", "BAAA"])
-def test_fingers_that_cannot_share_diffusion_fail(pattern):
-    with pytest.raises(LayoutError, match="both sides"):
+@pytest.mark.parametrize("pattern, first, second", [
+    ("ABAB", "fingers 0 and 1", "fingers 1 and 2"),
+    ("DABABD", "fingers 1 and 2", "fingers 2 and 3"),
+    ("BBABB", "fingers 2 and 3", "fingers 1 and 2"),
+    ("AABAA", "fingers 2 and 3", "fingers 1 and 2"),
+])
+def test_fingers_that_cannot_share_diffusion_fail(pattern, first, second):
+    with pytest.raises(LayoutError, match=f"{first} .*even.* {second} .*odd.*meet on a drain"):
         nets(pattern)
+
+
+@pytest.mark.parametrize("pattern, columns", [
+    # runs of any even length, with the sources outermost where that works
+    ("BBBBAABBBB", ["S", "DB", "S", "DB", "S", "DA", "S", "DB", "S", "DB", "S"]),
+    ("DBBAABBD", ["S", "S", "DB", "S", "DA", "S", "DB", "S", "S"]),
+    # odd outer runs put the drains outermost
+    ("BBBAABBB", ["DB", "S", "DB", "S", "DA", "S", "DB", "S", "DB"]),
+    ("AAAB", ["DA", "S", "DA", "S", "DB"]),
+    ("BAAA", ["DB", "S", "DA", "S", "DA"]),
+    ("AAA", ["S", "DA", "S", "DA"]),
+])
+def test_long_runs_alternate_source_and_drain(pattern, columns):
+    found, fingers = nets(pattern)
+    assert found == columns
+    for finger in fingers:
+        if not finger.dummy:
+            assert {found[finger.index], found[finger.index + 1]} == {"S", DRAINS[finger.device]}
 
 
 @pytest.mark.parametrize("pattern, words", [
@@ -121,3 +145,65 @@ def test_every_shape_is_on_the_grid(length):
     for shape in cell.shapes:
         rect = shape.rect
         assert all(value % 5 == 0 for value in (rect.x1, rect.y1, rect.x2, rect.y2)), (shape.layer, rect)
+
+
+def test_devices_sharing_a_gate_share_one_bus():
+    cell = Cell("row")
+    row = draw_row(cell, "DBAABD", "nfet_01v8", 1000, 500, {"A": "IN", "B": "OUT"}, {"A": "IN", "B": "IN"},
+                   "S", labels=False)
+    assert list(row.gate_pads) == ["IN"]
+    assert len(cell.layers("pc")) == 4 + 2
+    # all four device gates rise to the upper bus, and no lower bus is drawn
+    rising = [rect for rect in cell.layers("poly") if rect.y1 == -R.POLY_ENDCAP]
+    assert len(rising) == 4
+    bottom_bus_y, _, _ = lower_levels()
+    assert not [rect for rect in cell.layers("poly") if rect.y1 == bottom_bus_y]
+    assert not cell.labels
+
+
+def test_dummies_stay_on_their_pads_when_there_is_one_bus():
+    # with one gate bus, a dummy once fell through to the empty lower bus and floated in LVS
+    cell = Cell("row")
+    draw_row(cell, "DAAD", "nfet_01v8", 1000, 500, DRAINS, GATES, "S")
+    _, dummy_pad_y, _ = lower_levels()
+    pads = [rect for rect in cell.layers("poly") if rect.y1 == dummy_pad_y]
+    assert len(pads) == 2
+    for pad in pads:
+        assert any(rect.y1 == pad.y2 and rect.x1 >= pad.x1 and rect.x2 <= pad.x2 for rect in cell.layers("poly"))
+
+
+def test_gate_tied_to_its_track():
+    cell = Cell("row")
+    row = draw_row(cell, "DBAABD", "nfet_01v8", 1000, 500, {"A": "IN", "B": "OUT"}, {"A": "IN", "B": "IN"},
+                   "S", labels=False)
+    before = len(cell.shapes)
+    tie_gate_to_track(cell, row, "IN")
+    added = cell.shapes[before:]
+    assert [shape.layer for shape in added] == ["metal1", "via1", "metal2"]
+    riser, via, track = (shape.rect for shape in added)
+    pad = row.gate_pads["IN"]
+    assert riser.y1 == pad.y1 and riser.x1 == pad.x1 and riser.y2 >= via.y2
+    assert track.y1 == row.tracks["IN"].y1 and track.x2 >= via.x2 and track.x1 == row.tracks["IN"].x1
+
+
+@pytest.mark.parametrize("net, words", [("OUT", "needs both a gate pad and a track"),
+                                        ("nokit", "needs both"),
+                                        ("GB", "lower gate bus")])
+def test_gate_tie_refuses_what_it_cannot_reach(net, words):
+    cell = Cell("row")
+    drains = {"A": "GB", "B": "OUT"} if net == "GB" else {"A": "IN", "B": "OUT"}
+    gates = {"A": "GA", "B": "GB"} if net == "GB" else {"A": "IN", "B": "IN"}
+    row = draw_row(cell, "DABBAD", "nfet_01v8", 1000, 500, drains, gates, "S", labels=False)
+    with pytest.raises(LayoutError, match=words):
+        tie_gate_to_track(cell, row, net)
+
+
+def test_shifted_row_moves_every_rectangle():
+    cell = Cell("row")
+    row = draw_row(cell, "DAABBD", "pfet_01v8", 1000, 500, DRAINS, GATES, "S")
+    moved = row.shift(10, -20)
+    assert moved.rail == row.rail.shift(10, -20) and moved.well == row.well.shift(10, -20)
+    assert moved.tracks["DA"] == row.tracks["DA"].shift(10, -20)
+    assert moved.gate_pads["GB"] == row.gate_pads["GB"].shift(10, -20)
+    assert moved.pins["S"][1] == row.pins["S"][1].shift(10, -20)
+    assert moved.fingers == row.fingers

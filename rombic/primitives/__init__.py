@@ -1,10 +1,15 @@
 """Primitive cells by name: each module gives its parameter sets and a build function."""
 
-from rombic.primitives import common_centroid_pair, interdigitated_pair
+from rombic.primitives import (cascode_stack, common_centroid_pair, current_mirror, interdigitated_pair,
+                               nwell_ring, ptap_ring)
 
 KINDS = {
     "interdigitated_pair": interdigitated_pair,
     "common_centroid_pair": common_centroid_pair,
+    "current_mirror": current_mirror,
+    "cascode_stack": cascode_stack,
+    "ptap_ring": ptap_ring,
+    "nwell_ring": nwell_ring,
 }
 
 
@@ -23,6 +28,6 @@ def matched():
     for name, (module, parameters) in cells().items():
         kind = getattr(module, "MATCHING", None)
         if kind is not None:
-            _, _, row = module.build(name, parameters)
+            row = module.build(name, parameters).row
             found[name] = (kind, tuple(row.device_gates().values()))
     return found

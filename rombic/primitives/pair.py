@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass
 
-from rombic import rules as R
+from rombic.primitives.base import Primitive, nanometres
 from rombic.primitives.template import render
 from rombic.row import DUMMY, LayoutError, draw_row
 from rombic.tcl import Cell
@@ -24,13 +24,6 @@ class PairParameters:
     dummies: int = 1
 
 
-def nanometres(name, value):
-    scaled = round(value * 1000)
-    if abs(scaled - value * 1000) > 1e-6 or scaled % R.GRID:
-        raise LayoutError(f"{name} = {value} um is off the {R.GRID / 1000} um grid")
-    return int(scaled)
-
-
 def check_counts(parameters):
     if not isinstance(parameters.fingers, int) or parameters.fingers < 2 or parameters.fingers % 2:
         raise LayoutError(f"fingers = {parameters.fingers}: a pair sharing its source needs an even "
@@ -46,7 +39,7 @@ def ports(flavour_rail):
 
 
 def build(name, parameters, unit_pattern):
-    """Cell and netlist text for one pair; nothing is written here."""
+    """Cell, netlist text and row of one pair; nothing is written here."""
     check_counts(parameters)
     width = nanometres("W", parameters.w)
     length = nanometres("L", parameters.l)
@@ -58,4 +51,4 @@ def build(name, parameters, unit_pattern):
     rail = [finger.body for finger in row.fingers][0]
     netlist = render("pair.spice.j2", name=name, row=row, ports=ports(rail),
                      w=f"{width / 1000:g}", l=f"{length / 1000:g}")
-    return cell, netlist, row
+    return Primitive(cell, netlist, [row], ports(rail), row.pins)

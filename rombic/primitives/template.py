@@ -14,6 +14,9 @@ environment = jinja2.Environment(
     keep_trailing_newline=True,
 )
 
+# lengths are kept in nanometres and printed in um
+environment.filters["um"] = lambda value: f"{value / 1000:g}"
+
 
 def render(template, **values):
     return environment.get_template(template).render(**values)

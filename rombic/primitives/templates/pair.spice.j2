@@ -1,7 +1,6 @@
+{% from "devices.spice.j2" import devices %}
 * {{ name }}: pattern {{ row.pattern }}, {{ row.flavour }}, W/L {{ w }}/{{ l }} um per finger
 * Written by rombic.primitives from the row engine's netlist; do not edit.
 .subckt {{ name }} {{ ports | join(" ") }}
-{% for finger in row.fingers %}
-XM{{ finger.index }} {{ finger.drain }} {{ finger.gate }} {{ finger.source }} {{ finger.body }} {{ row.model }} w={{ w }} l={{ l }}
-{% endfor %}
+{{ devices([row]) -}}
 .ends {{ name }}

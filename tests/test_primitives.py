@@ -1,0 +1,204 @@
+import re
+from dataclasses import replace
+
+import pytest
+
+from rombic import build, primitives
+from rombic import rules as R
+from rombic.primitives import cascode_stack, current_mirror, guard_ring, nwell_ring, ptap_ring
+from rombic.primitives.cascode_stack import Device
+from rombic.ring import draw_ring, smallest_side
+from rombic.row import DUMMY, LayoutError
+from rombic.tcl import Cell, Rect
+
+ALL = primitives.cells()
+NEW = {name: entry for name, entry in ALL.items()
+       if entry[0] in (current_mirror, cascode_stack, ptap_ring, nwell_ring)}
+RINGS = {name: entry for name, entry in NEW.items() if entry[0] in (ptap_ring, nwell_ring)}
+
+
+def instances(netlist):
+    return [line.split() for line in netlist.splitlines() if line.startswith("XM")]
+
+
+def on_grid(cell):
+    return all(value % R.GRID == 0 for shape in cell.shapes
+               for value in (shape.rect.x1, shape.rect.y1, shape.rect.x2, shape.rect.y2))
+
+
+def builds_nothing(tmp_path, monkeypatch, module, name, parameters, words):
+    sets = dict(module.PARAMETER_SETS)
+    sets[name] = parameters
+    monkeypatch.setattr(module, "PARAMETER_SETS", sets)
+    with pytest.raises(LayoutError, match=words):
+        build.main(["--build", str(tmp_path / "build")])
+    assert not (tmp_path / "build").exists()
+
+
+def test_library_holds_every_set():
+    assert len(NEW) == 12
+    for kind in ("current_mirror", "cascode_stack", "ptap_ring", "nwell_ring"):
+        assert [name for name in NEW if name.startswith(kind)] == [f"{kind}_{index}" for index in (1, 2, 3)]
+
+
+@pytest.mark.parametrize("name", sorted(NEW))
+def test_netlist_is_the_drawn_rows(name):
+    module, parameters = NEW[name]
+    built = module.build(name, parameters)
+    fingers = [finger for row in built.rows for finger in row.fingers]
+    models = [row.model for row in built.rows for _ in row.fingers]
+    lines = instances(built.netlist)
+    assert len(lines) == len(fingers) > 0
+    for line, finger, model in zip(lines, fingers, models):
+        assert line[1:6] == [finger.drain, finger.gate, finger.source, finger.body, model]
+    assert not re.search(r"\bm\s*=", built.netlist)
+    assert f".subckt {name} {' '.join(built.ports)}" in built.netlist
+    for row in built.rows:
+        assert row.pattern.startswith(DUMMY) and row.pattern.endswith(DUMMY)
+    assert on_grid(built.cell)
+    assert {label.text for label in built.cell.labels} == set(built.ports)
+
+
+@pytest.mark.parametrize("name", sorted(n for n in NEW if n.startswith("current_mirror")))
+def test_mirror_row_holds_the_ratio_about_one_centre(name):
+    parameters = NEW[name][1]
+    row = current_mirror.build(name, parameters).row
+    core = row.pattern.strip(DUMMY)
+    assert core.count("B") == parameters.ratio * core.count("A") == parameters.ratio * parameters.fingers
+    positions = {letter: [i for i, each in enumerate(core) if each == letter] for letter in "AB"}
+    centre = {letter: sum(found) / len(found) for letter, found in positions.items()}
+    assert centre["A"] == centre["B"]
+
+
+def test_mirror_sets_are_those_the_issue_asks_for():
+    sets = current_mirror.PARAMETER_SETS
+    first = sets["current_mirror_1"]
+    assert first.flavour.startswith("nfet") and first.ratio == 4 and first.l >= 2
+    assert sets["current_mirror_2"].flavour.startswith("pfet")
+    assert sets["current_mirror_3"].ratio == 1
+
+
+@pytest.mark.parametrize("change, words", [
+    ({"ratio": 2.5}, "ratio = 2.5: must be a whole number"),
+    ({"ratio": 0}, "ratio = 0"),
+    ({"fingers": 1, "ratio": 3}, "output's 3 fingers cannot split evenly"),
+    ({"l": 0.1}, "L = 0.1 um"),
+    ({"flavour": "nokit_nfet"}, "flavour 'nokit_nfet'"),
+])
+def test_bad_mirror_stops_and_writes_nothing(tmp_path, monkeypatch, change, words):
+    name = "current_mirror_1"
+    parameters = replace(current_mirror.PARAMETER_SETS[name], **change)
+    builds_nothing(tmp_path, monkeypatch, current_mirror, name, parameters, f"{name}: .*{words}")
+
+
+def test_mirror_of_an_odd_ratio_splits_when_fingers_are_even():
+    assert current_mirror.unit_pattern(2, 3) == "BBBAABBB"
+
+
+@pytest.mark.parametrize("name", sorted(n for n in NEW if n.startswith("cascode_stack")))
+def test_cascode_devices_share_the_middle_node(name):
+    parameters = NEW[name][1]
+    lower, upper = cascode_stack.build(name, parameters).rows
+    active = [finger for finger in lower.fingers if finger.gate == "GL"]
+    assert {(finger.drain, finger.source) for finger in active} == {("MID", "S")}
+    assert len(active) == parameters.lower.fingers * parameters.m
+    active = [finger for finger in upper.fingers if finger.gate == "GU"]
+    assert {(finger.drain, finger.source) for finger in active} == {("D", "MID")}
+    assert len(active) == parameters.upper.fingers * parameters.m
+    assert (lower.width, lower.length) == (round(parameters.lower.w * 1000), round(parameters.lower.l * 1000))
+    assert (upper.width, upper.length) == (round(parameters.upper.w * 1000), round(parameters.upper.l * 1000))
+
+
+def test_cascode_sets_hold_both_types_and_their_own_sizes():
+    sets = cascode_stack.PARAMETER_SETS.values()
+    assert {each.lower.flavour[:4] for each in sets} == {"nfet", "pfet"}
+    assert all((each.lower.w, each.lower.l) != (each.upper.w, each.upper.l) for each in sets)
+
+
+@pytest.mark.parametrize("change, words", [
+    ({"upper": Device("pfet_01v8", w=2.0, l=0.5, fingers=4)}, "opposite types"),
+    ({"lower": Device("nfet_01v8", w=2.0, l=2.0, fingers=0)}, "lower fingers = 0"),
+    ({"upper": Device("nokit_nfet", w=2.0, l=0.5, fingers=4)}, "upper flavour 'nokit_nfet'"),
+    ({"m": 1.5}, "m = 1.5"),
+])
+def test_bad_cascode_stops_and_writes_nothing(tmp_path, monkeypatch, change, words):
+    name = "cascode_stack_1"
+    parameters = replace(cascode_stack.PARAMETER_SETS[name], **change)
+    builds_nothing(tmp_path, monkeypatch, cascode_stack, name, parameters, f"{name}: .*{words}")
+
+
+def ring_box(cell, inner, tap):
+    """The opening of the ring: the tap drawn in cell that the enclosed cell does not hold."""
+    own = list(inner.layers(tap)) if inner else []
+    strips = [rect for rect in cell.layers(tap) if rect not in own]
+    assert len(strips) == 4
+    bottom, top, left, right = strips
+    return bottom, top, left, right
+
+
+@pytest.mark.parametrize("name", sorted(RINGS))
+def test_ring_is_closed_and_clear_of_what_it_holds(name):
+    module, parameters = RINGS[name]
+    tap, contact = ("psd", "psc") if module is ptap_ring else ("nsd", "nsc")
+    inner = guard_ring.inner_primitive(parameters.inside).cell
+    cell = module.build(name, parameters).cell
+    bottom, top, left, right = ring_box(cell, inner, tap)
+
+    # the four sides meet: left and right run from the bottom strip to the top strip
+    assert bottom.x1 == top.x1 == left.x1 and bottom.x2 == top.x2 == right.x2
+    assert left.y1 == right.y1 == bottom.y2 and left.y2 == right.y2 == top.y1
+    opening = Rect(left.x2, bottom.y2, right.x1, top.y1)
+
+    # every side carries contacts, li and metal1
+    for strip in (bottom, top, left, right):
+        assert any(strip.x1 <= c.x1 and c.x2 <= strip.x2 and strip.y1 <= c.y1 and c.y2 <= strip.y2
+                   for c in cell.layers(contact))
+        assert strip in cell.layers("locali") and strip in cell.layers("metal1")
+
+    # the enclosed cell keeps the clearance on all four sides
+    least = inner.bbox().grow(R.RING_CLEARANCE)
+    assert opening.x1 <= least.x1 and opening.y1 <= least.y1
+    assert opening.x2 >= least.x2 and opening.y2 >= least.y2
+    if parameters.width is not None:
+        assert (opening.width, opening.height) == (round(parameters.width * 1000), round(parameters.height * 1000))
+    if module is nwell_ring:
+        well = cell.layers("nwell")[-1]
+        assert well.x1 < bottom.x1 and well.x2 > bottom.x2 and well.y1 < bottom.y1 and well.y2 > top.y2
+
+
+@pytest.mark.parametrize("kind", ["ptap", "ntap"])
+def test_ring_at_its_smallest_box_and_one_grid_under(kind):
+    least = smallest_side()
+    ring = draw_ring(Cell("probe"), Rect(0, 0, least, least), kind)
+    assert ring.box.width == least
+    with pytest.raises(LayoutError, match="needs for one contact"):
+        draw_ring(Cell("probe"), Rect(0, 0, least - R.GRID, least), kind)
+    with pytest.raises(LayoutError, match="needs for one contact"):
+        draw_ring(Cell("probe"), Rect(0, 0, least, least - R.GRID), kind)
+
+
+@pytest.mark.parametrize("change, words", [
+    ({"width": 0.2, "height": 0.2, "inside": None}, "needs for one contact"),
+    ({"width": 2.0, "height": 2.0}, "cannot hold"),
+    ({"width": 8.0, "height": None}, "needs both width and height"),
+    ({"width": None}, "needs both width and height"),
+    ({"width": None, "height": None, "inside": None}, "needs a box"),
+    ({"inside": "ptap_ring_2"}, "is a ring"),
+    ({"inside": "nokit_cell"}, "not a primitive cell"),
+    ({"contacts": 0}, "at least one row of contacts"),
+    ({"width": 8.0025}, "off the 0.005 um grid"),
+])
+def test_bad_ring_stops_and_writes_nothing(tmp_path, monkeypatch, change, words):
+    name = "ptap_ring_1"
+    parameters = replace(ptap_ring.PARAMETER_SETS[name], **change)
+    builds_nothing(tmp_path, monkeypatch, ptap_ring, name, parameters, f"{name}: .*{words}")
+
+
+def test_ring_box_one_grid_under_its_contents_stops(tmp_path, monkeypatch):
+    name = "ptap_ring_1"
+    parameters = ptap_ring.PARAMETER_SETS[name]
+    least = guard_ring.inner_primitive(parameters.inside).cell.bbox().grow(R.RING_CLEARANCE)
+    fits = replace(parameters, width=least.width / 1000, height=least.height / 1000)
+    ptap_ring.build(name, fits)
+    short = replace(fits, width=(least.width - R.GRID) / 1000)
+    builds_nothing(tmp_path, monkeypatch, ptap_ring, name, short, "cannot hold")
