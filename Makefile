@@ -27,6 +27,8 @@ layouts netlists: $(VENV)/ready
 
 benches: $(VENV)/ready
 	$(PYTHON) -m benches.pair
+	$(PYTHON) -m benches.mirror
+	$(PYTHON) -m benches.cascode
 
 # reads the GDS that 'make layouts' wrote
 check-centroid: $(VENV)/ready

@@ -3,24 +3,13 @@ from pathlib import Path
 import pytest
 
 from benches import pair as bench
-from rombic import ngspice, primitives
+from rombic import ngspice
+from tests.cases.benches import write_netlists
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "pair.sp"
 CELLS = list(bench.all_cells())
 PROBE = "common_centroid_pair_1"
-
-
-def write_netlists(folder, replace=None):
-    paths = []
-    for name, (module, parameters) in primitives.cells().items():
-        path = folder / f"{name}.spice"
-        if replace and name in replace:
-            path.write_text(replace[name])
-        else:
-            path.write_text(module.build(name, parameters)[1])
-        paths.append(path)
-    return paths
 
 
 def unequal_pair(name, fingers_a, fingers_b):

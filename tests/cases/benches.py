@@ -1,0 +1,22 @@
+"""Helpers the bench tests share: every cell's schematic netlist in a folder, some swapped for plain ones."""
+
+from rombic import ngspice, primitives
+
+
+def write_netlists(folder, replace=None):
+    """One .spice file per library cell, from the generators unless replace names the cell."""
+    paths = []
+    for name, (module, parameters) in primitives.cells().items():
+        path = folder / f"{name}.spice"
+        if replace and name in replace:
+            path.write_text(replace[name])
+        else:
+            path.write_text(module.build(name, parameters).netlist)
+        paths.append(path)
+    return paths
+
+
+def run_deck(text, folder, title, netlists, **options):
+    """Run a bench deck on the given netlists and return its log."""
+    deck = ngspice.with_header(text, title, includes=netlists, **options)
+    return ngspice.run(deck, folder / "run")

@@ -1,0 +1,91 @@
+from pathlib import Path
+
+import pytest
+
+from benches import cascode as bench
+from rombic import ngspice
+from tests.cases.benches import run_deck, write_netlists
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "cascode.sp"
+CELLS = list(bench.all_cells())
+PROBE = "cascode_stack_1"
+INDEX = CELLS.index(PROBE) + 1
+NODES = [f"gl{INDEX}a", f"gu{INDEX}a", f"d{INDEX}a", f"gl{INDEX}b", f"mid{INDEX}b"]
+
+# Tight tolerances for the second simulation: a 10 mV step at a drain of some 100 MOhm moves
+# its current by parts in a million, which the default tolerances would blur.
+TIGHT = ".options reltol=1e-9 abstol=1e-18 vntol=1e-12"
+
+
+def run_bench(folder, netlists, deck=None):
+    return run_deck(deck or DECK.read_text(), folder, "cascode bench, schematic cells", netlists)
+
+
+def bench_with_bias(folder, netlists):
+    """The bench as committed, with an operating point first that prints the probe's nodes."""
+    text = DECK.read_text().replace(
+        "ac lin 1 1k 1k", "op\n" + "".join(f"let v_{node} = v({node})\nprint v_{node}\n" for node in NODES) + "ac lin 1 1k 1k")
+    log = run_bench(folder, netlists, text)
+    bias = {node: ngspice.figures(log, f"v_{node}")[0] for node in NODES}
+    return ngspice.figures(log, "rout_ratio"), bias
+
+
+def resistance_by_steps(folder, netlists, ports, gates, drain_level):
+    """Output resistance from two operating points 20 mV apart at fixed gate voltages."""
+    deck = "\n".join([
+        "* second simulation",
+        TIGHT,
+        "VSUPPLY vdd 0 {vdd}",
+        f"X1 {ports} {PROBE}",
+        *(f"V{gate} {gate} 0 {level:.9g}" for gate, level in gates.items()),
+        f"VD drive 0 {drain_level:.9g}",
+        ".control",
+        f"dc VD {drain_level - 0.01:.9g} {drain_level + 0.01:.9g} 0.02",
+        "let rout = 0.02 / abs(i(vd)[1] - i(vd)[0])",
+        "print rout",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    return ngspice.figures(run_bench(folder, netlists, deck), "rout")[0]
+
+
+def test_committed_deck_is_the_generated_one():
+    assert DECK.read_text() == bench.deck(bench.all_cells())
+
+
+def test_deck_prints_one_figure_per_cell():
+    text = DECK.read_text()
+    assert text.count("print rout_ratio") == len(CELLS) == 3
+    for name in CELLS:
+        assert f" {name}\n" in text
+
+
+def test_bench_against_a_second_simulation(tmp_path):
+    # The bench finds the ratio by AC with servo-set gates. Here the probe's gates are fixed at
+    # the bench's own operating-point values, the stack's drain and then the lower device's
+    # drain are stepped by 20 mV, and each resistance is the voltage step over the current step.
+    netlists = write_netlists(tmp_path)
+    ratios, bias = bench_with_bias(tmp_path / "bench", netlists)
+    r_stack = resistance_by_steps(tmp_path / "stack", netlists, "drive gu mid gl 0 0",
+                                  {"gl": bias[f"gl{INDEX}a"], "gu": bias[f"gu{INDEX}a"]}, bias[f"d{INDEX}a"])
+    r_lower = resistance_by_steps(tmp_path / "lower", netlists, "drive 0 drive gl 0 0",
+                                  {"gl": bias[f"gl{INDEX}b"]}, bias[f"mid{INDEX}b"])
+    assert r_stack > 10 * r_lower > 0
+    assert ratios[INDEX - 1] == pytest.approx(r_stack / r_lower, rel=0.05)
+
+
+def test_missing_cell_fails(tmp_path):
+    netlists = [path for path in write_netlists(tmp_path) if path.stem != PROBE]
+    with pytest.raises(ngspice.SimulationError):
+        run_bench(tmp_path, netlists)
+
+
+@pytest.mark.parametrize("log, words", [
+    ("", "printed no rout_ratio"),
+    ("rout_ratio = -nan\n", "nan"),
+    ("rout_ratio = 12,5\n", "not a number"),
+])
+def test_garbled_output_fails(log, words):
+    with pytest.raises(ngspice.SimulationError, match=words):
+        ngspice.figures(log, "rout_ratio")

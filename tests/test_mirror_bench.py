@@ -1,0 +1,74 @@
+from pathlib import Path
+
+import pytest
+
+from benches import mirror as bench
+from rombic import ngspice
+from tests.cases.benches import run_deck, write_netlists
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "mirror.sp"
+CELLS = list(bench.all_cells())
+PROBE = "current_mirror_1"
+
+
+def plain_mirror(name, reference, output):
+    """The probe cell as a plain schematic: reference and output fingers of one size, counted apart."""
+    lines = [f".subckt {name} IN OUT S VSS"]
+    lines += [f"XR{index} IN IN S VSS sky130_fd_pr__nfet_01v8 w=2 l=2" for index in range(reference)]
+    lines += [f"XO{index} OUT IN S VSS sky130_fd_pr__nfet_01v8 w=2 l=2" for index in range(output)]
+    lines.append(f".ends {name}")
+    return "\n".join(lines) + "\n"
+
+
+def run_bench(folder, netlists):
+    return ngspice.figures(run_deck(DECK.read_text(), folder, "mirror bench, schematic cells", netlists),
+                           "ratio_error_pct")
+
+
+def test_committed_deck_is_the_generated_one():
+    assert DECK.read_text() == bench.deck(bench.all_cells())
+
+
+def test_deck_prints_one_figure_per_cell():
+    text = DECK.read_text()
+    assert text.count("print ratio_error_pct") == len(CELLS) == 3
+    for name in CELLS:
+        assert f" {name}\n" in text
+
+
+@pytest.mark.parametrize("output", [44, 36])
+def test_bench_arithmetic_against_the_hand_value(tmp_path, output):
+    # The probe is drawn 1:4 at 10 uA, so the bench expects 40 uA. With ten reference fingers
+    # and every finger at the same gate and drain voltage, each finger carries 1 uA, so 44
+    # output fingers give 44 uA and 36 give 36 uA: 10 % off, above and below.
+    netlists = write_netlists(tmp_path, {PROBE: plain_mirror(PROBE, 10, output)})
+    values = run_bench(tmp_path, netlists)
+    assert len(values) == len(CELLS)
+    probe = CELLS.index(PROBE)
+    assert values[probe] == pytest.approx(10, abs=0.01)
+    others = [value for index, value in enumerate(values) if index != probe]
+    assert max(others) < 0.01
+
+
+def test_drawn_cells_meet_the_limit_as_schematics(tmp_path):
+    # tt_room at 1.62 V on the schematic netlists; sign-off runs the extracted ones at every corner
+    values = run_bench(tmp_path, write_netlists(tmp_path))
+    assert len(values) == len(CELLS)
+    assert max(values) < 1
+
+
+def test_missing_cell_fails(tmp_path):
+    netlists = [path for path in write_netlists(tmp_path) if path.stem != PROBE]
+    with pytest.raises(ngspice.SimulationError):
+        run_bench(tmp_path, netlists)
+
+
+@pytest.mark.parametrize("log, words", [
+    ("", "printed no ratio_error_pct"),
+    ("ratio_error_pct = nan\n", "nan"),
+    ("ratio_error_pct = 0.1e\n", "not a number"),
+])
+def test_garbled_output_fails(log, words):
+    with pytest.raises(ngspice.SimulationError, match=words):
+        ngspice.figures(log, "ratio_error_pct")

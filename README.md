@@ -2,7 +2,7 @@
 
 RombicCells is a Python library of SKY130 layout primitives and the analog blocks made from them, for the switched-capacitor front end of a 1.8 V delta-sigma modulator that must still work at 1.62 V. Each primitive is a Jinja2 SPICE template and a Python generator that writes Magic Tcl. Magic draws the cell, and the machine's sign-off command judges layout and netlist together.
 
-The library so far holds the row engine, the two differential-pair primitives (`interdigitated_pair_1..3`, `common_centroid_pair_1..3`) and the centroid check, which reads the written GDS back and compares the centroids of each pair's devices. The sizing code holds the folded-cascode lecture's design example and the gm/Id tables of the kit's four 1.8 V transistor flavours at every corner of the specification, from which the first block, the first-integrator OTA, will be sized. The design is described in `doc/design.md`, and `doc/design_review.rst` records the design review and what covers each finding.
+The library so far holds the row engine, the two differential-pair primitives (`interdigitated_pair_1..3`, `common_centroid_pair_1..3`), the ratioed current mirrors (`current_mirror_1..3`), the cascode stacks (`cascode_stack_1..3`), the p-tap and n-well guard rings (`ptap_ring_1..3`, `nwell_ring_1..3`, each drawn around another primitive) and the centroid check, which reads the written GDS back and compares the centroids of each pair's devices. The sizing code holds the folded-cascode lecture's design example and the gm/Id tables of the kit's four 1.8 V transistor flavours at every corner of the specification, from which the first block, the first-integrator OTA, will be sized. The design is described in `doc/design.md`, and `doc/design_review.rst` records the design review and what covers each finding.
 
 ## Use
 
@@ -13,7 +13,7 @@ The library so far holds the row engine, the two differential-pair primitives (`
 | `make lut` | sweeps nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt at the 15 corners into `build/lut/` and prints a summary at L = 1 um |
 | `make layouts` | builds the cells only |
 | `make check-centroid` | reads each matched cell's GDS under `build/gds/` and checks its device centroids (run `make layouts` first) |
-| `make benches` | writes `benches/pair.sp` again from the pair parameter sets |
+| `make benches` | writes `benches/pair.sp`, `benches/mirror.sp` and `benches/cascode.sp` again from the parameter sets |
 
 Each target installs what it needs into a local virtual environment (`.venv`, from `requirements.txt`) on first use. CI runs `.ci/run`, which checks the tools, runs `make test`, builds the gm/Id tables and every cell from source, runs the centroid check and the sign-off, and prints the pending list.
 

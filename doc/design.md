@@ -2,7 +2,7 @@
 
 ## Transistor rows
 
-Every matched primitive is drawn by one row engine (`rombic/row.py`). A pattern string names one gate per letter, for example `DABBAD` for a common-centroid pair or `DAABBAABBD` for an interdigitated one. The two devices of a row share their source, so a change of device along the row falls on a source column and two fingers of one device meet on their drain. This is why the interdigitated pair alternates in runs of two fingers (`AABB`) and why `ABAB` is refused. End dummies (`D`) have their gate on the rail and both diffusions on the net of the column they share, which makes them shorted dummies in the layout and in the netlist alike.
+Every matched primitive is drawn by one row engine (`rombic/row.py`). A pattern string names one gate per letter, for example `DABBAD` for a common-centroid pair or `DAABBAABBD` for an interdigitated one. The two devices of a row share their source, so a change of device along the row falls on a source column and two fingers of one device meet on their drain. Sources take every other diffusion column, the even ones where that works and otherwise the odd ones, so a run of one device between two changes must hold an even number of fingers. This is why the interdigitated pair alternates in runs of two fingers (`AABB`), why `ABAB` is refused, and why a 1:4 mirror can be drawn as `BBBBAABBBB`. Letters whose gates are on one net share one gate bus, as the reference and output of a mirror do. End dummies (`D`) have their gate on the rail and both diffusions on the net of the column they share, which makes them shorted dummies in the layout and in the netlist alike.
 
 The row is drawn bottom to top as follows.
 
@@ -15,7 +15,7 @@ The row is drawn bottom to top as follows.
 | upper gate bus | poly, locali | gates of the first device, brought out on locali to a metal1 pad past the row end |
 | tracks | metal2 | one track per source or drain net, joined to its straps by via1 |
 
-The contacted poly pitch is L + 0.28 um (licon.1 and twice licon.11). PMOS rows sit in one n-well that encloses the diffusion and the n-tap by 0.18 um. The template (`pair.spice.j2`) writes one kit device per drawn finger from the engine's own finger list, so the schematic cannot drift from the layout, and no subcircuit of ours carries a multiplier.
+The contacted poly pitch is L + 0.28 um (licon.1 and twice licon.11). PMOS rows sit in one n-well that encloses the diffusion and the n-tap by 0.18 um. Each template (`pair.spice.j2` and the others, through the shared `devices.spice.j2` macro) writes one kit device per drawn finger from the engine's own finger list, so the schematic cannot drift from the layout, and no subcircuit of ours carries a multiplier.
 
 ## Pair cells
 
@@ -31,6 +31,55 @@ The contacted poly pitch is L + 0.28 um (licon.1 and twice licon.11). PMOS rows 
 The first set of each kind is close to the OTA's input pair. The pair bench (`benches/pair.sp`, written by `benches/pair.py`) holds each cell's source at AC ground, sets the tail to twice the design current and drives both gates with the same signal, so each drain's AC current is the gm of its half. Its arithmetic was checked on schematic pairs whose halves differ only in finger count (10 and 11), where the hand value is 1 / 10.5 = 9.524 % in either order (`tests/test_pair_bench.py`).
 
 On the extracted netlists the worst mismatch is 0.495 % (interdigitated_pair_2 at ff_cold, `signoff run signoff/primitives.toml`). That cell has a single contact in each 0.5 um column, so each source column reaches the port through about 430 ohms. An operating point added to signoff's tt_room run of the pair bench shows the two halves of the extracted cell carrying 4.994 and 5.006 uA, and the source network that Magic's resistance extraction builds differs between them (one dummy's source node joins the port through 152 ohms, while the other dummy's two nodes join it through 233 and 433 ohms).
+
+## Current mirrors
+
+A mirror is one row of the engine: the reference (`A`, diode-connected) in the middle and the output (`B`) split evenly on both sides of it, so the two centroids coincide along the row and the ratio is a count of equal fingers. Both devices have their gate on `IN`, so there is one gate bus, and `tie_gate_to_track` joins its pad to the metal2 track of the reference's drain (`IN`) with a via1, which makes the diode connection. The ports are `IN OUT S` and the rail. The ratio must be a whole number and the output's finger count (fingers times ratio) must be even; otherwise the build stops with a message naming the parameter and writes nothing.
+
+| Cell | Device | W per finger (um) | L (um) | Reference fingers | Ratio | Pattern | Reference current (uA) |
+|---|---|---|---|---|---|---|---|
+| current_mirror_1 | nfet_01v8 | 2 | 2 | 2 | 1:4 | DBBBBAABBBBD | 10 |
+| current_mirror_2 | pfet_01v8 | 4 | 1 | 2 | 1:2 | DBBAABBD | 20 |
+| current_mirror_3 | nfet_01v8 | 1 | 0.5 | 2 | 1:1 | DBAABD | 5 |
+
+The first set has the long channel of the OTA's current sinks. The centroid check is not run on mirrors, because it tells devices apart by their gate nets, and both devices of a mirror share one.
+
+The mirror bench (`benches/mirror.sp`, written by `benches/mirror.py`) drives each cell's reference current into `IN` (out of it, for PMOS) and holds `OUT` at the voltage of `IN` through a unity-gain copy and a 0 V ammeter, so both sides see the same gate and drain voltages. It prints `ratio_error_pct = 100 |Iout / (ratio Iref) - 1|` once per cell. Its arithmetic was checked on a schematic mirror with ten reference fingers and 44 or 36 output fingers against the expected 40, where the hand value is 10 % in both directions (`tests/test_mirror_bench.py`).
+
+In `signoff run signoff/primitives.toml` on the commit that added this section, on the extracted netlists, the errors are 0.033, 0.326 and 0.0034 % at tt_room for the three cells, and the worst is 0.373 % (current_mirror_2 at ff_cold) against the limit of 1 %. The PMOS cell is the worst at all three corners. Its extracted netlist from that run joins the source contact columns to the `S` port through resistances between 46 and 132 ohms, and at 10 uA a finger such differences are a few tenths of a millivolt of gate drive, the size of the error seen. This was read from the netlist and not simulated apart.
+
+## Cascode stacks
+
+A cascode stack is two rows of the engine, the lower device on the rail and the upper device above it, each with its own flavour, W, L and fingers. The upper row is drawn apart and placed one metal1 space above the lower row's highest shape. The middle node `MID` is the lower row's drain track and the upper row's source track, joined on metal2 past the right end of both rows. A metal1 bar left of both rows joins the two tap rails, and in PMOS stacks one n-well covers both rows. The ports are `D GU MID GL S` and the rail. Both devices must be of one type, or the build stops.
+
+| Cell | Lower device, W/L (um), fingers | Upper device, W/L (um), fingers | Design current (uA) |
+|---|---|---|---|
+| cascode_stack_1 | nfet_01v8, 2/2, 4 | nfet_01v8, 2/0.5, 4 | 40 |
+| cascode_stack_2 | pfet_01v8, 4/2, 4 | pfet_01v8, 4/0.5, 4 | 10 |
+| cascode_stack_3 | nfet_01v8, 1/1, 2 | nfet_01v8_lvt, 1/0.5, 2 | 10 |
+
+The PMOS set was first drawn with two upper fingers at 40 uA. In the bench at 1.62 V its servo then drove the upper gate to -0.11 V at tt_room and -0.17 V at ff_cold, below ground, which no bias circuit on the chip can give. With four upper fingers at 10 uA the gates of the PMOS set sit between 0.002 and 0.49 V at the three corners (schematic runs of the cascode bench with an operating point added, made while choosing the size).
+
+The cascode bench (`benches/cascode.sp`, written by `benches/cascode.py`) runs two copies of each cell. In the first, an ideal source sets the design current into `D` with a 1 A AC drive, a slow servo on `GL` holds `D` 0.8 V from the rail and one on `GU` holds `MID` 0.4 V from the rail. Each servo reaches its gate through 1 GOhm with 1 F to ground, so both gates are at AC ground at 1 kHz and v(D) is the output resistance. In the second copy the upper device is off and its drain is joined to `MID`, so the lower device alone takes the same current and drive, with its gate servo holding `MID` at the first copy's middle voltage. The bench prints `rout_ratio = |v(D)| / |v(MID)|` at 1 kHz once per cell. It was compared with a second simulation on the schematic `cascode_stack_1` at tt_room, with both gates fixed at the bench's own operating-point values and each drain stepped by 20 mV: the stepped resistances give 77.98 against the bench's 77.88 (`tests/test_cascode_bench.py` holds them within 5 %).
+
+In `signoff run signoff/primitives.toml` on the commit that added this section, on the extracted netlists, the ratios are 77.5, 110.5 and 76.3 at tt_room, and the least is 67.5 (cascode_stack_1 at ss_hot), against the stretch row's least of 10.
+
+## Guard rings
+
+A guard ring (`rombic/ring.py`) is a closed ring of tap with contacts, li and metal1 on all four sides, drawn around a box that is its inner edge. The bottom and top sides run the full width and the left and right sides sit between them; the contact bands stop a contact space short of the corners, so the arrays of the four sides never come closer than licon.2 and ct.2 allow. The ring is 0.41 um wide with one row of contacts and 0.77 um with two. A p-tap ring (`psd`) is tied to VSS; an n-well ring (`nsd`) is tied to VDD and sits in an n-well that covers the ring and all it encloses, 0.18 um past the tap.
+
+A ring is given a box (width and height in um), a primitive cell to draw inside, or both. The enclosed cell keeps 0.34 um to the ring's inner edge on every side (the widest of difftap.3, difftap.9, li.3 and m1.2, `RING_CLEARANCE`). A given box is centred on the cell, and a box smaller than the cell and that clearance stops the build with both sizes in the message. A box with a side under 0.31 um, which cannot hold one contact between the corners, stops it too, and so do a width without a height, a ring inside a ring and an unknown cell. Where the enclosed cell's rail is the ring's net, a metal1 strip joins the rail to the ring's left side, and the cell keeps the enclosed cell's ports.
+
+| Cell | Kind | Box (um) | Encloses | Contact rows |
+|---|---|---|---|---|
+| ptap_ring_1 | p-tap | 8 x 7 | current_mirror_3 | 1 |
+| ptap_ring_2 | p-tap | fitted | current_mirror_1 | 1 |
+| ptap_ring_3 | p-tap | fitted | cascode_stack_1 | 2 |
+| nwell_ring_1 | n-well | 14 x 8 | interdigitated_pair_3 | 2 |
+| nwell_ring_2 | n-well | fitted | current_mirror_2 | 1 |
+| nwell_ring_3 | n-well | fitted | cascode_stack_2 | 1 |
+
+Every set encloses a primitive. A ring around an empty box has no device, and the sign-off's lvs check fails such a cell: a 5 x 5 um bare p-tap ring, run through `signoff run ... --only lvs` while this section was written, failed with 'the schematic holds no device'. So the empty-box form is built only by the tests (`tests/test_primitives.py`). No bench measures the rings; the sign-off's spec check lists them as cells that no bench measured.
 
 ## Centroid check
 
