@@ -202,3 +202,19 @@ def test_ring_box_one_grid_under_its_contents_stops(tmp_path, monkeypatch):
     ptap_ring.build(name, fits)
     short = replace(fits, width=(least.width - R.GRID) / 1000)
     builds_nothing(tmp_path, monkeypatch, ptap_ring, name, short, "cannot hold")
+
+
+@pytest.mark.parametrize("name", ["current_mirror_1", "current_mirror_2", "cascode_stack_1", "cascode_stack_2"])
+def test_m_repeats_the_unit(name):
+    module, parameters = NEW[name]
+    single = module.build(name, parameters)
+    double = module.build(name, replace(parameters, m=2))
+    for one, two in zip(single.rows, double.rows):
+        core_one, core_two = one.pattern.strip(DUMMY), two.pattern.strip(DUMMY)
+        assert core_two == core_one * 2
+    assert len(instances(double.netlist)) == sum(len(row.pattern) for row in double.rows)
+    assert on_grid(double.cell)
+    if module is current_mirror:
+        core = double.row.pattern.strip(DUMMY)
+        positions = {letter: [i for i, each in enumerate(core) if each == letter] for letter in "AB"}
+        assert sum(positions["A"]) / len(positions["A"]) == sum(positions["B"]) / len(positions["B"])
