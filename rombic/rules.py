@@ -89,7 +89,7 @@ GDS_LABELS = {
 }
 
 # Guard ring: space kept between the ring's tap and every shape it encloses. The widest of
-# difftap.3 (tap to diffusion), difftap.9 (tap to n-well), li.3 and m1.2 sets it.
+# difftap.3 (tap to diffusion), difftap.9 (n+ diffusion to n-well), li.3 and m1.2 sets it.
 RING_CLEARANCE = max(DIFF_SPACE, NDIFF_NWELL_SPACE, LI_SPACE, M1_SPACE)
 
 # Transistor lengths the kit's models bin
