@@ -1,8 +1,8 @@
 """Writes benches/cascode.sp from the cascode parameter sets, so each cell is measured at its design current."""
 
 import sys
-from pathlib import Path
 
+from benches.deck import assemble, write_beside
 from rombic.primitives import cascode_stack
 from rombic.row import FLAVOURS
 
@@ -68,20 +68,15 @@ def cell_lines(index, name, parameters):
     return lines
 
 
+def measure(index, name, parameters):
+    return [
+        f"let rout_ratio = real(mag(v(d{index}a)) / mag(v(mid{index}b)))",
+        "print rout_ratio",
+    ]
+
+
 def deck(cells):
-    lines = [HEADER.rstrip("\n")]
-    for index, (name, parameters) in enumerate(cells.items(), start=1):
-        lines.append("")
-        lines += cell_lines(index, name, parameters)
-    lines += ["", ".control", "ac lin 1 1k 1k"]
-    for index, name in enumerate(cells, start=1):
-        lines += [
-            f"* {name}",
-            f"let rout_ratio = real(mag(v(d{index}a)) / mag(v(mid{index}b)))",
-            "print rout_ratio",
-        ]
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    return assemble(HEADER, cells, cell_lines, "ac lin 1 1k 1k", measure)
 
 
 def all_cells():
@@ -89,9 +84,7 @@ def all_cells():
 
 
 def main():
-    target = Path(__file__).with_suffix(".sp")
-    target.write_text(deck(all_cells()))
-    return 0
+    return write_beside(__file__, deck(all_cells()))
 
 
 if __name__ == "__main__":

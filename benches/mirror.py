@@ -1,8 +1,8 @@
 """Writes benches/mirror.sp from the mirror parameter sets, so each cell is measured at its design current."""
 
 import sys
-from pathlib import Path
 
+from benches.deck import assemble, write_beside
 from rombic.primitives import current_mirror
 from rombic.row import FLAVOURS
 
@@ -34,21 +34,16 @@ def cell_lines(index, name, parameters):
     return lines
 
 
+def measure(index, name, parameters):
+    wanted = parameters.ratio * parameters.current * 1e-6
+    return [
+        f"let ratio_error_pct = 100 * abs(i(vout{index}) / {wanted:g} - 1)",
+        "print ratio_error_pct",
+    ]
+
+
 def deck(cells):
-    lines = [HEADER.rstrip("\n")]
-    for index, (name, parameters) in enumerate(cells.items(), start=1):
-        lines.append("")
-        lines += cell_lines(index, name, parameters)
-    lines += ["", ".control", "op"]
-    for index, (name, parameters) in enumerate(cells.items(), start=1):
-        wanted = parameters.ratio * parameters.current * 1e-6
-        lines += [
-            f"* {name}",
-            f"let ratio_error_pct = 100 * abs(i(vout{index}) / {wanted:g} - 1)",
-            "print ratio_error_pct",
-        ]
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    return assemble(HEADER, cells, cell_lines, "op", measure)
 
 
 def all_cells():
@@ -56,9 +51,7 @@ def all_cells():
 
 
 def main():
-    target = Path(__file__).with_suffix(".sp")
-    target.write_text(deck(all_cells()))
-    return 0
+    return write_beside(__file__, deck(all_cells()))
 
 
 if __name__ == "__main__":

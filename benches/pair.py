@@ -1,8 +1,8 @@
 """Writes benches/pair.sp from the pair parameter sets, so each cell is measured at its design current."""
 
 import sys
-from pathlib import Path
 
+from benches.deck import assemble, write_beside
 from rombic.primitives import common_centroid_pair, interdigitated_pair
 from rombic.row import FLAVOURS
 
@@ -43,22 +43,17 @@ def cell_lines(index, name, parameters):
     return lines
 
 
+def measure(index, name, parameters):
+    return [
+        f"let gm_a = mag(i(vda{index}))",
+        f"let gm_b = mag(i(vdb{index}))",
+        "let gm_mismatch_pct = real(100 * abs(gm_a - gm_b) / (0.5 * (gm_a + gm_b)))",
+        "print gm_mismatch_pct",
+    ]
+
+
 def deck(cells):
-    lines = [HEADER.rstrip("\n")]
-    for index, (name, parameters) in enumerate(cells.items(), start=1):
-        lines.append("")
-        lines += cell_lines(index, name, parameters)
-    lines += ["", ".control", "ac lin 1 1k 1k"]
-    for index, name in enumerate(cells, start=1):
-        lines += [
-            f"* {name}",
-            f"let gm_a = mag(i(vda{index}))",
-            f"let gm_b = mag(i(vdb{index}))",
-            "let gm_mismatch_pct = real(100 * abs(gm_a - gm_b) / (0.5 * (gm_a + gm_b)))",
-            "print gm_mismatch_pct",
-        ]
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    return assemble(HEADER, cells, cell_lines, "ac lin 1 1k 1k", measure)
 
 
 def all_cells():
@@ -69,9 +64,7 @@ def all_cells():
 
 
 def main():
-    target = Path(__file__).with_suffix(".sp")
-    target.write_text(deck(all_cells()))
-    return 0
+    return write_beside(__file__, deck(all_cells()))
 
 
 if __name__ == "__main__":

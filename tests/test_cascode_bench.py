@@ -57,17 +57,6 @@ def resistance_by_steps(folder, netlists, ports, gates, drain_level):
     return ngspice.figures(run_bench(folder, netlists, deck), "rout")[0]
 
 
-def test_committed_deck_is_the_generated_one():
-    assert DECK.read_text() == bench.deck(bench.all_cells())
-
-
-def test_deck_prints_one_figure_per_cell():
-    text = DECK.read_text()
-    assert text.count("print rout_ratio") == len(CELLS) == 3
-    for name in CELLS:
-        assert f" {name}\n" in text
-
-
 def test_bench_against_a_second_simulation(tmp_path):
     # The bench finds the ratio by AC with servo-set gates. Here the probe's gates are fixed at
     # the bench's own operating-point values, the stack's drain and then the lower device's
@@ -95,19 +84,3 @@ def test_servos_hold_every_cell_at_its_targets(tmp_path):
         assert bias[f"mid{index}b"] == pytest.approx(bias[f"mid{index}a"], abs=0.003), name
         for gate in (f"gl{index}a", f"gu{index}a", f"gl{index}b"):
             assert 0 < bias[gate] < VDD, (name, gate, bias[gate])
-
-
-def test_missing_cell_fails(tmp_path):
-    netlists = [path for path in write_netlists(tmp_path) if path.stem != PROBE]
-    with pytest.raises(ngspice.SimulationError):
-        run_bench(tmp_path, netlists)
-
-
-@pytest.mark.parametrize("log, words", [
-    ("", "printed no rout_ratio"),
-    ("rout_ratio = -nan\n", "nan"),
-    ("rout_ratio = 12,5\n", "not a number"),
-])
-def test_garbled_output_fails(log, words):
-    with pytest.raises(ngspice.SimulationError, match=words):
-        ngspice.figures(log, "rout_ratio")

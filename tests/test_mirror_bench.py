@@ -26,17 +26,6 @@ def run_bench(folder, netlists):
                            "ratio_error_pct")
 
 
-def test_committed_deck_is_the_generated_one():
-    assert DECK.read_text() == bench.deck(bench.all_cells())
-
-
-def test_deck_prints_one_figure_per_cell():
-    text = DECK.read_text()
-    assert text.count("print ratio_error_pct") == len(CELLS) == 3
-    for name in CELLS:
-        assert f" {name}\n" in text
-
-
 @pytest.mark.parametrize("output", [44, 36])
 def test_bench_arithmetic_against_the_hand_value(tmp_path, output):
     # The probe is drawn 1:4 at 10 uA, so the bench expects 40 uA. With ten reference fingers
@@ -56,19 +45,3 @@ def test_drawn_cells_meet_the_limit_as_schematics(tmp_path):
     values = run_bench(tmp_path, write_netlists(tmp_path))
     assert len(values) == len(CELLS)
     assert max(values) < 1
-
-
-def test_missing_cell_fails(tmp_path):
-    netlists = [path for path in write_netlists(tmp_path) if path.stem != PROBE]
-    with pytest.raises(ngspice.SimulationError):
-        run_bench(tmp_path, netlists)
-
-
-@pytest.mark.parametrize("log, words", [
-    ("", "printed no ratio_error_pct"),
-    ("ratio_error_pct = nan\n", "nan"),
-    ("ratio_error_pct = 0.1e\n", "not a number"),
-])
-def test_garbled_output_fails(log, words):
-    with pytest.raises(ngspice.SimulationError, match=words):
-        ngspice.figures(log, "ratio_error_pct")

@@ -39,3 +39,7 @@ def test_missing_kit_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     with pytest.raises(kit.KitError, match="the kit has no"):
         ngspice.header()
+
+
+def test_figures_keep_their_order():
+    assert ngspice.figures("x = 2\nratio = 0.5\nratio = 0.25\n", "ratio") == [0.5, 0.25]

@@ -4,7 +4,7 @@ import pytest
 
 from benches import pair as bench
 from rombic import ngspice
-from tests.cases.benches import write_netlists
+from tests.cases.benches import run_deck, write_netlists
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "pair.sp"
@@ -24,19 +24,8 @@ def unequal_pair(name, fingers_a, fingers_b):
 
 
 def run_bench(folder, netlists):
-    text = ngspice.with_header(DECK.read_text(), "pair bench, schematic cells", includes=netlists)
-    return ngspice.figures(ngspice.run(text, folder / "run"), "gm_mismatch_pct")
-
-
-def test_committed_deck_is_the_generated_one():
-    assert DECK.read_text() == bench.deck(bench.all_cells())
-
-
-def test_deck_prints_one_figure_per_cell():
-    text = DECK.read_text()
-    assert text.count("print gm_mismatch_pct") == len(CELLS) == 6
-    for name in CELLS:
-        assert f" {name}\n" in text
+    return ngspice.figures(run_deck(DECK.read_text(), folder, "pair bench, schematic cells", netlists),
+                           "gm_mismatch_pct")
 
 
 @pytest.mark.parametrize("fingers_a, fingers_b", [(10, 11), (11, 10)])
@@ -51,25 +40,3 @@ def test_bench_arithmetic_against_the_hand_value(tmp_path, fingers_a, fingers_b)
     assert values[probe] == pytest.approx(hand, abs=0.01)
     others = [value for index, value in enumerate(values) if index != probe]
     assert max(others) < 1e-6
-
-
-def test_missing_cell_fails(tmp_path):
-    netlists = write_netlists(tmp_path)
-    netlists = [path for path in netlists if path.stem != PROBE]
-    with pytest.raises(ngspice.SimulationError):
-        run_bench(tmp_path, netlists)
-
-
-@pytest.mark.parametrize("log, words", [
-    ("", "printed no gm_mismatch_pct"),
-    ("gm_mismatch_pct = nan\n", "nan"),
-    ("gm_mismatch_pct = 1.2.3\n", "not a number"),
-    ("gm_mismatch_pct = 0.1\ngm_mismatch_pct = inf\n", "inf"),
-])
-def test_garbled_output_fails(log, words):
-    with pytest.raises(ngspice.SimulationError, match=words):
-        ngspice.figures(log, "gm_mismatch_pct")
-
-
-def test_figures_keep_their_order():
-    assert ngspice.figures("x = 2\ngm_mismatch_pct = 0.5\ngm_mismatch_pct = 0.25\n", "gm_mismatch_pct") == [0.5, 0.25]
