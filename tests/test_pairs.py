@@ -1,43 +1,30 @@
-import re
 from dataclasses import replace
 
 import pytest
 
 from rombic import build, primitives
 from rombic.primitives import common_centroid_pair, interdigitated_pair
-from rombic.row import DUMMY, LayoutError
+from rombic.row import LayoutError
+from tests.cases.cells import centres
 
 ALL = {name: entry for name, entry in primitives.cells().items()
        if entry[0] in (interdigitated_pair, common_centroid_pair)}
 
 
-def instances(netlist):
-    return [line.split() for line in netlist.splitlines() if line.startswith("XM")]
-
-
 @pytest.mark.parametrize("name", sorted(ALL))
-def test_netlist_is_the_drawn_row(name):
+def test_halves_hold_their_fingers(name):
     module, parameters = ALL[name]
-    built = module.build(name, parameters)
-    cell, netlist, row = built.cell, built.netlist, built.row
-    lines = instances(netlist)
-    assert len(lines) == len(row.pattern)
-    for line, finger in zip(lines, row.fingers):
-        assert line[1:5] == [finger.drain, finger.gate, finger.source, finger.body]
-        assert line[5] == row.model
-    assert not re.search(r"\bm\s*=", netlist)
-
+    row = module.build(name, parameters).row
     per_device = parameters.fingers * parameters.m
     assert row.pattern.count("A") == row.pattern.count("B") == per_device
-    assert row.pattern.startswith(DUMMY) and row.pattern.endswith(DUMMY)
 
 
 def test_common_centroid_pattern_is_symmetric():
     for fingers in (2, 4, 8):
         core = common_centroid_pair.unit_pattern(fingers)
         assert core == core[::-1]
-        positions = {letter: [i for i, each in enumerate(core) if each == letter] for letter in "AB"}
-        assert sum(positions["A"]) == sum(positions["B"])
+        centre = centres(core)
+        assert centre["A"] == centre["B"]
 
 
 def test_interdigitated_pattern_alternates_in_pairs():

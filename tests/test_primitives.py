@@ -10,15 +10,12 @@ from rombic.primitives.cascode_stack import Device
 from rombic.ring import draw_ring, smallest_side
 from rombic.row import DUMMY, LayoutError
 from rombic.tcl import Cell, Rect
+from tests.cases.cells import centres, instances
 
 ALL = primitives.cells()
 NEW = {name: entry for name, entry in ALL.items()
        if entry[0] in (current_mirror, cascode_stack, ptap_ring, nwell_ring)}
 RINGS = {name: entry for name, entry in NEW.items() if entry[0] in (ptap_ring, nwell_ring)}
-
-
-def instances(netlist):
-    return [line.split() for line in netlist.splitlines() if line.startswith("XM")]
 
 
 def on_grid(cell):
@@ -41,9 +38,9 @@ def test_library_holds_every_set():
         assert [name for name in NEW if name.startswith(kind)] == [f"{kind}_{index}" for index in (1, 2, 3)]
 
 
-@pytest.mark.parametrize("name", sorted(NEW))
+@pytest.mark.parametrize("name", sorted(ALL))
 def test_netlist_is_the_drawn_rows(name):
-    module, parameters = NEW[name]
+    module, parameters = ALL[name]
     built = module.build(name, parameters)
     fingers = [finger for row in built.rows for finger in row.fingers]
     models = [row.model for row in built.rows for _ in row.fingers]
@@ -65,8 +62,7 @@ def test_mirror_row_holds_the_ratio_about_one_centre(name):
     row = current_mirror.build(name, parameters).row
     core = row.pattern.strip(DUMMY)
     assert core.count("B") == parameters.ratio * core.count("A") == parameters.ratio * parameters.fingers
-    positions = {letter: [i for i, each in enumerate(core) if each == letter] for letter in "AB"}
-    centre = {letter: sum(found) / len(found) for letter, found in positions.items()}
+    centre = centres(core)
     assert centre["A"] == centre["B"]
 
 
@@ -215,6 +211,5 @@ def test_m_repeats_the_unit(name):
     assert len(instances(double.netlist)) == sum(len(row.pattern) for row in double.rows)
     assert on_grid(double.cell)
     if module is current_mirror:
-        core = double.row.pattern.strip(DUMMY)
-        positions = {letter: [i for i, each in enumerate(core) if each == letter] for letter in "AB"}
-        assert sum(positions["A"]) / len(positions["A"]) == sum(positions["B"]) / len(positions["B"])
+        centre = centres(double.row.pattern.strip(DUMMY))
+        assert centre["A"] == centre["B"]

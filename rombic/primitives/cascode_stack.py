@@ -65,11 +65,11 @@ def draw_device(cell, device, parameters, drain, gate, source):
                     drains={"A": drain}, gates={"A": gate}, source=source, labels=False)
 
 
-def place_upper(cell, lower_cell, device, parameters):
+def place_upper(cell, device, parameters):
     """Draw the upper row apart and set it one metal1 space above the lower row's highest shape."""
     upper_cell = Cell(cell.name)
     upper = draw_device(upper_cell, device, parameters, drain="D", gate="GU", source="MID")
-    dy = lower_cell.bbox().y2 + R.M1_SPACE - upper_cell.bbox().y1
+    dy = cell.bbox().y2 + R.M1_SPACE - upper_cell.bbox().y1
     cell.place(upper_cell, 0, dy, labels=False)
     return upper.shift(0, dy)
 
@@ -106,7 +106,7 @@ def build(name, parameters):
 
     # place the lower row on the rail, then the upper row above it
     lower = draw_device(cell, parameters.lower, parameters, drain="MID", gate="GL", source="S")
-    upper = place_upper(cell, Cell(name, list(cell.shapes)), parameters.upper, parameters)
+    upper = place_upper(cell, parameters.upper, parameters)
 
     # join the middle node, tie the rails, merge the wells
     join_middle(cell, lower, upper)

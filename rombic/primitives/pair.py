@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass
 
-from rombic.primitives.base import Primitive, nanometres
+from rombic.primitives.base import Primitive, check_count, nanometres
 from rombic.primitives.template import render
 from rombic.row import DUMMY, LayoutError, draw_row
 from rombic.tcl import Cell
@@ -28,10 +28,8 @@ def check_counts(parameters):
     if not isinstance(parameters.fingers, int) or parameters.fingers < 2 or parameters.fingers % 2:
         raise LayoutError(f"fingers = {parameters.fingers}: a pair sharing its source needs an even "
                           f"number of fingers per device, at least 2")
-    if not isinstance(parameters.m, int) or parameters.m < 1:
-        raise LayoutError(f"m = {parameters.m}: the unit must be drawn at least once")
-    if not isinstance(parameters.dummies, int) or parameters.dummies < 0:
-        raise LayoutError(f"dummies = {parameters.dummies} is not a count")
+    check_count("m", parameters.m)
+    check_count("dummies", parameters.dummies, least=0)
 
 
 def ports(flavour_rail):
