@@ -10,6 +10,9 @@ from rombic import kit
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
+# the kit's own set-up (BSIM compatibility, no model check while loading), and one thread
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
 
 class SimulationError(RuntimeError):
     pass
@@ -48,7 +51,7 @@ def run(deck_text, run_dir, timeout_count=600):
     deck.write_text(deck_text)
 
     # ngspice starts two OpenMP threads whatever OMP_NUM_THREADS says
-    (run_dir / ".spiceinit").write_text("set num_threads=1\n")
+    (run_dir / ".spiceinit").write_text(SPICEINIT)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, capture_output=True, text=True,
                             stdin=subprocess.DEVNULL, env=environment, timeout=timeout_count)

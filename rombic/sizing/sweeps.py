@@ -39,8 +39,6 @@ SAVED = ("id", "gm", "gds", "gmbs", "vth", "vdsat", "cgg", "cgd", "cdd", "capbd"
 
 TIMEOUT = 600
 
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
-
 
 class SweepError(RuntimeError):
     pass
@@ -147,7 +145,7 @@ def simulate(deck_text, run_dir, timeout=TIMEOUT):
     # The kit's own set-up (BSIM compatibility, no model check while loading), and one thread:
     # ngspice starts two OpenMP threads unless told, whatever OMP_NUM_THREADS says, and their
     # spinning slowed two runs sharing two cores by ten times or more.
-    (run_dir / ".spiceinit").write_text(SPICEINIT)
+    (run_dir / ".spiceinit").write_text(ngspice.SPICEINIT)
     NGspiceSimulator.set_compatibility_mode("hsa")
 
     try:
