@@ -1,12 +1,8 @@
-from pathlib import Path
-
 import pytest
 
 from benches import cascode, mirror, pair
 from rombic import ngspice
-from tests.cases.benches import run_deck, write_netlists
-
-ROOT = Path(__file__).resolve().parent.parent
+from tests.cases.benches import deck_text, run_deck, write_netlists
 
 # generator, figure it prints, cells it measures, and the cell left out in the missing-cell case
 BENCHES = {
@@ -16,20 +12,16 @@ BENCHES = {
 }
 
 
-def deck_path(bench):
-    return ROOT / "benches" / f"{bench}.sp"
-
-
 @pytest.mark.parametrize("bench", sorted(BENCHES))
 def test_committed_deck_is_the_generated_one(bench):
     generator = BENCHES[bench][0]
-    assert deck_path(bench).read_text() == generator.deck(generator.all_cells())
+    assert deck_text(bench) == generator.deck(generator.all_cells())
 
 
 @pytest.mark.parametrize("bench", sorted(BENCHES))
 def test_deck_prints_one_figure_per_cell(bench):
     generator, figure, count, _ = BENCHES[bench]
-    text = deck_path(bench).read_text()
+    text = deck_text(bench)
     cells = list(generator.all_cells())
     assert text.count(f"print {figure}") == len(cells) == count
     for name in cells:
@@ -41,7 +33,7 @@ def test_missing_cell_fails(tmp_path, bench):
     left_out = BENCHES[bench][3]
     netlists = [path for path in write_netlists(tmp_path) if path.stem != left_out]
     with pytest.raises(ngspice.SimulationError):
-        run_deck(deck_path(bench).read_text(), tmp_path, f"{bench} bench without {left_out}", netlists)
+        run_deck(deck_text(bench), tmp_path, f"{bench} bench without {left_out}", netlists)
 
 
 @pytest.mark.parametrize("bench", sorted(BENCHES))

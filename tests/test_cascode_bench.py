@@ -1,14 +1,11 @@
-from pathlib import Path
-
 import pytest
 
 from benches import cascode as bench
 from rombic import ngspice
 from rombic.row import FLAVOURS
-from tests.cases.benches import run_deck, write_netlists
+from tests.cases.benches import deck_text, run_deck, write_netlists
 
-ROOT = Path(__file__).resolve().parent.parent
-DECK = ROOT / "benches" / "cascode.sp"
+DECK = deck_text("cascode")
 CELLS = list(bench.all_cells())
 PROBE = "cascode_stack_1"
 INDEX = CELLS.index(PROBE) + 1
@@ -20,7 +17,7 @@ TIGHT = ".options reltol=1e-9 abstol=1e-18 vntol=1e-12"
 
 
 def run_bench(folder, netlists, deck=None):
-    return run_deck(deck or DECK.read_text(), folder, "cascode bench, schematic cells", netlists)
+    return run_deck(deck or DECK, folder, "cascode bench, schematic cells", netlists)
 
 
 def nodes(index):
@@ -30,7 +27,7 @@ def nodes(index):
 def bench_with_bias(folder, netlists, indices):
     """The bench as committed, with an operating point first that prints the named cells' nodes."""
     probed = [node for index in indices for node in nodes(index)]
-    text = DECK.read_text().replace(
+    text = DECK.replace(
         "ac lin 1 1k 1k",
         "op\n" + "".join(f"let v_{node} = v({node})\nprint v_{node}\n" for node in probed) + "ac lin 1 1k 1k")
     log = run_bench(folder, netlists, text)

@@ -1,13 +1,8 @@
-from pathlib import Path
-
 import pytest
 
 from benches import mirror as bench
-from rombic import ngspice
-from tests.cases.benches import run_deck, write_netlists
+from tests.cases.benches import bench_figures, write_netlists
 
-ROOT = Path(__file__).resolve().parent.parent
-DECK = ROOT / "benches" / "mirror.sp"
 CELLS = list(bench.all_cells())
 PROBE = "current_mirror_1"
 
@@ -22,8 +17,7 @@ def plain_mirror(name, reference, output):
 
 
 def run_bench(folder, netlists):
-    return ngspice.figures(run_deck(DECK.read_text(), folder, "mirror bench, schematic cells", netlists),
-                           "ratio_error_pct")
+    return bench_figures("mirror", "ratio_error_pct", folder, netlists)
 
 
 @pytest.mark.parametrize("output", [44, 36])

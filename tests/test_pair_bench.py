@@ -1,13 +1,8 @@
-from pathlib import Path
-
 import pytest
 
 from benches import pair as bench
-from rombic import ngspice
-from tests.cases.benches import run_deck, write_netlists
+from tests.cases.benches import bench_figures, write_netlists
 
-ROOT = Path(__file__).resolve().parent.parent
-DECK = ROOT / "benches" / "pair.sp"
 CELLS = list(bench.all_cells())
 PROBE = "common_centroid_pair_1"
 
@@ -24,8 +19,7 @@ def unequal_pair(name, fingers_a, fingers_b):
 
 
 def run_bench(folder, netlists):
-    return ngspice.figures(run_deck(DECK.read_text(), folder, "pair bench, schematic cells", netlists),
-                           "gm_mismatch_pct")
+    return bench_figures("pair", "gm_mismatch_pct", folder, netlists)
 
 
 @pytest.mark.parametrize("fingers_a, fingers_b", [(10, 11), (11, 10)])

@@ -1,6 +1,15 @@
 """Helpers the bench tests share: every cell's schematic netlist in a folder, some swapped for plain ones."""
 
+from pathlib import Path
+
 from rombic import ngspice, primitives
+
+BENCHES = Path(__file__).resolve().parents[2] / "benches"
+
+
+def deck_text(bench):
+    """The committed deck of a bench, by its name."""
+    return (BENCHES / f"{bench}.sp").read_text()
 
 
 def write_netlists(folder, replace=None):
@@ -20,3 +29,8 @@ def run_deck(text, folder, title, netlists, **options):
     """Run a bench deck on the given netlists and return its log."""
     deck = ngspice.with_header(text, title, includes=netlists, **options)
     return ngspice.run(deck, folder / "run")
+
+
+def bench_figures(bench, figure, folder, netlists):
+    """Run a committed bench on the given netlists and return every value it printed under figure."""
+    return ngspice.figures(run_deck(deck_text(bench), folder, f"{bench} bench", netlists), figure)
