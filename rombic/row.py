@@ -197,118 +197,128 @@ def tap_reach(width):
     return width - lower_levels()[2] + R.TAP_LICON_ENCLOSURE + R.LICON // 2
 
 
-def draw_row(cell: Cell, pattern, flavour, width, length, drains, gates, source, labels=True):
-    """Draw one row into cell with its lower left diffusion corner at the origin."""
-    check_parameters(pattern, flavour, width, length)
-    kind = FLAVOURS[flavour]
-    rail = kind.rail
-    columns, fingers = assign_nets(pattern, drains, gates, source, rail)
-
-    W, L = width, length
-    reach = tap_reach(W)
+def check_tap_reach(width):
+    reach = tap_reach(width)
     if reach > R.TAP_REACH:
-        raise LayoutError(f"W = {W / 1000} um puts the far edge of the diffusion {reach / 1000} um from the "
+        raise LayoutError(f"W = {width / 1000} um puts the far edge of the diffusion {reach / 1000} um from the "
                           f"centre of the row's tap contacts, which LU.2 and LU.3 hold within {R.TAP_REACH / 1000} um; "
                           f"use more fingers of a smaller W")
-    contact = R.LICON
-    pitch = L + contact + 2 * R.LICON_GATE_SPACE
-    centers = [index * pitch for index in range(len(columns))]
-    diff_end = contact // 2 + R.DIFF_LICON_ENCLOSURE
-    assert diff_end + R.LICON_GATE_SPACE + contact // 2 >= R.DIFF_PAST_GATE
 
-    # diffusion and gates
-    diff = cell.paint(kind.diff, Rect(centers[0] - diff_end, 0, centers[-1] + diff_end, W))
-    gate_x = [(centers[index] + contact // 2 + R.LICON_GATE_SPACE,
-               centers[index] + contact // 2 + R.LICON_GATE_SPACE + L) for index in range(len(pattern))]
 
-    core = pattern.strip(DUMMY)
+@dataclass(frozen=True)
+class Frame:
+    """Where everything in a row sits: contact column centres, gate edges and the levels above and below."""
+
+    width: int
+    length: int
+    centers: list
+    gate_x: list
+    pad_half: int
+    top_bus_y: int
+    bottom_bus_y: int
+    dummy_pad_y: int
+    tap_top: int
+
+    def gate_center(self, index):
+        # an odd multiple of the grid has no centre on it, so the contacts sit half a grid to the left
+        return self.gate_x[index][0] + self.length // 2 // R.GRID * R.GRID
+
+
+def row_frame(pattern, width, length):
+    pitch = length + R.LICON + 2 * R.LICON_GATE_SPACE
+    centers = [index * pitch for index in range(len(pattern) + 1)]
+    edge = R.LICON // 2 + R.LICON_GATE_SPACE
+    gate_x = [(centers[index] + edge, centers[index] + edge + length) for index in range(len(pattern))]
+    pad_half = max(R.snap(length / 2), R.LICON // 2 + R.POLY_LICON_ENCLOSURE)
+    return Frame(width, length, centers, gate_x, pad_half, width + R.POLY_ENDCAP + R.POLY_SPACE, *lower_levels())
+
+
+def bus_nets(pattern, gates):
+    """Devices in the order the row first names them, and the gate nets of the upper and lower bus.
+
+    Devices that share a gate net share its bus.
+    """
     order = []
-    for letter in core:
+    for letter in pattern.strip(DUMMY):
         if letter not in order:
             order.append(letter)
-    # one gate bus per gate net: devices that share a gate share its bus
     gate_nets = []
     for letter in order:
         if gates[letter] not in gate_nets:
             gate_nets.append(gates[letter])
-    top = gate_nets[0]
-    bottom = gate_nets[1] if len(gate_nets) > 1 else None
+    return order, gate_nets[0], gate_nets[1] if len(gate_nets) > 1 else None
 
-    pad_half = max(R.snap(L / 2), contact // 2 + R.POLY_LICON_ENCLOSURE)
-    bus_height = BUS_HEIGHT
-    top_bus_y = W + R.POLY_ENDCAP + R.POLY_SPACE
-    bottom_bus_y, dummy_pad_y, tap_top = lower_levels()
 
+def draw_diffusion_and_gates(cell, kind, frame, pattern, gates, top):
+    diff_end = R.LICON // 2 + R.DIFF_LICON_ENCLOSURE
+    assert diff_end + R.LICON_GATE_SPACE + R.LICON // 2 >= R.DIFF_PAST_GATE
+    diff = cell.paint(kind.diff, Rect(frame.centers[0] - diff_end, 0, frame.centers[-1] + diff_end, frame.width))
     for index, letter in enumerate(pattern):
-        x1, x2 = gate_x[index]
+        x1, x2 = frame.gate_x[index]
         if letter == DUMMY:
-            y1, y2 = dummy_pad_y + bus_height, W + R.POLY_ENDCAP
+            y1, y2 = frame.dummy_pad_y + BUS_HEIGHT, frame.width + R.POLY_ENDCAP
         elif gates[letter] == top:
-            y1, y2 = -R.POLY_ENDCAP, top_bus_y
+            y1, y2 = -R.POLY_ENDCAP, frame.top_bus_y
         else:
-            y1, y2 = bottom_bus_y + bus_height, W + R.POLY_ENDCAP
+            y1, y2 = frame.bottom_bus_y + BUS_HEIGHT, frame.width + R.POLY_ENDCAP
         cell.paint("poly", Rect(x1, y1, x2, y2))
+    return diff
 
-    # an odd multiple of the grid has no centre on it, so the contacts sit half a grid to the left
-    def gate_center(index):
-        return gate_x[index][0] + L // 2 // R.GRID * R.GRID
 
-    def bus(net, y):
-        members = [index for index, each in enumerate(pattern) if each != DUMMY and gates[each] == net]
-        x1 = gate_center(members[0]) - pad_half
-        x2 = gate_center(members[-1]) + pad_half
-        cell.paint("poly", Rect(x1, y, x2, y + bus_height))
-        contacts = []
-        for index in members:
-            xc = gate_center(index)
-            rect = Rect(xc - contact // 2, y + R.POLY_LICON_ENCLOSURE_END,
-                        xc + contact // 2, y + R.POLY_LICON_ENCLOSURE_END + contact)
-            cell.paint("pc", rect)
-            contacts.append(rect)
-        strip = Rect(contacts[0].x1 - R.LI_LICON_ENCLOSURE_END, contacts[0].y1,
-                     contacts[-1].x2 + R.LI_LICON_ENCLOSURE_END, contacts[0].y2)
-        return contacts, strip
+def draw_gate_bus(cell, frame, pattern, gates, net, y):
+    """Poly bus across every gate of net, with a poly contact on each; returns the contacts and their li strip."""
+    members = [index for index, each in enumerate(pattern) if each != DUMMY and gates[each] == net]
+    x1 = frame.gate_center(members[0]) - frame.pad_half
+    x2 = frame.gate_center(members[-1]) + frame.pad_half
+    cell.paint("poly", Rect(x1, y, x2, y + BUS_HEIGHT))
+    contacts = []
+    for index in members:
+        xc = frame.gate_center(index)
+        rect = Rect(xc - R.LICON // 2, y + R.POLY_LICON_ENCLOSURE_END,
+                    xc + R.LICON // 2, y + R.POLY_LICON_ENCLOSURE_END + R.LICON)
+        cell.paint("pc", rect)
+        contacts.append(rect)
+    strip = Rect(contacts[0].x1 - R.LI_LICON_ENCLOSURE_END, contacts[0].y1,
+                 contacts[-1].x2 + R.LI_LICON_ENCLOSURE_END, contacts[0].y2)
+    return contacts, strip
 
-    # gate buses: the upper device leaves on locali to a metal1 pad past the row end
-    top_contacts, top_strip = bus(top, top_bus_y)
-    pad_x = centers[-1] + (R.VIA1_DRAWN // 2 + R.M1_SPACE) + 200 + 30
-    pad = Rect(pad_x - 200, top_strip.y1 + contact // 2 - 200, pad_x + 200, top_strip.y1 + contact // 2 + 200)
-    cell.paint("locali", Rect(top_strip.x1, top_strip.y1, pad_x + contact // 2, top_strip.y2))
-    pad_mcon = Rect(pad_x - contact // 2, top_strip.y1, pad_x + contact // 2, top_strip.y2)
-    cell.paint("mcon", pad_mcon)
+
+def draw_upper_bus(cell, frame, pattern, gates, net):
+    """The upper bus leaves on locali to a metal1 pad past the row end."""
+    _, strip = draw_gate_bus(cell, frame, pattern, gates, net, frame.top_bus_y)
+    pad_x = frame.centers[-1] + (R.VIA1_DRAWN // 2 + R.M1_SPACE) + 200 + 30
+    pad = Rect(pad_x - 200, strip.y1 + R.LICON // 2 - 200, pad_x + 200, strip.y1 + R.LICON // 2 + 200)
+    cell.paint("locali", Rect(strip.x1, strip.y1, pad_x + R.LICON // 2, strip.y2))
+    cell.paint("mcon", Rect(pad_x - R.LICON // 2, strip.y1, pad_x + R.LICON // 2, strip.y2))
     cell.paint("metal1", pad)
-    pins = {top: ("metal1", pad)}
-    gate_pads = {top: pad}
+    return pad
 
-    if bottom:
-        bottom_contacts, bottom_strip = bus(bottom, bottom_bus_y)
-        cell.paint("locali", bottom_strip)
-        for rect in bottom_contacts:
-            cell.paint("mcon", rect)
-        m1 = Rect(bottom_contacts[0].x1 - R.M1_MCON_ENCLOSURE_END, bottom_strip.y1 - R.M1_MCON_ENCLOSURE,
-                  bottom_contacts[-1].x2 + R.M1_MCON_ENCLOSURE_END, bottom_strip.y2 + R.M1_MCON_ENCLOSURE)
-        cell.paint("metal1", m1)
-        pins[bottom] = ("metal1", m1)
-        gate_pads[bottom] = m1
 
-    # substrate tap under the row, tied to the rail
-    tap_height = contact + 2 * R.TAP_LICON_ENCLOSURE
-    tap_x1 = diff.x1
-    tap_x2 = pad.x2
-    tap = cell.paint(kind.tap, Rect(tap_x1, tap_top - tap_height, tap_x2, tap_top))
-    tap_contact = Rect(tap.x1 + R.TAP_LICON_ENCLOSURE, tap.y1 + R.TAP_LICON_ENCLOSURE,
-                       tap.x2 - R.TAP_LICON_ENCLOSURE, tap.y2 - R.TAP_LICON_ENCLOSURE)
-    cell.paint(kind.tap_contact, tap_contact)
-    tap_li = Rect(tap_contact.x1 - R.LI_LICON_ENCLOSURE_END, tap_contact.y1,
-                  tap_contact.x2 + R.LI_LICON_ENCLOSURE_END, tap_contact.y2)
-    cell.paint("locali", tap_li)
-    cell.paint("mcon", tap_contact)
-    rail_m1 = Rect(tap_contact.x1 - R.M1_MCON_ENCLOSURE_END, tap_contact.y1 - R.M1_MCON_ENCLOSURE,
-                   tap_contact.x2 + R.M1_MCON_ENCLOSURE_END, tap_contact.y2 + R.M1_MCON_ENCLOSURE)
-    cell.paint("metal1", rail_m1)
-    pins[rail] = ("metal1", rail_m1)
+def draw_lower_bus(cell, frame, pattern, gates, net):
+    """The lower bus is strapped on metal1 along its whole length."""
+    contacts, strip = draw_gate_bus(cell, frame, pattern, gates, net, frame.bottom_bus_y)
+    cell.paint("locali", strip)
+    for rect in contacts:
+        cell.paint("mcon", rect)
+    m1 = Rect(contacts[0].x1 - R.M1_MCON_ENCLOSURE_END, strip.y1 - R.M1_MCON_ENCLOSURE,
+              contacts[-1].x2 + R.M1_MCON_ENCLOSURE_END, strip.y2 + R.M1_MCON_ENCLOSURE)
+    return cell.paint("metal1", m1)
 
-    # end dummies: one poly pad per run of dummies, each gate contacted down to the tap
+
+def draw_tap(cell, kind, frame, x1, x2):
+    """Substrate tap under the row with its contacts, locali and metal1 rail; returns tap, li and rail."""
+    tap_height = R.LICON + 2 * R.TAP_LICON_ENCLOSURE
+    tap = cell.paint(kind.tap, Rect(x1, frame.tap_top - tap_height, x2, frame.tap_top))
+    contact = cell.paint(kind.tap_contact, tap.grow(-R.TAP_LICON_ENCLOSURE))
+    tap_li = cell.paint("locali", Rect(contact.x1 - R.LI_LICON_ENCLOSURE_END, contact.y1,
+                                       contact.x2 + R.LI_LICON_ENCLOSURE_END, contact.y2))
+    cell.paint("mcon", contact)
+    rail = cell.paint("metal1", Rect(contact.x1 - R.M1_MCON_ENCLOSURE_END, contact.y1 - R.M1_MCON_ENCLOSURE,
+                                     contact.x2 + R.M1_MCON_ENCLOSURE_END, contact.y2 + R.M1_MCON_ENCLOSURE))
+    return tap, tap_li, rail
+
+
+def dummy_runs(pattern):
     runs = []
     for index, letter in enumerate(pattern):
         if letter == DUMMY:
@@ -316,33 +326,44 @@ def draw_row(cell: Cell, pattern, flavour, width, length, drains, gates, source,
                 runs[-1].append(index)
             else:
                 runs.append([index])
-    for run in runs:
-        x1 = gate_center(run[0]) - pad_half
-        x2 = gate_center(run[-1]) + pad_half
-        cell.paint("poly", Rect(x1, dummy_pad_y, x2, dummy_pad_y + bus_height))
+    return runs
+
+
+def draw_dummy_gates(cell, frame, pattern, tap_li):
+    """One poly pad per run of end dummies, each gate contacted down to the tap on locali."""
+    for run in dummy_runs(pattern):
+        x1 = frame.gate_center(run[0]) - frame.pad_half
+        x2 = frame.gate_center(run[-1]) + frame.pad_half
+        cell.paint("poly", Rect(x1, frame.dummy_pad_y, x2, frame.dummy_pad_y + BUS_HEIGHT))
         for index in run:
-            xc = gate_center(index)
-            pc = Rect(xc - contact // 2, dummy_pad_y + R.POLY_LICON_ENCLOSURE_END,
-                      xc + contact // 2, dummy_pad_y + R.POLY_LICON_ENCLOSURE_END + contact)
+            xc = frame.gate_center(index)
+            pc = Rect(xc - R.LICON // 2, frame.dummy_pad_y + R.POLY_LICON_ENCLOSURE_END,
+                      xc + R.LICON // 2, frame.dummy_pad_y + R.POLY_LICON_ENCLOSURE_END + R.LICON)
             cell.paint("pc", pc)
             cell.paint("locali", Rect(pc.x1, tap_li.y1, pc.x2, pc.y2 + R.LI_LICON_ENCLOSURE_END))
 
-    # gate implant type over each channel
-    for index in range(len(pattern)):
-        cell.paint(kind.gate, Rect(gate_x[index][0], 0, gate_x[index][1], W))
 
-    # source and drain columns: contacts, locali, straps
-    nets = []
-    for net in [source] + [drains[letter] for letter in order]:
-        if net not in nets:
-            nets.append(net)
-    track_pitch = R.VIA1_DRAWN + R.M2_SPACE
-    track_base = top_bus_y + bus_height + 2 * R.M1_MCON_ENCLOSURE + R.M1_SPACE
-    track_y = {net: track_base + index * track_pitch for index, net in enumerate(nets)}
-    track_span = {}
-    tracks = {}
-    for xc, net in zip(centers, columns):
-        column = Rect(xc - contact // 2, R.DIFF_LICON_ENCLOSURE, xc + contact // 2, W - R.DIFF_LICON_ENCLOSURE)
+def draw_implants(cell, kind, frame):
+    for x1, x2 in frame.gate_x:
+        cell.paint(kind.gate, Rect(x1, 0, x2, frame.width))
+
+
+def track_levels(frame, nets):
+    """One metal2 track per net above the upper bus, in the order given."""
+    pitch = R.VIA1_DRAWN + R.M2_SPACE
+    base = frame.top_bus_y + BUS_HEIGHT + 2 * R.M1_MCON_ENCLOSURE + R.M1_SPACE
+    return {net: base + index * pitch for index, net in enumerate(nets)}
+
+
+def draw_columns(cell, kind, frame, columns, track_y):
+    """Contacts, locali and a metal1 strap up to a via on its net's track for every diffusion column.
+
+    Returns the span of the vias on each track.
+    """
+    spans = {}
+    for xc, net in zip(frame.centers, columns):
+        column = Rect(xc - R.LICON // 2, R.DIFF_LICON_ENCLOSURE,
+                      xc + R.LICON // 2, frame.width - R.DIFF_LICON_ENCLOSURE)
         cell.paint(kind.diff_contact, column)
         cell.paint("locali", column.grow(0, R.LI_LICON_ENCLOSURE_END))
         cell.paint("mcon", column)
@@ -351,26 +372,63 @@ def draw_row(cell: Cell, pattern, flavour, width, length, drains, gates, source,
         cell.paint("metal1", Rect(column.x1 - R.M1_MCON_ENCLOSURE, 0, column.x2 + R.M1_MCON_ENCLOSURE, via.y1))
         cell.paint("metal1", via.grow(0, R.M1_VIA1_ENCLOSURE_END - R.M1_VIA1_ENCLOSURE))
         cell.paint("via1", via)
-        span = track_span.get(net)
-        track_span[net] = via if span is None else span.union(via)
+        span = spans.get(net)
+        spans[net] = via if span is None else span.union(via)
+    return spans
 
-    for net, span in track_span.items():
-        track = span.grow(R.M2_VIA1_ENCLOSURE_END - R.M2_VIA1_ENCLOSURE, 0)
-        cell.paint("metal2", track)
-        pins[net] = ("metal2", track)
-        tracks[net] = track
 
-    well = None
-    if kind.well:
-        body = diff.union(tap).union(pad)
-        well = cell.paint(kind.well, Rect(body.x1 - R.NWELL_DIFF_ENCLOSURE, tap.y1 - R.NWELL_TAP_ENCLOSURE,
-                                          body.x2 + R.NWELL_DIFF_ENCLOSURE, W + R.NWELL_DIFF_ENCLOSURE))
+def draw_tracks(cell, spans):
+    return {net: cell.paint("metal2", span.grow(R.M2_VIA1_ENCLOSURE_END - R.M2_VIA1_ENCLOSURE, 0))
+            for net, span in spans.items()}
 
+
+def draw_well(cell, kind, frame, body, tap):
+    if not kind.well:
+        return None
+    return cell.paint(kind.well, Rect(body.x1 - R.NWELL_DIFF_ENCLOSURE, tap.y1 - R.NWELL_TAP_ENCLOSURE,
+                                      body.x2 + R.NWELL_DIFF_ENCLOSURE, frame.width + R.NWELL_DIFF_ENCLOSURE))
+
+
+def draw_row(cell: Cell, pattern, flavour, width, length, drains, gates, source, labels=True):
+    """Draw one row into cell with its lower left diffusion corner at the origin."""
+    check_parameters(pattern, flavour, width, length)
+    kind = FLAVOURS[flavour]
+    columns, fingers = assign_nets(pattern, drains, gates, source, kind.rail)
+    check_tap_reach(width)
+    frame = row_frame(pattern, width, length)
+    order, top, bottom = bus_nets(pattern, gates)
+
+    # place the devices
+    diff = draw_diffusion_and_gates(cell, kind, frame, pattern, gates, top)
+
+    # connect the poly
+    pad = draw_upper_bus(cell, frame, pattern, gates, top)
+    pins = {top: ("metal1", pad)}
+    gate_pads = {top: pad}
+    if bottom:
+        strap = draw_lower_bus(cell, frame, pattern, gates, bottom)
+        pins[bottom] = ("metal1", strap)
+        gate_pads[bottom] = strap
+
+    # tap the body, tie the dummies to it, set the gate type
+    tap, tap_li, rail = draw_tap(cell, kind, frame, diff.x1, pad.x2)
+    pins[kind.rail] = ("metal1", rail)
+    draw_dummy_gates(cell, frame, pattern, tap_li)
+    draw_implants(cell, kind, frame)
+
+    # route the sources and drains
+    nets = list(dict.fromkeys([source] + [drains[letter] for letter in order]))
+    spans = draw_columns(cell, kind, frame, columns, track_levels(frame, nets))
+    tracks = draw_tracks(cell, spans)
+    pins.update((net, ("metal2", track)) for net, track in tracks.items())
+    well = draw_well(cell, kind, frame, diff.union(tap).union(pad), tap)
+
+    # add the pins
     if labels:
         for net, (layer, rect) in pins.items():
             cell.label(net, layer, rect)
 
-    return Row(pattern, flavour, W, L, fingers, columns, pins, gate_pads, tracks, rail_m1, well)
+    return Row(pattern, flavour, width, length, fingers, columns, pins, gate_pads, tracks, rail, well)
 
 
 def tie_gate_to_track(cell: Cell, row: Row, net):
