@@ -64,6 +64,23 @@ EGL3b gl3b_out 0 mid3b mid3a 1000
 RGL3b gl3b_out gl3b 1G
 CGL3b gl3b 0 1
 
+* cascode_stack_4: 20 uA
+VDRAIN4 drain4 0 0.8
+VMIDDLE4 middle4 0 0.4
+X4a d4a gu4a mid4a gl4a 0 0 cascode_stack_4
+I4a vdd d4a dc 20u ac 1
+EGL4a gl4a_out 0 d4a drain4 1000
+RGL4a gl4a_out gl4a 1G
+CGL4a gl4a 0 1
+EGU4a gu4a_out 0 middle4 mid4a 1000
+RGU4a gu4a_out gu4a 1G
+CGU4a gu4a 0 1
+X4b mid4b 0 mid4b gl4b 0 0 cascode_stack_4
+I4b vdd mid4b dc 20u ac 1
+EGL4b gl4b_out 0 mid4b mid4a 1000
+RGL4b gl4b_out gl4b 1G
+CGL4b gl4b 0 1
+
 .control
 ac lin 1 1k 1k
 * cascode_stack_1
@@ -74,6 +91,9 @@ let rout_ratio = real(mag(v(d2a)) / mag(v(mid2b)))
 print rout_ratio
 * cascode_stack_3
 let rout_ratio = real(mag(v(d3a)) / mag(v(mid3b)))
+print rout_ratio
+* cascode_stack_4
+let rout_ratio = real(mag(v(d4a)) / mag(v(mid4b)))
 print rout_ratio
 .endc
 .end

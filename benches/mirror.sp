@@ -26,6 +26,12 @@ IREF3 vdd in3 5u
 EOUT3 hold3 0 in3 0 1
 VOUT3 hold3 out3 0
 
+* current_mirror_4: 1:2 at 10 uA in the reference
+X4 in4 out4 vdd vdd current_mirror_4
+IREF4 in4 0 10u
+EOUT4 hold4 0 in4 0 1
+VOUT4 out4 hold4 0
+
 .control
 op
 * current_mirror_1
@@ -36,6 +42,9 @@ let ratio_error_pct = 100 * abs(i(vout2) / 4e-05 - 1)
 print ratio_error_pct
 * current_mirror_3
 let ratio_error_pct = 100 * abs(i(vout3) / 5e-06 - 1)
+print ratio_error_pct
+* current_mirror_4
+let ratio_error_pct = 100 * abs(i(vout4) / 2e-05 - 1)
 print ratio_error_pct
 .endc
 .end

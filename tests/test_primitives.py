@@ -33,9 +33,16 @@ def builds_nothing(tmp_path, monkeypatch, module, name, parameters, words):
 
 
 def test_library_holds_every_set():
-    assert len(NEW) == 12
-    for kind in ("current_mirror", "cascode_stack", "ptap_ring", "nwell_ring"):
-        assert [name for name in NEW if name.startswith(kind)] == [f"{kind}_{index}" for index in (1, 2, 3)]
+    assert len(NEW) == 14
+    for kind, count in (("current_mirror", 4), ("cascode_stack", 4), ("ptap_ring", 3), ("nwell_ring", 3)):
+        assert [name for name in NEW if name.startswith(kind)] == [f"{kind}_{index}" for index in range(1, count + 1)]
+
+
+def test_fourth_mirror_and_cascode_repeat_their_unit_and_one_is_pmos():
+    mirror = current_mirror.PARAMETER_SETS["current_mirror_4"]
+    stack = cascode_stack.PARAMETER_SETS["cascode_stack_4"]
+    assert mirror.m == stack.m == 2
+    assert {mirror.flavour[:4], stack.lower.flavour[:4]} == {"nfet", "pfet"}
 
 
 @pytest.mark.parametrize("name", sorted(ALL))
@@ -61,7 +68,7 @@ def test_mirror_row_holds_the_ratio_about_one_centre(name):
     parameters = NEW[name][1]
     row = current_mirror.build(name, parameters).row
     core = row.pattern.strip(DUMMY)
-    assert core.count("B") == parameters.ratio * core.count("A") == parameters.ratio * parameters.fingers
+    assert core.count("B") == parameters.ratio * core.count("A") == parameters.ratio * parameters.fingers * parameters.m
     centre = centres(core)
     assert centre["A"] == centre["B"]
 

@@ -39,6 +39,8 @@ PARAMETER_SETS = {
                                          Device("pfet_01v8", w=4.0, l=0.5, fingers=4), current=10),
     "cascode_stack_3": CascodeParameters(Device("nfet_01v8", w=1.0, l=1.0, fingers=2),
                                          Device("nfet_01v8_lvt", w=1.0, l=0.5, fingers=2), current=10),
+    "cascode_stack_4": CascodeParameters(Device("nfet_01v8", w=3.0, l=2.0, fingers=2),
+                                         Device("nfet_01v8", w=3.0, l=1.0, fingers=1), current=20, m=2),
 }
 
 

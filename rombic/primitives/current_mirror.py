@@ -29,6 +29,7 @@ PARAMETER_SETS = {
     "current_mirror_1": MirrorParameters("nfet_01v8", w=2.0, l=2.0, fingers=2, ratio=4, current=10),
     "current_mirror_2": MirrorParameters("pfet_01v8", w=4.0, l=1.0, fingers=2, ratio=2, current=20),
     "current_mirror_3": MirrorParameters("nfet_01v8", w=1.0, l=0.5, fingers=2, ratio=1, current=5),
+    "current_mirror_4": MirrorParameters("pfet_01v8", w=2.0, l=2.0, fingers=2, ratio=2, current=10, m=2),
 }
 
 REFERENCE, OUTPUT = "A", "B"

@@ -15,6 +15,8 @@ The row is drawn bottom to top as follows.
 | upper gate bus | poly, locali | gates of the first device, brought out on locali to a metal1 pad past the row end |
 | tracks | metal2 | one track per source or drain net, joined to its straps by via1 |
 
+In the code, `draw_row` is this recipe as a list of named steps over `rombic/rules.py`: the row's frame (column centres, gate edges and the levels of the table), diffusion and gates, the upper and lower gate bus, the tap, the dummy gates, the gate implants, the source and drain columns, the tracks and the well. Each step is a short function of its own.
+
 The contacted poly pitch is L + 0.28 um (licon.1 and twice licon.11). PMOS rows sit in one n-well that encloses the diffusion and the n-tap by 0.18 um. Each template (`pair.spice.j2` and the others, through the shared `devices.spice.j2` macro) writes one kit device per drawn finger from the engine's own finger list, so the schematic cannot drift from the layout, and no subcircuit of ours carries a multiplier.
 
 ## Pair cells
@@ -41,12 +43,13 @@ A mirror is one row of the engine: the reference (`A`, diode-connected) in the m
 | current_mirror_1 | nfet_01v8 | 2 | 2 | 2 | 1:4 | DBBBBAABBBBD | 10 |
 | current_mirror_2 | pfet_01v8 | 4 | 1 | 2 | 1:2 | DBBAABBD | 20 |
 | current_mirror_3 | nfet_01v8 | 1 | 0.5 | 2 | 1:1 | DBAABD | 5 |
+| current_mirror_4 | pfet_01v8 | 2 | 2 | 2 (m = 2) | 1:2 | DBBAABBBBAABBD | 10 |
 
-The first set has the long channel of the OTA's current sinks. The centroid check is not run on mirrors, because it tells devices apart by their gate nets, and both devices of a mirror share one.
+The first set has the long channel of the OTA's current sinks. The fourth repeats its unit twice (m = 2), so a repeated mirror goes through DRC, LVS and the bench like the others. The centroid check is not run on mirrors, because it tells devices apart by their gate nets, and both devices of a mirror share one.
 
 The mirror bench (`benches/mirror.sp`, written by `benches/mirror.py`) drives each cell's reference current into `IN` (out of it, for PMOS) and holds `OUT` at the voltage of `IN` through a unity-gain copy and a 0 V ammeter, so both sides see the same gate and drain voltages. It prints `ratio_error_pct = 100 |Iout / (ratio Iref) - 1|` once per cell. Its arithmetic was checked on a schematic mirror with ten reference fingers and 44 or 36 output fingers against the expected 40, where the hand value is 10 % in both directions (`tests/test_mirror_bench.py`).
 
-In `signoff run signoff/primitives.toml` on the commit that added this section, on the extracted netlists, the errors are 0.033, 0.326 and 0.0034 % at tt_room for the three cells, and the worst is 0.373 % (current_mirror_2 at ff_cold) against the limit of 1 %. The PMOS cell is the worst at all three corners. Its extracted netlist from that run joins the source contact columns to the `S` port through resistances between 46 and 132 ohms, and at 10 uA a finger such differences are a few tenths of a millivolt of gate drive, the size of the error seen. This was read from the netlist and not simulated apart.
+In `signoff run signoff/primitives.toml` on the commit that added this section, on the extracted netlists, the errors are 0.033, 0.326 and 0.0034 % at tt_room for the three cells, and the worst is 0.373 % (current_mirror_2 at ff_cold) against the limit of 1 %. The PMOS cell is the worst at all three corners. Its extracted netlist from that run joins the source contact columns to the `S` port through resistances between 46 and 132 ohms, and at 10 uA a finger such differences are a few tenths of a millivolt of gate drive, the size of the error seen. This was read from the netlist and not simulated apart. current_mirror_4, added later, reads 0.073, 0.066 and 0.084 % at tt_room, ss_hot and ff_cold in the sign-off run of the commit that added it.
 
 ## Cascode stacks
 
@@ -57,12 +60,15 @@ A cascode stack is two rows of the engine, the lower device on the rail and the 
 | cascode_stack_1 | nfet_01v8, 2/2, 4 | nfet_01v8, 2/0.5, 4 | 40 |
 | cascode_stack_2 | pfet_01v8, 4/2, 4 | pfet_01v8, 4/0.5, 4 | 10 |
 | cascode_stack_3 | nfet_01v8, 1/1, 2 | nfet_01v8_lvt, 1/0.5, 2 | 10 |
+| cascode_stack_4 | nfet_01v8, 3/2, 2 (m = 2) | nfet_01v8, 3/1, 1 (m = 2) | 20 |
+
+In a stack, m repeats both rows' units, so cascode_stack_4 is drawn with four lower and two upper fingers. Its two rows differ in finger count as well as in pitch, which no other stack has.
 
 The PMOS set was first drawn with two upper fingers at 40 uA. In the bench at 1.62 V its servo then drove the upper gate to -0.11 V at tt_room and -0.17 V at ff_cold, below ground, which no bias circuit on the chip can give. With four upper fingers at 10 uA the gates of the PMOS set sit between 0.002 and 0.49 V at the three corners (schematic runs of the cascode bench with an operating point added, made while choosing the size).
 
 The cascode bench (`benches/cascode.sp`, written by `benches/cascode.py`) runs two copies of each cell. In the first, an ideal source sets the design current into `D` with a 1 A AC drive, a slow servo on `GL` holds `D` 0.8 V from the rail and one on `GU` holds `MID` 0.4 V from the rail. Each servo reaches its gate through 1 GOhm with 1 F to ground, so both gates are at AC ground at 1 kHz and v(D) is the output resistance. In the second copy the upper device is off and its drain is joined to `MID`, so the lower device alone takes the same current and drive, with its gate servo holding `MID` at the first copy's middle voltage. The bench prints `rout_ratio = |v(D)| / |v(MID)|` at 1 kHz once per cell. It was compared with a second simulation on the schematic `cascode_stack_1` at tt_room, with both gates fixed at the bench's own operating-point values and each drain stepped by 20 mV: the stepped resistances give 77.98 against the bench's 77.88 (`tests/test_cascode_bench.py` holds them within 5 %).
 
-In `signoff run signoff/primitives.toml` on the commit that added this section, on the extracted netlists, the ratios are 77.5, 110.5 and 76.3 at tt_room, and the least is 67.5 (cascode_stack_1 at ss_hot), against the stretch row's least of 10.
+In `signoff run signoff/primitives.toml` on the commit that added this section, on the extracted netlists, the ratios are 77.5, 110.5 and 76.3 at tt_room, and the least is 67.5 (cascode_stack_1 at ss_hot), against the stretch row's least of 10. cascode_stack_4, added later, reads 76.4, 63.6 and 94.1 at tt_room, ss_hot and ff_cold in the sign-off run of the commit that added it, so its 63.6 at ss_hot is now the least of the library.
 
 ## Guard rings
 
