@@ -81,13 +81,13 @@ class Row:
         return replace(self, pins=pins, gate_pads=moved(self.gate_pads), tracks=moved(self.tracks),
                        rail=self.rail.shift(dx, dy), well=self.well and self.well.shift(dx, dy))
 
-    def device_gates(self):
-        """Gate net of each device in the order the pattern first names it, dummies left out."""
-        gates = {}
+    def device_nets(self):
+        """Gate and drain net of each device in the order the pattern first names it, dummies left out."""
+        nets = {}
         for finger in self.fingers:
             if not finger.dummy:
-                gates.setdefault(finger.device, finger.gate)
-        return gates
+                nets.setdefault(finger.device, (finger.gate, finger.drain))
+        return nets
 
 
 def check_parameters(pattern, flavour, width, length):

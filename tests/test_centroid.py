@@ -4,12 +4,14 @@ import klayout.db as db
 import pytest
 
 from rombic import build, primitives
+from rombic.primitives import current_mirror
 from rombic import rules as R
 from rombic.checks import centroid
 from rombic.checks.centroid import CentroidError, check_cell
-from tests.cases.centroid_layouts import PITCH, gates_aabb, gates_abba, write_layout
+from tests.cases.centroid_layouts import PITCH, gates_aabb, gates_abba, mirror, write_layout
 
-PAIR = ("GA", "GB")
+PAIR = (("GA", "DA"), ("GB", "DB"))
+MIRROR = (("IN", "OUT"), ("IN", "IN"))
 
 
 def judge(tmp_path, gates, kind="common_centroid", nets=PAIR, labels=None):
@@ -44,13 +46,13 @@ def test_common_centroid_just_past_limit_fails(tmp_path, axis, offset):
 
 
 @pytest.mark.parametrize("dx, dy, axis", [(300, 100, "x"), (100, 300, "y"), (-300, 100, "x"), (100, -300, "y")])
-@pytest.mark.parametrize("nets", [("GA", "GB"), ("GB", "GA")])
+@pytest.mark.parametrize("nets", [PAIR, PAIR[::-1]])
 def test_unequal_offsets_fail_on_the_worse_axis_only(tmp_path, dx, dy, axis, nets):
     lines, failures = judge(tmp_path, gates_abba(dx, dy), nets=nets)
     assert len(failures) == 1
     assert f"differ by 0.3000 um in {axis}," in failures[0]
-    assert f"{nets[0]} and {nets[1]}" in failures[0]
-    sign = 1 if nets == ("GB", "GA") else -1
+    assert f"{nets[0][0]} and {nets[1][0]}" in failures[0]
+    sign = 1 if nets == PAIR[::-1] else -1
     assert f"dx {sign * dx / 1000:+.4f} um  dy {sign * dy / 1000:+.4f} um" in lines[-1]
 
 
@@ -124,7 +126,7 @@ def test_unknown_kind_and_wrong_device_count_fail(tmp_path):
     with pytest.raises(CentroidError, match="neither common_centroid nor interdigitated"):
         judge(tmp_path, gates_abba(), kind="mirror")
     with pytest.raises(CentroidError, match="needs two devices"):
-        judge(tmp_path, gates_abba(), nets=("GA",))
+        judge(tmp_path, gates_abba(), nets=PAIR[:1])
 
 
 def test_interdigitated_needs_two_gate_columns(tmp_path):
@@ -201,6 +203,9 @@ def test_matched_cells_come_from_the_generators():
     for index in (1, 2, 3):
         assert matched[f"common_centroid_pair_{index}"] == ("common_centroid", PAIR)
         assert matched[f"interdigitated_pair_{index}"] == ("interdigitated", PAIR)
+    for index in (1, 2, 3, 4):
+        # the output's fingers come first in the pattern, so OUT is named first
+        assert matched[f"current_mirror_{index}"] == ("common_centroid", MIRROR)
 
 
 # picks and arithmetic
@@ -248,16 +253,23 @@ def test_moments_of_an_l_shape_and_a_ring():
     assert moment_y / area == Fraction(16 * 2 - Fraction(3, 2), 15)
 
 
-@pytest.mark.parametrize("name, first, second", [
+@pytest.mark.parametrize("name, devices, counts, pitch, first, second", [
     # L 1 um: pitch 1 + 0.17 + 2 x 0.055 = 1.28 um, and gate k (dummy at 0) is centred at 0.64 + 1.28 k um.
     # DABBAABBAABBAABBAD puts A at 1 4 5 8 9 12 13 16 and B at 2 3 6 7 10 11 14 15, both means 8.5,
     # so both centroids are at 0.64 + 1.28 x 8.5 = 11.52 um, and at half the 5 um width.
-    ("common_centroid_pair_1", (Fraction("11.52"), Fraction("2.5")), (Fraction("11.52"), Fraction("2.5"))),
+    ("common_centroid_pair_1", PAIR, [8, 8], Fraction("1.28"),
+     (Fraction("11.52"), Fraction("2.5")), (Fraction("11.52"), Fraction("2.5"))),
     # DAABBAABBAABBAABBD puts A at 1 2 5 6 9 10 13 14 (mean 7.5) and B at 3 4 7 8 11 12 15 16 (mean 9.5):
     # 0.64 + 1.28 x 7.5 = 10.24 um and 0.64 + 1.28 x 9.5 = 12.80 um, at half the 4 um width.
-    ("interdigitated_pair_1", (Fraction("10.24"), Fraction("2")), (Fraction("12.80"), Fraction("2"))),
+    ("interdigitated_pair_1", PAIR, [8, 8], Fraction("1.28"),
+     (Fraction("10.24"), Fraction("2")), (Fraction("12.80"), Fraction("2"))),
+    # L 2 um: pitch 2 + 0.17 + 0.11 = 2.28 um, and gate k is centred at 1.14 + 2.28 k um.
+    # DBBBBAABBBBD puts OUT at 1 2 3 4 7 8 9 10 and IN at 5 6, both means 5.5:
+    # 1.14 + 2.28 x 5.5 = 13.68 um, at half the 2 um width.
+    ("current_mirror_1", MIRROR, [8, 2], Fraction("2.28"),
+     (Fraction("13.68"), Fraction("1")), (Fraction("13.68"), Fraction("1"))),
 ])
-def test_real_cell_matches_the_hand_calculation(tmp_path, name, first, second):
+def test_real_cell_matches_the_hand_calculation(tmp_path, name, devices, counts, pitch, first, second):
     module, parameters = primitives.cells()[name]
     built = module.build(name, parameters)
     cell, netlist = built.cell, built.netlist
@@ -265,9 +277,116 @@ def test_real_cell_matches_the_hand_calculation(tmp_path, name, first, second):
 
     layout, top = centroid.read_layout(gds)
     gates = centroid.find_gates(layout, top)
-    found = [centroid.device(gates, net) for net in PAIR]
+    found = centroid.matched_devices(gates, devices)
     assert [(device.x, device.y) for device in found] == [first, second]
-    assert [device.gates for device in found] == [8, 8]
+    assert [device.gates for device in found] == counts
 
-    pitch = R.snap(parameters.l * 1000) + R.LICON + 2 * R.LICON_GATE_SPACE
-    assert centroid.gate_pitch(gates) == Fraction(pitch, 1000) == Fraction("1.28")
+    drawn = R.snap(parameters.l * 1000) + R.LICON + 2 * R.LICON_GATE_SPACE
+    assert centroid.gate_pitch(gates) == Fraction(drawn, 1000) == pitch
+
+
+# mirrors: both devices on gate IN, told apart by the drain beside each gate
+
+def judge_mirror(tmp_path, gates, devices=MIRROR, labels=None):
+    return judge(tmp_path, gates, nets=devices, labels=labels)
+
+
+def test_centred_mirror_passes_and_names_the_drains(tmp_path):
+    lines, failures = judge_mirror(tmp_path, mirror())
+    assert failures == []
+    assert "told apart by drain" in lines[0]
+    # fingers at 0, 2, ... 18 um, 0.15 um long: both means 9 um + 0.075 um
+    assert lines[1] == "  OUT      8 gates  x     9.0750 um  y     0.5000 um"
+    assert lines[2] == "  IN       2 gates  x     9.0750 um  y     0.5000 um"
+
+
+@pytest.mark.parametrize("devices", [MIRROR, MIRROR[::-1]])
+def test_mirror_with_every_output_on_one_side_fails(tmp_path, devices):
+    _, failures = judge_mirror(tmp_path, mirror("AABBBBBBBB"), devices)
+    # IN at 0 and 1, OUT at 2 to 9: means 0.5 and 5.5 pitches, 10 um apart
+    first, second = (net for _, net in devices)
+    assert failures == [f"case: the centroids of {first} and {second} differ by 10.0000 um in x, "
+                        f"over the 0.2150 um limit"]
+
+
+# One output finger of eight moves outward by d, so OUT's centroid moves by d / 8:
+# 1.68 um gives 0.210 um (inside), 1.76 um gives 0.220 um (past), from either end and either way across.
+ONE_FINGER_SHIFTS = [
+    ({0: (-1680, 0)}, "x", None), ({9: (1680, 0)}, "x", None),
+    ({0: (0, -1680)}, "y", None), ({9: (0, 1680)}, "y", None),
+    ({0: (-1760, 0)}, "x", "0.2200"), ({9: (1760, 0)}, "x", "0.2200"),
+    ({0: (0, -1760)}, "y", "0.2200"), ({9: (0, 1760)}, "y", "0.2200"),
+]
+
+
+@pytest.mark.parametrize("devices", [MIRROR, MIRROR[::-1]])
+@pytest.mark.parametrize("moves, axis, past", ONE_FINGER_SHIFTS)
+def test_mirror_one_finger_shift_lands_on_its_side_of_the_limit(tmp_path, devices, moves, axis, past):
+    lines, failures = judge_mirror(tmp_path, mirror(moves=moves), devices)
+    (dx, dy), = moves.values()
+    shift = (dx if axis == "x" else dy) / 8000
+    sign = 1 if devices == MIRROR else -1
+    assert f"d{axis} {sign * shift:+.4f} um" in lines[-1]
+    if past is None:
+        assert failures == []
+    else:
+        assert failures == [f"case: the centroids of {devices[0][1]} and {devices[1][1]} differ by {past} um "
+                            f"in {axis}, over the 0.2150 um limit"]
+
+
+def test_mirror_whose_devices_share_gate_and_drain_fails(tmp_path):
+    with pytest.raises(CentroidError, match="both devices have gate IN and drain IN, so they cannot be told apart"):
+        judge_mirror(tmp_path, mirror(), devices=(("IN", "IN"), ("IN", "IN")))
+
+
+@pytest.mark.parametrize("devices", [MIRROR, MIRROR[::-1]])
+def test_mirror_without_output_fingers_fails(tmp_path, devices):
+    with pytest.raises(CentroidError, match="no gate on IN has the drain OUT beside it, so its device has no"):
+        judge_mirror(tmp_path, mirror("AA"), devices)
+
+
+def test_mirror_gate_between_both_drains_fails(tmp_path):
+    gates = mirror()
+    net, x, y, _, right = gates[4]
+    gates[4] = (net, x, y, "OUT", right)
+    with pytest.raises(CentroidError, match="has IN and OUT beside it, so it belongs to both of the drains"):
+        judge_mirror(tmp_path, gates)
+
+
+def test_mirror_gate_beside_neither_drain_fails(tmp_path):
+    gates = mirror()
+    net, x, y, left, _ = gates[4]
+    gates[4] = (net, x, y, left, "S")
+    with pytest.raises(CentroidError, match="has S and S beside it, so it belongs to neither of the drains"):
+        judge_mirror(tmp_path, gates)
+
+
+def test_mirror_with_an_unlabelled_drain_fails(tmp_path):
+    with pytest.raises(CentroidError, match="diffusion beside the gate at .* is on no labelled net"):
+        judge_mirror(tmp_path, mirror(), labels={"IN": "IN", "S": "S"})
+
+
+def test_mirror_with_drains_on_one_net_fails(tmp_path):
+    # a second text on the first finger's OUT pad shorts it to IN in the extracted nets
+    gds = write_layout(tmp_path / "case.gds", mirror())
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    text_layer = layout.layer(*R.GDS_LABELS["met1"])
+    out = next(shape.text for shape in top.shapes(text_layer).each() if shape.text.string == "OUT")
+    top.shapes(text_layer).insert(db.Text("IN", out.trans))
+    layout.write(str(gds))
+    with pytest.raises(CentroidError, match="is on one net labelled (IN and OUT|OUT and IN), so its device cannot"):
+        check_cell("case", "common_centroid", MIRROR, gds)
+
+
+def test_drawn_mirror_with_every_output_on_one_side_fails(tmp_path, monkeypatch):
+    # DAABBBBBBBBD at L 2 um: IN at 1 2 and OUT at 3 to 10, means 1.5 and 6.5, five 2.28 um pitches apart
+    monkeypatch.setattr(current_mirror, "unit_pattern", lambda fingers, ratio: "A" * fingers + "B" * fingers * ratio)
+    name = "current_mirror_1"
+    built = current_mirror.build(name, current_mirror.PARAMETER_SETS[name])
+    assert built.row.pattern == "DAABBBBBBBBD"
+    gds = build.write(name, built.cell, built.netlist, tmp_path / "build")
+    devices = tuple(built.row.device_nets().values())
+    _, failures = check_cell(name, "common_centroid", devices, gds)
+    assert failures == [f"{name}: the centroids of IN and OUT differ by 11.4000 um in x, over the 0.2150 um limit"]

@@ -33,12 +33,16 @@ class CentroidError(RuntimeError):
 
 @dataclass(frozen=True)
 class Gate:
-    """One poly-over-diffusion region, in um, with exact area and first moments."""
+    """One poly-over-diffusion region, in um, with exact area and first moments.
+
+    diffusions holds the nets of the source and drain regions beside it, "" where unlabelled.
+    """
 
     net: str
     area: Fraction
     moment_x: Fraction
     moment_y: Fraction
+    diffusions: tuple = ()
 
     @property
     def x(self):
@@ -101,15 +105,17 @@ def polygon_moments(polygon, dbu):
 
 
 def connect_nets(layout, top):
-    """Label every conductor net from the texts on it: poly up through the metals."""
+    """Label every conductor net from the texts on it: poly and the source and drain regions up through the metals."""
     netlist = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
     layers = {}
     for name, (number, datatype) in R.GDS_LAYERS.items():
         index = layout.find_layer(number, datatype)
         layers[name] = netlist.make_layer(index, name) if index is not None else netlist.make_layer(name)
-    for name in sorted({name for cut in CUTS for name in cut}):
+    layers["sd"] = layers["diff"] - layers["poly"]
+    netlist.register(layers["sd"], "sd")
+    for name in sorted({name for cut in CUTS for name in cut} | {"sd"}):
         netlist.connect(layers[name])
-    for lower, cut, upper in CUTS:
+    for lower, cut, upper in CUTS + [("sd", "licon1", "li1")]:
         netlist.connect(layers[lower], layers[cut])
         netlist.connect(layers[cut], layers[upper])
     for name, (number, datatype) in R.GDS_LABELS.items():
@@ -117,7 +123,7 @@ def connect_nets(layout, top):
         if index is not None:
             netlist.connect(layers[name], netlist.make_text_layer(index, f"{name}_label"))
     netlist.extract_netlist()
-    return netlist, layers["poly"]
+    return netlist, layers["poly"], layers["sd"]
 
 
 def inner_point(polygon):
@@ -129,35 +135,93 @@ def inner_point(polygon):
     return db.Point(sum(point.x for point in corners) // len(corners), sum(point.y for point in corners) // len(corners))
 
 
+def net_name(netlist, layer, point):
+    net = netlist.probe_net(layer, point)
+    return (net.name or "") if net is not None else ""
+
+
 def find_gates(layout, top):
-    """Every gate of the cell with the labelled net of its poly."""
+    """Every gate of the cell with the labelled net of its poly and of the diffusion on either side."""
     def region(name):
         index = layout.find_layer(*R.GDS_LAYERS[name])
         return db.Region() if index is None else db.Region(top.begin_shapes_rec(index))
 
-    netlist, poly_layer = connect_nets(layout, top)
+    netlist, poly_layer, sd_layer = connect_nets(layout, top)
     dbu = Fraction(str(layout.dbu))
+    source_drain = region("diff") - region("poly")
     gates = []
     for polygon in (region("poly") & region("diff")).merged().each():
         probe = inner_point(polygon)
-        net = netlist.probe_net(poly_layer, probe)
-        name = net.name if net is not None else ""
+        name = net_name(netlist, poly_layer, probe)
         where = f"({float(probe.x * dbu):.3f}, {float(probe.y * dbu):.3f}) um"
         if not name:
             raise CentroidError(f"the gate at {where} is on no labelled net")
         if "," in name:
             raise CentroidError(f"the gate at {where} is on one net labelled {name.replace(',', ' and ')}")
-        gates.append(Gate(name, *polygon_moments(polygon, dbu)))
+        beside = source_drain.interacting(db.Region(polygon))
+        diffusions = tuple(sorted(net_name(netlist, sd_layer, inner_point(each)) for each in beside.each()))
+        gates.append(Gate(name, *polygon_moments(polygon, dbu), diffusions))
     return gates
 
 
-def device(gates, net):
-    """Area-weighted centroid of every gate on one net."""
-    own = [gate for gate in gates if gate.net == net]
-    if not own:
-        raise CentroidError(f"no gate is on the labelled net {net}, so its device has no centroid")
-    area = sum(gate.area for gate in own)
-    return Device(net, len(own), sum(gate.moment_x for gate in own) / area, sum(gate.moment_y for gate in own) / area)
+def place(gate):
+    return f"({float(gate.x):.3f}, {float(gate.y):.3f}) um"
+
+
+def keys(devices):
+    """The net that tells each device apart: its gate net, or its drain net where the two share a gate."""
+    if len(devices) != 2:
+        raise CentroidError(f"a matched pair needs two devices, the generator names {len(devices)}")
+    (gate_a, drain_a), (gate_b, drain_b) = devices
+    if gate_a != gate_b:
+        return "gate", (gate_a, gate_b)
+    if drain_a != drain_b:
+        return "drain", (drain_a, drain_b)
+    raise CentroidError(f"both devices have gate {gate_a} and drain {drain_a}, so they cannot be told apart")
+
+
+def owner(gate, drains):
+    """Which of the two drains lies beside a gate of the shared gate net; fails where that is unclear."""
+    for net in gate.diffusions:
+        if not net:
+            raise CentroidError(f"the diffusion beside the gate at {place(gate)} is on no labelled net, "
+                                f"so its device cannot be told by drain")
+        if "," in net:
+            raise CentroidError(f"the diffusion beside the gate at {place(gate)} is on one net labelled "
+                                f"{net.replace(',', ' and ')}, so its device cannot be told by drain")
+    found = [drain for drain in drains if drain in gate.diffusions]
+    if len(found) != 1:
+        beside = " and ".join(gate.diffusions) or "nothing"
+        raise CentroidError(f"the gate at {place(gate)} on {gate.net} has {beside} beside it, so it belongs to "
+                            f"{'both' if found else 'neither'} of the drains {drains[0]} and {drains[1]}")
+    return found[0]
+
+
+def centroid(gates, name, missing):
+    """Area-weighted centroid of the gates of one device; missing says what was not found."""
+    if not gates:
+        raise CentroidError(f"{missing}, so its device has no centroid")
+    area = sum(gate.area for gate in gates)
+    return Device(name, len(gates), sum(gate.moment_x for gate in gates) / area,
+                  sum(gate.moment_y for gate in gates) / area)
+
+
+def matched_devices(gates, devices):
+    """Centroids of the two matched devices, each given as (gate net, drain net).
+
+    Devices on two gate nets are told apart by gate. Devices sharing a gate net, as in a mirror,
+    are told apart by the drain beside each of their gates.
+    """
+    by, names = keys(devices)
+    if by == "gate":
+        return [centroid([gate for gate in gates if gate.net == name], name, f"no gate is on the labelled net {name}")
+                for name in names]
+    shared = devices[0][0]
+    own = {name: [] for name in names}
+    for gate in gates:
+        if gate.net == shared:
+            own[owner(gate, names)].append(gate)
+    return [centroid(own[name], name, f"no gate on {shared} has the drain {name} beside it") for name in names]
 
 
 def gate_pitch(gates):
@@ -177,19 +241,18 @@ def limits(kind, gates):
     raise CentroidError(f"matching kind {kind!r} is neither common_centroid nor interdigitated")
 
 
-def check_cell(name, kind, nets, gds):
+def check_cell(name, kind, devices, gds):
     """Report lines and failures for one cell; a failure names the cell and the axis."""
-    if len(nets) != 2:
-        raise CentroidError(f"a matched pair needs two devices, the generator names {len(nets)}")
+    by, _ = keys(devices)
     layout, top = read_layout(gds)
     gates = find_gates(layout, top)
     if not gates:
         raise CentroidError(f"no gate (poly over diffusion) in {gds}")
-    first, second = (device(gates, net) for net in nets)
+    first, second = matched_devices(gates, devices)
     limit_x, limit_y = limits(kind, gates)
 
-    lines = [f"{name} ({kind.replace('_', ' ')}: centroids within {float(limit_x):.3f} um in x "
-             f"and {float(limit_y):.3f} um in y)"]
+    lines = [f"{name} ({kind.replace('_', ' ')}, told apart by {by}: centroids within {float(limit_x):.3f} um "
+             f"in x and {float(limit_y):.3f} um in y)"]
     for each in (first, second):
         lines.append(f"  {each.net:<6} {each.gates:3d} gates  x {float(each.x):10.4f} um  y {float(each.y):10.4f} um")
     dx, dy = first.x - second.x, first.y - second.y
@@ -221,9 +284,9 @@ def main(argv=None):
 
     failures = []
     for name in names:
-        kind, nets = matched[name]
+        kind, devices = matched[name]
         try:
-            lines, failed = check_cell(name, kind, nets, Path(options.gds) / f"{name}.gds")
+            lines, failed = check_cell(name, kind, devices, Path(options.gds) / f"{name}.gds")
         except CentroidError as error:
             lines, failed = [name], [f"{name}: {error}"]
         print("\n".join(lines))

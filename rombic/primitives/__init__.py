@@ -23,11 +23,11 @@ def cells():
 
 
 def matched():
-    """Cells whose generator names a matching kind, with the gate nets of the devices it draws."""
+    """Cells whose generator names a matching kind, with the gate and drain nets of the devices it draws."""
     found = {}
     for name, (module, parameters) in cells().items():
         kind = getattr(module, "MATCHING", None)
         if kind is not None:
             row = module.build(name, parameters).row
-            found[name] = (kind, tuple(row.device_gates().values()))
+            found[name] = (kind, tuple(row.device_nets().values()))
     return found

@@ -7,6 +7,9 @@ from rombic.primitives.template import render
 from rombic.row import DUMMY, FLAVOURS, LayoutError, draw_row, tie_gate_to_track
 from rombic.tcl import Cell
 
+# the output's fingers sit evenly on both sides of the reference, so both devices share one centroid
+MATCHING = "common_centroid"
+
 
 @dataclass(frozen=True)
 class MirrorParameters:

@@ -45,7 +45,7 @@ A mirror is one row of the engine: the reference (`A`, diode-connected) in the m
 | current_mirror_3 | nfet_01v8 | 1 | 0.5 | 2 | 1:1 | DBAABD | 5 |
 | current_mirror_4 | pfet_01v8 | 2 | 2 | 2 (m = 2) | 1:2 | DBBAABBBBAABBD | 10 |
 
-The first set has the long channel of the OTA's current sinks. The fourth repeats its unit twice (m = 2), so a repeated mirror goes through DRC, LVS and the bench like the others. The centroid check is not run on mirrors, because it tells devices apart by their gate nets, and both devices of a mirror share one.
+The first set has the long channel of the OTA's current sinks. The fourth repeats its unit twice (m = 2), so a repeated mirror goes through DRC, LVS and the bench like the others. The centroid check covers every mirror, with the two devices told apart by their drains (see Centroid check).
 
 The mirror bench (`benches/mirror.sp`, written by `benches/mirror.py`) drives each cell's reference current into `IN` (out of it, for PMOS) and holds `OUT` at the voltage of `IN` through a unity-gain copy and a 0 V ammeter, so both sides see the same gate and drain voltages. It prints `ratio_error_pct = 100 |Iout / (ratio Iref) - 1|` once per cell. Its arithmetic was checked on a schematic mirror with ten reference fingers and 44 or 36 output fingers against the expected 40, where the hand value is 10 % in both directions (`tests/test_mirror_bench.py`).
 
@@ -91,11 +91,13 @@ Every set encloses a primitive. A ring around an empty box has no device, and th
 
 A common-centroid row is only as good as its finger order, and R-C extraction cannot see a broken centroid, so we read the written layout back. `make check-centroid` (`rombic/checks/centroid.py`) opens each matched cell's GDS with KLayout's `klayout.db`, takes every gate as poly over diffusion, and follows each gate's poly through licon1, li1, mcon and the metals to the port label on it. The gates on one labelled net form one device, and the device's centroid is the area-weighted mean of its gate centroids, computed exactly. A gate on an unlabelled net, a net with two labels, a device with no gate and an unreadable GDS all fail the check.
 
-The cells and their devices come from the generators. A primitive module names its matching kind (`MATCHING`), and the gate nets are read from the row that the generator draws, so the check follows the layout's own source. Each kind has its own requirement on the difference of the two centroids.
+The two devices of a mirror share the gate net `IN`, so there they are told apart by drain. The source and drain regions (diffusion less poly) are followed through licon1 to the metals in the same way, and each gate on the shared net belongs to the device whose drain lies beside it: `IN` for the reference and `OUT` for the output. A gate with both drains or neither beside it, an unlabelled or doubly labelled diffusion beside a shared gate, and two devices with the same gate and drain all fail the check with a message. Pairs are still told apart by gate.
+
+The cells and their devices come from the generators. A primitive module names its matching kind (`MATCHING`), and the gate and drain nets are read from the row that the generator draws, so the check follows the layout's own source. Each kind has its own requirement on the difference of the two centroids.
 
 | Kind | Along the row (x) | Across the row (y) |
 |---|---|---|
-| common centroid | at most 0.215 um | at most 0.215 um |
+| common centroid (pairs and mirrors) | at most 0.215 um | at most 0.215 um |
 | interdigitated | at most two gate pitches, measured in the layout | at most 0.215 um |
 
 The 0.215 um is half the kit's smallest contacted poly pitch of 0.43 um (poly.1a, licon.1 and twice licon.11), which is tighter than half the pitch of any of our rows. The interdigitated pair is matched in one dimension only. Its runs of two fingers put the two centroids exactly two gate pitches apart along the row, so the check holds it to one row and to that spacing, and a longer run (AAAABBBB) fails.
@@ -103,6 +105,8 @@ The 0.215 um is half the kit's smallest contacted poly pitch of 0.43 um (poly.1a
 The figures below are from the `make check-centroid` step of `.ci/run` on the commit that added this section, which checks the six pair cells after `make layouts`. All three common-centroid cells read 0 um in both axes, and the interdigitated cells read 2.56, 0.86 and 1.56 um in x (two pitches of 1.28, 0.43 and 0.78 um) and 0 um in y. The centroids of `common_centroid_pair_1` and `interdigitated_pair_1` are compared in `tests/test_centroid.py` with the hand values from the row pitch (L + 0.28 um) and the finger indices, for example 11.52 um and 2.5 um for both devices of `common_centroid_pair_1`.
 
 The planted fault `centroid_broken` (`tests/faults/centroid_broken.patch`) turns the common-centroid unit from ABBA into AABB. In signoff's fault run the check then reports 2.56, 0.86 and 1.56 um in x on `common_centroid_pair_1..3` and fails. The fault entry waits for the line `centroid check FAILED`, because the cell names print the word centroid on a passing run too.
+
+The four mirrors read 0 um in both axes in `make check-centroid` on the commit that added them to the check, and `current_mirror_1` is compared in `tests/test_centroid.py` with its hand value of 13.68 um and 1 um for both devices (1.14 + 2.28 x 5.5 um along the row). The planted fault `mirror_centroid_broken` (`tests/faults/mirror_centroid_broken.patch`) draws every mirror with the reference at one end and all output fingers after it. Its fault entry waits for the failure line of `current_mirror_1`, whose centroids then lie five pitches (11.4 um) apart.
 
 ## Common-mode feedback study (not built yet)
 
