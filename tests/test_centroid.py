@@ -109,15 +109,20 @@ def test_no_gate_at_all_fails(tmp_path):
         judge(tmp_path, [])
 
 
-def test_gate_on_two_labels_fails(tmp_path):
-    gds = write_layout(tmp_path / "case.gds", gates_abba())
+def label_again(gds, old, new):
+    """Put a second text, new, on the first metal1 pad labelled old."""
     layout = db.Layout()
     layout.read(str(gds))
     top = layout.top_cell()
     text_layer = layout.layer(*R.GDS_LABELS["met1"])
-    pad = next(top.shapes(text_layer).each()).text.trans.disp
-    top.shapes(text_layer).insert(db.Text("GB", db.Trans(pad)))
+    first = next(shape.text for shape in top.shapes(text_layer).each() if shape.text.string == old)
+    top.shapes(text_layer).insert(db.Text(new, first.trans))
     layout.write(str(gds))
+
+
+def test_gate_on_two_labels_fails(tmp_path):
+    gds = write_layout(tmp_path / "case.gds", gates_abba())
+    label_again(gds, "GA", "GB")
     with pytest.raises(CentroidError, match="one net labelled GA and GB|one net labelled GB and GA"):
         check_cell("case", "common_centroid", PAIR, gds)
 
@@ -369,13 +374,7 @@ def test_mirror_with_an_unlabelled_drain_fails(tmp_path):
 def test_mirror_with_drains_on_one_net_fails(tmp_path):
     # a second text on the first finger's OUT pad shorts it to IN in the extracted nets
     gds = write_layout(tmp_path / "case.gds", mirror())
-    layout = db.Layout()
-    layout.read(str(gds))
-    top = layout.top_cell()
-    text_layer = layout.layer(*R.GDS_LABELS["met1"])
-    out = next(shape.text for shape in top.shapes(text_layer).each() if shape.text.string == "OUT")
-    top.shapes(text_layer).insert(db.Text("IN", out.trans))
-    layout.write(str(gds))
+    label_again(gds, "OUT", "IN")
     with pytest.raises(CentroidError, match="is on one net labelled (IN and OUT|OUT and IN), so its device cannot"):
         check_cell("case", "common_centroid", MIRROR, gds)
 
