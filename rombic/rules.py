@@ -57,6 +57,31 @@ M2_VIA1_ENCLOSURE_END = 85    # m2.5, on one pair of opposite sides
 # Magic draws via1 as the cut plus its metal1 border, so its drawn square is wider than the cut
 VIA1_DRAWN = VIA1 + 2 * M1_VIA1_ENCLOSURE
 
+# Via3, metal3 and metal4
+VIA3 = 200                    # via3.1
+M3_WIDTH = 300                # m3.1
+M3_SPACE = 300                # m3.2
+M3_VIA3_ENCLOSURE = 60        # via3.4
+M3_VIA3_ENCLOSURE_ADJACENT = 90  # via3.5, on two adjacent sides
+M4_WIDTH = 300                # m4.1
+M4_SPACE = 300                # m4.2
+M4_VIA3_ENCLOSURE = 65        # m4.3
+WIDE_METAL_SPACE = 400        # m3.3cd and m4.5ab, next to metal wider than 3 um
+
+# Magic draws via3 and the MIM contact as the cut plus its metal3 border
+VIA3_DRAWN = VIA3 + 2 * M3_VIA3_ENCLOSURE
+
+# MIM capacitor (cap_mim_m3_1): the top plate is capm, the bottom plate metal3
+CAPM_WIDTH = 1000             # capm.1
+CAPM_SPACE = 840              # capm.2a
+CAPM_PLATE_SPACE = 1200       # capm.2b, between bottom plates grown by capm.3
+M3_CAPM_ENCLOSURE = 140       # capm.3
+CAPM_VIA3_ENCLOSURE = 140     # capm.4
+CAPM_VIA3_SPACE = 140         # capm.5
+CAPM_M3_SPACE = 1340          # Magic's capm rule on metal3 that is not the unit's own bottom plate
+MIM_CONTACT_INSET = 200       # the kit's own units keep their contact this far inside capm
+CAPM_SIDE_MAX = 30000         # the kit's largest unit side
+
 # Smallest gate-to-gate pitch with a diffusion contact between: poly.1a, licon.1 and twice licon.11
 CONTACTED_POLY_PITCH = POLY_WIDTH + LICON + 2 * LICON_GATE_SPACE
 
@@ -77,6 +102,7 @@ GDS_LAYERS = {
     "met4": (71, 20),
     "via4": (71, 44),
     "met5": (72, 20),
+    "capm": (89, 44),
 }
 GDS_LABELS = {
     "poly": (66, 5),

@@ -1,14 +1,15 @@
+from dataclasses import replace
 from fractions import Fraction
 
 import klayout.db as db
 import pytest
 
 from rombic import build, primitives
-from rombic.primitives import current_mirror
+from rombic.primitives import current_mirror, mim_array
 from rombic import rules as R
 from rombic.checks import centroid
 from rombic.checks.centroid import CentroidError, check_cell
-from tests.cases.centroid_layouts import PITCH, gates_aabb, gates_abba, mirror, write_layout
+from tests.cases.centroid_layouts import PITCH, array_row, gates_aabb, gates_abba, mirror, write_array, write_layout
 
 PAIR = (("GA", "DA"), ("GB", "DB"))
 MIRROR = (("IN", "OUT"), ("IN", "IN"))
@@ -211,6 +212,9 @@ def test_matched_cells_come_from_the_generators():
     for index in (1, 2, 3, 4):
         # the output's fingers come first in the pattern, so OUT is named first
         assert matched[f"current_mirror_{index}"] == ("common_centroid", MIRROR)
+    assert matched["mim_array_1"] == (centroid.ARRAY, (("TA", "BA"), ("TB", "BB"), ("TC", "BC"), ("TD", "BD")))
+    assert matched["mim_array_2"] == (centroid.ARRAY, ARRAY)
+    assert matched["mim_array_3"] == (centroid.ARRAY, THREE)
 
 
 # picks and arithmetic
@@ -389,3 +393,135 @@ def test_drawn_mirror_with_every_output_on_one_side_fails(tmp_path, monkeypatch)
     devices = tuple(built.row.device_nets().values())
     _, failures = check_cell(name, "common_centroid", devices, gds)
     assert failures == [f"{name}: the centroids of IN and OUT differ by 11.4000 um in x, over the 0.2150 um limit"]
+
+
+# MIM arrays: each group's centroid from its unit plates, told apart by the nets of both plates
+
+ARRAY = (("TA", "BA"), ("TB", "BB"))
+THREE = (("TA", "BA"), ("TB", "BB"), ("TC", "BC"))
+
+
+def judge_array(tmp_path, units, groups=ARRAY, labels=None):
+    gds = write_array(tmp_path / "case.gds", units, labels)
+    return centroid.check_array("case", groups, gds)
+
+
+def test_array_with_one_group_either_side_passes_and_prints_units(tmp_path):
+    lines, failures = judge_array(tmp_path, array_row())
+    assert failures == []
+    # units 4 um wide at 0, 10 and 20 um: every centre at 12 um, 2 um up
+    assert lines[1] == "  TA       1 units  x    12.0000 um  y     2.0000 um"
+    assert lines[2] == "  TB       2 units  x    12.0000 um  y     2.0000 um"
+
+
+# Moving one B unit of two by d moves B's centroid by d / 2: 0.43 um gives 0.215 um (at the limit),
+# 0.44 um gives 0.220 um (past), from either end and either way across.
+ONE_UNIT_SHIFTS = [
+    ({0: (-430, 0)}, "x", None), ({2: (430, 0)}, "x", None),
+    ({0: (0, -430)}, "y", None), ({2: (0, 430)}, "y", None),
+    ({0: (-440, 0)}, "x", "0.2200"), ({2: (440, 0)}, "x", "0.2200"),
+    ({0: (0, -440)}, "y", "0.2200"), ({2: (0, 440)}, "y", "0.2200"),
+]
+
+
+@pytest.mark.parametrize("groups", [ARRAY, ARRAY[::-1]])
+@pytest.mark.parametrize("moves, axis, past", ONE_UNIT_SHIFTS)
+def test_array_one_unit_shift_lands_on_its_side_of_the_limit(tmp_path, groups, moves, axis, past):
+    lines, failures = judge_array(tmp_path, array_row(moves=moves), groups)
+    (dx, dy), = moves.values()
+    shift = (dx if axis == "x" else dy) / 2000
+    sign = -1 if groups == ARRAY else 1
+    assert f"d{axis} {sign * shift:+.4f} um" in lines[-1]
+    if past is None:
+        assert failures == []
+    else:
+        assert failures == [f"case: the centroids of {groups[0][0]} and {groups[1][0]} differ by {past} um "
+                            f"in {axis}, over the 0.2150 um limit"]
+
+
+@pytest.mark.parametrize("groups", [THREE, THREE[::-1], (THREE[1], THREE[0], THREE[2])])
+def test_array_of_three_groups_fails_only_on_the_pair_past_the_limit(tmp_path, groups):
+    # C C B A B C C: B's right unit moves 0.6 um (B moves 0.3 um), C's rightmost 0.4 um (C moves 0.1 um),
+    # so only A and B are apart by more than the limit: B - C is 0.2 um and A - C 0.1 um
+    units = array_row("CCBABCC", moves={4: (600, 0), 6: (400, 0)})
+    _, failures = judge_array(tmp_path, units, groups)
+    assert len(failures) == 1
+    assert "differ by 0.3000 um in x" in failures[0]
+    assert set(failures[0].split(": the centroids of ")[1].split(" differ")[0].split(" and ")) == {"TA", "TB"}
+
+
+def test_array_with_all_b_on_one_side_fails(tmp_path):
+    # A B B: A at 2 um, B at 17 um
+    _, failures = judge_array(tmp_path, array_row("ABB"))
+    assert failures == ["case: the centroids of TA and TB differ by 15.0000 um in x, over the 0.2150 um limit"]
+
+
+def test_array_dummies_are_left_out(tmp_path):
+    units = array_row() + [("VSS", "VSS", 40000, 0), ("TB", "TB", -10000, 0), ("BA", "BA", 0, 10000)]
+    lines, failures = judge_array(tmp_path, units)
+    assert failures == []
+    assert lines[2] == "  TB       2 units  x    12.0000 um  y     2.0000 um"
+
+
+@pytest.mark.parametrize("labels, plate", [({"TA": "TA", "TB": "TB", "BB": "BB"}, "bottom"),
+                                           ({"BA": "BA", "TB": "TB", "BB": "BB"}, "top")])
+def test_array_with_an_unlabelled_plate_fails(tmp_path, labels, plate):
+    with pytest.raises(CentroidError, match=f"the {plate} plate of the unit at .* is on no labelled net"):
+        judge_array(tmp_path, array_row(), labels=labels)
+
+
+def test_array_with_two_labels_on_one_plate_fails(tmp_path):
+    units = array_row() + [("TA", "BA", 0, 0)]
+    with pytest.raises(CentroidError, match="on one net labelled"):
+        judge_array(tmp_path, units)
+
+
+def test_array_unit_between_two_groups_fails(tmp_path):
+    units = array_row() + [("TA", "BB", 30000, 0)]
+    with pytest.raises(CentroidError, match="joins TA and BB, which is no group of the cell"):
+        judge_array(tmp_path, units)
+
+
+def test_array_missing_group_or_with_one_group_fails(tmp_path):
+    with pytest.raises(CentroidError, match="no unit joins TC and BC"):
+        judge_array(tmp_path, array_row(), groups=THREE)
+    with pytest.raises(CentroidError, match="needs at least two groups"):
+        judge_array(tmp_path, array_row(), groups=ARRAY[:1])
+
+
+def test_array_without_plates_fails(tmp_path):
+    gds = write_layout(tmp_path / "case.gds", gates_abba())
+    with pytest.raises(CentroidError, match="no MIM plate"):
+        centroid.check_array("case", ARRAY, gds)
+
+
+def test_array_command_fails_on_a_broken_centroid(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(primitives, "matched", lambda: {"case": (centroid.ARRAY, ARRAY)})
+    write_array(tmp_path / "case.gds", array_row("ABB"))
+    assert centroid.main(["--gds", str(tmp_path)]) == 1
+    assert "the centroids of TA and TB differ by 15.0000 um in x" in capsys.readouterr().err
+
+
+def test_drawn_array_matches_the_hand_calculation(tmp_path):
+    # units 5 um at a pitch of 6.48 um, columns 0 to 4 with the dummies at 0 and 4, rows 0 to 3 with the
+    # dummies at 0 and 3: A is column 2 and B columns 1 and 3, so both sit at 2 x 6.48 + 2.5 = 15.46 um,
+    # and rows 1 and 2 put both at 1.5 x 6.48 + 2.5 = 12.22 um
+    name = "mim_array_2"
+    built = mim_array.build(name, mim_array.PARAMETER_SETS[name])
+    gds = build.write(name, built.cell, built.netlist, tmp_path / "build")
+    groups = mim_array.matched_nets(mim_array.PARAMETER_SETS[name])
+    layout, top = centroid.read_layout(gds)
+    found = centroid.group_centroids(centroid.find_plates(layout, top), groups)
+    assert [(group.net, group.gates, group.x, group.y) for group in found] == [
+        ("TA", 2, Fraction("15.46"), Fraction("12.22")), ("TB", 4, Fraction("15.46"), Fraction("12.22"))]
+
+
+def test_drawn_array_with_every_b_column_on_one_side_fails(tmp_path, monkeypatch):
+    # ABB: A in column 1 and B in 2 and 3, one and a half pitches of 6.48 um apart
+    monkeypatch.setattr(mim_array, "check", lambda parameters: round(parameters.unit * 1000))
+    name = "mim_array_2"
+    parameters = replace(mim_array.PARAMETER_SETS[name], columns="ABB")
+    built = mim_array.build(name, parameters)
+    gds = build.write(name, built.cell, built.netlist, tmp_path / "build")
+    _, failures = centroid.check_array(name, mim_array.matched_nets(parameters), gds)
+    assert failures == [f"{name}: the centroids of TA and TB differ by 9.7200 um in x, over the 0.2150 um limit"]

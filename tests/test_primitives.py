@@ -5,7 +5,7 @@ import pytest
 
 from rombic import build, primitives
 from rombic import rules as R
-from rombic.primitives import cascode_stack, current_mirror, guard_ring, nwell_ring, ptap_ring
+from rombic.primitives import cascode_stack, current_mirror, guard_ring, mim_array, nwell_ring, ptap_ring
 from rombic.primitives.cascode_stack import Device
 from rombic.ring import draw_ring, smallest_side
 from rombic.row import DUMMY, LayoutError
@@ -13,6 +13,7 @@ from rombic.tcl import Cell, Rect
 from tests.cases.cells import centres, instances
 
 ALL = primitives.cells()
+ROWS = {name: entry for name, entry in ALL.items() if entry[0] is not mim_array}
 NEW = {name: entry for name, entry in ALL.items()
        if entry[0] in (current_mirror, cascode_stack, ptap_ring, nwell_ring)}
 RINGS = {name: entry for name, entry in NEW.items() if entry[0] in (ptap_ring, nwell_ring)}
@@ -45,9 +46,9 @@ def test_fourth_mirror_and_cascode_repeat_their_unit_and_one_is_pmos():
     assert {mirror.flavour[:4], stack.lower.flavour[:4]} == {"nfet", "pfet"}
 
 
-@pytest.mark.parametrize("name", sorted(ALL))
+@pytest.mark.parametrize("name", sorted(ROWS))
 def test_netlist_is_the_drawn_rows(name):
-    module, parameters = ALL[name]
+    module, parameters = ROWS[name]
     built = module.build(name, parameters)
     fingers = [finger for row in built.rows for finger in row.fingers]
     models = [row.model for row in built.rows for _ in row.fingers]

@@ -14,15 +14,20 @@ from rombic import rules as R
 # half a contacted poly pitch, in um
 LIMIT = Fraction(R.CONTACTED_POLY_PITCH, 2 * 1000)
 
+# the matching kind of a MIM array, whose groups are told apart by their plates' nets
+ARRAY = "common_centroid_capacitors"
+
 # an interdigitated pair alternates in runs of two fingers, so its centroids sit one run apart along the row
 RUN = 2
 
+# via3 over capm is the MIM contact to the top plate, and joins nothing to the metal3 under it
 CUTS = [
     ("poly", "licon1", "li1"),
     ("li1", "mcon", "met1"),
     ("met1", "via", "met2"),
     ("met2", "via2", "met3"),
-    ("met3", "via3", "met4"),
+    ("met3", "via3_plain", "met4"),
+    ("capm", "mimcc", "met4"),
     ("met4", "via4", "met5"),
 ]
 
@@ -105,14 +110,19 @@ def polygon_moments(polygon, dbu):
 
 
 def connect_nets(layout, top):
-    """Label every conductor net from the texts on it: poly and the source and drain regions up through the metals."""
+    """Label every conductor net from the texts on it: poly, the source and drain regions and the MIM
+    top plates up through the metals. Returns the netlist and its layers by name.
+    """
     netlist = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
     layers = {}
     for name, (number, datatype) in R.GDS_LAYERS.items():
         index = layout.find_layer(number, datatype)
         layers[name] = netlist.make_layer(index, name) if index is not None else netlist.make_layer(name)
-    layers["sd"] = layers["diff"] - layers["poly"]
-    netlist.register(layers["sd"], "sd")
+    derived = {"sd": layers["diff"] - layers["poly"], "mimcc": layers["via3"] & layers["capm"],
+               "via3_plain": layers["via3"] - layers["capm"]}
+    for name, layer in derived.items():
+        netlist.register(layer, name)
+        layers[name] = layer
     for name in sorted({name for cut in CUTS for name in cut} | {"sd"}):
         netlist.connect(layers[name])
     for lower, cut, upper in CUTS + [("sd", "licon1", "li1")]:
@@ -123,7 +133,7 @@ def connect_nets(layout, top):
         if index is not None:
             netlist.connect(layers[name], netlist.make_text_layer(index, f"{name}_label"))
     netlist.extract_netlist()
-    return netlist, layers["poly"], layers["sd"]
+    return netlist, layers
 
 
 def inner_point(polygon):
@@ -140,13 +150,18 @@ def net_name(netlist, layer, point):
     return (net.name or "") if net is not None else ""
 
 
+def drawn(layout, top, name):
+    index = layout.find_layer(*R.GDS_LAYERS[name])
+    return db.Region() if index is None else db.Region(top.begin_shapes_rec(index))
+
+
 def find_gates(layout, top):
     """Every gate of the cell with the labelled net of its poly and of the diffusion on either side."""
     def region(name):
-        index = layout.find_layer(*R.GDS_LAYERS[name])
-        return db.Region() if index is None else db.Region(top.begin_shapes_rec(index))
+        return drawn(layout, top, name)
 
-    netlist, poly_layer, sd_layer = connect_nets(layout, top)
+    netlist, layers = connect_nets(layout, top)
+    poly_layer, sd_layer = layers["poly"], layers["sd"]
     dbu = Fraction(str(layout.dbu))
     source_drain = region("diff") - region("poly")
     gates = []
@@ -224,6 +239,89 @@ def matched_devices(gates, devices):
     return [centroid(own[name], name, f"no gate on {shared} has the drain {name} beside it") for name in names]
 
 
+@dataclass(frozen=True)
+class Plate:
+    """One MIM unit's top plate, in um, with the labelled nets of its top and bottom plates."""
+
+    top: str
+    bottom: str
+    area: Fraction
+    moment_x: Fraction
+    moment_y: Fraction
+
+    @property
+    def x(self):
+        return self.moment_x / self.area
+
+    @property
+    def y(self):
+        return self.moment_y / self.area
+
+
+def plate_net(netlist, layer, point, plate, where):
+    name = net_name(netlist, layer, point)
+    if not name:
+        raise CentroidError(f"the {plate} plate of the unit at {where} is on no labelled net")
+    if "," in name:
+        raise CentroidError(f"the {plate} plate of the unit at {where} is on one net labelled "
+                            f"{name.replace(',', ' and ')}")
+    return name
+
+
+def find_plates(layout, top):
+    """Every capm shape of the cell, with the net of its top plate and of the metal3 under it."""
+    netlist, layers = connect_nets(layout, top)
+    dbu = Fraction(str(layout.dbu))
+    plates = []
+    for polygon in drawn(layout, top, "capm").merged().each():
+        probe = inner_point(polygon)
+        where = f"({float(probe.x * dbu):.3f}, {float(probe.y * dbu):.3f}) um"
+        upper = plate_net(netlist, layers["capm"], probe, "top", where)
+        lower = plate_net(netlist, layers["met3"], probe, "bottom", where)
+        plates.append(Plate(upper, lower, *polygon_moments(polygon, dbu)))
+    return plates
+
+
+def group_centroids(plates, devices):
+    """Centroid of each group, given as (top net, bottom net); units with both plates on one net are dummies."""
+    if len(devices) < 2:
+        raise CentroidError(f"a matched array needs at least two groups, the generator names {len(devices)}")
+    members = {device: [] for device in devices}
+    for plate in plates:
+        if plate.top == plate.bottom:
+            continue
+        if (plate.top, plate.bottom) not in members:
+            raise CentroidError(f"the unit at {place(plate)} joins {plate.top} and {plate.bottom}, "
+                                f"which is no group of the cell")
+        members[plate.top, plate.bottom].append(plate)
+    return [centroid(members[device], device[0], f"no unit joins {device[0]} and {device[1]}")
+            for device in devices]
+
+
+def check_array(name, devices, gds):
+    """Report lines and failures for one MIM array: every pair of groups is compared."""
+    layout, top = read_layout(gds)
+    plates = find_plates(layout, top)
+    if not plates:
+        raise CentroidError(f"no MIM plate (capm) in {gds}")
+    groups = group_centroids(plates, devices)
+
+    lines = [f"{name} (common centroid of {len(groups)} capacitor groups, told apart by plate nets: "
+             f"centroids within {float(LIMIT):.3f} um in x and y)"]
+    for each in groups:
+        lines.append(f"  {each.net:<6} {each.gates:3d} units  x {float(each.x):10.4f} um  y {float(each.y):10.4f} um")
+    failures = []
+    for index, first in enumerate(groups):
+        for second in groups[index + 1:]:
+            dx, dy = first.x - second.x, first.y - second.y
+            lines.append(f"  {first.net} - {second.net}  dx {float(dx):+.4f} um  dy {float(dy):+.4f} um")
+            for axis, difference in (("x", dx), ("y", dy)):
+                if abs(difference) > LIMIT:
+                    failures.append(f"{name}: the centroids of {first.net} and {second.net} differ by "
+                                    f"{float(abs(difference)):.4f} um in {axis}, over the {float(LIMIT):.4f} um limit")
+    return lines, failures
+
+
 def gate_pitch(gates):
     """Smallest distance between neighbouring gate centres along x."""
     columns = sorted({gate.x for gate in gates})
@@ -285,8 +383,12 @@ def main(argv=None):
     failures = []
     for name in names:
         kind, devices = matched[name]
+        gds = Path(options.gds) / f"{name}.gds"
         try:
-            lines, failed = check_cell(name, kind, devices, Path(options.gds) / f"{name}.gds")
+            if kind == ARRAY:
+                lines, failed = check_array(name, devices, gds)
+            else:
+                lines, failed = check_cell(name, kind, devices, gds)
         except CentroidError as error:
             lines, failed = [name], [f"{name}: {error}"]
         print("\n".join(lines))

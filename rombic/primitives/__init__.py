@@ -1,7 +1,7 @@
 """Primitive cells by name: each module gives its parameter sets and a build function."""
 
 from rombic.primitives import (cascode_stack, common_centroid_pair, current_mirror, interdigitated_pair,
-                               nwell_ring, ptap_ring)
+                               mim_array, nwell_ring, ptap_ring)
 
 KINDS = {
     "interdigitated_pair": interdigitated_pair,
@@ -10,6 +10,7 @@ KINDS = {
     "cascode_stack": cascode_stack,
     "ptap_ring": ptap_ring,
     "nwell_ring": nwell_ring,
+    "mim_array": mim_array,
 }
 
 
@@ -23,11 +24,18 @@ def cells():
 
 
 def matched():
-    """Cells whose generator names a matching kind, with the gate and drain nets of the devices it draws."""
+    """Cells whose generator names a matching kind, with the nets that tell its devices apart.
+
+    A transistor device is given by its gate and drain nets, a capacitor group by its top and bottom plates.
+    """
     found = {}
     for name, (module, parameters) in cells().items():
         kind = getattr(module, "MATCHING", None)
-        if kind is not None:
+        if kind is None:
+            continue
+        if hasattr(module, "matched_nets"):
+            found[name] = (kind, module.matched_nets(parameters))
+        else:
             row = module.build(name, parameters).row
             found[name] = (kind, tuple(row.device_nets().values()))
     return found

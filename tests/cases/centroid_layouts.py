@@ -87,3 +87,49 @@ def write_layout(path, gates, labels=None):
 
     layout.write(str(path))
     return path
+
+
+# MIM units for the array cases: each unit stands on its own metal3 plate, with a contact of via3
+# up to a metal4 pad over it. The top plate's label sits on the metal4 pad and the bottom plate's
+# on the metal3 beside the capm.
+UNIT = 4000
+UNIT_PITCH = 10000
+PLATE_MARGIN = 500
+
+
+def array_row(groups="BAB", moves=None):
+    """One row of units at UNIT_PITCH, named by their groups' letters; moves maps an index to (dx, dy)."""
+    moves = moves or {}
+    units = []
+    for index, letter in enumerate(groups):
+        dx, dy = moves.get(index, (0, 0))
+        units.append((f"T{letter}", f"B{letter}", index * UNIT_PITCH + dx, dy))
+    return units
+
+
+def write_array(path, units, labels=None):
+    """One top cell with a unit per entry (top net, bottom net, x, y) at the capm's lower left.
+
+    labels maps a net to its text; a net it leaves out is unlabelled.
+    """
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("case")
+    layer = {name: layout.layer(*R.GDS_LAYERS[name]) for name in ("met3", "capm", "via3", "met4")}
+
+    def label(net, name, x, y):
+        text = net if labels is None else labels.get(net)
+        if text:
+            top.shapes(layout.layer(*R.GDS_LABELS[name])).insert(db.Text(text, db.Trans(db.Point(x, y))))
+
+    for upper, lower, x, y in units:
+        plate = db.Box(x, y, x + UNIT, y + UNIT)
+        top.shapes(layer["met3"]).insert(plate.enlarged(PLATE_MARGIN, PLATE_MARGIN))
+        top.shapes(layer["capm"]).insert(plate)
+        top.shapes(layer["via3"]).insert(db.Box(x + 1000, y + 1000, x + 1200, y + 1200))
+        top.shapes(layer["met4"]).insert(plate.enlarged(-200, -200))
+        label(upper, "met4", x + UNIT // 2, y + UNIT // 2)
+        label(lower, "met3", x - PLATE_MARGIN // 2, y + UNIT // 2)
+
+    layout.write(str(path))
+    return path
