@@ -87,6 +87,24 @@ A ring is given a box (width and height in um), a primitive cell to draw inside,
 
 Every set encloses a primitive. A ring around an empty box has no device, and the sign-off's lvs check fails such a cell: a 5 x 5 um bare p-tap ring, run through `signoff run ... --only lvs` while this section was written, failed with 'the schematic holds no device'. So the empty-box form is built only by the tests (`tests/test_primitives.py`). No bench measures the rings; the sign-off's spec check lists them as cells that no bench measured.
 
+## MIM capacitor arrays
+
+A MIM array (`rombic/primitives/mim_array.py`) is a grid of square cap_mim_m3_1 units. Each column of units belongs to one group, and the string of column groups must read the same both ways (for example `BAB`), so every group's centroid falls on the middle of the array in both axes. A ring of dummy units surrounds the groups: a full dummy column on each side, and one dummy unit below and one above every group column. The units sit 1.48 um apart both ways, which keeps every capm 1.34 um from any metal3 that is not its own bottom plate (Magic's capm rule) and the grown bottom plates 1.2 um apart (capm.2b).
+
+The bottom plates of a column are one metal3 strip, which runs down past the lower dummy to the group's metal4 bus below the array. The top plates are contacted by via3 over the capm, as in the kit's own units, and joined by one metal4 strap that runs up past the upper dummy to the group's metal3 bus above the array. The routing leaves each column through its end dummies, so the lower dummy has both plates on the column's bottom net and the upper dummy both on its top net. The outer dummy columns have both plates on `VSS`, through a metal4 bus below everything else. Each bus spans only the columns of its group, and buses cross strips and straps only on other layers. The ports are the top and bottom plate of each group, top first (`TA BA TB BB ...`), and `VSS`.
+
+| Cell | Unit (um) | Rows | Columns | Units per group | Capacitance per group at tt (pF) |
+|---|---|---|---|---|---|
+| mim_array_1 | 7.75 | 2 | CADCBDDBCDAC | A 4, B 4, C 8, D 8 | 0.499, 0.499, 0.999, 0.999 |
+| mim_array_2 | 5 | 2 | BAB | A 2, B 4 | 0.106, 0.212 |
+| mim_array_3 | 3 | 1 | CBCACBC | A 1, B 2, C 4 | 0.020, 0.040, 0.079 |
+
+The first set holds both sides of the first integrator: Cs+ (A) and Cs- (B) of about 0.5 pF and Ci+ (C) and Ci- (D) of about 1 pF, so Cs / Ci is 0.5. The capacitances in the table are the kit's model for the units alone. It gives 2 fF per square um over the side grown by 0.15 um (124.82 fF for a 7.75 um unit at tt), and the grown side is the same as 2 fF per square um of area and 0.15 fF per um of perimeter. The arrays are extracted with C only (`parasitics = "c"` for these cells in `signoff/primitives.toml`), because Magic's resistance extraction can fail on cells without MOS devices.
+
+The capacitor bench (`benches/capacitor.sp`, written by `benches/capacitor.py`) measures each group in an instance of its own at 1 MHz. A 1 V AC source drives the group's top plate, the bottom plate returns to ground through a 0 V ammeter and every other port is grounded, so the ammeter reads the plate-to-plate capacitance with its routing and nothing of the plates' capacitance to other nets. Each group's capacitance over its unit count gives a per-unit value, and the bench prints `ratio_error_pct`, the largest of these over the least, less one, in percent. Its arithmetic is checked on plain capacitors (1 % with either group the larger, 0.49 and 0.51 % on both sides of the limit, other nets' capacitance not counted and a group's own routing counted) and on the schematic units against the kit's 124.82 fF (`tests/test_capacitor_bench.py`).
+
+In `signoff run signoff/primitives.toml` on the commit that added the arrays, the ratio errors are 0.0090, 0.0000089 and 0.000024 % at tt_room, and the worst is 0.0102 % (mim_array_1 at ff_cold), against the limit of 0.5 %. The routing of a column adds the same capacitance between its group's plates in every column (mostly the metal4 strap over the metal3 strip between units), so the ratio holds. The tt_room figures were compared with a hand calculation from the extracted netlists of `signoff extract signoff/primitives.toml mim_array_1 mim_array_2 mim_array_3`: each group's units at the kit's area and perimeter value plus the extracted capacitance between its two plates. For mim_array_1 that is 25.08 fF of routing on each 4-unit group, 50.16 fF on C and 50.26 fF on D, so D is 131.10 fF a unit against 131.09 fF, which gives 0.0089538 %, the bench's figure to five digits. The other two arrays agree to the same digits.
+
 ## Centroid check
 
 A common-centroid row is only as good as its finger order, and R-C extraction cannot see a broken centroid, so we read the written layout back. `make check-centroid` (`rombic/checks/centroid.py`) opens each matched cell's GDS with KLayout's `klayout.db`, takes every gate as poly over diffusion, and follows each gate's poly through licon1, li1, mcon and the metals to the port label on it. The gates on one labelled net form one device, and the device's centroid is the area-weighted mean of its gate centroids, computed exactly. A gate on an unlabelled net, a net with two labels, a device with no gate and an unreadable GDS all fail the check.
@@ -97,7 +115,7 @@ The cells and their devices come from the generators. A primitive module names i
 
 | Kind | Along the row (x) | Across the row (y) |
 |---|---|---|
-| common centroid (pairs and mirrors) | at most 0.215 um | at most 0.215 um |
+| common centroid (pairs, mirrors and MIM arrays) | at most 0.215 um | at most 0.215 um |
 | interdigitated | at most two gate pitches, measured in the layout | at most 0.215 um |
 
 The 0.215 um is half the kit's smallest contacted poly pitch of 0.43 um (poly.1a, licon.1 and twice licon.11), which is tighter than half the pitch of any of our rows. The interdigitated pair is matched in one dimension only. Its runs of two fingers put the two centroids exactly two gate pitches apart along the row, so the check holds it to one row and to that spacing, and a longer run (AAAABBBB) fails.
@@ -107,6 +125,8 @@ The figures below are from the `make check-centroid` step of `.ci/run` on the co
 The planted fault `centroid_broken` (`tests/faults/centroid_broken.patch`) turns the common-centroid unit from ABBA into AABB. In signoff's fault run the check then reports 2.56, 0.86 and 1.56 um in x on `common_centroid_pair_1..3` and fails. The fault entry waits for the line `centroid check FAILED`, because the cell names print the word centroid on a passing run too.
 
 The four mirrors read 0 um in both axes in `make check-centroid` on the commit that added them to the check, and `current_mirror_1` is compared in `tests/test_centroid.py` with its hand value of 13.68 um and 1 um for both devices (1.14 + 2.28 x 5.5 um along the row). The planted fault `mirror_centroid_broken` (`tests/faults/mirror_centroid_broken.patch`) draws every mirror with the reference at one end and all output fingers after it. Its fault entry waits for the failure line of `current_mirror_1`, whose centroids then lie five pitches (11.4 um) apart. In the fault run of the sign-off on the commit that added it, the check reported 11.4, 3.84, 1.56 and 6.84 um in x on `current_mirror_1..4` (five, three, two and three pitches of 2.28, 1.28, 0.78 and 2.28 um) and failed.
+
+The MIM arrays are checked by the same command. Their groups are told apart by the nets of both plates. Each capm shape is a unit, its top plate is followed through the via3 over it (the MIM contact) to metal4 and up to a label, and its bottom plate is the metal3 under it. Via3 elsewhere joins metal3 to metal4 as usual. Units with both plates on one net are dummies and are left out, and a unit between two groups' plates, an unlabelled or doubly labelled plate and a group without units all fail the check. Each group's centroid is the area-weighted mean of its units' capm, and every pair of groups is held to 0.215 um in both axes. The three arrays read 0 um for every pair in `make check-centroid` on the commit that added them, and `mim_array_2` is compared in `tests/test_centroid.py` with its hand value of 15.46 um and 12.22 um for both groups (2 x 6.48 + 2.5 um and 1.5 x 6.48 + 2.5 um). The planted fault `mim_centroid_broken` (`tests/faults/mim_centroid_broken.patch`) draws `mim_array_2` with the columns ABB and lets the generator accept them. In the fault run of the sign-off on that commit, the check reported 9.72 um in x (one and a half pitches of 6.48 um) and failed.
 
 ## Common-mode feedback study (not built yet)
 
