@@ -6,7 +6,7 @@ import pytest
 from rombic import build, primitives
 from rombic import rules as R
 from rombic.primitives import cascode_stack, current_mirror, guard_ring, nwell_ring, ptap_ring
-from rombic.primitives.cascode_stack import Device
+from rombic.primitives.base import Device
 from rombic.ring import draw_ring, smallest_side
 from rombic.row import DUMMY, LayoutError
 from rombic.tcl import Cell, Rect

@@ -7,6 +7,16 @@ from rombic.row import LayoutError
 from rombic.tcl import Cell
 
 
+@dataclass(frozen=True)
+class Device:
+    """W and L in um per finger, and the fingers of one unit."""
+
+    flavour: str
+    w: float
+    l: float
+    fingers: int
+
+
 @dataclass
 class Primitive:
     """A drawn cell, its netlist text, the rows it holds, its ports in order and the metal of each."""

@@ -3,20 +3,10 @@
 from dataclasses import dataclass
 
 from rombic import rules as R
-from rombic.primitives.base import Primitive, check_count, label_ports, nanometres
+from rombic.primitives.base import Device, Primitive, check_count, label_ports, nanometres
 from rombic.primitives.template import render
 from rombic.row import DUMMY, FLAVOURS, LayoutError, draw_row
 from rombic.tcl import Cell, Rect
-
-
-@dataclass(frozen=True)
-class Device:
-    """W and L in um per finger, and the fingers of one unit."""
-
-    flavour: str
-    w: float
-    l: float
-    fingers: int
 
 
 @dataclass(frozen=True)
