@@ -26,7 +26,7 @@ The table below holds the findings of the design review of the OTA plan, one row
      - In ``common_centroid_pair_1`` drawn as DABBAD, the dummy's inner diffusion is the drain of A, so Magic extracts a device from that drain to VSS while the template holds an all-VSS device that netgen drops. LVS would fail on every pair, mirror, cascode and switch cell.
      - high
      - The row engine puts an end dummy's gate on the rail and both its diffusions on the net it shares. The pair template takes every finger's nets, dummies included, from the row engine.
-     - Covered now. ``signoff run signoff/primitives.toml`` passes lvs on the six pair cells (``interdigitated_pair_1..3``, ``common_centroid_pair_1..3``), the mirrors (``current_mirror_1..4``), the cascode stacks (``cascode_stack_1..4``, the fourth of each with m = 2) and the guard rings around them (``ptap_ring_1..3``, ``nwell_ring_1..3``), and the tests in ``tests/test_row.py`` and ``tests/test_primitives.py`` check the pattern-to-netlist mapping of every cell. Switches get the same LVS check when step 4 of the work order, transmission gates and the MIM array, draws them.
+     - Covered now. ``signoff run signoff/primitives.toml`` passes lvs on the six pair cells (``interdigitated_pair_1..3``, ``common_centroid_pair_1..3``), the mirrors (``current_mirror_1..4``), the cascode stacks (``cascode_stack_1..4``, the fourth of each with m = 2) the guard rings around them (``ptap_ring_1..3``, ``nwell_ring_1..3``) and the transmission gates (``transmission_gate_1..3``, the second with m = 2), and the tests in ``tests/test_row.py`` and ``tests/test_primitives.py`` check the pattern-to-netlist mapping of every cell.
    * - The tail-ratio fault escapes the supply-current row
      - At tt and 1.8 V a tail doubled to 240 uA needs each top source to go from 120 to 180 uA, but a 30 uA CMFB share with diode loads can at most double. The CMFB saturates, the outputs fall to VSS and the supply reads about 370 uA, under the 400 uA row, so the fault is missed.
      - high

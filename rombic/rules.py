@@ -11,6 +11,7 @@ TAP_LICON_ENCLOSURE = 120     # licon.7, tap enclosure of licon along the strip
 NWELL_DIFF_ENCLOSURE = 180    # difftap.8, nwell over p+ diffusion
 NWELL_TAP_ENCLOSURE = 180     # difftap.10, nwell over n+ tap
 NDIFF_NWELL_SPACE = 340       # difftap.9
+PTAP_NWELL_SPACE = 130        # difftap.11
 NWELL_WIDTH = 840             # nwell.1
 TAP_REACH = 15000             # LU.2 and LU.3, any diffusion to the centre of the nearest tap contact of its well
 

@@ -5,16 +5,16 @@ import pytest
 
 from rombic import build, primitives
 from rombic import rules as R
-from rombic.primitives import cascode_stack, current_mirror, guard_ring, nwell_ring, ptap_ring
+from rombic.primitives import cascode_stack, current_mirror, guard_ring, nwell_ring, ptap_ring, transmission_gate
 from rombic.primitives.base import Device
-from rombic.ring import draw_ring, smallest_side
+from rombic.ring import draw_ring, ring_width, smallest_side
 from rombic.row import DUMMY, LayoutError
 from rombic.tcl import Cell, Rect
 from tests.cases.cells import centres, instances
 
 ALL = primitives.cells()
 NEW = {name: entry for name, entry in ALL.items()
-       if entry[0] in (current_mirror, cascode_stack, ptap_ring, nwell_ring)}
+       if entry[0] in (current_mirror, cascode_stack, ptap_ring, nwell_ring, transmission_gate)}
 RINGS = {name: entry for name, entry in NEW.items() if entry[0] in (ptap_ring, nwell_ring)}
 
 
@@ -33,8 +33,9 @@ def builds_nothing(tmp_path, monkeypatch, module, name, parameters, words):
 
 
 def test_library_holds_every_set():
-    assert len(NEW) == 14
-    for kind, count in (("current_mirror", 4), ("cascode_stack", 4), ("ptap_ring", 3), ("nwell_ring", 3)):
+    assert len(NEW) == 17
+    for kind, count in (("current_mirror", 4), ("cascode_stack", 4), ("ptap_ring", 3), ("nwell_ring", 3),
+                        ("transmission_gate", 3)):
         assert [name for name in NEW if name.startswith(kind)] == [f"{kind}_{index}" for index in range(1, count + 1)]
 
 
@@ -207,7 +208,8 @@ def test_ring_box_one_grid_under_its_contents_stops(tmp_path, monkeypatch):
     builds_nothing(tmp_path, monkeypatch, ptap_ring, name, short, "cannot hold")
 
 
-@pytest.mark.parametrize("name", ["current_mirror_1", "current_mirror_2", "cascode_stack_1", "cascode_stack_2"])
+@pytest.mark.parametrize("name", ["current_mirror_1", "current_mirror_2", "cascode_stack_1", "cascode_stack_2",
+                                  "transmission_gate_1", "transmission_gate_3"])
 def test_m_repeats_the_unit(name):
     module, parameters = NEW[name]
     single = module.build(name, parameters)
@@ -220,3 +222,113 @@ def test_m_repeats_the_unit(name):
     if module is current_mirror:
         centre = centres(double.row.pattern.strip(DUMMY))
         assert centre["A"] == centre["B"]
+
+
+SWITCHES = {name: entry for name, entry in NEW.items() if entry[0] is transmission_gate}
+
+
+def sides_of(device, parameters):
+    return ("CK", "VSS", "ndiff") if device is parameters.nfet else ("CKB", "VDD", "pdiff")
+
+
+@pytest.mark.parametrize("name", sorted(SWITCHES))
+def test_switch_rows_alternate_a_and_b_under_their_own_gates(name):
+    parameters = SWITCHES[name][1]
+    built = transmission_gate.build(name, parameters)
+    assert built.ports == ["A", "B", "CK", "CKB", "VDD", "VSS"]
+    for row, device in zip(built.rows, (parameters.nfet, parameters.pfet)):
+        gate, rail, _ = sides_of(device, parameters)
+        assert row.flavour == device.flavour
+        assert (row.width, row.length) == (round(device.w * 1000), round(device.l * 1000))
+        active = [finger for finger in row.fingers if not finger.dummy]
+        assert len(active) == device.fingers * parameters.m
+        assert {(finger.drain, finger.gate, finger.source) for finger in active} == {("B", gate, "A")}
+        assert {finger.body for finger in row.fingers} == {rail}
+        core = row.columns[parameters.dummies:len(row.columns) - parameters.dummies]
+        assert core == ["AB"[index % 2] for index in range(len(core))]
+    for label in built.cell.labels:
+        assert built.pins[label.text] == (label.layer, label.rect)
+        assert label.layer in ("metal1", "metal2")
+
+
+def closed_ring(cell, tap):
+    """The opening of the ring drawn last on a tap layer, after checking that its four sides meet."""
+    bottom, top, left, right = cell.layers(tap)[-4:]
+    assert bottom.x1 == top.x1 == left.x1 and bottom.x2 == top.x2 == right.x2
+    assert left.y1 == right.y1 == bottom.y2 and left.y2 == right.y2 == top.y1
+    assert left.width == ring_width(1)
+    return Rect(left.x2, bottom.y2, right.x1, top.y1)
+
+
+def inside(rect, box):
+    return box.x1 <= rect.x1 and rect.x2 <= box.x2 and box.y1 <= rect.y1 and rect.y2 <= box.y2
+
+
+@pytest.mark.parametrize("name", sorted(SWITCHES))
+def test_switch_rows_sit_in_their_own_rings_joined_on_metal2(name):
+    parameters = SWITCHES[name][1]
+    built = transmission_gate.build(name, parameters)
+    cell = built.cell
+    nfet, pfet = built.rows
+    openings = {"nfet": closed_ring(cell, "psd"), "pfet": closed_ring(cell, "nsd")}
+
+    # each row's diffusion, gate pad and tracks keep the clearance inside its ring, its rail tied to it
+    for place, row in (("nfet", nfet), ("pfet", pfet)):
+        opening = openings[place]
+        device = getattr(parameters, place)
+        gate, rail, diffusion = sides_of(device, parameters)
+        held = cell.layers(diffusion) + [row.gate_pads[gate], row.rail, *row.tracks.values()]
+        assert all(inside(rect.grow(R.RING_CLEARANCE), opening) for rect in held)
+        assert Rect(opening.x1, row.rail.y1, row.rail.x1, row.rail.y2) in cell.layers("metal1")
+        assert built.pins[rail] == ("metal1", row.rail)
+
+    # the n-tap ring's well stands clear of the p-tap ring and covers the pfet row's own well
+    well = cell.layers("nwell")[-1]
+    assert well.x1 - (openings["nfet"].x2 + ring_width(1)) >= R.PTAP_NWELL_SPACE
+    assert inside(pfet.well, well)
+
+    # A and B each run on one metal2 bar from track to track, over both rings
+    for net in ("A", "B"):
+        layer, bar = built.pins[net]
+        assert layer == "metal2"
+        assert bar == nfet.tracks[net].union(pfet.tracks[net])
+        assert (nfet.tracks[net].y1, nfet.tracks[net].y2) == (pfet.tracks[net].y1, pfet.tracks[net].y2)
+        assert bar.x1 < openings["nfet"].x2 and openings["pfet"].x1 < bar.x2
+
+
+def test_switch_sets_are_two_regular_sizes_and_one_low_threshold():
+    sets = transmission_gate.PARAMETER_SETS
+    first, second, third = (sets[f"transmission_gate_{index}"] for index in (1, 2, 3))
+    for regular in (first, second):
+        assert (regular.nfet.flavour, regular.pfet.flavour) == ("nfet_01v8", "pfet_01v8")
+    widths = [(each.nfet.w * each.nfet.fingers * each.m, each.pfet.w * each.pfet.fingers * each.m)
+              for each in (first, second)]
+    assert widths[0][0] < widths[1][0] and widths[0][1] < widths[1][1]
+    assert third.nfet.flavour == "nfet_01v8_lvt"
+    assert third.pfet.flavour == "pfet_01v8_lvt" and third.pfet.l >= 0.35
+    assert all(2 <= device.w <= 5 for each in sets.values() for device in (each.nfet, each.pfet))
+
+
+@pytest.mark.parametrize("change, words", [
+    ({"nfet": Device("nokit_nfet", w=2.0, l=0.15, fingers=2)}, "nfet flavour 'nokit_nfet' is not one of"),
+    ({"pfet": Device("nokit_pfet", w=4.0, l=0.15, fingers=2)}, "pfet flavour 'nokit_pfet' is not one of"),
+    ({"pfet": Device("nfet_01v8", w=4.0, l=0.15, fingers=2)}, "pfet flavour 'nfet_01v8' is of the other type"),
+    ({"nfet": Device("pfet_01v8_lvt", w=2.0, l=0.35, fingers=2)}, "nfet flavour 'pfet_01v8_lvt' is of the other type"),
+    ({"pfet": Device("pfet_01v8_lvt", w=4.0, l=0.3, fingers=2)}, "pfet L = 0.3 um is under the 0.35 um"),
+    ({"nfet": Device("nfet_01v8", w=0.3, l=0.15, fingers=2)}, "nfet W = 0.3 um is under the minimum"),
+    ({"pfet": Device("pfet_01v8", w=4.0025, l=0.15, fingers=2)}, "pfet W = 4.0025 um is off the 0.005 um grid"),
+    ({"nfet": Device("nfet_01v8", w=16.0, l=0.15, fingers=2)}, "nfet W = 16.0 um puts the far edge"),
+    ({"pfet": Device("pfet_01v8", w=4.0, l=0.15, fingers=0)}, "pfet fingers = 0"),
+    ({"m": 0}, "m = 0"),
+    ({"dummies": -1}, "dummies = -1"),
+])
+def test_bad_switch_stops_before_drawing_and_writes_nothing(tmp_path, monkeypatch, change, words):
+    name = "transmission_gate_1"
+    parameters = replace(transmission_gate.PARAMETER_SETS[name], **change)
+    drawn = []
+    with monkeypatch.context() as patch:
+        patch.setattr(transmission_gate, "draw_row", lambda *args, **kwargs: drawn.append(args))
+        with pytest.raises(LayoutError, match=words):
+            transmission_gate.build(name, parameters)
+    assert drawn == []
+    builds_nothing(tmp_path, monkeypatch, transmission_gate, name, parameters, f"{name}: .*{words}")

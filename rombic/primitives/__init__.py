@@ -1,7 +1,7 @@
 """Primitive cells by name: each module gives its parameter sets and a build function."""
 
 from rombic.primitives import (cascode_stack, common_centroid_pair, current_mirror, interdigitated_pair,
-                               nwell_ring, ptap_ring)
+                               nwell_ring, ptap_ring, transmission_gate)
 
 KINDS = {
     "interdigitated_pair": interdigitated_pair,
@@ -10,6 +10,7 @@ KINDS = {
     "cascode_stack": cascode_stack,
     "ptap_ring": ptap_ring,
     "nwell_ring": nwell_ring,
+    "transmission_gate": transmission_gate,
 }
 
 

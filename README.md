@@ -2,7 +2,7 @@
 
 RombicCells is a Python library of SKY130 layout primitives and the analog blocks made from them, for the switched-capacitor front end of a 1.8 V delta-sigma modulator that must still work at 1.62 V. Each primitive is a Jinja2 SPICE template and a Python generator that writes Magic Tcl. Magic draws the cell, and the machine's sign-off command judges layout and netlist together.
 
-The library so far holds the row engine, the two differential-pair primitives (`interdigitated_pair_1..3`, `common_centroid_pair_1..3`), the ratioed current mirrors (`current_mirror_1..4`), the cascode stacks (`cascode_stack_1..4`), the p-tap and n-well guard rings (`ptap_ring_1..3`, `nwell_ring_1..3`, each drawn around another primitive) and the centroid check, which reads the written GDS back and compares the centroids of the two devices of each pair and each mirror. The sizing code holds the folded-cascode lecture's design example and the gm/Id tables of the kit's four 1.8 V transistor flavours at every corner of the specification, from which the first block, the first-integrator OTA, will be sized. The design is described in `doc/design.md`, and `doc/design_review.rst` records the design review and what covers each finding.
+The library so far holds the row engine, the two differential-pair primitives (`interdigitated_pair_1..3`, `common_centroid_pair_1..3`), the ratioed current mirrors (`current_mirror_1..4`), the cascode stacks (`cascode_stack_1..4`), the p-tap and n-well guard rings (`ptap_ring_1..3`, `nwell_ring_1..3`, each drawn around another primitive), the transmission gates (`transmission_gate_1..3`, an nfet and a pfet row each in its own guard ring) and the centroid check, which reads the written GDS back and compares the centroids of the two devices of each pair and each mirror. The sizing code holds the folded-cascode lecture's design example and the gm/Id tables of the kit's four 1.8 V transistor flavours at every corner of the specification, from which the first block, the first-integrator OTA, will be sized. The design is described in `doc/design.md`, and `doc/design_review.rst` records the design review and what covers each finding.
 
 ## Use
 

@@ -87,6 +87,20 @@ A ring is given a box (width and height in um), a primitive cell to draw inside,
 
 Every set encloses a primitive. A ring around an empty box has no device, and the sign-off's lvs check fails such a cell: a 5 x 5 um bare p-tap ring, run through `signoff run ... --only lvs` while this section was written, failed with 'the schematic holds no device'. So the empty-box form is built only by the tests (`tests/test_primitives.py`). No bench measures the rings; the sign-off's spec check lists them as cells that no bench measured.
 
+## Transmission gates
+
+A transmission gate is two rows of the engine side by side, an nfet row on the left and a pfet row on the right, each with one device between the terminals `A` and `B`. Sources and drains alternate along each row, starting with `A` on the left, and every finger of a row is on one gate, `CK` for the nfet and `CKB` for the pfet. Each row has a dummy at both ends and sits in its own closed guard ring from `rombic/ring.py`: a p-tap ring on VSS around the nfet row and an n-tap ring on VDD, in n-well, around the pfet row. Each ring keeps `RING_CLEARANCE` to its row, and a metal1 strip joins the row's own tap rail to the ring's left side. The pfet row is drawn apart and set so that its ring's well stands difftap.11 (0.13 um) from the p-tap ring, and so that its metal2 tracks are level with the nfet row's. `A` and `B` then each run on one straight metal2 bar from track to track, over both rings, which are tap, li and metal1 only. The ports are `A B CK CKB VDD VSS`, labelled on the two bars, the two gate pads and the two rails.
+
+The flavour, W, L and fingers are set per device, and m repeats both rows' fingers. The build checks every parameter of both rows, the type of each flavour and the tap reach of each W before it draws anything, and a bad one stops it with the device named (for example `pfet L = 0.3 um is under the 0.35 um that pfet_01v8_lvt needs`).
+
+| Cell | nfet, W/L (um), fingers | pfet, W/L (um), fingers | Area (um2) |
+|---|---|---|---|
+| transmission_gate_1 | nfet_01v8, 2/0.15, 2 | pfet_01v8, 4/0.15, 2 | 86.8 |
+| transmission_gate_2 | nfet_01v8, 4/0.15, 4 (m = 2) | pfet_01v8, 5/0.15, 4 (m = 2) | 150.2 |
+| transmission_gate_3 | nfet_01v8_lvt, 2.5/0.15, 4 | pfet_01v8_lvt, 5/0.35, 6 | 139.9 |
+
+The third set is the switch for the OTA's inputs and summing nodes (design review, finding 8). Its pfet has the shortest length the kit bins for pfet_01v8_lvt, and 30 um of it keeps the on-resistance under 1 kOhm with the switch node at 1.05 V at sf, -40 C and 1.62 V, where the regular nfet is off and the regular pfet is in weak inversion. The sizes were chosen from schematic runs of single fingers at that corner, where 1 um of pfet_01v8_lvt at L = 0.35 um gave 14.8 kOhm and 1 um of pfet_01v8 at L = 0.15 um gave 171 kOhm.
+
 ## Centroid check
 
 A common-centroid row is only as good as its finger order, and R-C extraction cannot see a broken centroid, so we read the written layout back. `make check-centroid` (`rombic/checks/centroid.py`) opens each matched cell's GDS with KLayout's `klayout.db`, takes every gate as poly over diffusion, and follows each gate's poly through licon1, li1, mcon and the metals to the port label on it. The gates on one labelled net form one device, and the device's centroid is the area-weighted mean of its gate centroids, computed exactly. A gate on an unlabelled net, a net with two labels, a device with no gate and an unreadable GDS all fail the check.
