@@ -29,6 +29,7 @@ benches: $(VENV)/ready
 	$(PYTHON) -m benches.pair
 	$(PYTHON) -m benches.mirror
 	$(PYTHON) -m benches.cascode
+	$(PYTHON) -m benches.switch
 
 # reads the GDS that 'make layouts' wrote
 check-centroid: $(VENV)/ready

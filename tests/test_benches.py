@@ -1,6 +1,6 @@
 import pytest
 
-from benches import cascode, mirror, pair
+from benches import cascode, mirror, pair, switch
 from rombic import ngspice
 from tests.cases.benches import deck_text, run_deck, write_netlists
 
@@ -9,6 +9,7 @@ BENCHES = {
     "pair": (pair, "gm_mismatch_pct", 6, "common_centroid_pair_1"),
     "mirror": (mirror, "ratio_error_pct", 4, "current_mirror_1"),
     "cascode": (cascode, "rout_ratio", 4, "cascode_stack_1"),
+    "switch": (switch, "ron_1v05_ohm", 3, "transmission_gate_2"),
 }
 
 

@@ -13,7 +13,7 @@ The library so far holds the row engine, the two differential-pair primitives (`
 | `make lut` | sweeps nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt at the 15 corners into `build/lut/` and prints a summary at L = 1 um |
 | `make layouts` | builds the cells only |
 | `make check-centroid` | reads each matched cell's GDS under `build/gds/` and checks its device centroids (run `make layouts` first) |
-| `make benches` | writes `benches/pair.sp`, `benches/mirror.sp` and `benches/cascode.sp` again from the parameter sets |
+| `make benches` | writes `benches/pair.sp`, `benches/mirror.sp`, `benches/cascode.sp` and `benches/switch.sp` again from the parameter sets |
 
 Each target installs what it needs into a local virtual environment (`.venv`, from `requirements.txt`) on first use. CI runs `.ci/run`, which checks the tools, runs `make test`, builds the gm/Id tables and every cell from source, runs the centroid check and the sign-off, and prints the pending list.
 

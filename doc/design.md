@@ -101,6 +101,10 @@ The flavour, W, L and fingers are set per device, and m repeats both rows' finge
 
 The third set is the switch for the OTA's inputs and summing nodes (design review, finding 8). Its pfet has the shortest length the kit bins for pfet_01v8_lvt, and 30 um of it keeps the on-resistance under 1 kOhm with the switch node at 1.05 V at sf, -40 C and 1.62 V, where the regular nfet is off and the regular pfet is in weak inversion. The sizes were chosen from schematic runs of single fingers at that corner, where 1 um of pfet_01v8_lvt at L = 0.35 um gave 14.8 kOhm and 1 um of pfet_01v8 at L = 0.15 um gave 171 kOhm.
 
+The switch bench (`benches/switch.sp`, written by `benches/switch.py`) turns every transmission gate on, `CK` at VDD and `CKB` at 0, and stands one copy of it at each of four levels of the switch node: 0.2 V, VDD/2, 1.05 V (the OTA's input common mode) and VDD - 0.2 V. Ideal sources hold `A` 0.5 mV under the level and `B` 0.5 mV over it. The figure is 1 mV over the mean of the current out of `A` and the current into `B`, so the junction leakage of the two ends, nearly equal at nearly equal voltages, drops out. The bench prints `ron_0v2_ohm`, `ron_half_ohm`, `ron_1v05_ohm` and `ron_top_ohm` once per cell. Its arithmetic was checked with a plain resistor of 1234 ohms in place of one cell, and of 56.7 ohms in place of another, where every figure of that cell reads the resistor within a part in a million and no other cell's figure comes near it (`tests/test_switch_bench.py`).
+
+The specification has no row for these figures, which characterise the cells. `signoff run` accepts the bench in `signoff/primitives.toml` but does not simulate it, with the note 'not run, as no row uses them: switch', and it lists the transmission gates among the cells that no bench measured. The figures therefore come from `signoff sim signoff/primitives.toml switch` on the extracted netlists, and `tests/test_switch_bench.py` holds the schematic cells to the design review's case.
+
 ## Centroid check
 
 A common-centroid row is only as good as its finger order, and R-C extraction cannot see a broken centroid, so we read the written layout back. `make check-centroid` (`rombic/checks/centroid.py`) opens each matched cell's GDS with KLayout's `klayout.db`, takes every gate as poly over diffusion, and follows each gate's poly through licon1, li1, mcon and the metals to the port label on it. The gates on one labelled net form one device, and the device's centroid is the area-weighted mean of its gate centroids, computed exactly. A gate on an unlabelled net, a net with two labels, a device with no gate and an unreadable GDS all fail the check.
