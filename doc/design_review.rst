@@ -51,7 +51,7 @@ The table below holds the findings of the design review of the OTA plan, one row
      - At sf or ss, -40 C and 1.62 V with the switch node at 1.05 V, the nfet has 0.57 V of VGS with 1.05 V of back bias and is off, and the pfet has 1.05 V of VSG against a threshold of 1.15 V or more. R_on exceeds 10 kOhm, too high to finish the charge transfer in a 45 ns phase.
      - medium
      - The switches at VCMI and at the summing nodes use pfet_01v8_lvt sized for under 1 kOhm at sf_cold, and the transmission-gate primitive takes the device flavour as a parameter.
-     - Not built yet. Step 4 (transmission gates and the MIM array) draws the transmission gate with a pfet_01v8_lvt set, step 8 (integrator bench) runs the integrator at every corner, and the corner-crossing run comes with step 9 (views, datasheet and corner crossings).
+     - Partly covered. ``transmission_gate_3`` (pfet_01v8_lvt and nfet_01v8_lvt) reads 488 ohms at 1.05 V at the corner ``sf_cold`` of ``signoff/primitives.toml`` on its extracted netlist in ``signoff sim signoff/primitives.toml switch``, where the regular ``transmission_gate_1`` reads 24.3 kOhm, and ``tests/test_switch_bench.py`` holds the schematic cells to the same case. The integrator bench at every corner comes with step 8 (integrator bench), and the corner-crossing run with step 9 (views, datasheet and corner crossings).
    * - Integrator settling is marginal at ss_hot
      - With Cs = Ci the feedback factor is about 0.43 and each output carries about 1.7 pF, so the loop crosses at 30 to 37 MHz at ss_hot. The time constant of 4.3 to 5.3 ns needs 30 to 37 ns to reach 0.1 %, and slewing adds about 3 ns before any switch RC.
      - medium

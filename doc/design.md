@@ -70,6 +70,8 @@ The cascode bench (`benches/cascode.sp`, written by `benches/cascode.py`) runs t
 
 In `signoff run signoff/primitives.toml` on the commit that added this section, on the extracted netlists, the ratios are 77.5, 110.5 and 76.3 at tt_room, and the least is 67.5 (cascode_stack_1 at ss_hot), against the stretch row's least of 10. cascode_stack_4, added later, reads 76.4, 63.6 and 94.1 at tt_room, ss_hot and ff_cold in the sign-off run of the commit that added it, so its 63.6 at ss_hot is now the least of the library.
 
+At the corner sf_cold, added with the transmission gates, the four stacks read 90.2, 121.9, 85.1 and 93.6. There the servo of the PMOS set holds its upper gate at -0.066 V, below ground, in the extracted and in the schematic netlist alike, so the figure of `cascode_stack_2` at sf_cold is that of a bias no circuit on the chip can give. The stretch row is still met at that corner.
+
 ## Guard rings
 
 A guard ring (`rombic/ring.py`) is a closed ring of tap with contacts, li and metal1 on all four sides, drawn around a box that is its inner edge. The bottom and top sides run the full width and the left and right sides sit between them; the contact bands stop a contact space short of the corners, so the arrays of the four sides never come closer than licon.2 and ct.2 allow. The ring is 0.41 um wide with one row of contacts and 0.77 um with two. A p-tap ring (`psd`) is tied to VSS; an n-well ring (`nsd`) is tied to VDD and sits in an n-well that covers the ring and all it encloses, 0.18 um past the tap.
@@ -104,6 +106,19 @@ The third set is the switch for the OTA's inputs and summing nodes (design revie
 The switch bench (`benches/switch.sp`, written by `benches/switch.py`) turns every transmission gate on, `CK` at VDD and `CKB` at 0, and stands one copy of it at each of four levels of the switch node: 0.2 V, VDD/2, 1.05 V (the OTA's input common mode) and VDD - 0.2 V. Ideal sources hold `A` 0.5 mV under the level and `B` 0.5 mV over it. The figure is 1 mV over the mean of the current out of `A` and the current into `B`, so the junction leakage of the two ends, nearly equal at nearly equal voltages, drops out. The bench prints `ron_0v2_ohm`, `ron_half_ohm`, `ron_1v05_ohm` and `ron_top_ohm` once per cell. Its arithmetic was checked with a plain resistor of 1234 ohms in place of one cell, and of 56.7 ohms in place of another, where every figure of that cell reads the resistor within a part in a million and no other cell's figure comes near it (`tests/test_switch_bench.py`).
 
 The specification has no row for these figures, which characterise the cells. `signoff run` accepts the bench in `signoff/primitives.toml` but does not simulate it, with the note 'not run, as no row uses them: switch', and it lists the transmission gates among the cells that no bench measured. The figures therefore come from `signoff sim signoff/primitives.toml switch` on the extracted netlists, and `tests/test_switch_bench.py` holds the schematic cells to the design review's case.
+
+`signoff/primitives.toml` adds the corner `sf_cold` (process sf, 1.62 V, -40 C, resistors and capacitors typical) to the three of the locked specification, because the design review's failing case for the switches lies there and `signoff sim` takes only the corners that the configuration names. Every row of the specification then holds at it too. In the sign-off run of that commit the worst pair mismatch there is 0.474 % (interdigitated_pair_2) and the worst mirror error 0.367 % (current_mirror_2), both under the worst of the other corners, and the cascode stacks read as the Cascode stacks section says. A timed `signoff run` under `taskset -c 0,1` took 39.6 s with the corner and 36.4 s without it. The table below is from `signoff sim signoff/primitives.toml switch` on the commit that added the corner, in ohms on the extracted netlists.
+
+| Cell | Corner | 0.2 V | VDD/2 | 1.05 V | VDD - 0.2 V |
+|---|---|---|---|---|---|
+| transmission_gate_1 | sf_cold | 270 | 6727 | 24287 | 909 |
+| transmission_gate_2 | sf_cold | 40.2 | 810 | 4981 | 188 |
+| transmission_gate_3 | sf_cold | 106 | 417 | 488 | 224 |
+| transmission_gate_1 | tt_room | 336 | 6474 | 2214 | 720 |
+| transmission_gate_2 | tt_room | 47.2 | 790 | 452 | 151 |
+| transmission_gate_3 | tt_room | 130 | 352 | 350 | 213 |
+
+The low-threshold set reads 488 ohms at 1.05 V at sf_cold, and at most 488 ohms at any of the four corners and four levels. The regular sets show the review's case, 24.3 and 5.0 kOhm at 1.05 V at sf_cold against 2.2 kOhm and 452 ohms at tt_room. The extracted cells read 30 to 70 ohms above the schematic ones where the nfet carries the current (at 0.2 V, 336 against 269 ohms for the first set at tt_room), which is the resistance of the contact columns and straps that Magic's extraction adds in series.
 
 ## Centroid check
 
