@@ -26,7 +26,7 @@ The table below holds the findings of the design review of the OTA plan, one row
      - In ``common_centroid_pair_1`` drawn as DABBAD, the dummy's inner diffusion is the drain of A, so Magic extracts a device from that drain to VSS while the template holds an all-VSS device that netgen drops. LVS would fail on every pair, mirror, cascode and switch cell.
      - high
      - The row engine puts an end dummy's gate on the rail and both its diffusions on the net it shares. The pair template takes every finger's nets, dummies included, from the row engine.
-     - Covered now. ``signoff run signoff/primitives.toml`` passes lvs on the six pair cells (``interdigitated_pair_1..3``, ``common_centroid_pair_1..3``), the mirrors (``current_mirror_1..4``), the cascode stacks (``cascode_stack_1..4``, the fourth of each with m = 2) and the guard rings around them (``ptap_ring_1..3``, ``nwell_ring_1..3``), and the tests in ``tests/test_row.py`` and ``tests/test_primitives.py`` check the pattern-to-netlist mapping of every cell. Switches get the same LVS check when step 4 of the work order, transmission gates and the MIM array, draws them.
+     - Covered now. ``signoff run signoff/primitives.toml`` passes lvs on the six pair cells (``interdigitated_pair_1..3``, ``common_centroid_pair_1..3``), the mirrors (``current_mirror_1..4``), the cascode stacks (``cascode_stack_1..4``, the fourth of each with m = 2), the guard rings around them (``ptap_ring_1..3``, ``nwell_ring_1..3``) and the transmission gates (``transmission_gate_1..3``, the second with m = 2), and the tests in ``tests/test_row.py`` and ``tests/test_primitives.py`` check the pattern-to-netlist mapping of every cell.
    * - The tail-ratio fault escapes the supply-current row
      - At tt and 1.8 V a tail doubled to 240 uA needs each top source to go from 120 to 180 uA, but a 30 uA CMFB share with diode loads can at most double. The CMFB saturates, the outputs fall to VSS and the supply reads about 370 uA, under the 400 uA row, so the fault is missed.
      - high
@@ -51,12 +51,12 @@ The table below holds the findings of the design review of the OTA plan, one row
      - At sf or ss, -40 C and 1.62 V with the switch node at 1.05 V, the nfet has 0.57 V of VGS with 1.05 V of back bias and is off, and the pfet has 1.05 V of VSG against a threshold of 1.15 V or more. R_on exceeds 10 kOhm, too high to finish the charge transfer in a 45 ns phase.
      - medium
      - The switches at VCMI and at the summing nodes use pfet_01v8_lvt sized for under 1 kOhm at sf_cold, and the transmission-gate primitive takes the device flavour as a parameter.
-     - Not built yet. Step 4 (transmission gates and the MIM array) draws the transmission gate with a pfet_01v8_lvt set, step 8 (integrator bench) runs the integrator at every corner, and the corner-crossing run comes with step 9 (views, datasheet and corner crossings).
+     - Partly covered. ``transmission_gate_3`` (pfet_01v8_lvt and nfet_01v8_lvt) reads 488 ohms at 1.05 V at the corner ``sf_cold`` of ``signoff/primitives.toml`` on its extracted netlist in ``signoff sim signoff/primitives.toml switch``, where the regular ``transmission_gate_1`` reads 24.3 kOhm, and ``tests/test_switch_bench.py`` holds the schematic cells to the same case. The integrator bench at every corner comes with step 8 (integrator bench), and the corner-crossing run with step 9 (views, datasheet and corner crossings).
    * - Integrator settling is marginal at ss_hot
      - With Cs = Ci the feedback factor is about 0.43 and each output carries about 1.7 pF, so the loop crosses at 30 to 37 MHz at ss_hot. The time constant of 4.3 to 5.3 ns needs 30 to 37 ns to reach 0.1 %, and slewing adds about 3 ns before any switch RC.
      - medium
      - Cs / Ci is at most 0.5, the integrating phase is long enough for its end value to settle, and settling is measured from the start of the phase.
-     - Not built yet. The ``integrator`` bench, with its settling compared once with the hand estimate from the closed-loop bandwidth, comes with step 8, integrator bench.
+     - Partly covered. ``mim_array_1`` holds Cs and Ci for both sides at 4 and 8 units of 124.8 fF (Cs / Ci = 0.5), and its groups' ratio error on the extracted array is at most 0.0102 % in ``signoff run signoff/primitives.toml``. The ``integrator`` bench, with its settling compared once with the hand estimate from the closed-loop bandwidth, comes with step 8, integrator bench.
    * - Input noise at 1 MHz has no room at 85 C
      - At tt_hot and ss_hot with the pair and the NMOS sinks at L = 1 um, thermal noise is about 12.5 nV/rtHz (45 % of it from the top sources). The nfet flicker noise of the pair and of the sinks adds about 10 nV/rtHz each, for 20.1 to 20.6 nV/rtHz in total.
      - medium

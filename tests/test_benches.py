@@ -1,6 +1,6 @@
 import pytest
 
-from benches import capacitor, cascode, mirror, pair
+from benches import capacitor, cascode, mirror, pair, switch
 from rombic import ngspice
 from tests.cases.benches import deck_text, run_deck, write_netlists
 
@@ -10,6 +10,7 @@ BENCHES = {
     "mirror": (mirror, "ratio_error_pct", 4, "current_mirror_1"),
     "cascode": (cascode, "rout_ratio", 4, "cascode_stack_1"),
     "capacitor": (capacitor, "ratio_error_pct", 3, "mim_array_2"),
+    "switch": (switch, "ron_1v05_ohm", 3, "transmission_gate_2"),
 }
 
 

@@ -1,7 +1,7 @@
 """Primitive cells by name: each module gives its parameter sets and a build function."""
 
 from rombic.primitives import (cascode_stack, common_centroid_pair, current_mirror, interdigitated_pair,
-                               mim_array, nwell_ring, ptap_ring)
+                               mim_array, nwell_ring, ptap_ring, transmission_gate)
 
 KINDS = {
     "interdigitated_pair": interdigitated_pair,
@@ -11,6 +11,7 @@ KINDS = {
     "ptap_ring": ptap_ring,
     "nwell_ring": nwell_ring,
     "mim_array": mim_array,
+    "transmission_gate": transmission_gate,
 }
 
 

@@ -70,6 +70,8 @@ The cascode bench (`benches/cascode.sp`, written by `benches/cascode.py`) runs t
 
 In `signoff run signoff/primitives.toml` on the commit that added this section, on the extracted netlists, the ratios are 77.5, 110.5 and 76.3 at tt_room, and the least is 67.5 (cascode_stack_1 at ss_hot), against the stretch row's least of 10. cascode_stack_4, added later, reads 76.4, 63.6 and 94.1 at tt_room, ss_hot and ff_cold in the sign-off run of the commit that added it, so its 63.6 at ss_hot is now the least of the library.
 
+At the corner sf_cold, added with the transmission gates, the four stacks read 90.2, 121.9, 85.1 and 93.6. There the servo of the PMOS set holds its upper gate at -0.066 V, below ground, in the extracted and in the schematic netlist alike, so the figure of `cascode_stack_2` at sf_cold is that of a bias no circuit on the chip can give. The stretch row is still met at that corner.
+
 ## Guard rings
 
 A guard ring (`rombic/ring.py`) is a closed ring of tap with contacts, li and metal1 on all four sides, drawn around a box that is its inner edge. The bottom and top sides run the full width and the left and right sides sit between them; the contact bands stop a contact space short of the corners, so the arrays of the four sides never come closer than licon.2 and ct.2 allow. The ring is 0.41 um wide with one row of contacts and 0.77 um with two. A p-tap ring (`psd`) is tied to VSS; an n-well ring (`nsd`) is tied to VDD and sits in an n-well that covers the ring and all it encloses, 0.18 um past the tap.
@@ -87,6 +89,37 @@ A ring is given a box (width and height in um), a primitive cell to draw inside,
 
 Every set encloses a primitive. A ring around an empty box has no device, and the sign-off's lvs check fails such a cell: a 5 x 5 um bare p-tap ring, run through `signoff run ... --only lvs` while this section was written, failed with 'the schematic holds no device'. So the empty-box form is built only by the tests (`tests/test_primitives.py`). No bench measures the rings; the sign-off's spec check lists them as cells that no bench measured.
 
+## Transmission gates
+
+A transmission gate is two rows of the engine side by side, an nfet row on the left and a pfet row on the right, each with one device between the terminals `A` and `B`. Sources and drains alternate along each row, starting with `A` on the left, and every finger of a row is on one gate, `CK` for the nfet and `CKB` for the pfet. Each row has a dummy at both ends and sits in its own closed guard ring from `rombic/ring.py`: a p-tap ring on VSS around the nfet row and an n-tap ring on VDD, in n-well, around the pfet row. Each ring keeps `RING_CLEARANCE` to its row, and a metal1 strip joins the row's own tap rail to the ring's left side. The pfet row is drawn apart and set so that its ring's well stands difftap.11 (0.13 um) from the p-tap ring, and so that its metal2 tracks are level with the nfet row's. `A` and `B` then each run on one straight metal2 bar from track to track, over both rings, which are tap, li and metal1 only. The ports are `A B CK CKB VDD VSS`, labelled on the two bars, the two gate pads and the two rails.
+
+The flavour, W, L and fingers are set per device, and m repeats both rows' fingers. The build checks every parameter of both rows, the type of each flavour and the tap reach of each W before it draws anything, and a bad one stops it with the device named (for example `pfet L = 0.3 um is under the 0.35 um that pfet_01v8_lvt needs`).
+
+| Cell | nfet, W/L (um), fingers | pfet, W/L (um), fingers | Area (um2) |
+|---|---|---|---|
+| transmission_gate_1 | nfet_01v8, 2/0.15, 2 | pfet_01v8, 4/0.15, 2 | 86.8 |
+| transmission_gate_2 | nfet_01v8, 4/0.15, 4 (m = 2) | pfet_01v8, 5/0.15, 4 (m = 2) | 150.2 |
+| transmission_gate_3 | nfet_01v8_lvt, 2.5/0.15, 4 | pfet_01v8_lvt, 5/0.35, 6 | 139.9 |
+
+The third set is the switch for the OTA's inputs and summing nodes (design review, finding 8). Its pfet has the shortest length the kit bins for pfet_01v8_lvt, and 30 um of it keeps the on-resistance under 1 kOhm with the switch node at 1.05 V at sf, -40 C and 1.62 V, where the regular nfet is off and the regular pfet is in weak inversion. The sizes were chosen from schematic runs of single fingers at that corner, where 1 um of pfet_01v8_lvt at L = 0.35 um gave 14.8 kOhm and 1 um of pfet_01v8 at L = 0.15 um gave 171 kOhm.
+
+The switch bench (`benches/switch.sp`, written by `benches/switch.py`) turns every transmission gate on, `CK` at VDD and `CKB` at 0, and stands one copy of it at each of four levels of the switch node: 0.2 V, VDD/2, 1.05 V (the OTA's input common mode) and VDD - 0.2 V. Ideal sources hold `A` 0.5 mV under the level and `B` 0.5 mV over it. The figure is 1 mV over the mean of the current out of `A` and the current into `B`, so the junction leakage of the two ends, nearly equal at nearly equal voltages, drops out. The bench prints `ron_0v2_ohm`, `ron_half_ohm`, `ron_1v05_ohm` and `ron_top_ohm` once per cell. Its arithmetic was checked with a plain resistor of 1234 ohms in place of one cell, and of 56.7 ohms in place of another, where every figure of that cell reads the resistor within a part in a million and no other cell's figure comes near it (`tests/test_switch_bench.py`).
+
+The specification has no row for these figures, which characterise the cells. `signoff run` accepts the bench in `signoff/primitives.toml` but does not simulate it, with the note 'not run, as no row uses them: switch', and it lists the transmission gates among the cells that no bench measured. The figures therefore come from `signoff sim signoff/primitives.toml switch` on the extracted netlists, and `tests/test_switch_bench.py` holds the schematic cells to the design review's case.
+
+`signoff/primitives.toml` adds the corner `sf_cold` (process sf, 1.62 V, -40 C, resistors and capacitors typical) to the three of the locked specification, because the design review's failing case for the switches lies there and `signoff sim` takes only the corners that the configuration names. Every row of the specification then holds at it too. In the sign-off run of that commit the worst pair mismatch there is 0.474 % (interdigitated_pair_2) and the worst mirror error 0.367 % (current_mirror_2), both under the worst of the other corners, and the cascode stacks read as the Cascode stacks section says. A timed `signoff run` under `taskset -c 0,1` took 39.6 s with the corner and 36.4 s without it. The table below is from `signoff sim signoff/primitives.toml switch` on the commit that added the corner, in ohms on the extracted netlists.
+
+| Cell | Corner | 0.2 V | VDD/2 | 1.05 V | VDD - 0.2 V |
+|---|---|---|---|---|---|
+| transmission_gate_1 | sf_cold | 270 | 6727 | 24287 | 909 |
+| transmission_gate_2 | sf_cold | 40.2 | 810 | 4981 | 188 |
+| transmission_gate_3 | sf_cold | 106 | 417 | 488 | 224 |
+| transmission_gate_1 | tt_room | 336 | 6474 | 2214 | 720 |
+| transmission_gate_2 | tt_room | 47.2 | 790 | 452 | 151 |
+| transmission_gate_3 | tt_room | 130 | 352 | 350 | 213 |
+
+The low-threshold set reads 488 ohms at 1.05 V at sf_cold, and at most 488 ohms at any of the four corners and four levels. The regular sets show the review's case, 24.3 and 5.0 kOhm at 1.05 V at sf_cold against 2.2 kOhm and 452 ohms at tt_room. The extracted cells read 30 to 70 ohms above the schematic ones where the nfet carries the current (at 0.2 V, 336 against 269 ohms for the first set at tt_room), which is the resistance of the contact columns and straps that Magic's extraction adds in series.
+
 ## MIM capacitor arrays
 
 A MIM array (`rombic/primitives/mim_array.py`) is a grid of square cap_mim_m3_1 units. Each column of units belongs to one group, and the string of column groups must read the same both ways (for example `BAB`), so every group's centroid falls on the middle of the array in both axes. A ring of dummy units surrounds the groups: a full dummy column on each side, and one dummy unit below and one above every group column. The units sit 1.48 um apart both ways, which keeps every capm 1.34 um from any metal3 that is not its own bottom plate (Magic's capm rule) and the grown bottom plates 1.2 um apart (capm.2b).
@@ -103,7 +136,7 @@ The first set holds both sides of the first integrator: Cs+ (A) and Cs- (B) of a
 
 The capacitor bench (`benches/capacitor.sp`, written by `benches/capacitor.py`) measures each group in an instance of its own at 1 MHz. A 1 V AC source drives the group's top plate, the bottom plate returns to ground through a 0 V ammeter and every other port is grounded, so the ammeter reads the plate-to-plate capacitance with its routing and nothing of the plates' capacitance to other nets. Each group's capacitance over its unit count gives a per-unit value, and the bench prints `ratio_error_pct`, the largest of these over the least, less one, in percent. Its arithmetic is checked on plain capacitors (1 % with either group the larger, 0.49 and 0.51 % on both sides of the limit, other nets' capacitance not counted and a group's own routing counted) and on the schematic units against the kit's 124.82 fF (`tests/test_capacitor_bench.py`).
 
-In `signoff run signoff/primitives.toml` on the commit that added the arrays, the ratio errors are 0.0090, 0.0000089 and 0.000024 % at tt_room, and the worst is 0.0102 % (mim_array_1 at ff_cold), against the limit of 0.5 %. The routing of a column adds the same capacitance between its group's plates in every column (mostly the metal4 strap over the metal3 strip between units), so the ratio holds. The tt_room figures were compared with a hand calculation from the extracted netlists of `signoff extract signoff/primitives.toml mim_array_1 mim_array_2 mim_array_3`: each group's units at the kit's area and perimeter value plus the extracted capacitance between its two plates. For mim_array_1 that is 25.08 fF of routing on each 4-unit group, 50.16 fF on C and 50.26 fF on D, so D is 131.10 fF a unit against 131.09 fF, which gives 0.0089538 %, the bench's figure to five digits. The other two arrays agree to the same digits.
+In `signoff run signoff/primitives.toml` on the commit that added the arrays, the ratio errors are 0.0090, 0.0000089 and 0.000024 % at tt_room, and the worst is 0.0102 % (mim_array_1 at ff_cold), against the limit of 0.5 %. The run on the merge that added the corner sf_cold reads the tt_room figures again there, since that corner keeps the capacitors typical. The routing of a column adds the same capacitance between its group's plates in every column (mostly the metal4 strap over the metal3 strip between units), so the ratio holds. The tt_room figures were compared with a hand calculation from the extracted netlists of `signoff extract signoff/primitives.toml mim_array_1 mim_array_2 mim_array_3`: each group's units at the kit's area and perimeter value plus the extracted capacitance between its two plates. For mim_array_1 that is 25.08 fF of routing on each 4-unit group, 50.16 fF on C and 50.26 fF on D, so D is 131.10 fF a unit against 131.09 fF, which gives 0.0089538 %, the bench's figure to five digits. The other two arrays agree to the same digits.
 
 ## Centroid check
 
