@@ -36,8 +36,20 @@ class CentroidError(RuntimeError):
     pass
 
 
+class Shape:
+    """Centre of a shape from its exact area and first moments, in um."""
+
+    @property
+    def x(self):
+        return self.moment_x / self.area
+
+    @property
+    def y(self):
+        return self.moment_y / self.area
+
+
 @dataclass(frozen=True)
-class Gate:
+class Gate(Shape):
     """One poly-over-diffusion region, in um, with exact area and first moments.
 
     diffusions holds the nets of the source and drain regions beside it, "" where unlabelled.
@@ -48,14 +60,6 @@ class Gate:
     moment_x: Fraction
     moment_y: Fraction
     diffusions: tuple = ()
-
-    @property
-    def x(self):
-        return self.moment_x / self.area
-
-    @property
-    def y(self):
-        return self.moment_y / self.area
 
 
 @dataclass(frozen=True)
@@ -240,7 +244,7 @@ def matched_devices(gates, devices):
 
 
 @dataclass(frozen=True)
-class Plate:
+class Plate(Shape):
     """One MIM unit's top plate, in um, with the labelled nets of its top and bottom plates."""
 
     top: str
@@ -248,14 +252,6 @@ class Plate:
     area: Fraction
     moment_x: Fraction
     moment_y: Fraction
-
-    @property
-    def x(self):
-        return self.moment_x / self.area
-
-    @property
-    def y(self):
-        return self.moment_y / self.area
 
 
 def plate_net(netlist, layer, point, plate, where):
