@@ -1,0 +1,56 @@
+* OTA slew bench: differential output slope of a 1 V step in unity-gain capacitive feedback
+
+VSUPPLY vdd 0 {vdd}
+VREF vcm 0 0.8
+IREF vdd ibias 10u
+X1 vdd 0 inp inn outp outn vcm ibias cmc cmc ota
+CLOADP outp 0 {cload}
+CLOADN outn 0 {cload}
+
+* sampling and feedback capacitors, each output to the opposite input
+CSP drivep inp 0.5p
+CSN driven inn 0.5p
+CFP outn inp 0.5p
+CFN outp inn 0.5p
+
+* The DC loop goes through 1 GOhm and the 0.25 V shift, as in the ac bench, so the offset is
+* absorbed. Its time constant is about 1 ms, so it does not act within the window.
+VSHIFTP shiftp outp 0.25
+VSHIFTN shiftn outn 0.25
+RDCP inp shiftn 1g
+RDCN inn shiftp 1g
+
+* differential drive: -0.5 V at 2 ns, then the measured edges, +0.5 V at 30 ns and -0.5 V at 60 ns
+VDRIVEP drivep 0 pwl(0 0 2n 0 2.2n -0.25 30n -0.25 30.2n 0.25 60n 0.25 60.2n -0.25)
+VDRIVEN driven 0 pwl(0 0 2n 0 2.2n 0.25 30n 0.25 30.2n -0.25 60n -0.25 60.2n 0.25)
+
+.control
+tran 0.05n 85n
+let vout = v(outp) - v(outn)
+
+* Each edge runs from the level just before its step to that level plus the nominal 1 V, so an
+* edge that stops short of 80 % leaves its measure failed and the run void. The rising edge is
+* cut off at 60 ns, because the falling step kicks the output up through Cf and would cross 80 %.
+meas tran rise_start find vout at=30n
+let rise_low = rise_start + 0.2
+let rise_high = rise_start + 0.8
+let rising = vout * (time lt 60n) + rise_start * (time ge 60n)
+meas tran rise_time trig rising val=$&rise_low rise=1 td=30n targ rising val=$&rise_high rise=1 td=30n
+
+meas tran fall_start find vout at=60n
+let fall_low = fall_start - 0.2
+let fall_high = fall_start - 0.8
+meas tran fall_time trig vout val=$&fall_low fall=1 td=60n targ vout val=$&fall_high fall=1 td=60n
+
+* slopes in V/us, and the lesser of the two
+let slew_rise_vus = 0.6e-6 / rise_time
+let slew_fall_vus = 0.6e-6 / fall_time
+let slew_vus = slew_rise_vus
+if slew_fall_vus < slew_rise_vus
+  let slew_vus = slew_fall_vus
+end
+print slew_rise_vus
+print slew_fall_vus
+print slew_vus
+.endc
+.end
