@@ -32,9 +32,40 @@ let loop_db = db(loop)
 let loop_deg = 180 * cph(loop) / pi
 meas ac crossing_hz when loop_db=0 fall=1
 meas ac crossing_deg find loop_deg when loop_db=0 fall=1
+meas ac cm_dc_gain_db find loop_db at=10
 let cm_ugf_mhz = crossing_hz / 1e6
 let cm_phase_margin_deg = 180 + crossing_deg
 print cm_ugf_mhz
 print cm_phase_margin_deg
+
+* loop gain at 10 Hz with the differential output at each edge of a 1 V range, where sense pairs run out
+* of linear range; the shifts keep their 0.5 V sum, so the inputs stay at the output common mode plus 0.25 V
+alter vshiftp dc = 0.5
+alter vshiftn dc = 0
+alter vprobe acmag = 1
+alter iprobe acmag = 0
+ac lin 1 10 10
+let tv = -v(cmc) / v(cmx)
+alter vprobe acmag = 0
+alter iprobe acmag = 1
+ac lin 1 10 10
+let ti = (1 - i(vprobe)) / i(vprobe)
+let loop = (ac3.tv * ti - 1) / (ac3.tv + ti + 2)
+let cm_gain_low_edge_db = db(loop)
+print cm_gain_low_edge_db
+
+alter vshiftp dc = 0
+alter vshiftn dc = 0.5
+alter vprobe acmag = 1
+alter iprobe acmag = 0
+ac lin 1 10 10
+let tv = -v(cmc) / v(cmx)
+alter vprobe acmag = 0
+alter iprobe acmag = 1
+ac lin 1 10 10
+let ti = (1 - i(vprobe)) / i(vprobe)
+let loop = (ac5.tv * ti - 1) / (ac5.tv + ti + 2)
+let cm_gain_high_edge_db = db(loop)
+print cm_gain_high_edge_db
 .endc
 .end

@@ -3,18 +3,19 @@ import re
 from pathlib import Path
 
 import pytest
+from scipy.optimize import brentq
 
 from rombic import ngspice
 from rombic.blocks import ota as block
 from tests.cases.benches import deck_text, run_ota
-from tests.cases.ota import HAND, common_mode_loop, crossing, differential_loop, hand_ota
+from tests.cases.ota import HAND, HAND_KSAT, common_mode_loop, crossing, differential_loop, hand_ota
 
 CASES = Path(__file__).resolve().parent / "cases"
 STANDIN = CASES / "ota_standin.spice"
 FIGURES = {
     "ac": ["dc_gain_db", "ugf_mhz", "phase_margin_deg"],
     "supply": ["current_ua"],
-    "cmfb": ["cm_phase_margin_deg", "cm_ugf_mhz"],
+    "cmfb": ["cm_phase_margin_deg", "cm_ugf_mhz", "cm_dc_gain_db", "cm_gain_low_edge_db", "cm_gain_high_edge_db"],
 }
 
 
@@ -104,6 +105,46 @@ def test_cmfb_against_the_hand_loop(tmp_path):
     ugf_mhz, phase_margin_deg = crossing(lambda frequency: common_mode_loop(frequency, HAND, cload))
     assert figures["cm_ugf_mhz"] == pytest.approx(ugf_mhz, rel=0.01)
     assert figures["cm_phase_margin_deg"] == pytest.approx(phase_margin_deg, abs=0.5)
+
+
+def edge_loop_db(saturated, vod):
+    """The hand OTA's common-mode loop gain at DC with the differential output at vod.
+
+    The loop moves the common mode by e = -gcm R acm s(e) / 2, where s is the sensor's output and R is rout
+    in parallel with rin, and its gain there is gcm R acm ds/de / 2.
+    """
+    p = HAND
+    resistance = 1 / (1 / p["rout"] + 1 / p["rin"])
+    scale = p["gcm"] * resistance * p["acm"] / 2
+
+    def term(deviation, saturates):
+        if saturates and deviation > 0:
+            return math.tanh(HAND_KSAT * deviation) / HAND_KSAT, 1 / math.cosh(HAND_KSAT * deviation) ** 2
+        return deviation, 1.0
+
+    def sensed(error):
+        (high, high_slope), (low, low_slope) = term(error + vod / 2, "OUTP" in saturated), \
+            term(error - vod / 2, "OUTN" in saturated)
+        return (high + low) / 2, (high_slope + low_slope) / 2
+
+    error = brentq(lambda e: e + scale * sensed(e)[0], -0.5, 0.5)
+    return 20 * math.log10(scale * sensed(error)[1])
+
+
+@pytest.mark.parametrize("saturated", ["", "OUTP", "OUTN"])
+def test_cmfb_loop_gain_at_the_edges_against_the_hand_loop(tmp_path, saturated):
+    # A sensor term that saturates above VCM, as a sense pair does, lowers the loop gain only at the edge
+    # where its output is high: OUTP at the high edge, OUTN at the low one. The differential loop leaves
+    # vod at 0.9995 of the 0.5 V that the shifts ask for.
+    netlists = [write_cell(tmp_path, hand_ota(saturate=saturated))]
+    figures = single_figures(run_ota(deck_text("cmfb"), tmp_path, "cmfb bench on the hand OTA", netlists), "cmfb")
+    vod = 0.5 * (HAND["gm"] + 1 / HAND["rin"]) / (HAND["gm"] + 1 / HAND["rout"] + 1 / HAND["rin"])
+
+    assert figures["cm_dc_gain_db"] == pytest.approx(edge_loop_db(saturated, 0.0), abs=0.05)
+    assert figures["cm_gain_high_edge_db"] == pytest.approx(edge_loop_db(saturated, vod), abs=0.05)
+    assert figures["cm_gain_low_edge_db"] == pytest.approx(edge_loop_db(saturated, -vod), abs=0.05)
+    if saturated:
+        assert abs(figures["cm_gain_high_edge_db"] - figures["cm_gain_low_edge_db"]) > 3
 
 
 def test_supply_against_the_resistor_current(tmp_path):

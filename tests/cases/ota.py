@@ -9,11 +9,24 @@ HAND = {
     "gm": 1e-3, "rout": 2e6, "cout": 0.5e-12, "rin": 2e6, "cin": 0.5e-12, "rpole": 1e3, "cpole": 1.591549e-12,
     "acm": 10.0, "rcm": 100e3, "ccmx": 159.155e-15, "gcm": 20e-6, "rsupply": 18e3,
 }
+HAND_KSAT = 8.0
 
 
-def hand_ota(**changes):
-    """The OTA's ports around ideal sources and passives, with the values of HAND unless changed."""
+def sensed(output, saturated):
+    """One output's term of the common-mode sensor; a saturated one gives at most 1 / ksat above VCM."""
+    deviation = f"(V({output}) - V(VCM))"
+    if not saturated:
+        return deviation
+    return f"({deviation} > 0 ? tanh({HAND_KSAT} * {deviation}) / {HAND_KSAT} : {deviation})"
+
+
+def hand_ota(saturate="", **changes):
+    """The OTA's ports around ideal sources and passives, with the values of HAND unless changed.
+
+    saturate names the outputs (OUTP, OUTN) whose sensor term saturates above VCM, as a sense pair does.
+    """
     value = {name: repr(number) for name, number in dict(HAND, **changes).items()}
+    sensor = f"({sensed('OUTP', 'OUTP' in saturate)} + {sensed('OUTN', 'OUTN' in saturate)}) / 2"
     return f"""\
 .subckt ota VDD VSS INP INN OUTP OUTN VCM IBIAS CMC CMX
 * supply and reference current
@@ -40,7 +53,7 @@ COUTN OUTN VSS {value['cout']}
 
 * common-mode loop
 VCMREF cmref VSS 0.9
-BCMFB drive VSS V = 0.9 + {value['acm']} * ((V(OUTP) + V(OUTN)) / 2 - V(VCM))
+BCMFB drive VSS V = 0.9 + {value['acm']} * {sensor}
 RCMC drive CMC {value['rcm']}
 RCMX CMX cmref {value['rcm']}
 CCMX CMX VSS {value['ccmx']}
