@@ -5,7 +5,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 export OMP_NUM_THREADS := 1
 
-.PHONY: all lut sizing layouts netlists benches check-centroid signoff test clean
+.PHONY: all lut sizing cmfb-study layouts netlists benches check-centroid signoff test clean
 
 all: layouts
 
@@ -24,6 +24,11 @@ build/lut/index.json: $(VENV)/ready rombic/sizing/sweeps.py signoff/ota.limits.t
 # the OTA's cells from the tables; writes blocks/ota/sizing.toml and doc/ota_sizing.md
 sizing: lut
 	$(PYTHON) -m rombic.sizing.ota
+
+# both CMFB sensors at every corner and under mismatch, through signoff sim; several minutes, outside CI
+JOBS ?= 2
+cmfb-study: $(VENV)/ready
+	$(PYTHON) -m rombic.sizing.cmfb_study -j $(JOBS)
 
 # one run writes every primitive's Tcl, GDS and netlist; the OTA has a netlist only so far
 layouts netlists: $(VENV)/ready

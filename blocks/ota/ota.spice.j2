@@ -49,7 +49,8 @@ XRP OUTP SM VSS sky130_fd_pr__res_xhigh_po_0p35 l={{ resistor_length }}
 XRN OUTN SM VSS sky130_fd_pr__res_xhigh_po_0p35 l={{ resistor_length }}
 XCP OUTP SM sky130_fd_pr__cap_mim_m3_1 w={{ bridge_side }} l={{ bridge_side }}
 XCN OUTN SM sky130_fd_pr__cap_mim_m3_1 w={{ bridge_side }} l={{ bridge_side }}
-Xsense SX CMC SM VCM CT1 VSS ota_sense
-Xsense_tails CT1 CT1 IBIAS IBIAS VSS VSS ota_sense_tails
+Xsense_p SX CMC SM VCM CT1 VSS ota_sense
+Xsense_n SX CMC SM VCM CT2 VSS ota_sense
+Xsense_tails CT1 CT2 IBIAS IBIAS VSS VSS ota_sense_tails
 {% endif %}
 .ends ota

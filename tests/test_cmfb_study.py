@@ -1,0 +1,253 @@
+import math
+import tomllib
+
+import pytest
+
+from rombic import ngspice
+from rombic.blocks import ota as block
+from rombic.sizing import cmfb_study as study
+from rombic.sizing.cmfb_study import StudyError
+
+FAILED = (StudyError, ngspice.SimulationError)
+
+
+def committed():
+    return block.SIZING.read_text()
+
+
+def write_log(out, bench, folder, text):
+    path = out / "spec" / bench / folder
+    path.mkdir(parents=True)
+    (path / "run.log").write_text(text)
+
+
+@pytest.fixture(scope="module")
+def pairs_netlist(tmp_path_factory):
+    sizing = tmp_path_factory.mktemp("pairs") / "sizing.toml"
+    sizing.write_text(study.sizing_text("pairs"))
+    return block.netlist(sizing)
+
+
+# sizing variants
+
+@pytest.mark.parametrize("sensor", study.SENSORS)
+def test_sizing_text_swaps_only_the_sensor_line(sensor):
+    original = committed().splitlines()
+    changed = study.sizing_text(sensor).splitlines()
+    assert len(changed) == len(original)
+    differing = [(old, new) for old, new in zip(original, changed) if old != new]
+    assert all(old.startswith("sensor = ") for old, _ in differing)
+    assert changed.count(f'sensor = "{sensor}"') == 1
+
+
+def test_doubled_tail_changes_only_the_tail_ratio():
+    original = tomllib.loads(committed())
+    doubled = tomllib.loads(study.sizing_text("pairs", tail_ratio=2))
+    assert original["cell"]["tail"]["ratio"] == 12
+    assert doubled["cell"]["tail"]["ratio"] == 24
+
+    # every other ratio (bias_p, booster_mirror) stays
+    doubled["cell"]["tail"]["ratio"] = 12
+    doubled["sensor"] = original["sensor"]
+    assert doubled == original
+
+
+@pytest.mark.parametrize("edit, tail_ratio", [
+    (lambda text: text.replace('sensor = "resistors"\n', "").replace('sensor = "pairs"\n', ""), 1),
+    (lambda text: text.replace("[currents]", 'sensor = "pairs"\n\n[currents]'), 1),
+    # the next cell with a ratio (bias_p) must not be taken for the tail's
+    (lambda text: text.replace("ratio = 12\n", ""), 2),
+], ids=["no sensor", "two sensors", "no tail ratio"])
+def test_sizing_text_rejects_a_broken_file(tmp_path, edit, tail_ratio):
+    sizing = tmp_path / "sizing.toml"
+    sizing.write_text(edit(committed()))
+    assert sizing.read_text() != committed()
+    with pytest.raises(StudyError):
+        study.sizing_text("pairs", tail_ratio, sizing)
+
+
+# core variant
+
+def test_core_netlist_puts_the_servo_in_place_of_the_sense_network(pairs_netlist):
+    lines = pairs_netlist.splitlines()
+    sense = [index for index, line in enumerate(lines) if line.startswith("Xsense_")]
+    assert len(sense) == 4
+
+    core = study.core_netlist(pairs_netlist).splitlines()
+    assert core[sense[0]] == study.CORE_SERVO
+    assert core[:sense[0]] + core[sense[0] + 1:] == [line for index, line in enumerate(lines) if index not in sense]
+    assert not [line for line in core if line.startswith("Xsense_")]
+    assert len([line for line in core if line.startswith(".subckt ota ")]) == 1
+    assert core.count(".ends ota") == 1
+
+
+@pytest.mark.parametrize("count", [3, 5])
+def test_core_netlist_needs_exactly_four_sense_instances(pairs_netlist, count):
+    lines = pairs_netlist.splitlines()
+    first = next(index for index, line in enumerate(lines) if line.startswith("Xsense_"))
+    if count == 3:
+        del lines[first]
+    else:
+        lines.insert(first, lines[first].replace("Xsense_", "Xsense_extra_", 1))
+    with pytest.raises(StudyError):
+        study.core_netlist("\n".join(lines) + "\n")
+
+
+# figures from the run logs
+
+LOG = """Circuit: * ac bench
+dc_gain_db          =  6.123400e+01
+ugf_mhz = 12.5
+"""
+
+
+def test_figures_reads_every_corner(tmp_path):
+    write_log(tmp_path, "ac", "tt_room_vdd_1.8", LOG)
+    write_log(tmp_path, "ac", "ss_hot", LOG.replace("6.123400e+01", "5.5e+01"))
+    found = study.figures(tmp_path, "ac", ["dc_gain_db", "ugf_mhz"])
+    assert found == {"tt_room_vdd_1.8": {"dc_gain_db": 61.234, "ugf_mhz": 12.5},
+                     "ss_hot": {"dc_gain_db": 55.0, "ugf_mhz": 12.5}}
+
+
+def test_figures_keeps_nominal_runs_and_mismatch_samples_apart(tmp_path):
+    write_log(tmp_path, "swing", "ss_hot_gain_floor_db_54", "range_vpp = 1.2\n")
+    for sample in range(3):
+        write_log(tmp_path, "swing", f"ss_hot_gain_floor_db_54_sample_{sample}", f"range_vpp = 1.0{sample}\n")
+    nominal = study.figures(tmp_path, "swing", ["range_vpp"])
+    samples = study.figures(tmp_path, "swing", ["range_vpp"], samples=True)
+    assert nominal == {"ss_hot_gain_floor_db_54": {"range_vpp": 1.2}}
+    assert sorted(values["range_vpp"] for values in samples.values()) == [1.0, 1.01, 1.02]
+
+
+@pytest.mark.parametrize("log", [
+    None,
+    LOG + "Error: no such vector vdb(outp)\n",
+    "dc_gain_db = 61.2\n",
+    LOG + "ugf_mhz = 12.5\n",
+    LOG.replace("12.5", "abc"),
+], ids=["no run.log", "error line", "figure missing", "figure twice", "garbled"])
+def test_figures_fails_on_a_bad_run(tmp_path, log):
+    write_log(tmp_path, "ac", "ss_hot", LOG)
+    if log is None:
+        (tmp_path / "spec" / "ac" / "tt_room").mkdir()
+    else:
+        write_log(tmp_path, "ac", "tt_room", log)
+    with pytest.raises(FAILED):
+        study.figures(tmp_path, "ac", ["dc_gain_db", "ugf_mhz"])
+
+
+def test_figures_fails_without_a_run(tmp_path):
+    (tmp_path / "spec" / "ac").mkdir(parents=True)
+    with pytest.raises(StudyError):
+        study.figures(tmp_path, "ac", ["dc_gain_db"])
+    write_log(tmp_path, "ac", "tt_room_sample_0", LOG)
+    with pytest.raises(StudyError):
+        study.figures(tmp_path, "ac", ["dc_gain_db"])
+
+
+# corners and spreads
+
+def test_by_corner_drops_the_parameters():
+    runs = {"tt_room_vdd_1.8": {"current_ua": 300.0}, "ss_hot_gain_floor_db_54": {"current_ua": 280.0}}
+    assert study.by_corner(runs) == {"tt_room": {"current_ua": 300.0}, "ss_hot": {"current_ua": 280.0}}
+
+
+def test_by_corner_fails_on_two_runs_of_a_corner():
+    with pytest.raises(StudyError):
+        study.by_corner({"tt_room_vdd_1.62": {}, "tt_room_vdd_1.8": {}})
+
+
+@pytest.mark.parametrize("folder", ["nokit_room", "tt", "ff_warm_vdd_1.8"])
+def test_by_corner_fails_on_a_folder_of_no_corner(folder):
+    with pytest.raises(StudyError):
+        study.by_corner({folder: {}})
+
+
+@pytest.mark.parametrize("values", [[1.0, 2.0, 6.0], [6.0, 2.0, 1.0]])
+def test_spread_against_hand_values(values):
+    # deviations -2, -1 and 3 from a mean of 3, so the sample variance is 14 / 2
+    least, mean, sigma, greatest = study.spread(values)
+    assert (least, greatest) == (1.0, 6.0)
+    assert mean == pytest.approx(3.0)
+    assert sigma == pytest.approx(math.sqrt(7))
+
+
+@pytest.mark.parametrize("values", [[1.0], []])
+def test_spread_needs_two_samples(values):
+    with pytest.raises(StudyError):
+        study.spread(values)
+
+
+# area
+
+def test_sense_area_adds_the_strips_and_bridges():
+    pairs, resistors = study.sense_area("pairs"), study.sense_area("resistors")
+    assert resistors - pairs == pytest.approx(2 * 4500 * 0.56 + 2 * 6.48 ** 2, abs=0.01)
+    assert resistors - pairs == pytest.approx(5123.98, abs=0.01)
+    assert 0 < pairs < 2000
+
+
+def test_sense_area_rejects_an_unknown_sensor():
+    with pytest.raises((StudyError, ValueError)):
+        study.sense_area("resistor")
+
+
+# tables
+
+def results():
+    def sensor(offset, ranges):
+        return {
+            "ac": {corner: {"dc_gain_db": 60 + offset + index} for index, corner in enumerate(("tt_room", "ss_hot"))},
+            "cmfb": {corner: {"cm_phase_margin_deg": 70.0 + offset, "cm_ugf_mhz": 20.0 + index,
+                              "cm_dc_gain_db": 40.0, "cm_gain_low_edge_db": 31.0 + offset,
+                              "cm_gain_high_edge_db": 33.0 + offset}
+                     for index, corner in enumerate(("tt_room", "ss_hot"))},
+            "swing": {corner: {"range_vpp": 1.1 + offset / 100, "cm_low_edge_v": 0.45, "cm_high_edge_v": 1.35}
+                      for corner in ("tt_room", "ss_hot")},
+            "doubled": {corner: {"current_ua": 400.0 + offset + index}
+                        for index, corner in enumerate(study.SUPPLY_CORNERS)},
+            "mismatch": [{"range_vpp": value, "cm_low_edge_v": 0.4 + value / 10, "cm_high_edge_v": 1.3}
+                         for value in ranges],
+            "area": 300.0 + offset * 1000,
+        }
+
+    return {"pairs": sensor(0, [0.999, 1.001, 1.2]),
+            "resistors": sensor(5, [0.95, 1.0, 0.9999, 1.0001]),
+            "core": {"tt_room": {"dc_gain_db": 66.0}, "ss_hot": {"dc_gain_db": 64.5}}}
+
+
+def test_corner_rows_hold_each_figure():
+    rows = study.corner_rows(results())[2:]
+    assert len(rows) == 4
+    assert rows[0].startswith("| tt_room | pairs | 60.00 | 66.00 | 70.0 | 20.0 | 40.0 / 31.0 / 33.0 | 1.100 ")
+    assert rows[3].startswith("| ss_hot | resistors | 66.00 | 64.50 | 75.0 | 21.0 | 40.0 / 36.0 / 38.0 | 1.150 ")
+    assert all(row.endswith("| 0.450, 1.350 |") for row in rows)
+
+
+def test_summary_rows_count_the_short_samples():
+    rows = study.summary_rows(results())[2:]
+    assert rows == ["| pairs | 300 | 400.0 / 401.0 / 402.0 | 1 of 3 |",
+                    "| resistors | 5300 | 405.0 / 406.0 / 407.0 | 2 of 4 |"]
+
+
+def test_mismatch_rows_and_report():
+    rows = study.mismatch_rows(results())[2:]
+    assert len(rows) == 6
+    assert rows[0] == "| pairs | range_vpp | 0.999 | 1.067 | 0.1155 | 1.200 |"
+    assert rows[3].startswith("| resistors | range_vpp | 0.950 |")
+
+    report = study.report(results())
+    assert report.count("\n\n") == 2
+    assert len(report.splitlines()) == 6 + 4 + 8 + 2
+
+
+@pytest.mark.parametrize("sensor, bench, corner", [
+    ("pairs", "swing", "ss_hot"),
+    ("resistors", "ac", "tt_room"),
+    ("resistors", "doubled", "tt_hot"),
+])
+def test_report_fails_on_a_missing_corner(sensor, bench, corner):
+    found = results()
+    del found[sensor][bench][corner]
+    with pytest.raises(StudyError):
+        study.report(found)
