@@ -168,7 +168,7 @@ def garble(tmp_path, old, new):
 
 @pytest.mark.parametrize("old, new, message", [
     ('candidate = "boosted"', 'candidate = "folded"', "candidate must be one of"),
-    ('sensor = "pairs"', 'sensor = ""', "sensor must be one of"),
+    ('sensor = "resistors"', 'sensor = ""', "sensor must be one of"),
     ("[cell.booster_mirror]", "[cell.booster_mirrors]", "has no cell booster_mirror"),
     ('kind = "current_mirror"', 'kind = "mirror"', "has kind 'mirror'"),
     ("ratio = 12", "ratios = 12", "has keys"),

@@ -38,6 +38,9 @@ WIDTH_GRID = 0.05
 MAX_FINGER = 10.0
 SHORTEST = {"nfet_01v8": 0.15, "nfet_01v8_lvt": 0.15, "pfet_01v8": 0.15, "pfet_01v8_lvt": 0.35}
 
+# the CMFB sensor that the CMFB study in doc/design.md chose
+SENSOR = "resistors"
+
 # res_xhigh_po_0p35 reads 7.376 MOhm for 1 mm at tt in an ngspice operating point
 SENSE_OHMS_PER_UM = 7376.0
 SENSE_LENGTH = 4500.0
@@ -333,7 +336,7 @@ def parallel(*resistances):
     return 1.0 / sum(1.0 / value for value in resistances if value not in (None, math.inf))
 
 
-def predict(candidate, cells, tables, corner, sensor="pairs", vdd=VDD):
+def predict(candidate, cells, tables, corner, sensor=SENSOR, vdd=VDD):
     budget = candidate.budget
     fold = vdd - FOLD_DROP
     half = budget.tail / 2
@@ -545,7 +548,7 @@ def choose(studies, bounds):
 
 # outputs
 
-def sizing_toml(chosen, sensor="pairs"):
+def sizing_toml(chosen, sensor=SENSOR):
     lines = ["# Written by rombic.sizing.ota from the gm/Id tables (make lut); do not edit.",
              f'candidate = "{chosen.candidate.name}"', f'sensor = "{sensor}"', ""]
     budget = chosen.candidate.budget
@@ -629,7 +632,9 @@ def report(studies, chosen_name, bounds):
                         f"{plain[corner].phase_margin_deg:.0f} degrees" for corner in PLAIN_CORNERS)
     lines += ["## Choice", "",
               f"The {chosen_name} candidate is built. The plain one predicts {reasons}, against "
-              f"{bounds['gain_db']:g} dB, {bounds['ugf_mhz']:g} MHz and {PLAIN_PHASE_MARGIN:g} degrees."]
+              f"{bounds['gain_db']:g} dB, {bounds['ugf_mhz']:g} MHz and {PLAIN_PHASE_MARGIN:g} degrees. "
+              f"Both candidates are predicted with the {SENSOR} CMFB sensor, which the CMFB study in `doc/design.md` "
+              f"chose."]
     return "\n".join(lines) + "\n"
 
 
