@@ -202,7 +202,8 @@ def corner_rows(results):
     lines = ["| Corner | Sensor | Gain (dB) | Gain without sensor (dB) | CM PM (deg) | CM UGF (MHz) "
              "| CM loop gain, centre / low edge / high edge (dB) | Range (Vpp) | CM at edges (V) |",
              "|---|---|---|---|---|---|---|---|---|"]
-    for corner in results["core"]:
+    order = [corner.name for corner in corners() if corner.name in results["core"]]
+    for corner in order:
         for sensor in SENSORS:
             found = results[sensor]
             cmfb, swing = found["cmfb"][corner], found["swing"][corner]
