@@ -22,8 +22,9 @@ def model_library():
     return kit.path("libs.tech", "combined", "sky130.lib.spice")
 
 
-def header(corner="tt", temp=27, vdd=1.62, includes=()):
-    lines = [f".lib {model_library()} {corner}", f".temp {temp}", f".param vdd={vdd}"]
+def header(corner="tt", temp=27, vdd=1.62, includes=(), models=True):
+    lines = [f".lib {model_library()} {corner}"] if models else []
+    lines += [f".temp {temp}", f".param vdd={vdd}"]
     lines += [f".include {Path(path).resolve()}" for path in includes]
     return "\n".join(lines) + "\n"
 

@@ -25,8 +25,16 @@ def write_netlists(folder, replace=None):
     return paths
 
 
+def uses_kit(netlists):
+    return any("sky130_fd_pr__" in Path(path).read_text() for path in netlists)
+
+
 def run_deck(text, folder, title, netlists, **options):
-    """Run a bench deck on the given netlists and return its log."""
+    """Run a bench deck on the given netlists and return its log.
+
+    Netlists of ideal elements only run without the kit's models, which take about 3.5 s to load.
+    """
+    options.setdefault("models", uses_kit(netlists))
     deck = ngspice.with_header(text, title, includes=netlists, **options)
     return ngspice.run(deck, folder / "run")
 
