@@ -1,28 +1,18 @@
 import math
-import re
-from pathlib import Path
 
 import pytest
 
 from rombic import ngspice
 from rombic.blocks import ota as block
-from tests.cases.benches import deck_text, run_ota
+from tests.cases.benches import deck_rule_breaks, deck_text, garbled_standin, printed_names, run_ota, write_cell
 from tests.cases.noise import (SummaryError, contributions, hand_estimate, noisy_ota, operating_point,
                                resistor_noise_nv, summary_deck)
 
-CASES = Path(__file__).resolve().parent / "cases"
-STANDIN = CASES / "ota_standin.spice"
 FIGURE = "vn_1mhz_nv"
 
 # finding 10 of the design review, at 85 C
 REVIEW_NV = 20.0
 CORNERS = {"tt_room": ("tt", 27), "ss_hot": ("ss", 85)}
-
-
-def write_cell(folder, text):
-    path = folder / "ota.spice"
-    path.write_text(text)
-    return path
 
 
 def single_figure(log):
@@ -44,21 +34,8 @@ def surviving_figures(folder, netlists):
 
 def test_deck_prints_the_figure_once_and_takes_its_parameters():
     text = deck_text("noise")
-    lines = [line.strip() for line in text.splitlines()]
-    assert lines[0].startswith("* ")
-    assert any(re.match(r"X1 .* ota$", line) for line in lines)
-    assert "{vdd}" in text and "{cload}" in text
-    assert not [line for line in lines if re.match(r"\.(lib|inc|include|model|subckt)\b", line, re.IGNORECASE)]
-    assert "sky130" not in text.lower()
-
-    named = []
-    for line in lines:
-        words = line.split()
-        if words[:1] in (["print"], ["echo"]):
-            named += words[1:]
-        elif words[:1] == ["meas"]:
-            named.append(words[2])
-    assert named.count(FIGURE) == 1
+    assert deck_rule_breaks(text) == []
+    assert printed_names(text).count(FIGURE) == 1
 
 
 # arithmetic against hand values
@@ -84,10 +61,7 @@ def test_bench_without_the_ota_gives_no_figure(tmp_path):
 
 
 def test_bench_with_a_garbled_ota_gives_no_figure(tmp_path):
-    # the stand-in cut off halfway through a device line, as a broken write leaves it
-    lines = STANDIN.read_text().splitlines()
-    middle = len(lines) // 2
-    garbled = write_cell(tmp_path, "\n".join(lines[:middle] + [lines[middle][:len(lines[middle]) // 2]]))
+    garbled = garbled_standin(tmp_path)
     assert surviving_figures(tmp_path, [garbled]) == []
 
 

@@ -1,5 +1,4 @@
 import math
-import re
 from pathlib import Path
 
 import pytest
@@ -7,22 +6,16 @@ from scipy.optimize import brentq
 
 from rombic import ngspice
 from rombic.blocks import ota as block
-from tests.cases.benches import deck_text, run_ota
+from tests.cases.benches import (STANDIN, deck_rule_breaks, deck_text, garbled_standin, printed_names, run_ota,
+                                 write_cell)
 from tests.cases.ota import HAND, HAND_KSAT, common_mode_loop, crossing, differential_loop, hand_ota
 
 CASES = Path(__file__).resolve().parent / "cases"
-STANDIN = CASES / "ota_standin.spice"
 FIGURES = {
     "ac": ["dc_gain_db", "ugf_mhz", "phase_margin_deg"],
     "supply": ["current_ua"],
     "cmfb": ["cm_phase_margin_deg", "cm_ugf_mhz", "cm_dc_gain_db", "cm_gain_low_edge_db", "cm_gain_high_edge_db"],
 }
-
-
-def write_cell(folder, text):
-    path = folder / "ota.spice"
-    path.write_text(text)
-    return path
 
 
 def printed(log, bench):
@@ -57,22 +50,9 @@ def single_figures(log, bench):
 @pytest.mark.parametrize("bench", sorted(FIGURES))
 def test_deck_prints_each_figure_once_and_takes_its_parameters(bench):
     text = deck_text(bench)
-    lines = [line.strip() for line in text.splitlines()]
-    assert lines[0].startswith("* ")
-    assert any(re.match(r"X1 .* ota$", line) for line in lines)
-    assert "{vdd}" in text and "{cload}" in text
-    assert not [line for line in lines if re.match(r"\.(lib|inc|include|model|subckt)\b", line, re.IGNORECASE)]
-    assert "sky130" not in text.lower()
-
-    named = []
-    for line in lines:
-        words = line.split()
-        if words[:1] in (["print"], ["echo"]):
-            named += words[1:]
-        elif words[:1] == ["meas"]:
-            named.append(words[2])
+    assert deck_rule_breaks(text) == []
     for figure in FIGURES[bench]:
-        assert named.count(figure) == 1, figure
+        assert printed_names(text).count(figure) == 1, figure
 
 
 # arithmetic against hand values
@@ -192,10 +172,7 @@ def test_bench_without_the_ota_gives_no_figure(tmp_path, bench):
 
 @pytest.mark.parametrize("bench", sorted(FIGURES))
 def test_bench_with_a_garbled_ota_gives_no_figure(tmp_path, bench):
-    # the stand-in cut off halfway through a device line, as a broken write leaves it
-    lines = STANDIN.read_text().splitlines()
-    middle = len(lines) // 2
-    garbled = write_cell(tmp_path, "\n".join(lines[:middle] + [lines[middle][:len(lines[middle]) // 2]]))
+    garbled = garbled_standin(tmp_path)
     assert surviving_figures(bench, tmp_path, [garbled]) == {}
 
 

@@ -1,22 +1,14 @@
 import re
-from pathlib import Path
 
 import pytest
 
 from rombic import ngspice
 from rombic.blocks import ota as block
-from tests.cases.benches import deck_text, run_ota
+from tests.cases.benches import deck_rule_breaks, deck_text, garbled_standin, printed_names, run_ota, write_cell
 from tests.cases.swing import (SWING, closed_form_edge, coarse_windows, fine_edge, hand_cm, hand_edge, open_loop_deck,
                                read_points, swing_ota, with_floor)
 
-STANDIN = Path(__file__).resolve().parent / "cases" / "ota_standin.spice"
 FIGURES = ["range_vpp", "low_edge_v", "high_edge_v", "cm_low_edge_v", "cm_high_edge_v"]
-
-
-def write_cell(folder, text):
-    path = folder / "ota.spice"
-    path.write_text(text)
-    return path
 
 
 def printed(log):
@@ -63,22 +55,9 @@ def check_common_mode(figures, **changes):
 
 def test_deck_prints_each_figure_once_and_takes_its_parameters():
     text = deck_text("swing")
-    lines = [line.strip() for line in text.splitlines()]
-    assert lines[0].startswith("* ")
-    assert any(re.match(r"X1 .* ota$", line) for line in lines)
-    assert "{vdd}" in text and "{cload}" in text and "{gain_floor_db}" in text
-    assert not [line for line in lines if re.match(r"\.(lib|inc|include|model|subckt)\b", line, re.IGNORECASE)]
-    assert "sky130" not in text.lower()
-
-    named = []
-    for line in lines:
-        words = line.split()
-        if words[:1] in (["print"], ["echo"]):
-            named += words[1:]
-        elif words[:1] == ["meas"]:
-            named.append(words[2])
+    assert deck_rule_breaks(text, ("vdd", "cload", "gain_floor_db")) == []
     for figure in FIGURES:
-        assert named.count(figure) == 1, figure
+        assert printed_names(text).count(figure) == 1, figure
 
 
 # edges against the hand transfer
@@ -185,10 +164,7 @@ def test_bench_without_the_ota_gives_no_figure(tmp_path):
 
 
 def test_bench_with_a_garbled_ota_gives_no_figure(tmp_path):
-    # the stand-in cut off halfway through a device line, as a broken write leaves it
-    lines = STANDIN.read_text().splitlines()
-    middle = len(lines) // 2
-    garbled = write_cell(tmp_path, "\n".join(lines[:middle] + [lines[middle][:len(lines[middle]) // 2]]))
+    garbled = garbled_standin(tmp_path)
     assert surviving_figures(tmp_path, [garbled]) == {}
 
 

@@ -1,10 +1,12 @@
 """Helpers the bench tests share: every cell's schematic netlist in a folder, some swapped for plain ones."""
 
+import re
 from pathlib import Path
 
 from rombic import ngspice, primitives
 
 BENCHES = Path(__file__).resolve().parents[2] / "benches"
+STANDIN = Path(__file__).resolve().parent / "ota_standin.spice"
 
 
 def deck_text(bench):
@@ -48,3 +50,45 @@ def run_ota(text, folder, title, netlists, cload=1e-12, **options):
     """Run an OTA deck with cload set as sign-off sets it, right under the title line."""
     title_line, body = text.split("\n", 1)
     return run_deck(f"{title_line}\n.param cload={cload}\n{body}", folder, title, netlists, **options)
+
+
+def write_cell(folder, text):
+    """An OTA netlist for a bench run, as ota.spice in folder."""
+    path = folder / "ota.spice"
+    path.write_text(text)
+    return path
+
+
+def garbled_standin(folder):
+    """The stand-in OTA cut off halfway through a device line, as a broken write leaves it."""
+    lines = STANDIN.read_text().splitlines()
+    middle = len(lines) // 2
+    return write_cell(folder, "\n".join(lines[:middle] + [lines[middle][:len(lines[middle]) // 2]]))
+
+
+def deck_rule_breaks(text, parameters=("vdd", "cload")):
+    """The rules of an OTA bench deck that text breaks: title line, the cell by name, its parameters, and no
+    models or cells of its own."""
+    lines = [line.strip() for line in text.splitlines()]
+    breaks = []
+    if not lines or not lines[0].startswith("* "):
+        breaks.append("no title line")
+    if not any(re.match(r"X1 .* ota$", line) for line in lines):
+        breaks.append("no X1 ... ota")
+    breaks += [f"no {{{name}}}" for name in parameters if f"{{{name}}}" not in text]
+    breaks += [line for line in lines if re.match(r"\.(lib|inc|include|model|subckt)\b", line, re.IGNORECASE)]
+    if "sky130" in text.lower():
+        breaks.append("names the kit")
+    return breaks
+
+
+def printed_names(text):
+    """Every figure name that a deck's print, echo and meas lines give, once for each line."""
+    named = []
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] in (["print"], ["echo"]):
+            named += words[1:]
+        elif words[:1] == ["meas"]:
+            named.append(words[2])
+    return named

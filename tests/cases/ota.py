@@ -11,6 +11,16 @@ HAND = {
 }
 HAND_KSAT = 8.0
 
+# the pins that a behavioural OTA without a CMFB of its own leaves idle
+IDLE_PINS = """\
+.subckt ota VDD VSS INP INN OUTP OUTN VCM IBIAS CMC CMX
+* supply, reference current and CMFB pins
+RSUPPLY VDD VSS 18k
+VIBIAS IBIAS VSS 0.5
+RCMC CMC VSS 1meg
+RCMX CMX VSS 1meg
+"""
+
 
 def sensed(output, saturated):
     """One output's term of the common-mode sensor; a saturated one gives at most 1 / ksat above VCM."""

@@ -2,6 +2,8 @@
 
 import re
 
+from tests.cases.ota import IDLE_PINS
+
 # the slew bench's capacitors
 SAMPLING = 0.5e-12
 FEEDBACK = 0.5e-12
@@ -16,13 +18,7 @@ def slew_ota(**changes):
     drive = (f"min(max({value['gm']} * (V(INP,INN) - V(OUTP,OUTN) / {value['gain']}), -{value['fall']}),"
              f" {value['rise']})")
     return f"""\
-.subckt ota VDD VSS INP INN OUTP OUTN VCM IBIAS CMC CMX
-* supply, reference current and CMFB pins
-RSUPPLY VDD VSS 18k
-VIBIAS IBIAS VSS 0.5
-RCMC CMC VSS 1meg
-RCMX CMX VSS 1meg
-
+{IDLE_PINS}
 * inputs
 CINP INP VSS {value['cin']}
 CINN INN VSS {value['cin']}

@@ -6,6 +6,8 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq
 
+from tests.cases.ota import IDLE_PINS
+
 OPEN_LOOP = Path(__file__).resolve().parent / "swing_open_loop.sp"
 
 # the swing bench's reference and sweep end
@@ -42,13 +44,7 @@ def swing_ota(**changes):
            f" + tanh({p['dip_at']} / {p['dip_width']}))")
     common = f"{p['cm_slope']} * {u} + {p['cm_bow']} * {u} * {u}"
     return f"""\
-.subckt ota VDD VSS INP INN OUTP OUTN VCM IBIAS CMC CMX
-* supply, reference current and CMFB pins
-RSUPPLY VDD VSS 18k
-VIBIAS IBIAS VSS 0.5
-RCMC CMC VSS 1meg
-RCMX CMX VSS 1meg
-
+{IDLE_PINS}
 * differential output, the node where the input difference equals H(vod)
 BDIFF VSS vod I = V(INP,INN) - {p['offset']} - {cubic} - {dip}
 
