@@ -16,12 +16,12 @@ The table below holds the findings of the design review of the OTA plan, one row
      - With the inputs biased to VCMI through resistors and only capacitive feedback, the offset is multiplied by a gain of 1000 to 1500, so at ss_hot mc_yield reads 0.1 to 0.25 against 0.9. With 1 GOhm bias resistors dc_gain also reads 17 dB low, and the probe sees the loop gain, which crosses near 40 MHz instead of above 50 MHz.
      - high
      - Unity feedback, with each output driving the opposite input through the Tian probe and an ideal source of VCMI minus VCM, absorbs the offset and lets the probe read the open-loop gain. The yield deck lists its measures in ``may_fail`` and prints ``pass = 0`` when one is missing.
-     - Partly covered. ``benches/ac.sp`` closes the loop this way, and ``tests/test_ota_benches.py`` compares it at tt_room on the OTA schematic with an open-loop run whose outputs an ideal DC servo holds: 80.712 against 80.734 dB, 109.65 against 109.86 MHz and 68.33 against 68.27 degrees. The ``yield`` bench is shown to print 0 for a sample forced out of range in step 7, remaining benches, mismatch and faults.
+     - Partly covered. ``benches/ac.sp`` closes the loop this way, and ``tests/test_ota_benches.py`` compares it at tt_room on the OTA schematic with an open-loop run whose outputs an ideal DC servo holds: 78.395 against 78.419 dB, 102.53 against 102.74 MHz and 69.64 against 69.57 degrees with the resistive sensor. The ``yield`` bench is shown to print 0 for a sample forced out of range in step 7, remaining benches, mismatch and faults.
    * - Gain and the folding-node pole with a plain cascode
      - At tt_room and 1.62 V with 120 uA top sources at L = 1 um, R_up is only 0.65 to 1.4 MOhm and the gain 53 to 60 dB. At L = 2 um the PMOS cascode grows to 100 to 240 um and puts 1 to 2 pF on the folding node, which pulls the pole to 72 to 124 MHz and leaves 35 to 56 degrees of phase margin.
      - high
      - The sizing code carries a plain and a gain-boosted candidate. The plain one is kept only if it meets dc_gain, unity_gain_frequency and 60 degrees of phase margin at ss_hot and ff_hot with the folding-node capacitance, the sense load and the 1 pF load.
-     - Covered on the schematic. ``doc/ota_sizing.md`` (``python -m rombic.sizing.ota``) predicts both candidates at every corner. The plain one reads 57.9 dB at ss_hot and 57.1 dB at ff_hot, so the boosted one is built, and ``signoff run signoff/ota.toml`` meets dc_gain, unity_gain_frequency and phase_margin on its schematic at all 15 corners. ``tests/test_ota_schematic.py`` holds the predicted gain and UGF to the ``ac`` bench on the schematic within 3 dB and 25 % at tt_room (80.55 against 80.71 dB, 117.5 against 109.7 MHz) and ss_hot (77.80 against 79.86 dB, 105.8 against 97.6 MHz). The extracted OTA comes with step 6, OTA layout.
+     - Covered on the schematic. ``doc/ota_sizing.md`` (``python -m rombic.sizing.ota``) predicts both candidates at every corner. The plain one reads 57.7 dB at ss_hot and 56.8 dB at ff_hot with the resistive sensor, so the boosted one is built, and ``signoff run signoff/ota.toml`` meets dc_gain, unity_gain_frequency and phase_margin on its schematic at all 15 corners. ``tests/test_ota_schematic.py`` holds the predicted gain and UGF to the ``ac`` bench on the schematic within 3 dB and 25 % at tt_room (78.29 against 78.39 dB, 117.5 against 102.5 MHz) and ss_hot (76.15 against 77.51 dB, 105.8 against 91.2 MHz), with the resistive sensor. The extracted OTA comes with step 6, OTA layout.
    * - End dummies tied wholly to the rail cannot match in LVS
      - In ``common_centroid_pair_1`` drawn as DABBAD, the dummy's inner diffusion is the drain of A, so Magic extracts a device from that drain to VSS while the template holds an all-VSS device that netgen drops. LVS would fail on every pair, mirror, cascode and switch cell.
      - high
@@ -46,7 +46,7 @@ The table below holds the findings of the design review of the OTA plan, one row
      - Each output sees R_s in parallel with its 1.5 to 3 MOhm output resistance, so 10 MOhm costs 1.2 to 2.3 dB at tt_room. At ff_hot the low res_xhigh_po corner and tc1 bring R_s near 7.4 MOhm and the loss to 3 dB.
      - medium
      - The CMFB study compares resistive averaging with about 33 MOhm drawn per resistor against two nfet_01v8_lvt sense pairs, which do not load the output.
-     - Partly covered. The OTA template holds both sensors, 4.5 mm of res_xhigh_po_0p35 (33 MOhm at tt) per resistor and the two nfet_01v8_lvt pairs, and ``blocks/ota/sizing.toml`` selects the pairs for now. The CMFB study's table of differential gain with and without the sense network at every corner comes with the CMFB study.
+     - Covered on the schematic. The CMFB study in ``doc/design.md`` (``make cmfb-study`` on 71d41b3) tabulates the differential gain with each sensor and with an ideal servo in place of the sense network at all 15 corners. With 4.5 mm of res_xhigh_po_0p35 (33 MOhm at tt) per resistor the loss is 2.1 to 2.8 dB, the worst at ff_hot (77.26 against 80.03 dB), with the resistors at their low corner. The resistive sensor was chosen anyway, because the two nfet_01v8_lvt pairs lose the output range at the swing edges (second review, below). The extracted OTA comes with the layout issues.
    * - Switches at VCMI are off at the cold slow corners
      - At sf or ss, -40 C and 1.62 V with the switch node at 1.05 V, the nfet has 0.57 V of VGS with 1.05 V of back bias and is off, and the pfet has 1.05 V of VSG against a threshold of 1.15 V or more. R_on exceeds 10 kOhm, too high to finish the charge transfer in a 45 ns phase.
      - medium
@@ -61,7 +61,7 @@ The table below holds the findings of the design review of the OTA plan, one row
      - At tt_hot and ss_hot with the pair and the NMOS sinks at L = 1 um, thermal noise is about 12.5 nV/rtHz (45 % of it from the top sources). The nfet flicker noise of the pair and of the sinks adds about 10 nV/rtHz each, for 20.1 to 20.6 nV/rtHz in total.
      - medium
      - The pair keeps L of at least 1 um, the sinks at least 2 um, and the top sources run at low gm relative to gm1.
-     - Not built yet. The ``noise`` bench, compared once with the hand estimate, comes with step 7, remaining benches, mismatch and faults.
+     - Covered on the schematic, and the stretch row is missed. ``benches/noise.sp`` reads 21.66 nV/rtHz at tt_room and 24.42 at ss_hot, and ``tests/test_noise_bench.py`` holds it within 25 % of a hand estimate from the operating point (23.33 and 26.61) and within a factor of 1.5 of the review's 20. The row (at most 20) is met only at tt_cold, ff_cold and fs_cold. The review's fixes took effect (the top sources give 2.6 % of the noise power), but the gain boosters, which the estimate left out, give about 49 %, most of it the flicker noise of their 0.5/0.5 um input pairs.
    * - The CI time budget is unproven on 2 cores
      - The OTA stage is about 190 ngspice runs on RC-extracted netlists plus seven rebuilt fault copies. That is 50 to 70 core-minutes by hand, against about 70 available in a 60-minute run on 2 cores.
      - medium
@@ -84,4 +84,4 @@ A second review of the plan raised the case below. The plan, section Common-mode
    * - The two-pair CMFB loses control of the common mode at the swing edges
      - With the outputs at 1.05 V and 0.55 V and VCM at 0.8 V, the low-density sense pairs are almost fully switched and their summed current hardly moves. A 3 % mismatch in the top current with a 60 % CMFB share then asks the loop for about 0.12 V of common-mode rise at 85 C, which lifts the upper output to about 1.17 V, where the gain falls first.
      - Symmetry does not prevent the shift, and mismatch is first simulated only after layout. Before a sensor is chosen, the CMFB study runs the ``swing`` bench with mismatch at ss_hot, records the output common mode at both swing edges, and rejects a sensor that misses the range there. The rule stands in the design notes and on the pending list (row ota:spec:mc_yield).
-     - Not built yet. The CMFB study comes with step 5, OTA sizing and benches.
+     - Covered on the schematic by the CMFB study in ``doc/design.md`` (``make cmfb-study`` on 71d41b3). The case holds, and it is larger than estimated: without any mismatch the pairs' common-mode loop gain falls by 13 to 24 dB at the edges of a 1 V range, the common mode falls to 0.56 to 0.68 V there, and the range misses 1 Vpp at 9 of 15 corners. In the swing run with 40 mismatch samples at ss_hot every sample misses (0.777 to 0.924 Vpp). The resistive sensor keeps 1.349 to 1.510 Vpp there, with the common mode at both edges between 0.734 and 0.775 V, so it was chosen and ``blocks/ota/sizing.toml`` selects it. ``signoff/ota.toml`` judges output_range on the schematic at all 15 corners.

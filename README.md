@@ -2,7 +2,7 @@
 
 RombicCells is a Python library of SKY130 layout primitives and the analog blocks made from them, for the switched-capacitor front end of a 1.8 V delta-sigma modulator that must still work at 1.62 V. Each primitive is a Jinja2 SPICE template and a Python generator that writes Magic Tcl. Magic draws the cell, and the machine's sign-off command judges layout and netlist together.
 
-The library so far holds the row engine, the two differential-pair primitives (`interdigitated_pair_1..3`, `common_centroid_pair_1..3`), the ratioed current mirrors (`current_mirror_1..4`), the cascode stacks (`cascode_stack_1..4`), the p-tap and n-well guard rings (`ptap_ring_1..3`, `nwell_ring_1..3`, each drawn around another primitive), the transmission gates (`transmission_gate_1..3`, an nfet and a pfet row each in its own guard ring), the MIM capacitor arrays (`mim_array_1..3`, cap_mim_m3_1 units in mirror-symmetric columns inside a ring of dummy units) and the centroid check, which reads the written GDS back and compares the centroids of the two devices of each pair and each mirror and of the groups of each MIM array. The sizing code holds the folded-cascode lecture's design example and the gm/Id tables of the kit's four 1.8 V transistor flavours at every corner of the specification. The first block, the first-integrator OTA, is sized from those tables (`rombic/sizing/ota.py`, which writes `blocks/ota/sizing.toml` and `doc/ota_sizing.md`) and exists so far as a schematic built from the primitive cells (`blocks/ota/ota.spice.j2`), judged by `signoff run signoff/ota.toml` with the `ac`, `supply` and `cmfb` benches at every corner. The design is described in `doc/design.md`, and `doc/design_review.rst` records the design review and what covers each finding.
+The library so far holds the row engine, the two differential-pair primitives (`interdigitated_pair_1..3`, `common_centroid_pair_1..3`), the ratioed current mirrors (`current_mirror_1..4`), the cascode stacks (`cascode_stack_1..4`), the p-tap and n-well guard rings (`ptap_ring_1..3`, `nwell_ring_1..3`, each drawn around another primitive), the transmission gates (`transmission_gate_1..3`, an nfet and a pfet row each in its own guard ring), the MIM capacitor arrays (`mim_array_1..3`, cap_mim_m3_1 units in mirror-symmetric columns inside a ring of dummy units) and the centroid check, which reads the written GDS back and compares the centroids of the two devices of each pair and each mirror and of the groups of each MIM array. The sizing code holds the folded-cascode lecture's design example and the gm/Id tables of the kit's four 1.8 V transistor flavours at every corner of the specification. The first block, the first-integrator OTA, is sized from those tables (`rombic/sizing/ota.py`, which writes `blocks/ota/sizing.toml` and `doc/ota_sizing.md`) and exists so far as a schematic built from the primitive cells (`blocks/ota/ota.spice.j2`), judged by `signoff run signoff/ota.toml` with the `ac`, `supply`, `cmfb`, `swing`, `slew` and `noise` benches at every corner. Its CMFB sensor, resistive averaging, was chosen by the CMFB study (`rombic/sizing/cmfb_study.py`, `make cmfb-study`), which runs both candidate sensors through `signoff sim`. The design is described in `doc/design.md`, and `doc/design_review.rst` records the design review and what covers each finding.
 
 ## Use
 
@@ -12,6 +12,7 @@ The library so far holds the row engine, the two differential-pair primitives (`
 | `make test` | runs the tests (after `make lut`, whose tables the sizing tests read) |
 | `make lut` | sweeps nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt at the 15 corners into `build/lut/` and prints a summary at L = 1 um |
 | `make sizing` | sizes the OTA from the tables and writes `blocks/ota/sizing.toml` and `doc/ota_sizing.md` again |
+| `make cmfb-study` | runs both CMFB sensors at every corner and the swing bench with 40 mismatch samples at ss_hot, and writes the study's tables to `build/study/cmfb.md` (`JOBS=6` for six cores; several minutes, not in CI) |
 | `make layouts` | builds the cells and the OTA netlist only |
 | `make check-centroid` | reads each matched cell's GDS under `build/gds/` and checks its device centroids (run `make layouts` first) |
 | `make benches` | writes `benches/pair.sp`, `benches/mirror.sp`, `benches/cascode.sp`, `benches/capacitor.sp` and `benches/switch.sp` again from the parameter sets |

@@ -172,7 +172,8 @@ The first-integrator OTA is a fully differential folded cascode with an nfet_01v
 | `ota_sink` (two) | cascode stack | nfet_01v8 4.25/2 x 14 under nfet_01v8 10.7/1 x 4, 70 uA | gates IBIAS and VCN |
 | `ota_top` (two) | cascode stack | pfet_01v8 6.95/2 x 10 under pfet_01v8_lvt 9/0.5 x 6 | gates VBP and the booster output GCP or GCN |
 | `ota_share` | common-centroid pair | pfet_01v8_lvt 2.6/0.5 x 16 per side, 80 uA | gates CMX into FP and FN |
-| `ota_sense` (two), `ota_sense_load`, `ota_sense_tails` | pairs | nfet_01v8_lvt 1.45/0.5 x 2, pfet_01v8_lvt diodes 2.6/0.5 x 4, nfet_01v8 tails of 20 uA | OUTP or OUTN against VCM, CMC the VCM side's diode |
+| `ota_sense` (two), `ota_sense_load`, `ota_sense_tails` | pairs | nfet_01v8_lvt 1.45/0.5 x 2, pfet_01v8_lvt diodes 2.6/0.5 x 4, nfet_01v8 tails of 20 uA | the sense node SM against VCM, CMC the VCM side's diode |
+| `XRP`, `XRN`, `XCP`, `XCN` (kit devices) | sense network | res_xhigh_po_0p35 4500 um, cap_mim_m3_1 5 x 5 um | OUTP and OUTN to SM |
 | `ota_bias_p`, `ota_bias_sinks` | mirror and pair | pfet_01v8 6.95/2, nfet_01v8 4.25/2, 10 uA each | VBP, and 10 uA into VCN and out of VCP |
 | `ota_vcn`, `ota_vcp` | cascode stacks | lower device in triode, both gates on the drain | VCN for the NMOS cascodes, VCP and its middle node VFR |
 | `ota_booster_pair`, `ota_booster_stack`, `ota_booster_mirror`, `ota_booster_tails` | pair, stacks, mirror, pair | 2.5 uA per side | folding node against VFR, output on the cascode gate |
@@ -181,7 +182,7 @@ Every bias current is a copy of IBIAS, so there is no self-biased loop. A curren
 
 ### Why the boosted candidate
 
-The plain candidate of the plan (tail 80 uA, 45 uA branches, pair in weak inversion, long PMOS cascodes) predicts 57 to 61.5 dB in `doc/ota_sizing.md`, under the dc_gain row at ss_hot and ff_hot, so the plan's rule builds the boosted one. Two things the plan's gain budget left out cost the plain candidate its margin. The CMFB share must be pfet_01v8_lvt, because it mirrors the error amplifier's low-threshold diode, and a low-threshold device with only 0.3 V across it has a gm/gds of 20 to 40, so the share alone conducts more than the top source and the pair together. The PMOS cascode must also be low-threshold, because a pfet_01v8 cascode needs its gate near 0.2 V at tt and near ground at the cold slow corners to leave 0.3 V across the top source. A low-threshold cascode at L = 0.5 um has a gm/gds of only about 20. An exploratory plain netlist with these devices gave 57 dB at every corner, which agrees with the prediction.
+The plain candidate of the plan (tail 80 uA, 45 uA branches, pair in weak inversion, long PMOS cascodes) predicts 56.5 to 61.2 dB in `doc/ota_sizing.md` (with the resistive sensor), under the dc_gain row at ss_hot and ff_hot, so the plan's rule builds the boosted one. Two things the plan's gain budget left out cost the plain candidate its margin. The CMFB share must be pfet_01v8_lvt, because it mirrors the error amplifier's low-threshold diode, and a low-threshold device with only 0.3 V across it has a gm/gds of 20 to 40, so the share alone conducts more than the top source and the pair together. The PMOS cascode must also be low-threshold, because a pfet_01v8 cascode needs its gate near 0.2 V at tt and near ground at the cold slow corners to leave 0.3 V across the top source. A low-threshold cascode at L = 0.5 um has a gm/gds of only about 20. An exploratory plain netlist with these devices gave 57 dB at every corner, which agrees with the prediction.
 
 The boosters multiply the cascode's gain by their own, about 40 dB, so the output resistance is set by the NMOS side. Each booster is a small NMOS-input folded amplifier. Its pair compares the folding node with VFR, its PMOS top sources and low-threshold cascodes fold the signal down, and an NMOS mirror turns it into a single output near 0.5 to 0.9 V on the main cascode's gate. A folding node above VFR pulls that gate down, which makes the cascode conduct more and brings the node back.
 
@@ -189,9 +190,11 @@ The budget follows the plan: a 120 uA tail, 70 uA cascode branches (I_tail / 2 p
 
 ### Common-mode feedback
 
-Both sensors of the plan are written in the template, and `sizing.toml` selects the two low-threshold pairs (`sensor = "pairs"`) until the CMFB study below makes the choice. In the pairs sensor each nfet_01v8_lvt pair compares one output with VCM, the output sides are summed on SX and the VCM sides on CMC, and both sums go to pfet_01v8_lvt diodes. CMC is the VCM side's diode, so a rising output common mode raises CMC and turns the share down. The share is a 1:4 copy of the CMC diode, so the loop can raise each top source by its full range when the tail doubles. The resistive sensor puts 4.5 mm of res_xhigh_po_0p35 (33 MOhm at tt) from each output to a sense node, bridged by 5 x 5 um MIM capacitors, and one sense pair compares that node with VCM. With the boosted OTA's output resistance of 8 to 12 MOhm (sizing report), 33 MOhm would cost 1.9 to 2.7 dB of gain. A direct ngspice run of the resistive variant (`sensor = "resistors"` in a copy of `sizing.toml`, the `ac` and `cmfb` benches, models of the process corner only, so the resistors stayed at their typical value) gave 78.19 dB at tt_room, 77.55 dB at ff_hot and 76.79 dB at ss_hot, 2.5 to 3.1 dB under the pairs, and a common-mode loop crossing at 4.4 to 12.8 MHz with 89 to 99 degrees of phase margin.
+The CMFB study below chose the resistive sensor, and `sizing.toml` selects it (`sensor = "resistors"`). Two 4.5 mm strips of res_xhigh_po_0p35 (33 MOhm each at tt) run from OUTP and OUTN to the sense node SM, and 5 x 5 um MIM capacitors bridge them, so SM is the output common mode at every frequency. The error amplifier is two nfet_01v8_lvt pairs in parallel, each comparing SM with VCM, with their SM sides summed on SX and their VCM sides on CMC, both into pfet_01v8_lvt diodes. CMC is the VCM side's diode, so a rising output common mode raises CMC and turns the share down. The share is a 1:4 copy of the CMC diode, so the loop can raise each top source by its full range when the tail doubles. The strips and bridges are kit devices in the OTA netlist itself, because the library has no resistor primitive yet.
 
-The share and its diodes run at L = 0.5 um. At L = 2 um their gates put about 4 pF on CMC, which left a common-mode phase margin of 20 degrees in an exploratory run. The sense pairs run at a gm/Id of 15, which keeps the common-mode loop's crossing near 40 to 55 MHz.
+The template still holds the two-pair sensor of the plan (`sensor = "pairs"`), in which each pair compares one output with VCM. It loads the outputs with gates only, but its pairs run out of linear range at the swing edges, which the study shows costs the output range.
+
+The share and its diodes run at L = 0.5 um. At L = 2 um their gates put about 4 pF on CMC, which left a common-mode phase margin of 20 degrees in an exploratory run. The sense pairs run at a gm/Id of 15, which keeps their gate capacitance small.
 
 ### Benches
 
@@ -199,50 +202,145 @@ The share and its diodes run at L = 0.5 um. At L = 2 um their gates put about 4 
 |---|---|---|
 | `benches/ac.sp` | unity feedback, each output to the opposite input through a Tian probe and a 0.25 V source, 1 pF on each output | `dc_gain_db` at 10 Hz, `ugf_mhz`, `phase_margin_deg` |
 | `benches/supply.sp` | operating point with both inputs at 1.05 V | `current_ua`, the supply current including IBIAS |
-| `benches/cmfb.sp` | the same differential loop, and a Tian probe between CMC and CMX | `cm_phase_margin_deg`, `cm_ugf_mhz` |
+| `benches/cmfb.sp` | the same differential loop, and a Tian probe between CMC and CMX; then the shifts set to 0.5 and 0 V, one way and the other, for the loop gain with the outputs at each edge of a 1 V differential range | `cm_phase_margin_deg`, `cm_ugf_mhz`, `cm_dc_gain_db`, `cm_gain_low_edge_db` and `cm_gain_high_edge_db` at 10 Hz |
+| `benches/swing.sp` | the `ac` loop with a differential term in the level shifts, swept by `dc` from -1.2 to 1.2 V in 50 mV steps, so the loop sets the differential output | `range_vpp`, `low_edge_v`, `high_edge_v`, `cm_low_edge_v`, `cm_high_edge_v` |
+| `benches/slew.sp` | 0.5 pF input and feedback capacitors, each output to the opposite input, with the DC loop through 1 GOhm and the 0.25 V shifts; a 1 V differential step up at 30 ns and down at 60 ns | `slew_vus` (the lesser edge), `slew_rise_vus`, `slew_fall_vus` |
+| `benches/noise.sp` | inputs at 1.05 V from one differential source, outputs held by a slow ideal servo (1 GOhm, 1 F), `noise` at 1 MHz | `vn_1mhz_nv`, referred to the whole differential input |
 
 The probe runs two AC analyses, one with a voltage injected in series at each output (plus on one side, minus on the other) and one with a current injected into each output. The loop gain is Middlebrook's combination of the voltage and current loop gains, T = (Tv Ti - 1) / (Tv + Ti + 2), which equals Tian's result.
 
+The swing bench reads, at every step, the differential output, the output common mode and the OTA's own input difference, which is only microvolts, so the deck sets `reltol=1e-7` and `vntol=1e-12`. The incremental gain of each step is the output's rise over the input's rise, at the mean output of the two points. From the step nearest zero output the script walks out on each side to the first step under `{gain_floor_db}` and interpolates the crossing in dB. The figure is the widest span centred on zero output that both edges allow, which is twice the nearer edge, and the common mode is read at both ends of that span. A side that stays above the floor to the end of the sweep prints no figure, and a step whose output rises over a flat or falling input counts as far above the floor, because there the gain is near 1e6 and the input step is within the solver's tolerance. We first swept in 10 mV steps. Under the kit's `ngbehavior=hsa`, which signoff sets, ngspice solves every point of a `dc` sweep from scratch with gmin stepping, so that run took 84 s. With 50 mV steps it takes 15 s on the schematic, and in a 5 mV sweep at tt_room the edges read by the 50 mV rule differed from the 5 mV ones by 0.3 mV.
+
+Each slew edge runs from the level before its step to that level plus the nominal 1 V, and the slope is 0.6 V over the time from 20 to 80 %. An edge that falls short of 80 % in its window leaves its measure failed and the run void.
+
+On 71d41b3, `signoff run signoff/ota.toml` under `taskset -c 0,1` took 200 s of wall time and 395 s of CPU (median of three runs after a warm-up, 198 to 203 s), against 29.6 s with the first three benches on 6467352. The swing bench is the largest part, since each of its 49 points is a full operating point.
+
 ### Schematic figures
 
-`signoff run signoff/ota.toml` on 377665d judged the schematic at every corner of the specification, 1.62 V, with 1 pF on each output. The supply current is a row at tt and 1.8 V only. The CMFB UGF comes from the same run's `cmfb` logs.
+`signoff run signoff/ota.toml` on 71d41b3 judged the schematic at every corner of the specification, 1.62 V, with 1 pF on each output and the resistive CMFB sensor. The supply current is a row at tt and 1.8 V only, and slew and noise are stretch rows. The CMFB UGF comes from the same run's `cmfb` logs.
 
-| Corner | Gain (dB) | UGF (MHz) | Phase margin (deg) | CMFB phase margin (deg) | CMFB UGF (MHz) | Supply at 1.8 V (uA) |
-|---|---|---|---|---|---|---|
-| tt_cold | 80.82 | 125.2 | 70.2 | 76.2 | 45.3 | 342.0 |
-| tt_room | 80.71 | 109.7 | 68.3 | 69.1 | 46.4 | 346.8 |
-| tt_hot | 80.04 | 98.5 | 67.4 | 65.3 | 45.2 | 349.5 |
-| ss_cold | 80.59 | 123.7 | 70.8 | 88.3 | 28.7 |  |
-| ss_room | 80.53 | 108.6 | 69.0 | 77.2 | 36.9 |  |
-| ss_hot | 79.86 | 97.6 | 68.1 | 72.1 | 38.0 |  |
-| ff_cold | 80.81 | 126.3 | 69.5 | 69.5 | 54.4 |  |
-| ff_room | 80.66 | 110.5 | 67.6 | 63.7 | 52.3 |  |
-| ff_hot | 79.96 | 99.2 | 66.8 | 60.1 | 50.0 |  |
-| sf_cold | 80.17 | 126.6 | 71.2 | 78.1 | 45.4 |  |
-| sf_room | 80.15 | 111.1 | 69.5 | 71.6 | 47.0 |  |
-| sf_hot | 79.57 | 99.8 | 68.5 | 67.9 | 45.8 |  |
-| fs_cold | 81.33 | 123.2 | 68.6 | 77.3 | 39.4 |  |
-| fs_room | 81.12 | 107.9 | 66.8 | 67.9 | 43.3 |  |
-| fs_hot | 80.26 | 96.9 | 66.1 | 62.7 | 43.5 |  |
+| Corner | Gain (dB) | UGF (MHz) | Phase margin (deg) | Range (Vpp) | Slew (V/us) | Noise at 1 MHz (nV/rtHz) | CMFB phase margin (deg) | CMFB UGF (MHz) | Supply at 1.8 V (uA) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_cold | 78.73 | 117.0 | 71.4 | 1.855 | 73.0 | 19.95 | 91.8 | 15.4 | 342.0 |
+| tt_room | 78.39 | 102.5 | 69.6 | 1.687 | 71.7 | 21.66 | 88.3 | 16.6 | 346.8 |
+| tt_hot | 77.67 | 92.1 | 68.8 | 1.538 | 69.9 | 23.66 | 86.3 | 16.6 | 349.5 |
+| ss_cold | 78.77 | 114.1 | 72.2 | 1.736 | 71.4 | 20.84 | 96.2 | 8.7 |  |
+| ss_room | 78.50 | 100.3 | 70.5 | 1.597 | 70.2 | 22.41 | 93.0 | 12.1 |  |
+| ss_hot | 77.78 | 90.1 | 69.6 | 1.456 | 68.4 | 24.42 | 90.8 | 13.0 |  |
+| ff_cold | 78.41 | 119.4 | 70.5 | 1.923 | 74.5 | 19.10 | 87.5 | 20.3 |  |
+| ff_room | 78.02 | 104.5 | 68.7 | 1.741 | 73.2 | 20.93 | 84.4 | 20.3 |  |
+| ff_hot | 77.26 | 93.9 | 67.9 | 1.591 | 71.4 | 22.94 | 82.3 | 19.9 |  |
+| sf_cold | 78.22 | 118.2 | 72.4 | 1.832 | 73.4 | 20.29 | 91.6 | 15.6 |  |
+| sf_room | 77.97 | 103.8 | 70.7 | 1.670 | 72.0 | 21.90 | 88.5 | 16.9 |  |
+| sf_hot | 77.32 | 93.3 | 69.9 | 1.526 | 70.2 | 23.88 | 86.7 | 16.8 |  |
+| fs_cold | 79.11 | 115.3 | 69.9 | 1.849 | 72.6 | 19.30 | 93.6 | 13.0 |  |
+| fs_room | 78.69 | 101.0 | 68.2 | 1.685 | 71.4 | 21.15 | 88.9 | 15.4 |  |
+| fs_hot | 77.82 | 90.7 | 67.5 | 1.539 | 69.5 | 23.23 | 85.8 | 16.1 |  |
 
-The worst corners are 79.57 dB (sf_hot), 96.9 MHz and 66.1 degrees (fs_hot), 60.1 degrees of CMFB phase margin (ff_hot) and 349.5 uA (tt_hot). With 97.6 MHz at ss_hot and 346.8 uA at tt_room, the current efficiency UGF x C_L / I_total is 281 MHz pF/mA, against 304 MHz pF/mA predicted.
+The worst corners are 77.26 dB (ff_hot), 90.1 MHz (ss_hot), 67.5 degrees (fs_hot), 1.456 Vpp (ss_hot), 82.3 degrees of CMFB phase margin (ff_hot) and 349.5 uA (tt_hot), and every binding row is met on the schematic. Against the two-pair sensor (the same run on 377665d) the gain is 2.1 to 2.8 dB lower and the UGF 5 to 8 % lower, because the strips and their bridges add about 117 fF to each output, and the phase margin is 1 to 1.5 degrees higher for the same reason. With 90.1 MHz at ss_hot and 346.8 uA at tt_room, the current efficiency UGF x C_L / I_total is 260 MHz pF/mA.
+
+The slew rate meets its stretch row at every corner, at least 68.4 V/us (ss_hot). The input noise meets its stretch row of 20 nV/rtHz only at tt_cold, ff_cold and fs_cold, and reads 24.42 nV/rtHz at ss_hot. ngspice's noise summary (`tests/test_noise_bench.py`) shows where it comes from, as shares of the output noise power.
+
+| Cells | tt_room | ss_hot |
+|---|---|---|
+| `xpair` | 26.1 % (13.5 % flicker) | 25.1 % (11.3 % flicker) |
+| `xbooster_pair_p` and `_n` | 30.4 % (25.6 % flicker) | 29.0 % (23.2 % flicker) |
+| `xsink_p` and `_n` | 17.6 % | 18.0 % |
+| `xbooster_mirror_p` and `_n` | 16.0 % | 16.8 % |
+| `xshare` | 4.5 % | 4.9 % |
+| `xtop_p` and `_n` | 2.6 % | 2.8 % |
+
+The design review's estimate counted the pair, the sinks and the top sources, which with the share give 16.0 nV/rtHz at tt_room and 18.1 at ss_hot by our hand estimate. Its fixes took effect, since the top sources now give under 3 % of the power. About half of the noise comes from the gain boosters, which the estimate left out. Each booster's input pair is only 2 x 0.5/0.5 um a side, so its flicker noise moves the folding node, and the folding node's conductance (mostly the L = 0.5 um share) turns that into current. A booster pair with more gate area would cut this, but its gates sit on FP and FN, whose capacitance sets the non-dominant pole, so the change belongs with the junction and wiring budget of the next schematic issue. Until then input_noise stays missed. It is a stretch row, which gates nothing, so it has no row of its own in `signoff/pending`, and the miss is recorded here.
 
 ### Checks of our own figures
 
 | Check | Run | Result |
 |---|---|---|
-| `ac` against an open-loop AC run with an ideal DC servo (`tests/cases/ota_open_loop.sp`), tt_room | `tests/test_ota_benches.py`, on the stand-in and on the product netlist | product: 80.712 against 80.734 dB, 109.65 against 109.86 MHz, 68.33 against 68.27 degrees (limits 1 dB, 10 %, 3 degrees) |
-| predicted gain and UGF against the `ac` bench, tt_room and ss_hot | `tests/test_ota_schematic.py` | 80.55 against 80.71 dB and 117.5 against 109.7 MHz at tt_room, 77.80 against 79.86 dB and 105.8 against 97.6 MHz at ss_hot (limits 3 dB, 25 %) |
+| `ac` against an open-loop AC run with an ideal DC servo (`tests/cases/ota_open_loop.sp`), tt_room | `tests/test_ota_benches.py`, on the stand-in and on the product netlist | product: 78.395 against 78.419 dB, 102.53 against 102.74 MHz, 69.64 against 69.57 degrees (limits 1 dB, 10 %, 3 degrees) |
+| predicted gain and UGF against the `ac` bench, tt_room and ss_hot | `tests/test_ota_schematic.py` | 78.29 against 78.39 dB and 117.5 against 102.5 MHz at tt_room, 76.15 against 77.51 dB and 105.8 against 91.2 MHz at ss_hot (limits 3 dB, 25 %) |
 | `supply` against the sizing code's branch currents, tt_room, 1.8 V | `tests/test_ota_schematic.py` | 346.8 uA against 348.2 uA predicted. The plain sum of the design currents is 360 uA, and the NMOS mirrors' outputs at lower drain voltages than their diode account for the difference |
 | `ac`, `cmfb` and `supply` against hand values of a behavioural OTA | `tests/test_ota_benches.py` | 60.000 dB, 55.64 MHz, 60.98 degrees, 6.09 MHz and 73.66 degrees of the CM loop, and 110.0 uA, each within 1 % or 0.5 degrees of the hand value |
+| `cmfb` loop gain at the edges against a hand loop whose sensor term saturates above VCM for one output | `tests/test_ota_benches.py` | 40.00 dB at the centre, 34.07 dB at the edge where the saturating output is high and 40.00 dB at the other, in both orders (OUTP, then OUTN), within 0.05 dB |
+| `swing` against hand transfers of a behavioural OTA whose gain is A / (1 + (vod / Vk)^2) | `tests/test_swing_bench.py` | 1.09701 against 1.09739 Vpp, unequal edges in both orders (0.79758 Vpp from the nearer side), a dip under the floor read at its inner crossing (0.39832 Vpp), 25.35 mV narrower from a floor of 53.9 to 54.1 dB (hand 25.33 mV), 0 Vpp with the centre under the floor, and no figure where a side never falls |
+| `swing` against an open-loop DC transfer, tt_room: vid set by ideal sources, the input common mode held 0.25 V over the output's, and the slope read point by point from a 20 uV pass and a 2 uV pass around each edge (`tests/cases/swing_open_loop.sp`) | `tests/test_swing_bench.py` | 1.6866 against 1.6857 Vpp, edges 0.8433 against 0.8429 V (limit 20 mV) |
+| `slew` against hand slopes of a behavioural OTA whose output currents are clamped at 90 and 60 uA, in both orders | `tests/test_slew_bench.py` | 91.244 and 60.829 V/us to the hand values within 1 %, and `slew_vus` the lesser in both orders. Edges that settle at 79 % of the step, or are too slow for their window, give no figure, and 81 % does |
+| `slew` against I_tail / C_L from the operating point, tt_room | `tests/test_slew_bench.py` | 71.70 V/us against 77.66 V/us (limit 20 %): 115.97 uA of tail current into 1.4933 pF, which is 1 pF, 168.8 fF of the output node's own and 0.5 pF in series with 0.924 pF of input and sampling capacitance. The bench reads 8 % low because the pair is no longer fully switched near 80 % of the edge |
+| `noise` against the noise of resistors on the inputs of a behavioural OTA | `tests/test_noise_bench.py` | 12.875, 25.750 and 24.36 nV/rtHz (10 kOhm at 27 C, 40 kOhm, 30 kOhm at 85 C), each sqrt(4kTR) within 1 % |
+| `noise` against a hand estimate from the operating point and the kit's noise parameters, tt_room and ss_hot | `tests/test_noise_bench.py` | 21.66 against 23.33 and 24.42 against 26.61 nV/rtHz (limit 25 %), and against the design review's 20 nV/rtHz at 85 C within a factor of 1.5 |
 
-In the open-loop run the outputs are loaded by a second copy of the OTA whose inputs take them through the 0.25 V shifts, because the opposite input's gate capacitance loads each output in the unity loop. Without that load the open-loop UGF read 38 % higher on the stand-in. The `ac` figure is therefore the UGF of the loop at unity feedback, as the phase-margin row asks, and not the UGF of the bare OTA with 1 pF. Both runs hold the inputs at 1.05 V, so the outputs sit at the common mode that the CMFB sets (0.775 V at tt_room), 25 mV under VCM.
+In the open-loop run the outputs are loaded by a second copy of the OTA whose inputs take them through the 0.25 V shifts, because the opposite input's gate capacitance loads each output in the unity loop. Without that load the open-loop UGF read 38 % higher on the stand-in. The `ac` figure is therefore the UGF of the loop at unity feedback, as the phase-margin row asks, and not the UGF of the bare OTA with 1 pF. Both runs hold the inputs at 1.05 V, so the outputs sit at the common mode that the CMFB sets, a little under VCM.
 
 The tail ratio doubled in a copy of `sizing.toml` gave 400.2, 423.7 and 438.4 uA at tt_cold, tt_room and tt_hot, 1.8 V, on the schematic. The sizing code predicts 465 uA, because it assumes that the share delivers the whole extra current. In the run the share runs out of headroom with only 0.3 V across it, the outputs fall to 0.05 to 0.13 V, and the margin over the supply row is only 0.2 uA at tt_cold.
 
-## Common-mode feedback study (not built yet)
+## Common-mode feedback study
 
-The CMFB sensor is chosen in the CMFB study before the OTA layout starts. Besides the corner runs that the plan asks for, the study must run the `swing` bench with mismatch at ss_hot and record the output common mode at both swing edges. A sensor whose common mode leaves the output range there is rejected. The reason is that the two low-threshold pairs are almost fully switched at the edges, so a few percent of top-current mismatch can move the common mode by about 0.12 V at 85 C (hand estimate). Until the study is done this stays on the pending list as `ota:spec:mc_yield`.
+The plan left two CMFB sensors open, resistive averaging and two low-threshold sense pairs, and the second review argued that the pairs lose the output common mode at the swing edges. The study runs both through `signoff sim` on the schematic, at every corner of the specification, with the same core and the same error amplifier, so the sense network is the only difference. `make cmfb-study` (`rombic/sizing/cmfb_study.py`) writes the variants under `build/study/` from the committed `sizing.toml`, points the configuration at each through its `netlist` entry (`-D netlist=build/study/ota-resistors.spice`) and tabulates what the runs printed. It takes about 7 minutes on six cores and does not run in CI.
+
+| Figure | How it is read |
+|---|---|
+| gain with the sensor | `ac` bench, `dc_gain_db` |
+| gain without the sensor | `ac` bench on a study-only variant whose four sense instances are replaced by an ideal servo that drives CMC from the output common mode (slope 1200, bounded to 0.4 to 1.6 V) |
+| common-mode phase margin and crossing | `cmfb` bench |
+| common-mode loop gain at the centre and at both edges | `cmfb` bench at 10 Hz, with the outputs at 0 and at -0.5 and +0.5 V of differential output, the edges of the output_range row's 1 V |
+| range and common mode at its edges | `swing` bench |
+| supply with the tail ratio doubled | `supply` bench at 1.8 V on a variant with the tail mirror at 1:24 |
+| spread under mismatch | `signoff sim signoff/ota.toml swing --corner ss_hot --samples 40 --schematic --at gain_floor_db=54`, once per sensor. The `--at` is needed, because the mismatch samples do not take the row's `at` and the deck then has no floor |
+| area | the boxes of the error amplifier's primitive cells (`ota_sense` twice, `ota_sense_load`, `ota_sense_tails`), and for the resistive sensor two 4500 um strips at a pitch of 0.56 um (0.35 um wide, 0.21 um apart by Magic's resistor spacing) and two bridges of 5 um with 1.48 um of capm spacing. No resistor is drawn yet, so this part is an estimate |
+
+The table below is the output of `make cmfb-study` on 71d41b3, at 1.62 V with 1 pF on each output.
+
+| Corner | Sensor | Gain (dB) | Gain without sensor (dB) | CM PM (deg) | CM UGF (MHz) | CM loop gain, centre / low edge / high edge (dB) | Range (Vpp) | CM at edges (V) |
+|---|---|---|---|---|---|---|---|---|
+| tt_cold | pairs | 80.82 | 81.01 | 76.2 | 45.3 | 33.9 / 13.1 / 13.1 | 1.042 | 0.575, 0.575 |
+| tt_cold | resistors | 78.73 | 81.01 | 91.8 | 15.4 | 33.9 / 33.9 / 33.9 | 1.855 | 0.754, 0.754 |
+| tt_room | pairs | 80.71 | 80.90 | 69.1 | 46.4 | 35.6 / 18.6 / 18.6 | 0.994 | 0.620, 0.620 |
+| tt_room | resistors | 78.39 | 80.90 | 88.3 | 16.6 | 35.6 / 35.5 / 35.5 | 1.687 | 0.767, 0.767 |
+| tt_hot | pairs | 80.04 | 80.21 | 65.3 | 45.2 | 36.3 / 20.7 / 20.7 | 0.963 | 0.660, 0.660 |
+| tt_hot | resistors | 77.67 | 80.21 | 86.3 | 16.6 | 36.3 / 36.1 / 36.1 | 1.538 | 0.776, 0.776 |
+| ss_cold | pairs | 80.59 | 80.89 | 88.3 | 28.7 | 28.6 / 4.9 / 4.9 | 0.972 | 0.562, 0.562 |
+| ss_cold | resistors | 78.77 | 80.89 | 96.2 | 8.7 | 28.6 / 28.6 / 28.6 | 1.736 | 0.728, 0.728 |
+| ss_room | pairs | 80.53 | 80.82 | 77.2 | 36.9 | 32.5 / 12.0 / 12.0 | 0.908 | 0.606, 0.606 |
+| ss_room | resistors | 78.50 | 80.82 | 93.0 | 12.1 | 32.5 / 32.4 / 32.4 | 1.597 | 0.749, 0.749 |
+| ss_hot | pairs | 79.86 | 80.18 | 72.1 | 38.0 | 33.7 / 16.0 / 16.0 | 0.862 | 0.645, 0.645 |
+| ss_hot | resistors | 77.78 | 80.18 | 90.8 | 13.0 | 33.7 / 33.5 / 33.5 | 1.456 | 0.760, 0.760 |
+| ff_cold | pairs | 80.81 | 80.94 | 69.5 | 54.4 | 36.3 / 19.1 / 19.1 | 1.105 | 0.584, 0.584 |
+| ff_cold | resistors | 78.41 | 80.94 | 87.5 | 20.3 | 36.3 / 36.2 / 36.2 | 1.923 | 0.768, 0.768 |
+| ff_room | pairs | 80.66 | 80.78 | 63.7 | 52.3 | 37.4 / 22.2 / 22.2 | 1.073 | 0.632, 0.632 |
+| ff_room | resistors | 78.02 | 80.78 | 84.4 | 20.3 | 37.4 / 37.3 / 37.3 | 1.741 | 0.778, 0.778 |
+| ff_hot | pairs | 79.96 | 80.03 | 60.1 | 50.0 | 38.0 / 22.2 / 22.2 | 1.079 | 0.679, 0.679 |
+| ff_hot | resistors | 77.26 | 80.03 | 82.3 | 19.9 | 38.0 / 37.8 / 37.8 | 1.591 | 0.789, 0.789 |
+| sf_cold | pairs | 80.17 | 80.38 | 78.1 | 45.4 | 34.3 / 15.7 / 15.7 | 1.018 | 0.566, 0.566 |
+| sf_cold | resistors | 78.22 | 80.38 | 91.6 | 15.6 | 34.3 / 34.3 / 34.3 | 1.832 | 0.745, 0.745 |
+| sf_room | pairs | 80.15 | 80.37 | 71.6 | 47.0 | 36.0 / 20.6 / 20.6 | 0.975 | 0.613, 0.613 |
+| sf_room | resistors | 77.97 | 80.37 | 88.5 | 16.9 | 36.0 / 36.0 / 36.0 | 1.670 | 0.758, 0.758 |
+| sf_hot | pairs | 79.57 | 79.81 | 67.9 | 45.8 | 36.7 / 22.1 / 22.1 | 0.941 | 0.652, 0.652 |
+| sf_hot | resistors | 77.32 | 79.81 | 86.7 | 16.8 | 36.7 / 36.5 / 36.5 | 1.526 | 0.767, 0.767 |
+| fs_cold | pairs | 81.33 | 81.52 | 77.3 | 39.4 | 31.9 / 8.5 / 8.5 | 1.047 | 0.578, 0.578 |
+| fs_cold | resistors | 79.11 | 81.52 | 93.6 | 13.0 | 31.9 / 31.9 / 31.9 | 1.849 | 0.756, 0.756 |
+| fs_room | pairs | 81.12 | 81.27 | 67.9 | 43.3 | 34.4 / 15.5 / 15.5 | 0.998 | 0.623, 0.623 |
+| fs_room | resistors | 78.69 | 81.27 | 88.9 | 15.4 | 34.4 / 34.4 / 34.4 | 1.685 | 0.773, 0.773 |
+| fs_hot | pairs | 80.26 | 80.34 | 62.7 | 43.5 | 35.6 / 19.1 / 19.1 | 0.992 | 0.670, 0.670 |
+| fs_hot | resistors | 77.82 | 80.34 | 85.8 | 16.1 | 35.6 / 35.5 / 35.5 | 1.539 | 0.788, 0.788 |
+
+| Sensor | Sense network area (um2) | Supply at 1.8 V, tail ratio doubled, tt cold / room / hot (uA) | Mismatch samples under 1 Vpp |
+|---|---|---|---|
+| pairs | 311 | 400.2 / 423.7 / 438.4 | 40 of 40 |
+| resistors | 5435 | 400.2 / 423.7 / 438.4 | 0 of 40 |
+
+| Sensor | Figure | Least | Mean | Sigma | Greatest |
+|---|---|---|---|---|---|
+| pairs | range_vpp | 0.777 | 0.859 | 0.0325 | 0.924 |
+| pairs | cm_low_edge_v | 0.620 | 0.647 | 0.0104 | 0.668 |
+| pairs | cm_high_edge_v | 0.628 | 0.648 | 0.0091 | 0.665 |
+| resistors | range_vpp | 1.349 | 1.445 | 0.0317 | 1.510 |
+| resistors | cm_low_edge_v | 0.734 | 0.758 | 0.0090 | 0.775 |
+| resistors | cm_high_edge_v | 0.734 | 0.758 | 0.0089 | 0.774 |
+
+The two-pair sensor holds the common mode only near the centre. Its pairs run at a gm/Id of 15, so each is nearly switched with its output 0.25 V from VCM, and the common-mode loop gain falls from 29 to 38 dB at the centre to 5 to 22 dB at the edges. The loop's own offset at the centre (the output common mode sits 34 mV under VCM at tt_room) then has almost nothing to correct it, and the common mode falls to 0.56 to 0.68 V at the edges. The lower output comes within reach of its sink and cascode, the gain there falls through the floor, and the range misses 1 Vpp at 9 of the 15 corners without any mismatch (0.862 Vpp at ss_hot). Under mismatch at ss_hot every one of the 40 samples misses, between 0.777 and 0.924 Vpp. The second review's case is therefore real, and larger than its hand estimate, because the shift comes from the loop's systematic offset as well as from mismatch.
+
+The resistive sensor averages the outputs linearly, so its loop gain at the edges is within 0.2 dB of the centre and the common mode at the edges stays between 0.728 and 0.789 V. Its range is 1.456 Vpp or more at every corner, and under mismatch at ss_hot its 40 samples read 1.349 to 1.510 Vpp with the common mode at both edges between 0.734 and 0.775 V (sigma 9 mV). It costs 2.1 to 2.8 dB of gain against the core alone (worst 77.26 dB at ff_hot, where the resistors are at their low corner), about 5100 um2 of resistor and bridge area, and about 117 fF on each output (the `slew` check below reads 168.8 fF on each output node against 51.5 fF with the pairs). Its common-mode loop crosses at 8.7 to 20.3 MHz, lower than the pairs' 28.7 to 54.4 MHz, with 82 to 96 degrees of phase margin. The doubled tail reads the same 400.2, 423.7 and 438.4 uA with both sensors, because the share runs out of headroom before either loop matters.
+
+We chose the resistive sensor, because the two-pair sensor loses the output range at 9 corners without mismatch and in every mismatch sample, and the resistive sensor keeps at least 1.349 Vpp in all of them. `rombic/sizing/ota.py` names the choice (`SENSOR`), and `make sizing` wrote `blocks/ota/sizing.toml` and `doc/ota_sizing.md` again with it. The resistive sensor's error amplifier was first drawn as one pair with both tails (40 uA) in its source. That left the pair's tail node so low at ss_cold that the common-mode loop did not reach 0 dB there, so it is now the same two pairs as the other sensor, both on SM.
 
 ## Sizing
 
