@@ -4,10 +4,9 @@ from pathlib import Path
 import pytest
 from scipy.optimize import brentq
 
-from rombic import ngspice
 from rombic.blocks import ota as block
 from tests.cases.benches import (STANDIN, deck_rule_breaks, deck_text, garbled_standin, printed_names, run_ota,
-                                 write_cell)
+                                 single_values, surviving, write_cell)
 from tests.cases.ota import HAND, HAND_KSAT, common_mode_loop, crossing, differential_loop, hand_ota
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -18,31 +17,12 @@ FIGURES = {
 }
 
 
-def printed(log, bench):
-    """The figures of a bench that a log holds, each with every value printed under it."""
-    values = {}
-    for name in FIGURES[bench]:
-        try:
-            values[name] = ngspice.figures(log, name)
-        except ngspice.SimulationError:
-            pass
-    return values
-
-
 def surviving_figures(bench, folder, netlists):
-    """The figures a run still printed, none when ngspice failed."""
-    try:
-        log = run_ota(deck_text(bench), folder, f"{bench} bench", netlists)
-    except ngspice.SimulationError:
-        return {}
-    return printed(log, bench)
+    return surviving(deck_text(bench), folder, netlists, FIGURES[bench], f"{bench} bench")
 
 
 def single_figures(log, bench):
-    values = printed(log, bench)
-    assert sorted(values) == sorted(FIGURES[bench])
-    assert all(len(numbers) == 1 for numbers in values.values()), values
-    return {name: numbers[0] for name, numbers in values.items()}
+    return single_values(log, FIGURES[bench])
 
 
 # deck rules

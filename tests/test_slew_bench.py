@@ -1,40 +1,20 @@
 import pytest
 
-from rombic import ngspice
 from rombic.blocks import ota as block
-from tests.cases.benches import (STANDIN, deck_rule_breaks, deck_text, garbled_standin, printed_names, run_ota,
-                                 write_cell)
+from tests.cases.benches import (STANDIN, deck_rule_breaks, deck_text, garbled_standin, printed, printed_names,
+                                 run_ota, single_values, surviving, write_cell)
 from tests.cases.slew import (FEEDBACK, SAMPLING, gain_for_edge, hand_slope_vus, operating_point_deck,
                               output_capacitance, slew_ota, tail_fingers)
 
 FIGURES = ["slew_vus", "slew_rise_vus", "slew_fall_vus"]
 
 
-def printed(log, names=FIGURES):
-    values = {}
-    for name in names:
-        try:
-            values[name] = ngspice.figures(log, name)
-        except ngspice.SimulationError:
-            pass
-    return values
-
-
 def slew_figures(folder, netlists, cload=1e-12):
-    log = run_ota(deck_text("slew"), folder, "slew bench", netlists, cload=cload)
-    values = printed(log)
-    assert sorted(values) == sorted(FIGURES)
-    assert all(len(numbers) == 1 for numbers in values.values()), values
-    return {name: numbers[0] for name, numbers in values.items()}
+    return single_values(run_ota(deck_text("slew"), folder, "slew bench", netlists, cload=cload), FIGURES)
 
 
 def surviving_figures(folder, netlists):
-    """The figures a run still printed, none when ngspice failed."""
-    try:
-        log = run_ota(deck_text("slew"), folder, "slew bench", netlists)
-    except ngspice.SimulationError:
-        return {}
-    return printed(log)
+    return surviving(deck_text("slew"), folder, netlists, FIGURES, "slew bench")
 
 
 # deck rules

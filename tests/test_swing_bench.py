@@ -2,41 +2,23 @@ import re
 
 import pytest
 
-from rombic import ngspice
 from rombic.blocks import ota as block
-from tests.cases.benches import deck_rule_breaks, deck_text, garbled_standin, printed_names, run_ota, write_cell
+from tests.cases.benches import (deck_rule_breaks, deck_text, garbled_standin, printed_names, run_ota, single_values,
+                                 surviving, write_cell)
 from tests.cases.swing import (SWING, closed_form_edge, coarse_windows, fine_edge, hand_cm, hand_edge, open_loop_deck,
                                read_points, swing_ota, with_floor)
 
 FIGURES = ["range_vpp", "low_edge_v", "high_edge_v", "cm_low_edge_v", "cm_high_edge_v"]
 
 
-def printed(log):
-    values = {}
-    for name in FIGURES:
-        try:
-            values[name] = ngspice.figures(log, name)
-        except ngspice.SimulationError:
-            pass
-    return values
-
-
 def swing_figures(folder, netlists, floor_db=54):
     log = run_ota(with_floor(deck_text("swing"), floor_db), folder, "swing bench", netlists)
-    values = printed(log)
-    assert sorted(values) == sorted(FIGURES)
-    assert all(len(numbers) == 1 for numbers in values.values()), values
-    return {name: numbers[0] for name, numbers in values.items()}
+    return single_values(log, FIGURES)
 
 
 def surviving_figures(folder, netlists, text=None):
-    """The figures a run still printed, none when ngspice failed."""
     text = with_floor(deck_text("swing"), 54) if text is None else text
-    try:
-        log = run_ota(text, folder, "swing bench", netlists)
-    except ngspice.SimulationError:
-        return {}
-    return printed(log)
+    return surviving(text, folder, netlists, FIGURES, "swing bench")
 
 
 def hand_figures(folder, floor_db=54, **changes):

@@ -52,6 +52,34 @@ def run_ota(text, folder, title, netlists, cload=1e-12, **options):
     return run_deck(f"{title_line}\n.param cload={cload}\n{body}", folder, title, netlists, **options)
 
 
+def printed(log, names):
+    """Every value that a log holds under each of names; a name that it never printed is left out."""
+    values = {}
+    for name in names:
+        try:
+            values[name] = ngspice.figures(log, name)
+        except ngspice.SimulationError:
+            pass
+    return values
+
+
+def single_values(log, names):
+    """Each of names, printed exactly once, by name."""
+    values = printed(log, names)
+    assert sorted(values) == sorted(names), values
+    assert all(len(numbers) == 1 for numbers in values.values()), values
+    return {name: numbers[0] for name, numbers in values.items()}
+
+
+def surviving(text, folder, netlists, names, title="bench"):
+    """The figures that a run of a deck still printed, none when ngspice failed."""
+    try:
+        log = run_ota(text, folder, title, netlists)
+    except ngspice.SimulationError:
+        return {}
+    return printed(log, names)
+
+
 def write_cell(folder, text):
     """An OTA netlist for a bench run, as ota.spice in folder."""
     path = folder / "ota.spice"
