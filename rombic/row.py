@@ -49,6 +49,7 @@ class Finger:
     gate: str
     source: str
     body: str
+    drain_column: int
 
     @property
     def dummy(self):
@@ -63,6 +64,7 @@ class Row:
     length: int
     fingers: list
     columns: list
+    junctions: list = field(default_factory=list)
     pins: dict = field(default_factory=dict)
     gate_pads: dict = field(default_factory=dict)
     tracks: dict = field(default_factory=dict)
@@ -168,13 +170,13 @@ def assign_nets(pattern, drains, gates, source, rail):
     for index, letter in enumerate(pattern):
         a, b = columns[index], columns[index + 1]
         if letter == DUMMY:
-            fingers.append(Finger(index, DUMMY, a, rail, b, rail))
+            fingers.append(Finger(index, DUMMY, a, rail, b, rail, index))
         else:
             drain = drains[letter]
             if a == drain:
-                fingers.append(Finger(index, letter, a, gates[letter], b, rail))
+                fingers.append(Finger(index, letter, a, gates[letter], b, rail, index))
             else:
-                fingers.append(Finger(index, letter, b, gates[letter], a, rail))
+                fingers.append(Finger(index, letter, b, gates[letter], a, rail, index + 1))
     return columns, fingers
 
 
@@ -249,10 +251,48 @@ def bus_nets(pattern, gates):
     return order, gate_nets[0], gate_nets[1] if len(gate_nets) > 1 else None
 
 
+# the diffusion reaches this far past the centre of each end contact column
+DIFF_END = R.LICON // 2 + R.DIFF_LICON_ENCLOSURE
+
+
+@dataclass(frozen=True)
+class Junction:
+    """Drain and source junction of one finger: areas in square nanometres, perimeters in nanometres."""
+
+    drain_area: float
+    source_area: float
+    drain_perimeter: float
+    source_perimeter: float
+
+
+def column_spans(frame):
+    """Width of each diffusion column between its gate edges, the end columns out to the diffusion's edge."""
+    edges = [frame.centers[0] - DIFF_END] + [x for gate in frame.gate_x for x in gate] + [frame.centers[-1] + DIFF_END]
+    return [right - left for left, right in zip(edges[::2], edges[1::2])]
+
+
+def junctions(fingers, frame):
+    """Each finger's junctions as Magic extracts them: a column's whole rectangle, gate edges included,
+    shared equally between the fingers on either side of it.
+    """
+    spans = column_spans(frame)
+    sharers = [1] + [2] * (len(spans) - 2) + [1]
+
+    def share(column):
+        span, count = spans[column], sharers[column]
+        return frame.width * span / count, 2 * (frame.width + span) / count
+
+    found = []
+    for finger in fingers:
+        source_column = finger.index + 1 if finger.drain_column == finger.index else finger.index
+        (drain_area, drain_perimeter), (source_area, source_perimeter) = share(finger.drain_column), share(source_column)
+        found.append(Junction(drain_area, source_area, drain_perimeter, source_perimeter))
+    return found
+
+
 def draw_diffusion_and_gates(cell, kind, frame, pattern, gates, top):
-    diff_end = R.LICON // 2 + R.DIFF_LICON_ENCLOSURE
-    assert diff_end + R.LICON_GATE_SPACE + R.LICON // 2 >= R.DIFF_PAST_GATE
-    diff = cell.paint(kind.diff, Rect(frame.centers[0] - diff_end, 0, frame.centers[-1] + diff_end, frame.width))
+    assert DIFF_END + R.LICON_GATE_SPACE + R.LICON // 2 >= R.DIFF_PAST_GATE
+    diff = cell.paint(kind.diff, Rect(frame.centers[0] - DIFF_END, 0, frame.centers[-1] + DIFF_END, frame.width))
     for index, letter in enumerate(pattern):
         x1, x2 = frame.gate_x[index]
         if letter == DUMMY:
@@ -428,7 +468,8 @@ def draw_row(cell: Cell, pattern, flavour, width, length, drains, gates, source,
         for net, (layer, rect) in pins.items():
             cell.label(net, layer, rect)
 
-    return Row(pattern, flavour, width, length, fingers, columns, pins, gate_pads, tracks, rail, well)
+    return Row(pattern, flavour, width, length, fingers, columns, junctions(fingers, frame), pins, gate_pads, tracks,
+               rail, well)
 
 
 def tie_gate_to_track(cell: Cell, row: Row, net):

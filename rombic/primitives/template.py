@@ -16,6 +16,7 @@ environment = jinja2.Environment(
 
 # lengths are kept in nanometres and printed in um
 environment.filters["um"] = lambda value: f"{value / 1000:g}"
+environment.filters["um2"] = lambda value: f"{value / 1e6:.6g}"
 
 
 def render(template, **values):
