@@ -66,6 +66,15 @@ VGB6 gb6 gate_n 0 ac 1
 ITAIL6 s6 0 40u
 CHOLD6 s6 0 1
 
+* common_centroid_pair_4: 40 uA in each half
+X7 da7 db7 ga7 gb7 s7 vdd common_centroid_pair_4
+VDA7 drain_p da7 0
+VDB7 drain_p db7 0
+VGA7 ga7 gate_p 0 ac 1
+VGB7 gb7 gate_p 0 ac 1
+ITAIL7 vdd s7 80u
+CHOLD7 s7 0 1
+
 .control
 ac lin 1 1k 1k
 * interdigitated_pair_1
@@ -96,6 +105,11 @@ print gm_mismatch_pct
 * common_centroid_pair_3
 let gm_a = mag(i(vda6))
 let gm_b = mag(i(vdb6))
+let gm_mismatch_pct = real(100 * abs(gm_a - gm_b) / (0.5 * (gm_a + gm_b)))
+print gm_mismatch_pct
+* common_centroid_pair_4
+let gm_a = mag(i(vda7))
+let gm_b = mag(i(vdb7))
 let gm_mismatch_pct = real(100 * abs(gm_a - gm_b) / (0.5 * (gm_a + gm_b)))
 print gm_mismatch_pct
 .endc

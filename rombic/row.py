@@ -323,15 +323,23 @@ def draw_gate_bus(cell, frame, pattern, gates, net, y):
     return contacts, strip
 
 
-def draw_upper_bus(cell, frame, pattern, gates, net):
-    """The upper bus leaves on locali to a metal1 pad past the row end."""
-    _, strip = draw_gate_bus(cell, frame, pattern, gates, net, frame.top_bus_y)
+def draw_pad_bus(cell, frame, pattern, gates, net, y, start=None):
+    """A gate bus that leaves on locali to a metal1 pad past the row end.
+
+    start moves the left end of the locali strip, so that two buses can carry equal metal.
+    """
+    _, strip = draw_gate_bus(cell, frame, pattern, gates, net, y)
     pad_x = frame.centers[-1] + (R.VIA1_DRAWN // 2 + R.M1_SPACE) + 200 + 30
     pad = Rect(pad_x - 200, strip.y1 + R.LICON // 2 - 200, pad_x + 200, strip.y1 + R.LICON // 2 + 200)
-    cell.paint("locali", Rect(strip.x1, strip.y1, pad_x + R.LICON // 2, strip.y2))
+    x1 = strip.x1 if start is None else start
+    cell.paint("locali", Rect(x1, strip.y1, pad_x + R.LICON // 2, strip.y2))
     cell.paint("mcon", Rect(pad_x - R.LICON // 2, strip.y1, pad_x + R.LICON // 2, strip.y2))
     cell.paint("metal1", pad)
     return pad
+
+
+def draw_upper_bus(cell, frame, pattern, gates, net, start=None):
+    return draw_pad_bus(cell, frame, pattern, gates, net, frame.top_bus_y, start)
 
 
 def draw_lower_bus(cell, frame, pattern, gates, net):
@@ -422,6 +430,19 @@ def draw_tracks(cell, spans):
             for net, span in spans.items()}
 
 
+def even_spans(spans, nets):
+    """The tracks of nets stretched to one common length, each on its own level."""
+    x1 = min(spans[net].x1 for net in nets)
+    x2 = max(spans[net].x2 for net in nets)
+    return {net: Rect(x1, span.y1, x2, span.y2) if net in nets else span for net, span in spans.items()}
+
+
+def first_contact_edge(frame, pattern):
+    """Left edge of a gate bus's locali strip over the first device finger of the row."""
+    first = len(pattern) - len(pattern.lstrip(DUMMY))
+    return frame.gate_center(first) - R.LICON // 2 - R.LI_LICON_ENCLOSURE_END
+
+
 def draw_well(cell, kind, frame, body, tap):
     if not kind.well:
         return None
@@ -429,23 +450,32 @@ def draw_well(cell, kind, frame, body, tap):
                                       body.x2 + R.NWELL_DIFF_ENCLOSURE, frame.width + R.NWELL_DIFF_ENCLOSURE))
 
 
-def draw_row(cell: Cell, pattern, flavour, width, length, drains, gates, source, labels=True):
-    """Draw one row into cell with its lower left diffusion corner at the origin."""
+def draw_row(cell: Cell, pattern, flavour, width, length, drains, gates, source, labels=True, mirrored=False):
+    """Draw one row into cell with its lower left diffusion corner at the origin.
+
+    A mirrored row brings both gate buses out alike, on locali to a metal1 pad past the right end,
+    and gives every drain track the same length, so that the two devices carry equal metal.
+    """
     check_parameters(pattern, flavour, width, length)
     kind = FLAVOURS[flavour]
     columns, fingers = assign_nets(pattern, drains, gates, source, kind.rail)
     check_tap_reach(width)
     frame = row_frame(pattern, width, length)
     order, top, bottom = bus_nets(pattern, gates)
+    start = first_contact_edge(frame, pattern) if mirrored else None
 
     # place the devices
     diff = draw_diffusion_and_gates(cell, kind, frame, pattern, gates, top)
 
     # connect the poly
-    pad = draw_upper_bus(cell, frame, pattern, gates, top)
+    pad = draw_upper_bus(cell, frame, pattern, gates, top, start)
     pins = {top: ("metal1", pad)}
     gate_pads = {top: pad}
-    if bottom:
+    if bottom and mirrored:
+        lower = draw_pad_bus(cell, frame, pattern, gates, bottom, frame.bottom_bus_y, start)
+        pins[bottom] = ("metal1", lower)
+        gate_pads[bottom] = lower
+    elif bottom:
         strap = draw_lower_bus(cell, frame, pattern, gates, bottom)
         pins[bottom] = ("metal1", strap)
         gate_pads[bottom] = strap
@@ -457,8 +487,11 @@ def draw_row(cell: Cell, pattern, flavour, width, length, drains, gates, source,
     draw_implants(cell, kind, frame)
 
     # route the sources and drains
-    nets = list(dict.fromkeys([source] + [drains[letter] for letter in order]))
+    drain_nets = list(dict.fromkeys(drains[letter] for letter in order))
+    nets = list(dict.fromkeys([source] + drain_nets))
     spans = draw_columns(cell, kind, frame, columns, track_levels(frame, nets))
+    if mirrored:
+        spans = even_spans(spans, drain_nets)
     tracks = draw_tracks(cell, spans)
     pins.update((net, ("metal2", track)) for net, track in tracks.items())
     well = draw_well(cell, kind, frame, diff.union(tap).union(pad), tap)

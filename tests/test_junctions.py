@@ -47,6 +47,19 @@ def test_pair_junctions_against_the_drawn_columns():
     assert junctions(lines[-1]) == {"ad": 0.14, "as": 0.285, "pd": 1.28, "ps": 2.57}
 
 
+def test_each_net_sums_to_its_drawn_diffusion():
+    built = common_centroid_pair.build("common_centroid_pair_4", common_centroid_pair.PARAMETER_SETS["common_centroid_pair_4"])
+    area = Counter()
+    for words in instances(built.netlist):
+        found = junctions(words)
+        area[words[1]] += found["ad"]
+        area[words[3]] += found["as"]
+    # pattern DAABBBBAAAABBBBAAD, W = 2.6 um: four inner columns each drain, nine inner and both end ones the source
+    assert area["DA"] == pytest.approx(4 * 2.6 * 0.28)
+    assert area["DB"] == pytest.approx(4 * 2.6 * 0.28)
+    assert area["S"] == pytest.approx(9 * 2.6 * 0.28 + 2 * 2.6 * 0.285)
+
+
 def extracted_devices(tmp_path, name):
     """Device lines that Magic extracts from the drawn cell, with the labels as net names."""
     module, parameters = primitives.cells()[name]

@@ -54,3 +54,41 @@ def test_unknown_pattern_letter_stops(tmp_path, monkeypatch):
     with pytest.raises(LayoutError, match="letter 'X'"):
         build.main(["--build", str(tmp_path / "build")])
     assert not (tmp_path / "build").exists()
+
+
+def test_mirrored_unit_ends_on_the_source_with_dummies_on_it():
+    parameters = common_centroid_pair.PARAMETER_SETS["common_centroid_pair_4"]
+    row = common_centroid_pair.build("common_centroid_pair_4", parameters).row
+    core = row.pattern.strip("D")
+    assert core == "AABBBBAA" * 2
+    assert centres(core)["A"] == centres(core)["B"]
+    assert row.columns[0] == row.columns[-1] == "S"
+    assert {finger.drain for finger in row.fingers if finger.dummy} == {"S"}
+    assert row.columns.count("DA") == row.columns.count("DB")
+
+
+def test_mirrored_row_brings_both_gates_out_alike():
+    parameters = common_centroid_pair.PARAMETER_SETS["common_centroid_pair_4"]
+    built = common_centroid_pair.build("common_centroid_pair_4", parameters)
+    upper, lower = built.pins["GA"][1], built.pins["GB"][1]
+    assert built.pins["GA"][0] == built.pins["GB"][0] == "metal1"
+    assert (upper.x1, upper.x2, upper.width, upper.height) == (lower.x1, lower.x2, lower.width, lower.height)
+    assert lower.y2 < 0 < upper.y1
+    first, second = built.row.tracks["DA"], built.row.tracks["DB"]
+    assert (first.x1, first.x2) == (second.x1, second.x2)
+
+
+@pytest.mark.parametrize("module, change, words", [
+    (common_centroid_pair, {"unit": "AABB"}, "repeats ABBA or AABBBBAA"),
+    (common_centroid_pair, {"unit": "AABBBBAA", "fingers": 2}, "four fingers of each device"),
+    (common_centroid_pair, {"unit": "AABBBBAA", "fingers": 6}, "four fingers of each device"),
+    (interdigitated_pair, {"unit": "AABBBBAA"}, "repeats AABB only"),
+])
+def test_unit_that_the_pair_cannot_draw_stops(tmp_path, monkeypatch, module, change, words):
+    name = f"{module.__name__.rsplit('.', 1)[1]}_2"
+    sets = dict(module.PARAMETER_SETS)
+    sets[name] = replace(sets[name], **change)
+    monkeypatch.setattr(module, "PARAMETER_SETS", sets)
+    with pytest.raises(LayoutError, match=words):
+        build.main(["--build", str(tmp_path / "build")])
+    assert not (tmp_path / "build").exists()

@@ -2,6 +2,7 @@
 
 from rombic.primitives import pair
 from rombic.primitives.pair import PairParameters
+from rombic.row import LayoutError
 
 MATCHING = "interdigitated"
 
@@ -17,4 +18,6 @@ def unit_pattern(fingers):
 
 
 def build(name, parameters):
+    if parameters.unit != "ABBA":
+        raise LayoutError(f"unit = {parameters.unit!r}: an interdigitated pair repeats AABB only")
     return pair.build(name, parameters, unit_pattern)

@@ -12,7 +12,8 @@ from rombic.tcl import Cell
 class PairParameters:
     """W and L in um per finger, fingers per device in one unit, m units along the row.
 
-    current is the design current of each half in uA, at which the pair bench measures it.
+    current is the design current of each half in uA, at which the pair bench measures it. unit is
+    the repeated finger pattern of a common-centroid pair.
     """
 
     flavour: str
@@ -22,6 +23,7 @@ class PairParameters:
     current: float
     m: int = 1
     dummies: int = 1
+    unit: str = "ABBA"
 
 
 def check_counts(parameters):
@@ -36,7 +38,7 @@ def ports(flavour_rail):
     return ["DA", "DB", "GA", "GB", "S", flavour_rail]
 
 
-def build(name, parameters, unit_pattern):
+def build(name, parameters, unit_pattern, mirrored=False):
     """Cell, netlist text and row of one pair; nothing is written here."""
     check_counts(parameters)
     width = nanometres("W", parameters.w)
@@ -45,7 +47,8 @@ def build(name, parameters, unit_pattern):
     pattern = DUMMY * parameters.dummies + core + DUMMY * parameters.dummies
     cell = Cell(name)
     row = draw_row(cell, pattern, parameters.flavour, width, length,
-                   drains={"A": "DA", "B": "DB"}, gates={"A": "GA", "B": "GB"}, source="S")
+                   drains={"A": "DA", "B": "DB"}, gates={"A": "GA", "B": "GB"}, source="S",
+                   mirrored=mirrored)
     rail = [finger.body for finger in row.fingers][0]
     netlist = render("pair.spice.j2", name=name, row=row, ports=ports(rail),
                      w=f"{width / 1000:g}", l=f"{length / 1000:g}")
