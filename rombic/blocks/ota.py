@@ -32,7 +32,7 @@ BRIDGE_SIDE = 5
 
 DEVICE_KEYS = {"flavour", "w", "l", "fingers"}
 KEYS = {
-    "common_centroid_pair": DEVICE_KEYS | {"kind", "current"},
+    "common_centroid_pair": DEVICE_KEYS | {"kind", "current", "unit"},
     "current_mirror": DEVICE_KEYS | {"kind", "current", "ratio"},
     "cascode_stack": {"kind", "current", "lower", "upper"},
 }
@@ -84,7 +84,7 @@ def parameters(entry):
     kind = entry["kind"]
     if kind == "common_centroid_pair":
         return common_centroid_pair, PairParameters(entry["flavour"], entry["w"], entry["l"], entry["fingers"],
-                                                    entry["current"])
+                                                    entry["current"], unit=entry["unit"])
     if kind == "current_mirror":
         return current_mirror, MirrorParameters(entry["flavour"], entry["w"], entry["l"], entry["fingers"],
                                                 entry["ratio"], entry["current"])

@@ -33,6 +33,11 @@ PLAIN_PHASE_MARGIN = 60.0
 FOLD_DROP = 0.3
 SINK_DROP = 0.25
 
+# pairs on a mirrored net pair repeat units that end on the source column, four fingers a side each
+MIRRORED_UNIT = "AABBBBAA"
+MIRRORED_PAIRS = ("pair", "share", "sense", "sense_load")
+SENSE_FINGERS = 4
+
 # finger widths are kept on this grid, in um
 WIDTH_GRID = 0.05
 MAX_FINGER = 10.0
@@ -194,7 +199,8 @@ def size(candidate, tables):
     ncas_w = finger_width(tables, candidate.ncas, budget.branch, candidate.ncas_fingers, out_vds, sink_vds)
     pcas_w = finger_width(tables, candidate.pcas, budget.branch, candidate.pcas_fingers,
                           VDD - FOLD_DROP - VCM, FOLD_DROP)
-    sense_w = finger_width(tables, candidate.sense, budget.sense_tail / 2, 2, VDD - 0.7 - (VCM - 0.55), VCM - 0.55)
+    sense_w = finger_width(tables, candidate.sense, budget.sense_tail / 2, SENSE_FINGERS, VDD - 0.7 - (VCM - 0.55),
+                           VCM - 0.55)
 
     cells = {
         "pair": {"kind": "common_centroid_pair", "current": half,
@@ -210,7 +216,7 @@ def size(candidate, tables):
         "share": {"kind": "common_centroid_pair", "current": float(budget.share),
                   **device(candidate.share.flavour, wshare, candidate.share.length, int(budget.share // unit))},
         "sense": {"kind": "common_centroid_pair", "current": budget.sense_tail / 2,
-                  **device(candidate.sense.flavour, sense_w, candidate.sense.length, 2)},
+                  **device(candidate.sense.flavour, sense_w, candidate.sense.length, SENSE_FINGERS)},
         "sense_load": {"kind": "common_centroid_pair", "current": float(budget.sense_tail),
                        **device(candidate.share.flavour, wshare, candidate.share.length,
                                 int(budget.sense_tail // unit))},
@@ -229,6 +235,9 @@ def size(candidate, tables):
 
     if candidate.boosted:
         cells.update(booster_cells(candidate, tables, wn, wp, pcas_w * candidate.pcas_fingers / budget.branch))
+    for name, entry in cells.items():
+        if entry["kind"] == "common_centroid_pair":
+            entry["unit"] = MIRRORED_UNIT if name in MIRRORED_PAIRS else "ABBA"
     return cells
 
 
