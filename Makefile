@@ -5,7 +5,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 export OMP_NUM_THREADS := 1
 
-.PHONY: all lut sizing cmfb-study layouts netlists benches check-centroid signoff test clean
+.PHONY: all lut sizing cmfb-study wiring-budget layouts netlists benches check-centroid signoff test clean
 
 all: layouts
 
@@ -29,6 +29,10 @@ sizing: lut
 JOBS ?= 2
 cmfb-study: $(VENV)/ready
 	$(PYTHON) -m rombic.sizing.cmfb_study -j $(JOBS)
+
+# the ac bench at fs_hot, ff_hot and fs_room with the sizing's wiring budget on the OTA schematic
+wiring-budget: layouts
+	$(PYTHON) -m rombic.sizing.wiring -j $(JOBS)
 
 # one run writes every primitive's Tcl, GDS and netlist; the OTA has a netlist only so far
 layouts netlists: $(VENV)/ready

@@ -173,6 +173,9 @@ def garble(tmp_path, old, new):
     ('kind = "current_mirror"', 'kind = "mirror"', "has kind 'mirror'"),
     ("ratio = 12", "ratios = 12", "has keys"),
     ("[currents]", "[currents", "cannot read"),
+    ("booster_side = 3.0", "booster_sides = 3.0", "booster_side must be a side in um, not None"),
+    ("booster_side = 3.0", "booster_side = 0.0", "booster_side must be a side in um, not 0.0"),
+    ('unit = "AABBBBAA"', 'unit = "ABAB"', "cell pair: unit = 'ABAB'"),
 ])
 def test_garbled_sizing_file_fails_with_a_message(tmp_path, old, new, message):
     with pytest.raises(block.SizingFileError, match=message):

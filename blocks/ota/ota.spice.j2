@@ -36,6 +36,10 @@ Xbooster_a_n GCN VCP YAN VBP VDD VDD ota_booster_stack
 Xbooster_b_n MBN VCP YBN VBP VDD VDD ota_booster_stack
 Xbooster_mirror_n MBN GCN VSS VSS ota_booster_mirror
 Xbooster_tails TBP TBN IBIAS IBIAS VSS VSS ota_booster_tails
+
+* booster compensation, bottom plates on VDD
+XCGP GCP VDD sky130_fd_pr__cap_mim_m3_1 w={{ compensation_side }} l={{ compensation_side }}
+XCGN GCN VDD sky130_fd_pr__cap_mim_m3_1 w={{ compensation_side }} l={{ compensation_side }}
 {% endif %}
 
 * CMFB error amplifier: CMC is the diode of the VCM side

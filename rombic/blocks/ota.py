@@ -60,6 +60,10 @@ def load(path=SIZING):
         raise SizingFileError(f"{path} has no cell {', '.join(missing)}")
     for name in wanted:
         check_entry(path, name, cells[name])
+    if data["candidate"] == "boosted":
+        side = data.get("compensation", {}).get("booster_side")
+        if isinstance(side, bool) or not isinstance(side, (int, float)) or side <= 0:
+            raise SizingFileError(f"{path}: [compensation] booster_side must be a side in um, not {side!r}")
     return data
 
 
@@ -112,7 +116,8 @@ def netlist(path=SIZING):
     return environment.get_template("ota.spice.j2").render(
         candidate=data["candidate"], sensor=data["sensor"], cells=cell_netlists(data),
         gate_p="GCP" if boosted else "VCP", gate_n="GCN" if boosted else "VCP",
-        resistor_length=RESISTOR_LENGTH, bridge_side=BRIDGE_SIDE)
+        resistor_length=RESISTOR_LENGTH, bridge_side=BRIDGE_SIDE,
+        compensation_side=f"{data['compensation']['booster_side']:g}" if boosted else "")
 
 
 def main(argv=None):

@@ -38,6 +38,16 @@ MIRRORED_UNIT = "AABBBBAA"
 MIRRORED_PAIRS = ("pair", "share", "sense", "sense_load")
 SENSE_FINGERS = 4
 
+# wiring that the layout may add, in fF per net: the folding nodes, the booster outputs, the outputs and
+# each booster's inner nets
+WIRING_FF = {"FP": 25.0, "FN": 25.0, "GCP": 5.0, "GCN": 5.0, "OUTP": 15.0, "OUTN": 15.0,
+             "YAP": 3.0, "YBP": 3.0, "MBP": 3.0, "YAN": 3.0, "YBN": 3.0, "MBN": 3.0}
+BOOSTER_NETS = ("GCP", "GCN", "YAP", "YBP", "MBP", "YAN", "YBN", "MBN")
+
+# side in um of the MIM capacitor from each booster output to VDD. The budgeted ac run with GCP and GCN
+# bare read 61.65 degrees at fs_hot without it, and 66.44 with it.
+BOOSTER_COMPENSATION_SIDE = 3.0
+
 # finger widths are kept on this grid, in um
 WIDTH_GRID = 0.05
 MAX_FINGER = 10.0
@@ -565,6 +575,13 @@ def sizing_toml(chosen, sensor=SENSOR):
     for name in ("tail", "branch", "top", "share", "sense_tail", "booster_tail", "booster_top", "ibias",
                  "bias_branch"):
         lines.append(f"{name} = {getattr(budget, name):g}")
+    if chosen.candidate.boosted:
+        lines += ["", "# MIM capacitor from each booster output to VDD, side in um", "[compensation]",
+                  f"booster_side = {_toml(BOOSTER_COMPENSATION_SIDE)}"]
+    lines += ["", "# wiring budget, fF per net"]
+    lines.append("[wiring]")
+    for net, value in wiring(chosen.candidate).items():
+        lines.append(f"{net} = {_toml(value)}")
     for name, entry in chosen.cells.items():
         lines += ["", f"[cell.{name}]"]
         for key, value in entry.items():
@@ -574,6 +591,10 @@ def sizing_toml(chosen, sensor=SENSOR):
             else:
                 lines.append(f"{key} = {_toml(value)}")
     return "\n".join(lines) + "\n"
+
+
+def wiring(candidate):
+    return {net: value for net, value in WIRING_FF.items() if candidate.boosted or net not in BOOSTER_NETS}
 
 
 def _toml(value):
@@ -644,6 +665,13 @@ def report(studies, chosen_name, bounds):
               f"{bounds['gain_db']:g} dB, {bounds['ugf_mhz']:g} MHz and {PLAIN_PHASE_MARGIN:g} degrees. "
               f"Both candidates are predicted with the {SENSOR} CMFB sensor, which the CMFB study in `doc/design.md` "
               f"chose."]
+    lines += ["", "## Wiring budget", "",
+              "The layout may add this much wiring capacitance to each net. `make wiring-budget` hangs it on the "
+              "schematic and runs the `ac` bench where the phase margin is least (`doc/design.md`). Each booster "
+              f"output also carries a {BOOSTER_COMPENSATION_SIDE:g} x {BOOSTER_COMPENSATION_SIDE:g} um MIM capacitor "
+              "to VDD, which these predictions leave out.", "",
+              "| Net | Wiring (fF) |", "|---|---|"]
+    lines += [f"| {net} | {value:g} |" for net, value in wiring(studies[chosen_name].candidate).items()]
     return "\n".join(lines) + "\n"
 
 

@@ -76,3 +76,22 @@ Written by `python -m rombic.sizing.ota` from the gm/Id tables of `make lut`; ev
 ## Choice
 
 The boosted candidate is built. The plain one predicts ss_hot 57.7 dB, 76 MHz, 74 degrees, ff_hot 56.8 dB, 77 MHz, 73 degrees, against 60 dB, 50 MHz and 60 degrees. Both candidates are predicted with the resistors CMFB sensor, which the CMFB study in `doc/design.md` chose.
+
+## Wiring budget
+
+The layout may add this much wiring capacitance to each net. `make wiring-budget` hangs it on the schematic and runs the `ac` bench where the phase margin is least (`doc/design.md`). Each booster output also carries a 3 x 3 um MIM capacitor to VDD, which these predictions leave out.
+
+| Net | Wiring (fF) |
+|---|---|
+| FP | 25 |
+| FN | 25 |
+| GCP | 5 |
+| GCN | 5 |
+| OUTP | 15 |
+| OUTN | 15 |
+| YAP | 3 |
+| YBP | 3 |
+| MBP | 3 |
+| YAN | 3 |
+| YBN | 3 |
+| MBN | 3 |
