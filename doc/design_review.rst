@@ -16,17 +16,17 @@ The table below holds the findings of the design review of the OTA plan, one row
      - With the inputs biased to VCMI through resistors and only capacitive feedback, the offset is multiplied by a gain of 1000 to 1500, so at ss_hot mc_yield reads 0.1 to 0.25 against 0.9. With 1 GOhm bias resistors dc_gain also reads 17 dB low, and the probe sees the loop gain, which crosses near 40 MHz instead of above 50 MHz.
      - high
      - Unity feedback, with each output driving the opposite input through the Tian probe and an ideal source of VCMI minus VCM, absorbs the offset and lets the probe read the open-loop gain. The yield deck lists its measures in ``may_fail`` and prints ``pass = 0`` when one is missing.
-     - Partly covered. ``benches/ac.sp`` closes the loop this way, and ``tests/test_ota_benches.py`` compares it at tt_room on the OTA schematic with an open-loop run whose outputs an ideal DC servo holds: 78.395 against 78.419 dB, 102.53 against 102.74 MHz and 69.64 against 69.57 degrees with the resistive sensor. The ``yield`` bench is shown to print 0 for a sample forced out of range in step 7, remaining benches, mismatch and faults.
+     - Partly covered. ``benches/ac.sp`` closes the loop this way, and ``tests/test_ota_benches.py`` compares it at tt_room on the OTA schematic with an open-loop run whose outputs an ideal DC servo holds: 78.387 against 78.413 dB, 98.49 against 98.71 MHz and 70.45 against 70.42 degrees with the resistive sensor on adcc1c1. The ``yield`` bench is shown to print 0 for a sample forced out of range in step 7, remaining benches, mismatch and faults.
    * - Gain and the folding-node pole with a plain cascode
      - At tt_room and 1.62 V with 120 uA top sources at L = 1 um, R_up is only 0.65 to 1.4 MOhm and the gain 53 to 60 dB. At L = 2 um the PMOS cascode grows to 100 to 240 um and puts 1 to 2 pF on the folding node, which pulls the pole to 72 to 124 MHz and leaves 35 to 56 degrees of phase margin.
      - high
      - The sizing code carries a plain and a gain-boosted candidate. The plain one is kept only if it meets dc_gain, unity_gain_frequency and 60 degrees of phase margin at ss_hot and ff_hot with the folding-node capacitance, the sense load and the 1 pF load.
-     - Covered on the schematic. ``doc/ota_sizing.md`` (``python -m rombic.sizing.ota``) predicts both candidates at every corner. The plain one reads 57.7 dB at ss_hot and 56.8 dB at ff_hot with the resistive sensor, so the boosted one is built, and ``signoff run signoff/ota.toml`` meets dc_gain, unity_gain_frequency and phase_margin on its schematic at all 15 corners. ``tests/test_ota_schematic.py`` holds the predicted gain and UGF to the ``ac`` bench on the schematic within 3 dB and 25 % at tt_room (78.29 against 78.39 dB, 117.5 against 102.5 MHz) and ss_hot (76.15 against 77.51 dB, 105.8 against 91.2 MHz), with the resistive sensor. The extracted OTA comes with step 6, OTA layout.
+     - Covered on the schematic. ``doc/ota_sizing.md`` (``python -m rombic.sizing.ota``) predicts both candidates at every corner. The plain one reads 57.7 dB at ss_hot and 56.8 dB at ff_hot with the resistive sensor, so the boosted one is built, and ``signoff run signoff/ota.toml`` meets dc_gain, unity_gain_frequency and phase_margin on its schematic at all 15 corners. ``tests/test_ota_schematic.py`` holds the predicted gain and UGF to the ``ac`` bench on the schematic within 3 dB and 25 % at tt_room (78.29 against 78.39 dB, 117.5 against 98.5 MHz) and ss_hot (76.15 against 77.48 dB, 105.8 against 87.7 MHz), with the resistive sensor, on adcc1c1. The extracted OTA comes with step 6, OTA layout.
    * - End dummies tied wholly to the rail cannot match in LVS
      - In ``common_centroid_pair_1`` drawn as DABBAD, the dummy's inner diffusion is the drain of A, so Magic extracts a device from that drain to VSS while the template holds an all-VSS device that netgen drops. LVS would fail on every pair, mirror, cascode and switch cell.
      - high
      - The row engine puts an end dummy's gate on the rail and both its diffusions on the net it shares. The pair template takes every finger's nets, dummies included, from the row engine.
-     - Covered now. ``signoff run signoff/primitives.toml`` passes lvs on the six pair cells (``interdigitated_pair_1..3``, ``common_centroid_pair_1..3``), the mirrors (``current_mirror_1..4``), the cascode stacks (``cascode_stack_1..4``, the fourth of each with m = 2), the guard rings around them (``ptap_ring_1..3``, ``nwell_ring_1..3``) and the transmission gates (``transmission_gate_1..3``, the second with m = 2), and the tests in ``tests/test_row.py`` and ``tests/test_primitives.py`` check the pattern-to-netlist mapping of every cell.
+     - Covered now. ``signoff run signoff/primitives.toml`` passes lvs on the seven pair cells (``interdigitated_pair_1..3``, ``common_centroid_pair_1..4``), the mirrors (``current_mirror_1..4``), the cascode stacks (``cascode_stack_1..4``, the fourth of each with m = 2), the guard rings around them (``ptap_ring_1..3``, ``nwell_ring_1..3``) and the transmission gates (``transmission_gate_1..3``, the second with m = 2), and the tests in ``tests/test_row.py`` and ``tests/test_primitives.py`` check the pattern-to-netlist mapping of every cell.
    * - The tail-ratio fault escapes the supply-current row
      - At tt and 1.8 V a tail doubled to 240 uA needs each top source to go from 120 to 180 uA, but a 30 uA CMFB share with diode loads can at most double. The CMFB saturates, the outputs fall to VSS and the supply reads about 370 uA, under the 400 uA row, so the fault is missed.
      - high
@@ -85,3 +85,43 @@ A second review of the plan raised the case below. The plan, section Common-mode
      - With the outputs at 1.05 V and 0.55 V and VCM at 0.8 V, the low-density sense pairs are almost fully switched and their summed current hardly moves. A 3 % mismatch in the top current with a 60 % CMFB share then asks the loop for about 0.12 V of common-mode rise at 85 C, which lifts the upper output to about 1.17 V, where the gain falls first.
      - Symmetry does not prevent the shift, and mismatch is first simulated only after layout. Before a sensor is chosen, the CMFB study runs the ``swing`` bench with mismatch at ss_hot, records the output common mode at both swing edges, and rejects a sensor that misses the range there. The rule stands in the design notes and on the pending list (row ota:spec:mc_yield).
      - Covered on the schematic by the CMFB study in ``doc/design.md`` (``make cmfb-study`` on 71d41b3). The case holds, and it is larger than estimated: without any mismatch the pairs' common-mode loop gain falls by 13 to 24 dB at the edges of a 1 V range, the common mode falls to 0.56 to 0.68 V there, and the range misses 1 Vpp at 9 of 15 corners. In the swing run with 40 mismatch samples at ss_hot every sample misses (0.777 to 0.924 Vpp). The resistive sensor keeps 1.349 to 1.510 Vpp there, with the common mode at both edges between 0.734 and 0.775 V, so it was chosen and ``blocks/ota/sizing.toml`` selects it. ``signoff/ota.toml`` judges output_range on the schematic at all 15 corners.
+
+Later review of the OTA layout plan
+-----------------------------------
+
+A later review read the plan's section on the OTA layout against the OTA schematic and worked its cases with the ``ac`` bench on the schematic, with junctions and wiring capacitance added by hand. Its figures are from those runs.
+
+.. list-table:: Findings of the later review
+   :header-rows: 1
+   :widths: 16 32 8 24 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12. The pins and the balance limit do not fit the mirrored floorplan
+     - With the P half on the left and both outputs pinned on the right edge, OUTP needs about 110 um more metal3 than OUTN, about 9.5 fF. INP and INN both enter on the left, and the pair brings INP out on another bus than INN. 5 % of the wiring capacitance is only 0.3 to 1 fF, smaller than any effect on offset or CMRR.
+     - medium
+     - Pins symmetric about the centre line, both gate buses of a pair brought out the same way, and a balance check that fails a pair only past 5 % of the larger and 1 fF.
+     - Partly covered. The ``AABBBBAA`` pairs bring both gate buses out on locali to a metal1 pad past the row end, with equal metal (``tests/test_symmetry.py``, ``doc/design.md``, Pair cells). The pins come with the issue that lays out the whole OTA, and the balance check with the extraction issue.
+   * - 13. The schematic's phase margin leaves out the junctions
+     - The templates wrote w and l only. With junctions fs_hot read 62.6 degrees instead of 66.1, and with 25 fF on FP and FN, 5 fF on GCP and GCN and 15 fF on each output 61.6.
+     - high
+     - The templates write ad, as, pd and ps from the row engine's columns, the sizing carries a wiring budget, and a schematic ``ac`` run with the budget as load holds at least 62 degrees at fs_hot, ff_hot and fs_room, the sizing mended where it does not.
+     - Covered on the schematic. ``tests/test_junctions.py`` checks that every written finger carries nonzero junctions and matches Magic's extraction. On 26de93f the junctions took fs_hot from 67.47 to 63.49 degrees. ``make wiring-budget`` and ``tests/test_wiring_budget.py`` run the budget at the three corners, with GCP and GCN loaded and bare. On 8c68c8a the bare case read 61.65 degrees at fs_hot, so each booster output got a 3 x 3 um MIM capacitor to VDD, and on adcc1c1 the run reads 66.22 degrees at its worst (ff_hot). The extracted wiring comes with the layout issues.
+   * - 14. The floorplan splits each booster across the PMOS and NMOS regions
+     - Each booster's inner nets (YAP, YBP, MBP and the N side's) would cross from the PMOS to the NMOS region. 5 fF more on each gives 60.3 degrees at fs_hot, and 10 fF 59.3.
+     - high
+     - Each booster is one tile, ``ota_booster``, placed twice beside the top source it serves, with its inner nets at most 3 fF of wiring each.
+     - Partly covered. The sizing's wiring budget holds 3 fF on each booster inner net, and the budgeted run above loads them. The tile and its extracted inner nets come with the issue that lays out the OTA's cells.
+   * - 15. Transient benches on the R-C netlist take most of the CI budget
+     - A 400 ns transient runs in 122 s on the R-C netlist against 29 s on the schematic, so slew and the integrator at 15 corners would need about 84 core-minutes against about 70.
+     - high
+     - Short transient windows, each bench timed on an R-C stand-in before it is added, and a coarser R-C netlist of our own through signoff's ``extracted`` key if still over. No corner or row is dropped.
+     - Not built yet. The slew window is 85 ns. The timed runs on the extracted OTA come with the extraction issue.
+   * - 16. The centre common-centroid cells are not mirror-symmetric
+     - In ``DABBA...ABBAD`` both end dummies and 7 diffusion columns against 4 land on net A, which is FN in ``ota_pair``, about 18 fF more than FP, and ``ota_share`` puts its dummies on FP. INP leaves on the upper bus and INN on a metal1 strap.
+     - medium
+     - A pair unit that ends on the common source column (``AABBBBAA``), with the dummies on the source and both gate buses brought out the same way.
+     - Covered in the cells. ``common_centroid_pair_4`` signs the unit off in ``signoff run signoff/primitives.toml``. ``ota_pair``, ``ota_share``, ``ota_sense`` and ``ota_sense_load`` use it, and ``tests/test_symmetry.py`` counts each drain's columns (4 and 4 in ``ota_pair``, against 7 and 4 with ``ABBA``) and each gate bus's locali and metal1 from the written GDS. On 8c68c8a the units gave 1.4 of the 4 degrees that the junctions cost at fs_hot back. The balance of FP and FN, INP and INN in the extracted OTA comes with the extraction issue.

@@ -2,7 +2,7 @@
 
 RombicCells is a Python library of SKY130 layout primitives and the analog blocks made from them, for the switched-capacitor front end of a 1.8 V delta-sigma modulator that must still work at 1.62 V. Each primitive is a Jinja2 SPICE template and a Python generator that writes Magic Tcl. Magic draws the cell, and the machine's sign-off command judges layout and netlist together.
 
-The library so far holds the row engine, the two differential-pair primitives (`interdigitated_pair_1..3`, `common_centroid_pair_1..3`), the ratioed current mirrors (`current_mirror_1..4`), the cascode stacks (`cascode_stack_1..4`), the p-tap and n-well guard rings (`ptap_ring_1..3`, `nwell_ring_1..3`, each drawn around another primitive), the transmission gates (`transmission_gate_1..3`, an nfet and a pfet row each in its own guard ring), the MIM capacitor arrays (`mim_array_1..3`, cap_mim_m3_1 units in mirror-symmetric columns inside a ring of dummy units) and the centroid check, which reads the written GDS back and compares the centroids of the two devices of each pair and each mirror and of the groups of each MIM array. The sizing code holds the folded-cascode lecture's design example and the gm/Id tables of the kit's four 1.8 V transistor flavours at every corner of the specification. The first block, the first-integrator OTA, is sized from those tables (`rombic/sizing/ota.py`, which writes `blocks/ota/sizing.toml` and `doc/ota_sizing.md`) and exists so far as a schematic built from the primitive cells (`blocks/ota/ota.spice.j2`), judged by `signoff run signoff/ota.toml` with the `ac`, `supply`, `cmfb`, `swing`, `slew` and `noise` benches at every corner. Its CMFB sensor, resistive averaging, was chosen by the CMFB study (`rombic/sizing/cmfb_study.py`, `make cmfb-study`), which runs both candidate sensors through `signoff sim`. The design is described in `doc/design.md`, and `doc/design_review.rst` records the design review and what covers each finding.
+The library so far holds the row engine, the two differential-pair primitives (`interdigitated_pair_1..3`, `common_centroid_pair_1..4`, the fourth with units that end on the common source column), the ratioed current mirrors (`current_mirror_1..4`), the cascode stacks (`cascode_stack_1..4`), the p-tap and n-well guard rings (`ptap_ring_1..3`, `nwell_ring_1..3`, each drawn around another primitive), the transmission gates (`transmission_gate_1..3`, an nfet and a pfet row each in its own guard ring), the MIM capacitor arrays (`mim_array_1..3`, cap_mim_m3_1 units in mirror-symmetric columns inside a ring of dummy units) and the centroid check, which reads the written GDS back and compares the centroids of the two devices of each pair and each mirror and of the groups of each MIM array. The sizing code holds the folded-cascode lecture's design example and the gm/Id tables of the kit's four 1.8 V transistor flavours at every corner of the specification. The first block, the first-integrator OTA, is sized from those tables (`rombic/sizing/ota.py`, which writes `blocks/ota/sizing.toml` and `doc/ota_sizing.md`) and exists so far as a schematic built from the primitive cells (`blocks/ota/ota.spice.j2`), judged by `signoff run signoff/ota.toml` with the `ac`, `supply`, `cmfb`, `swing`, `slew` and `noise` benches at every corner. Every transistor of the schematic carries the junction areas and perimeters of its drawn diffusion, and `make wiring-budget` runs the `ac` bench with the sizing's wiring budget hung on the sensitive nets. Its CMFB sensor, resistive averaging, was chosen by the CMFB study (`rombic/sizing/cmfb_study.py`, `make cmfb-study`), which runs both candidate sensors through `signoff sim`. The design is described in `doc/design.md`, and `doc/design_review.rst` records the design review and what covers each finding.
 
 ## Use
 
@@ -13,8 +13,10 @@ The library so far holds the row engine, the two differential-pair primitives (`
 | `make lut` | sweeps nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt at the 15 corners into `build/lut/` and prints a summary at L = 1 um |
 | `make sizing` | sizes the OTA from the tables and writes `blocks/ota/sizing.toml` and `doc/ota_sizing.md` again |
 | `make cmfb-study` | runs both CMFB sensors at every corner and the swing bench with 40 mismatch samples at ss_hot, and writes the study's tables to `build/study/cmfb.md` (`JOBS=6` for six cores; several minutes, not in CI) |
+| `make wiring-budget` | runs the `ac` bench on the OTA schematic at fs_hot, ff_hot and fs_room with the `[wiring]` table of `blocks/ota/sizing.toml` as load, and fails under 62 degrees of phase margin |
 | `make layouts` | builds the cells and the OTA netlist only |
 | `make check-centroid` | reads each matched cell's GDS under `build/gds/` and checks its device centroids (run `make layouts` first) |
+| `python -m rombic.checks.symmetry CELL...` | reads pair cells' GDS under `build/gds/` and compares their two drains' diffusion columns and their two gate buses' metal |
 | `make benches` | writes `benches/pair.sp`, `benches/mirror.sp`, `benches/cascode.sp`, `benches/capacitor.sp` and `benches/switch.sp` again from the parameter sets |
 
 Each target installs what it needs into a local virtual environment (`.venv`, from `requirements.txt`) on first use. CI runs `.ci/run`, which checks the tools, builds the gm/Id tables, runs `make test`, builds every cell and the OTA netlist from source, runs the centroid check and the sign-off of both configurations, and prints the pending list.

@@ -10,12 +10,16 @@ The row is drawn bottom to top as follows.
 |---|---|---|
 | substrate tap | psd or nsd, locali, metal1 | the rail (VSS for NMOS, VDD for PMOS), with the dummy gates tied down to it on locali |
 | dummy pads | poly, locali | one poly pad per run of end dummies, with a contact per dummy |
-| lower gate bus | poly, locali, metal1 | gates of the second device, brought out on a metal1 strip |
+| lower gate bus | poly, locali, metal1 | gates of the second device, brought out on a metal1 strip, or in a mirrored row on locali to a metal1 pad past the row end |
 | diffusion | ndiff or pdiff, locali, metal1 | one contact column between every two gates, each with a metal1 strap |
 | upper gate bus | poly, locali | gates of the first device, brought out on locali to a metal1 pad past the row end |
 | tracks | metal2 | one track per source or drain net, joined to its straps by via1 |
 
 In the code, `draw_row` is this recipe as a list of named steps over `rombic/rules.py`: the row's frame (column centres, gate edges and the levels of the table), diffusion and gates, the upper and lower gate bus, the tap, the dummy gates, the gate implants, the source and drain columns, the tracks and the well. Each step is a short function of its own.
+
+A mirrored row (`draw_row(..., mirrored=True)`) brings both gate buses out the same way, each on a locali strip from the first device finger to a metal1 pad past the right end, and stretches both drain tracks to one length. The common-centroid pair uses it for its `AABBBBAA` unit (see Pair cells).
+
+Every finger's junctions come from the same frame. A diffusion column is a rectangle W high and as wide as the gap between its gates (0.28 um) or, at an end of the row, from the gate to the diffusion's edge (0.285 um). Its area and its whole perimeter, gate edges included, go to the fingers on either side, half each for an inner column and whole for an end one. That is how Magic's extraction shares them, so the schematic carries the junctions that the layout has. `tests/test_junctions.py` compares every non-dummy finger of `common_centroid_pair_1` with Magic's `ext2spice` output and finds them equal. Magic gives a dummy whose drain and source are one net a different split, so dummies are left out of that comparison, while the per-net totals of ours equal the drawn diffusion area.
 
 The contacted poly pitch is L + 0.28 um (licon.1 and twice licon.11). PMOS rows sit in one n-well that encloses the diffusion and the n-tap by 0.18 um. Each template (`pair.spice.j2` and the others, through the shared `devices.spice.j2` macro) writes one kit device per drawn finger from the engine's own finger list, so the schematic cannot drift from the layout, and no subcircuit of ours carries a multiplier.
 
@@ -29,10 +33,20 @@ The contacted poly pitch is L + 0.28 um (licon.1 and twice licon.11). PMOS rows 
 | common_centroid_pair_1 | nfet_01v8 | 5 | 1 | 8 | 50 |
 | common_centroid_pair_2 | nfet_01v8 | 1 | 0.15 | 2 | 10 |
 | common_centroid_pair_3 | nfet_01v8_lvt | 2 | 0.5 | 4 (m = 2) | 20 |
+| common_centroid_pair_4 | pfet_01v8_lvt | 2.6 | 0.5 | 8, `AABBBBAA` units | 40 |
 
 The first set of each kind is close to the OTA's input pair. The pair bench (`benches/pair.sp`, written by `benches/pair.py`) holds each cell's source at AC ground, sets the tail to twice the design current and drives both gates with the same signal, so each drain's AC current is the gm of its half. Its arithmetic was checked on schematic pairs whose halves differ only in finger count (10 and 11), where the hand value is 1 / 10.5 = 9.524 % in either order (`tests/test_pair_bench.py`).
 
-On the extracted netlists the worst mismatch is 0.495 % (interdigitated_pair_2 at ff_cold, `signoff run signoff/primitives.toml`). That cell has a single contact in each 0.5 um column, so each source column reaches the port through about 430 ohms. An operating point added to signoff's tt_room run of the pair bench shows the two halves of the extracted cell carrying 4.994 and 5.006 uA, and the source network that Magic's resistance extraction builds differs between them (one dummy's source node joins the port through 152 ohms, while the other dummy's two nodes join it through 233 and 433 ohms).
+The common-centroid pair repeats `ABBA` by default. Such a row ends on a drain, so in `DABBA...ABBAD` both end dummies and 7 of the 11 drain columns land on net A, and its gate leaves on the upper bus while B's runs along a metal1 strap. That is harmless in a library cell, but on a pair whose drains are a mirrored net pair (FP and FN in the OTA) it puts more capacitance on one side. The `AABBBBAA` unit ends on the common source column instead, so both drains own the same columns, the dummies sit on the source, and the row is drawn mirrored (four fingers of each device per unit, so `fingers` must be a multiple of four). `common_centroid_pair_4` signs the unit off in the library.
+
+`rombic/checks/symmetry.py` reads a pair's GDS with KLayout, traces the labelled nets through the contacts, and counts each drain's diffusion columns and the area of locali and metal1 on each gate net. It fails a cell whose two sides differ in any of them.
+
+| Cell | Drain columns | Drain diffusion (um2) | Gate-bus locali and metal1 (um2) |
+|---|---|---|---|
+| `common_centroid_pair_1` (`ABBA`) | DA 7, DB 4 | 9.850, 5.600 | 3.878, 6.779 |
+| `common_centroid_pair_4` (`AABBBBAA`) | 4, 4 | 2.912, 2.912 | 2.475, 2.475 |
+
+On the extracted netlists the worst mismatch is 0.495 % (interdigitated_pair_2 at ff_cold, `signoff run signoff/primitives.toml`). That cell has a single contact in each 0.5 um column, so each source column reaches the port through about 430 ohms. An operating point added to signoff's tt_room run of the pair bench shows the two halves of the extracted cell carrying 4.994 and 5.006 uA, and the source network that Magic's resistance extraction builds differs between them (one dummy's source node joins the port through 152 ohms, while the other dummy's two nodes join it through 233 and 433 ohms). `common_centroid_pair_4` reads 0.278 % at tt_room and 0.346 % at sf_cold in the same run on adcc1c1, more than the `ABBA` cells but within the 1 % row. We have not traced where its difference comes from.
 
 ## Current mirrors
 
@@ -167,16 +181,17 @@ The first-integrator OTA is a fully differential folded cascode with an nfet_01v
 
 | Cell | Primitive | Devices | Nets |
 |---|---|---|---|
-| `ota_pair` | common-centroid pair | nfet_01v8 9.5/1 um x 8 per side, 60 uA | INP, INN into FN, FP over TAIL |
+| `ota_pair` | common-centroid pair, `AABBBBAA` | nfet_01v8 9.5/1 um x 8 per side, 60 uA | INP, INN into FN, FP over TAIL |
 | `ota_tail` | current mirror 1:12 | nfet_01v8 4.25/2 um, 2 reference fingers | IBIAS (the pin is the diode) into TAIL |
 | `ota_sink` (two) | cascode stack | nfet_01v8 4.25/2 x 14 under nfet_01v8 10.7/1 x 4, 70 uA | gates IBIAS and VCN |
 | `ota_top` (two) | cascode stack | pfet_01v8 6.95/2 x 10 under pfet_01v8_lvt 9/0.5 x 6 | gates VBP and the booster output GCP or GCN |
-| `ota_share` | common-centroid pair | pfet_01v8_lvt 2.6/0.5 x 16 per side, 80 uA | gates CMX into FP and FN |
-| `ota_sense` (two), `ota_sense_load`, `ota_sense_tails` | pairs | nfet_01v8_lvt 1.45/0.5 x 2, pfet_01v8_lvt diodes 2.6/0.5 x 4, nfet_01v8 tails of 20 uA | the sense node SM against VCM, CMC the VCM side's diode |
+| `ota_share` | common-centroid pair, `AABBBBAA` | pfet_01v8_lvt 2.6/0.5 x 16 per side, 80 uA | gates CMX into FP and FN |
+| `ota_sense` (two), `ota_sense_load`, `ota_sense_tails` | pairs, the first two `AABBBBAA` | nfet_01v8_lvt 0.7/0.5 x 4, pfet_01v8_lvt diodes 2.6/0.5 x 4, nfet_01v8 tails of 20 uA | the sense node SM against VCM, CMC the VCM side's diode |
 | `XRP`, `XRN`, `XCP`, `XCN` (kit devices) | sense network | res_xhigh_po_0p35 4500 um, cap_mim_m3_1 5 x 5 um | OUTP and OUTN to SM |
 | `ota_bias_p`, `ota_bias_sinks` | mirror and pair | pfet_01v8 6.95/2, nfet_01v8 4.25/2, 10 uA each | VBP, and 10 uA into VCN and out of VCP |
 | `ota_vcn`, `ota_vcp` | cascode stacks | lower device in triode, both gates on the drain | VCN for the NMOS cascodes, VCP and its middle node VFR |
 | `ota_booster_pair`, `ota_booster_stack`, `ota_booster_mirror`, `ota_booster_tails` | pair, stacks, mirror, pair | 2.5 uA per side | folding node against VFR, output on the cascode gate |
+| `XCGP`, `XCGN` (kit devices) | booster compensation | cap_mim_m3_1 3 x 3 um | GCP and GCN to VDD |
 
 Every bias current is a copy of IBIAS, so there is no self-biased loop. A current mirror in the library has one output, so the other copies of IBIAS are made by devices in other cells whose gates are on the IBIAS net, at the same L and finger width as the diode (the booster tails use half the width). The NMOS cascode bias VCN and the PMOS bias VCP come from self-biased stacks. In each stack the lower device is narrow and runs in triode with both gates on the drain, so the middle node sits about 0.25 V (VCN) or 0.3 V (VFR) from its rail and tracks the sinks' and top sources' saturation voltage over the corners. The folding nodes are held at VFR by the boosters.
 
@@ -217,29 +232,29 @@ On 71d41b3, `signoff run signoff/ota.toml` under `taskset -c 0,1` took 200 s of 
 
 ### Schematic figures
 
-`signoff run signoff/ota.toml` on 71d41b3 judged the schematic at every corner of the specification, 1.62 V, with 1 pF on each output and the resistive CMFB sensor. The supply current is a row at tt and 1.8 V only, and slew and noise are stretch rows. The CMFB UGF comes from the same run's `cmfb` logs.
+`signoff run signoff/ota.toml` on adcc1c1 judged the schematic at every corner of the specification, 1.62 V, with 1 pF on each output and the resistive CMFB sensor. Every transistor carries its junction areas and perimeters, the mirrored pairs are drawn with `AABBBBAA` units, and the boosters carry their compensation capacitors. The supply current is a row at tt and 1.8 V only, and slew and noise are stretch rows. The CMFB UGF comes from the same run's `cmfb` logs.
 
 | Corner | Gain (dB) | UGF (MHz) | Phase margin (deg) | Range (Vpp) | Slew (V/us) | Noise at 1 MHz (nV/rtHz) | CMFB phase margin (deg) | CMFB UGF (MHz) | Supply at 1.8 V (uA) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_cold | 78.73 | 117.0 | 71.4 | 1.855 | 73.0 | 19.95 | 91.8 | 15.4 | 342.0 |
-| tt_room | 78.39 | 102.5 | 69.6 | 1.687 | 71.7 | 21.66 | 88.3 | 16.6 | 346.8 |
-| tt_hot | 77.67 | 92.1 | 68.8 | 1.538 | 69.9 | 23.66 | 86.3 | 16.6 | 349.5 |
-| ss_cold | 78.77 | 114.1 | 72.2 | 1.736 | 71.4 | 20.84 | 96.2 | 8.7 |  |
-| ss_room | 78.50 | 100.3 | 70.5 | 1.597 | 70.2 | 22.41 | 93.0 | 12.1 |  |
-| ss_hot | 77.78 | 90.1 | 69.6 | 1.456 | 68.4 | 24.42 | 90.8 | 13.0 |  |
-| ff_cold | 78.41 | 119.4 | 70.5 | 1.923 | 74.5 | 19.10 | 87.5 | 20.3 |  |
-| ff_room | 78.02 | 104.5 | 68.7 | 1.741 | 73.2 | 20.93 | 84.4 | 20.3 |  |
-| ff_hot | 77.26 | 93.9 | 67.9 | 1.591 | 71.4 | 22.94 | 82.3 | 19.9 |  |
-| sf_cold | 78.22 | 118.2 | 72.4 | 1.832 | 73.4 | 20.29 | 91.6 | 15.6 |  |
-| sf_room | 77.97 | 103.8 | 70.7 | 1.670 | 72.0 | 21.90 | 88.5 | 16.9 |  |
-| sf_hot | 77.32 | 93.3 | 69.9 | 1.526 | 70.2 | 23.88 | 86.7 | 16.8 |  |
-| fs_cold | 79.11 | 115.3 | 69.9 | 1.849 | 72.6 | 19.30 | 93.6 | 13.0 |  |
-| fs_room | 78.69 | 101.0 | 68.2 | 1.685 | 71.4 | 21.15 | 88.9 | 15.4 |  |
-| fs_hot | 77.82 | 90.7 | 67.5 | 1.539 | 69.5 | 23.23 | 85.8 | 16.1 |  |
+| tt_cold | 78.72 | 112.5 | 72.0 | 1.847 | 72.1 | 19.95 | 91.9 | 14.1 | 341.8 |
+| tt_room | 78.39 | 98.5 | 70.5 | 1.682 | 70.8 | 21.66 | 88.5 | 15.4 | 346.8 |
+| tt_hot | 77.66 | 88.4 | 69.7 | 1.536 | 68.9 | 23.66 | 86.5 | 15.5 | 349.5 |
+| ss_cold | 78.72 | 109.4 | 73.0 | 1.695 | 70.3 | 20.84 | 96.2 | 6.7 |  |
+| ss_room | 78.47 | 96.1 | 71.6 | 1.576 | 69.1 | 22.41 | 93.6 | 10.3 |  |
+| ss_hot | 77.75 | 86.3 | 70.8 | 1.443 | 67.3 | 24.42 | 91.4 | 11.4 |  |
+| ff_cold | 78.41 | 115.3 | 70.9 | 1.921 | 73.7 | 19.10 | 87.4 | 19.5 |  |
+| ff_room | 78.02 | 100.7 | 69.3 | 1.740 | 72.4 | 20.93 | 84.4 | 19.4 |  |
+| ff_hot | 77.26 | 90.5 | 68.5 | 1.591 | 70.5 | 22.94 | 82.3 | 19.0 |  |
+| sf_cold | 78.22 | 113.8 | 72.8 | 1.827 | 72.7 | 20.29 | 91.4 | 14.8 |  |
+| sf_room | 77.96 | 99.7 | 71.3 | 1.665 | 71.3 | 21.90 | 88.5 | 15.9 |  |
+| sf_hot | 77.31 | 89.6 | 70.5 | 1.524 | 69.5 | 23.88 | 86.7 | 15.8 |  |
+| fs_cold | 79.08 | 110.8 | 70.8 | 1.825 | 71.5 | 19.30 | 94.5 | 10.5 |  |
+| fs_room | 78.68 | 97.0 | 69.3 | 1.675 | 70.2 | 21.15 | 89.9 | 13.5 |  |
+| fs_hot | 77.82 | 87.1 | 68.6 | 1.537 | 68.4 | 23.23 | 86.6 | 14.6 |  |
 
-The worst corners are 77.26 dB (ff_hot), 90.1 MHz (ss_hot), 67.5 degrees (fs_hot), 1.456 Vpp (ss_hot), 82.3 degrees of CMFB phase margin (ff_hot) and 349.5 uA (tt_hot), and every binding row is met on the schematic. Against the two-pair sensor (the same run on 377665d) the gain is 2.1 to 2.8 dB lower and the UGF 5 to 8 % lower, because the strips and their bridges add about 117 fF to each output, and the phase margin is 1 to 1.5 degrees higher for the same reason. With 90.1 MHz at ss_hot and 346.8 uA at tt_room, the current efficiency UGF x C_L / I_total is 260 MHz pF/mA.
+The worst corners are 77.26 dB (ff_hot), 86.3 MHz (ss_hot), 68.5 degrees (ff_hot), 1.443 Vpp (ss_hot), 82.3 degrees of CMFB phase margin (ff_hot) and 349.5 uA (tt_hot), and every binding row is met on the schematic. With 86.3 MHz at ss_hot and 346.8 uA at tt_room, the current efficiency UGF x C_L / I_total is 249 MHz pF/mA. The CMFB UGF is lowest at ss_cold, 6.7 MHz.
 
-The slew rate meets its stretch row at every corner, at least 68.4 V/us (ss_hot). The input noise meets its stretch row of 20 nV/rtHz only at tt_cold, ff_cold and fs_cold, and reads 24.42 nV/rtHz at ss_hot. ngspice's noise summary (`tests/test_noise_bench.py`) shows where it comes from, as shares of the output noise power.
+The slew rate meets its stretch row at every corner, at least 67.3 V/us (ss_hot). The input noise meets its stretch row of 20 nV/rtHz only at tt_cold, ff_cold and fs_cold, and reads 24.42 nV/rtHz at ss_hot. ngspice's noise summary (`tests/test_noise_bench.py`) shows where it comes from, as shares of the output noise power.
 
 | Cells | tt_room | ss_hot |
 |---|---|---|
@@ -250,23 +265,65 @@ The slew rate meets its stretch row at every corner, at least 68.4 V/us (ss_hot)
 | `xshare` | 4.5 % | 4.9 % |
 | `xtop_p` and `_n` | 2.6 % | 2.8 % |
 
-The design review's estimate counted the pair, the sinks and the top sources, which with the share give 16.0 nV/rtHz at tt_room and 18.1 at ss_hot by our hand estimate. Its fixes took effect, since the top sources now give under 3 % of the power. About half of the noise comes from the gain boosters, which the estimate left out. Each booster's input pair is only 2 x 0.5/0.5 um a side, so its flicker noise moves the folding node, and the folding node's conductance (mostly the L = 0.5 um share) turns that into current. A booster pair with more gate area would cut this, but its gates sit on FP and FN, whose capacitance sets the non-dominant pole, so the change belongs with the junction and wiring budget of the next schematic issue. Until then input_noise stays missed. It is a stretch row, which gates nothing, so it has no row of its own in `signoff/pending`, and the miss is recorded here.
+The design review's estimate counted the pair, the sinks and the top sources, which with the share give 16.0 nV/rtHz at tt_room and 18.1 at ss_hot by our hand estimate. Its fixes took effect, since the top sources now give under 3 % of the power. About half of the noise comes from the gain boosters, which the estimate left out. Each booster's input pair is only 2 x 0.5/0.5 um a side, so its flicker noise moves the folding node, and the folding node's conductance (mostly the L = 0.5 um share) turns that into current. A booster pair with more gate area would cut this, but its gates sit on FP and FN, whose capacitance sets the non-dominant pole. We have not changed it. Even with no flicker noise from the booster pairs at all, ss_hot would read about 21.4 nV/rtHz (24.42 x sqrt(1 - 0.232)), so the row would also need the booster mirrors' and the input pair's flicker cut, and each fF of gate added to FP and FN costs about 0.09 degrees of the margin that the wiring budget leaves. input_noise stays missed. It is a stretch row, which gates nothing, so it has no row of its own in `signoff/pending`, and the miss is recorded here.
+
+### Junctions
+
+Until 8c162bb the templates wrote only w and l, so every junction of the schematic was zero. The `ac` bench at all 15 corners (`signoff sim signoff/ota.toml ac --schematic` on each netlist) shows what each step changed.
+
+| Netlist | Worst phase margin (deg) | Worst UGF (MHz) |
+|---|---|---|
+| 8c162bb, no junctions | 67.47 (fs_hot) | 90.12 (ss_hot) |
+| 26de93f, junctions, `ABBA` pairs | 63.49 (fs_hot) | 90.72 (ss_hot) |
+| 8c68c8a, junctions, `AABBBBAA` on the four mirrored pairs | 64.87 (fs_hot) | 90.01 (ss_hot) |
+| adcc1c1, with the booster compensation (below) | 68.54 (ff_hot) | 86.32 (ss_hot) |
+
+The junctions cost 4 degrees at fs_hot. The `AABBBBAA` units give 1.4 of them back, because the `ABBA` input pair put both end dummies and three more drain columns on FN, and the share put its own on FP. The design review's estimate for the junctions alone was 62.6 degrees at fs_hot.
+
+### Wiring budget
+
+The layout adds wiring capacitance that the schematic cannot see, so the sizing carries a budget for the nets that set the poles, in the `[wiring]` table of `blocks/ota/sizing.toml`.
+
+| Nets | Wiring (fF each) |
+|---|---|
+| FP, FN | 25 |
+| GCP, GCN | 5 |
+| OUTP, OUTN | 15 |
+| YAP, YBP, MBP, YAN, YBN, MBN (the booster inner nets) | 3 |
+
+`make wiring-budget` (`rombic/sizing/wiring.py`) renames the OTA subcircuit, wraps it in one of the same name that puts an ideal capacitor of the budget on each net, and runs the `ac` bench through `signoff sim` at fs_hot, ff_hot and fs_room, where the margin is least. The OTA netlist itself holds no ideal element. Wiring on GCP and GCN adds to the boosters' compensation and so raises the margin, and the layout may come in under its budget there, so the run is also made with GCP and GCN bare. `tests/test_wiring_budget.py` makes the same run and fails under 62 degrees, which leaves 2 degrees of the 60-degree row for what extraction adds beyond the budget.
+
+On 8c68c8a's netlist the bare case read 61.65 degrees at fs_hot, so the sizing was mended. Each booster output now carries a 3 x 3 um MIM capacitor (cap_mim_m3_1, bottom plate on VDD), which slows the boosters and moves their doublet below the main crossing. A 2 x 2 um capacitor gave 64.23 degrees and a 4 x 4 um one 68.62, at a cost of 2 and 5 MHz of UGF at fs_hot. The 3 x 3 um one was kept. It is a kit device in the OTA netlist for now, like the sensor's strips and bridges, and it will need a cell of its own with the layout.
+
+| Load | Corner | UGF, 8c68c8a (MHz) | Phase margin, 8c68c8a (deg) | UGF, adcc1c1 (MHz) | Phase margin, adcc1c1 (deg) |
+|---|---|---|---|---|---|
+| budget | fs_hot | 89.1 | 63.13 | 85.9 | 67.28 |
+| budget | ff_hot | 92.4 | 63.62 | 89.2 | 67.11 |
+| budget | fs_room | 99.2 | 63.99 | 95.7 | 67.90 |
+| budget, GCP and GCN bare | fs_hot | 90.6 | 61.65 | 86.5 | 66.44 |
+| budget, GCP and GCN bare | ff_hot | 94.1 | 62.19 | 89.9 | 66.22 |
+| budget, GCP and GCN bare | fs_room | 100.9 | 62.59 | 96.3 | 67.11 |
+
+With the budget the worst margin is 66.22 degrees (ff_hot, GCP and GCN bare) and the worst UGF at these corners 85.9 MHz. The UGF row binds at ss_hot, which is not in this run. Its schematic figure of 86.3 MHz less the 3.2 MHz that the budget costs at fs_hot leaves about 83 MHz against the 50 MHz row.
 
 ### Checks of our own figures
 
 | Check | Run | Result |
 |---|---|---|
-| `ac` against an open-loop AC run with an ideal DC servo (`tests/cases/ota_open_loop.sp`), tt_room | `tests/test_ota_benches.py`, on the stand-in and on the product netlist | product: 78.395 against 78.419 dB, 102.53 against 102.74 MHz, 69.64 against 69.57 degrees (limits 1 dB, 10 %, 3 degrees) |
-| predicted gain and UGF against the `ac` bench, tt_room and ss_hot | `tests/test_ota_schematic.py` | 78.29 against 78.39 dB and 117.5 against 102.5 MHz at tt_room, 76.15 against 77.51 dB and 105.8 against 91.2 MHz at ss_hot (limits 3 dB, 25 %) |
+| `ac` against an open-loop AC run with an ideal DC servo (`tests/cases/ota_open_loop.sp`), tt_room | `tests/test_ota_benches.py`, on the stand-in and on the product netlist | product: 78.387 against 78.413 dB, 98.49 against 98.71 MHz, 70.45 against 70.42 degrees (limits 1 dB, 10 %, 3 degrees) |
+| predicted gain and UGF against the `ac` bench, tt_room and ss_hot | `tests/test_ota_schematic.py` | 78.29 against 78.39 dB and 117.5 against 98.5 MHz at tt_room, 76.15 against 77.48 dB and 105.8 against 87.7 MHz at ss_hot (limits 3 dB, 25 %). The prediction leaves out the sense network's load and the booster compensation, so its UGF reads 19 to 21 % high |
 | `supply` against the sizing code's branch currents, tt_room, 1.8 V | `tests/test_ota_schematic.py` | 346.8 uA against 348.2 uA predicted. The plain sum of the design currents is 360 uA, and the NMOS mirrors' outputs at lower drain voltages than their diode account for the difference |
 | `ac`, `cmfb` and `supply` against hand values of a behavioural OTA | `tests/test_ota_benches.py` | 60.000 dB, 55.64 MHz, 60.98 degrees, 6.09 MHz and 73.66 degrees of the CM loop, and 110.0 uA, each within 1 % or 0.5 degrees of the hand value |
 | `cmfb` loop gain at the edges against a hand loop whose sensor term saturates above VCM for one output | `tests/test_ota_benches.py` | 40.00 dB at the centre, 34.07 dB at the edge where the saturating output is high and 40.00 dB at the other, in both orders (OUTP, then OUTN), within 0.05 dB |
 | `swing` against hand transfers of a behavioural OTA whose gain is A / (1 + (vod / Vk)^2) | `tests/test_swing_bench.py` | 1.09701 against 1.09739 Vpp, unequal edges in both orders (0.79758 Vpp from the nearer side), a dip under the floor read at its inner crossing (0.39832 Vpp), 25.35 mV narrower from a floor of 53.9 to 54.1 dB (hand 25.33 mV), 0 Vpp with the centre under the floor, and no figure where a side never falls |
-| `swing` against an open-loop DC transfer, tt_room: vid set by ideal sources, the input common mode held 0.25 V over the output's, and the slope read point by point from a 20 uV pass and a 2 uV pass around each edge (`tests/cases/swing_open_loop.sp`) | `tests/test_swing_bench.py` | 1.6866 against 1.6857 Vpp, edges 0.8433 against 0.8429 V (limit 20 mV) |
+| `swing` against an open-loop DC transfer, tt_room: vid set by ideal sources, the input common mode held 0.25 V over the output's, and the slope read point by point from a 20 uV pass and a 2 uV pass around each edge (`tests/cases/swing_open_loop.sp`) | `tests/test_swing_bench.py` | 1.6817 against 1.6809 Vpp, edges 0.8408 against 0.8405 V (limit 20 mV) |
 | `slew` against hand slopes of a behavioural OTA whose output currents are clamped at 90 and 60 uA, in both orders | `tests/test_slew_bench.py` | 91.244 and 60.829 V/us to the hand values within 1 %, and `slew_vus` the lesser in both orders. Edges that settle at 79 % of the step, or are too slow for their window, give no figure, and 81 % does |
-| `slew` against I_tail / C_L from the operating point, tt_room | `tests/test_slew_bench.py` | 71.70 V/us against 77.66 V/us (limit 20 %): 115.97 uA of tail current into 1.4933 pF, which is 1 pF, 168.8 fF of the output node's own and 0.5 pF in series with 0.924 pF of input and sampling capacitance. The bench reads 8 % low because the pair is no longer fully switched near 80 % of the edge |
+| `slew` against I_tail / C_L from the operating point, tt_room | `tests/test_slew_bench.py` | 70.77 V/us against 76.96 V/us (limit 20 %): 115.95 uA of tail current into 1.5066 pF, which is 1 pF, 181.9 fF of the output node's own and 0.5 pF in series with 0.926 pF of input and sampling capacitance. The bench reads 8 % low because the pair is no longer fully switched near 80 % of the edge |
 | `noise` against the noise of resistors on the inputs of a behavioural OTA | `tests/test_noise_bench.py` | 12.875, 25.750 and 24.36 nV/rtHz (10 kOhm at 27 C, 40 kOhm, 30 kOhm at 85 C), each sqrt(4kTR) within 1 % |
 | `noise` against a hand estimate from the operating point and the kit's noise parameters, tt_room and ss_hot | `tests/test_noise_bench.py` | 21.66 against 23.33 and 24.42 against 26.61 nV/rtHz (limit 25 %), and against the design review's 20 nV/rtHz at 85 C within a factor of 1.5 |
+| junctions of every non-dummy finger of `common_centroid_pair_1` against Magic's extraction of its GDS | `tests/test_junctions.py` | all 16 fingers equal in ad, as, pd and ps (for example 0.14 um2 and 1.28 um per side of an inner column at W = 1 um), and each net of `common_centroid_pair_4` sums to its drawn columns |
+| the symmetry check against cells whose two sides are known | `tests/test_symmetry.py` | the four `AABBBBAA` cells of the OTA equal on both sides, the `ABBA` input pair 7 against 4 drain columns from either side, and one 5 nm step of extra metal1 on one gate pad found (0.002 um2) |
+| the wiring wrapper against the same capacitance drawn inside a behavioural OTA, 1 pF on the inner net of its second pole | `tests/test_wiring_budget.py` | 46.768 degrees both ways, against 56.517 with no load |
 
 In the open-loop run the outputs are loaded by a second copy of the OTA whose inputs take them through the 0.25 V shifts, because the opposite input's gate capacitance loads each output in the unity loop. Without that load the open-loop UGF read 38 % higher on the stand-in. The `ac` figure is therefore the UGF of the loop at unity feedback, as the phase-margin row asks, and not the UGF of the bare OTA with 1 pF. Both runs hold the inputs at 1.05 V, so the outputs sit at the common mode that the CMFB sets, a little under VCM.
 
