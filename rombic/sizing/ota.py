@@ -187,67 +187,101 @@ def check_budget(candidate):
             raise SizingError(f"{candidate.name}: {current:g} uA is no whole number of {unit:g} uA units")
 
 
-def size(candidate, tables):
-    """The primitive parameters of every OTA cell; widths from the tt_room tables."""
-    check_budget(candidate)
-    budget, unit = candidate.budget, candidate.unit_current
+@dataclass(frozen=True)
+class Widths:
+    """Finger widths in um: the units of the two mirror families and the share, and each sized device."""
 
-    fold_vds, sink_vds = FOLD_DROP, SINK_DROP
+    sink: float
+    top: float
+    share: float
+    pair: float
+    ncas: float
+    pcas: float
+    sense: float
+
+
+def finger_widths(candidate, tables):
+    budget, unit = candidate.budget, candidate.unit_current
     out_vds = VCM - SINK_DROP
     tail_node = VCMI - tables.get(candidate.pair.flavour, DESIGN_CORNER).vgs_for_gm_id(
         candidate.pair.gm_id, candidate.pair.length, VDD - FOLD_DROP - 0.35, 0.35)
+    return Widths(
+        sink=finger_width(tables, candidate.sink, unit, 1, SINK_DROP),
+        top=finger_width(tables, candidate.top, unit, 1, FOLD_DROP),
+        share=finger_width(tables, candidate.share, unit, 1, FOLD_DROP),
+        pair=finger_width(tables, candidate.pair, budget.tail / 2, candidate.pair_fingers,
+                          VDD - FOLD_DROP - tail_node, tail_node),
+        ncas=finger_width(tables, candidate.ncas, budget.branch, candidate.ncas_fingers, out_vds, SINK_DROP),
+        pcas=finger_width(tables, candidate.pcas, budget.branch, candidate.pcas_fingers,
+                          VDD - FOLD_DROP - VCM, FOLD_DROP),
+        sense=finger_width(tables, candidate.sense, budget.sense_tail / 2, SENSE_FINGERS,
+                           VDD - 0.7 - (VCM - 0.55), VCM - 0.55),
+    )
 
-    # units of the two mirror families
-    wn = finger_width(tables, candidate.sink, unit, 1, sink_vds)
-    wp = finger_width(tables, candidate.top, unit, 1, fold_vds)
-    wshare = finger_width(tables, candidate.share, unit, 1, fold_vds)
-    reference = int(budget.ibias // unit)
 
-    half = budget.tail / 2
-    pair_w = finger_width(tables, candidate.pair, half, candidate.pair_fingers, VDD - FOLD_DROP - tail_node,
-                          tail_node)
-    ncas_w = finger_width(tables, candidate.ncas, budget.branch, candidate.ncas_fingers, out_vds, sink_vds)
-    pcas_w = finger_width(tables, candidate.pcas, budget.branch, candidate.pcas_fingers,
-                          VDD - FOLD_DROP - VCM, FOLD_DROP)
-    sense_w = finger_width(tables, candidate.sense, budget.sense_tail / 2, SENSE_FINGERS, VDD - 0.7 - (VCM - 0.55),
-                           VCM - 0.55)
+def core_cells(candidate, widths):
+    """The signal path, its CMFB and the bias mirrors, each a copy of the unit current."""
+    budget, unit = candidate.budget, candidate.unit_current
+    sink, top, share = candidate.sink, candidate.top, candidate.share
 
-    cells = {
-        "pair": {"kind": "common_centroid_pair", "current": half,
-                 **device(candidate.pair.flavour, pair_w, candidate.pair.length, candidate.pair_fingers)},
+    def units(current):
+        return int(current // unit)
+
+    return {
+        "pair": {"kind": "common_centroid_pair", "current": budget.tail / 2,
+                 **device(candidate.pair.flavour, widths.pair, candidate.pair.length, candidate.pair_fingers)},
         "tail": {"kind": "current_mirror", "current": budget.ibias, "ratio": int(budget.tail // budget.ibias),
-                 **device(candidate.sink.flavour, wn, candidate.sink.length, reference)},
+                 **device(sink.flavour, widths.sink, sink.length, units(budget.ibias))},
         "sink": {"kind": "cascode_stack", "current": float(budget.branch),
-                 "lower": device(candidate.sink.flavour, wn, candidate.sink.length, int(budget.branch // unit)),
-                 "upper": device(candidate.ncas.flavour, ncas_w, candidate.ncas.length, candidate.ncas_fingers)},
+                 "lower": device(sink.flavour, widths.sink, sink.length, units(budget.branch)),
+                 "upper": device(candidate.ncas.flavour, widths.ncas, candidate.ncas.length, candidate.ncas_fingers)},
         "top": {"kind": "cascode_stack", "current": float(budget.branch),
-                "lower": device(candidate.top.flavour, wp, candidate.top.length, int(budget.fixed_top // unit)),
-                "upper": device(candidate.pcas.flavour, pcas_w, candidate.pcas.length, candidate.pcas_fingers)},
+                "lower": device(top.flavour, widths.top, top.length, units(budget.fixed_top)),
+                "upper": device(candidate.pcas.flavour, widths.pcas, candidate.pcas.length, candidate.pcas_fingers)},
         "share": {"kind": "common_centroid_pair", "current": float(budget.share),
-                  **device(candidate.share.flavour, wshare, candidate.share.length, int(budget.share // unit))},
+                  **device(share.flavour, widths.share, share.length, units(budget.share))},
         "sense": {"kind": "common_centroid_pair", "current": budget.sense_tail / 2,
-                  **device(candidate.sense.flavour, sense_w, candidate.sense.length, SENSE_FINGERS)},
+                  **device(candidate.sense.flavour, widths.sense, candidate.sense.length, SENSE_FINGERS)},
         "sense_load": {"kind": "common_centroid_pair", "current": float(budget.sense_tail),
-                       **device(candidate.share.flavour, wshare, candidate.share.length,
-                                int(budget.sense_tail // unit))},
+                       **device(share.flavour, widths.share, share.length, units(budget.sense_tail))},
         "sense_tails": {"kind": "common_centroid_pair", "current": float(budget.sense_tail),
-                        **device(candidate.sink.flavour, wn, candidate.sink.length, int(budget.sense_tail // unit))},
+                        **device(sink.flavour, widths.sink, sink.length, units(budget.sense_tail))},
         "bias_p": {"kind": "current_mirror", "current": budget.bias_branch, "ratio": 1,
-                   **device(candidate.top.flavour, wp, candidate.top.length, int(budget.bias_branch // unit))},
+                   **device(top.flavour, widths.top, top.length, units(budget.bias_branch))},
         "bias_sinks": {"kind": "common_centroid_pair", "current": budget.bias_branch,
-                       **device(candidate.sink.flavour, wn, candidate.sink.length,
-                                int(budget.bias_branch // unit))},
+                       **device(sink.flavour, widths.sink, sink.length, units(budget.bias_branch))},
     }
-    cells["vcn"] = cascode_bias(tables, candidate.ncas, ncas_w * candidate.ncas_fingers / budget.branch,
-                                candidate.sink.flavour, candidate.sink.length, budget.bias_branch, SINK_DROP)
-    cells["vcp"] = cascode_bias(tables, candidate.pcas, pcas_w * candidate.pcas_fingers / budget.branch,
-                                candidate.pcas.flavour, 1.0, budget.bias_branch, FOLD_DROP)
 
-    if candidate.boosted:
-        cells.update(booster_cells(candidate, tables, wn, wp, pcas_w * candidate.pcas_fingers / budget.branch))
+
+def cascode_biases(candidate, tables, widths):
+    budget = candidate.budget
+    return {
+        "vcn": cascode_bias(tables, candidate.ncas, widths.ncas * candidate.ncas_fingers / budget.branch,
+                            candidate.sink.flavour, candidate.sink.length, budget.bias_branch, SINK_DROP),
+        "vcp": cascode_bias(tables, candidate.pcas, pcas_width_per_ua(candidate, widths),
+                            candidate.pcas.flavour, 1.0, budget.bias_branch, FOLD_DROP),
+    }
+
+
+def pcas_width_per_ua(candidate, widths):
+    return widths.pcas * candidate.pcas_fingers / candidate.budget.branch
+
+
+def set_units(cells):
     for name, entry in cells.items():
         if entry["kind"] == "common_centroid_pair":
             entry["unit"] = MIRRORED_UNIT if name in MIRRORED_PAIRS else "ABBA"
+
+
+def size(candidate, tables):
+    """The primitive parameters of every OTA cell; widths from the tt_room tables."""
+    check_budget(candidate)
+    widths = finger_widths(candidate, tables)
+    cells = core_cells(candidate, widths)
+    cells.update(cascode_biases(candidate, tables, widths))
+    if candidate.boosted:
+        cells.update(booster_cells(candidate, tables, widths.sink, widths.top, pcas_width_per_ua(candidate, widths)))
+    set_units(cells)
     return cells
 
 
