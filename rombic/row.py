@@ -285,7 +285,8 @@ def junctions(fingers, frame):
     found = []
     for finger in fingers:
         source_column = finger.index + 1 if finger.drain_column == finger.index else finger.index
-        (drain_area, drain_perimeter), (source_area, source_perimeter) = share(finger.drain_column), share(source_column)
+        drain_area, drain_perimeter = share(finger.drain_column)
+        source_area, source_perimeter = share(source_column)
         found.append(Junction(drain_area, source_area, drain_perimeter, source_perimeter))
     return found
 

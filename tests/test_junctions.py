@@ -10,6 +10,7 @@ from rombic.tcl import DONE
 from tests.cases.cells import instances
 
 ROWS = {name: entry for name, entry in primitives.cells().items() if entry[0] is not mim_array}
+PAIRS = common_centroid_pair.PARAMETER_SETS
 JUNCTION = re.compile(r"^(ad|as|pd|ps)=(\S+)$")
 
 
@@ -39,7 +40,7 @@ def test_every_finger_carries_nonzero_junctions(name):
 def test_pair_junctions_against_the_drawn_columns():
     # W = 1 um. An inner column is 0.17 um of contact and two 0.055 um gaps wide, shared by two fingers.
     # An end column reaches 0.145 um past its contact's centre and 0.14 um to the gate, and is whole.
-    built = common_centroid_pair.build("common_centroid_pair_2", common_centroid_pair.PARAMETER_SETS["common_centroid_pair_2"])
+    built = common_centroid_pair.build("common_centroid_pair_2", PAIRS["common_centroid_pair_2"])
     lines = instances(built.netlist)
     inner = {"ad": 0.14, "as": 0.14, "pd": 1.28, "ps": 1.28}
     assert junctions(lines[0]) == {"ad": 0.285, "as": 0.14, "pd": 2.57, "ps": 1.28}
@@ -48,7 +49,7 @@ def test_pair_junctions_against_the_drawn_columns():
 
 
 def test_each_net_sums_to_its_drawn_diffusion():
-    built = common_centroid_pair.build("common_centroid_pair_4", common_centroid_pair.PARAMETER_SETS["common_centroid_pair_4"])
+    built = common_centroid_pair.build("common_centroid_pair_4", PAIRS["common_centroid_pair_4"])
     area = Counter()
     for words in instances(built.netlist):
         found = junctions(words)

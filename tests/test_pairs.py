@@ -31,19 +31,23 @@ def test_interdigitated_pattern_alternates_in_pairs():
     assert interdigitated_pair.unit_pattern(4) == "AABBAABB"
 
 
-@pytest.mark.parametrize("change, words", [
-    ({"w": 0.3}, "W = 0.3 um .*difftap.2"),
-    ({"fingers": 0}, "fingers = 0"),
-    ({"fingers": 3}, "fingers = 3"),
-    ({"m": 0}, "m = 0"),
-    ({"l": 0.1}, "L = 0.1 um .*poly.1a"),
-    ({"w": 1.0025}, "W = 1.0025 um is off the 0.005 um grid"),
+@pytest.mark.parametrize("module, change, words", [
+    (common_centroid_pair, {"w": 0.3}, "W = 0.3 um .*difftap.2"),
+    (common_centroid_pair, {"fingers": 0}, "fingers = 0"),
+    (common_centroid_pair, {"fingers": 3}, "fingers = 3"),
+    (common_centroid_pair, {"m": 0}, "m = 0"),
+    (common_centroid_pair, {"l": 0.1}, "L = 0.1 um .*poly.1a"),
+    (common_centroid_pair, {"w": 1.0025}, "W = 1.0025 um is off the 0.005 um grid"),
+    (common_centroid_pair, {"unit": "AABB"}, "repeats ABBA or AABBBBAA"),
+    (common_centroid_pair, {"unit": "AABBBBAA", "fingers": 2}, "four fingers of each device"),
+    (common_centroid_pair, {"unit": "AABBBBAA", "fingers": 6}, "four fingers of each device"),
+    (interdigitated_pair, {"unit": "AABBBBAA"}, "repeats AABB only"),
 ])
-def test_bad_parameters_stop_and_write_nothing(tmp_path, monkeypatch, change, words):
-    name = "common_centroid_pair_2"
-    sets = dict(common_centroid_pair.PARAMETER_SETS)
+def test_bad_parameters_stop_and_write_nothing(tmp_path, monkeypatch, module, change, words):
+    name = f"{module.__name__.rsplit('.', 1)[1]}_2"
+    sets = dict(module.PARAMETER_SETS)
     sets[name] = replace(sets[name], **change)
-    monkeypatch.setattr(common_centroid_pair, "PARAMETER_SETS", sets)
+    monkeypatch.setattr(module, "PARAMETER_SETS", sets)
     with pytest.raises(LayoutError, match=words):
         build.main(["--build", str(tmp_path / "build")])
     assert not (tmp_path / "build").exists()
@@ -76,19 +80,3 @@ def test_mirrored_row_brings_both_gates_out_alike():
     assert lower.y2 < 0 < upper.y1
     first, second = built.row.tracks["DA"], built.row.tracks["DB"]
     assert (first.x1, first.x2) == (second.x1, second.x2)
-
-
-@pytest.mark.parametrize("module, change, words", [
-    (common_centroid_pair, {"unit": "AABB"}, "repeats ABBA or AABBBBAA"),
-    (common_centroid_pair, {"unit": "AABBBBAA", "fingers": 2}, "four fingers of each device"),
-    (common_centroid_pair, {"unit": "AABBBBAA", "fingers": 6}, "four fingers of each device"),
-    (interdigitated_pair, {"unit": "AABBBBAA"}, "repeats AABB only"),
-])
-def test_unit_that_the_pair_cannot_draw_stops(tmp_path, monkeypatch, module, change, words):
-    name = f"{module.__name__.rsplit('.', 1)[1]}_2"
-    sets = dict(module.PARAMETER_SETS)
-    sets[name] = replace(sets[name], **change)
-    monkeypatch.setattr(module, "PARAMETER_SETS", sets)
-    with pytest.raises(LayoutError, match=words):
-        build.main(["--build", str(tmp_path / "build")])
-    assert not (tmp_path / "build").exists()

@@ -10,6 +10,7 @@ import klayout.db as db
 
 from rombic import primitives
 from rombic import rules as R
+from rombic.checks.verdict import verdict
 
 # half a contacted poly pitch, in um
 LIMIT = Fraction(R.CONTACTED_POLY_PITCH, 2 * 1000)
@@ -390,13 +391,7 @@ def main(argv=None):
         print("\n".join(lines))
         failures += failed
 
-    if failures:
-        print(f"centroid check FAILED on {len(failures)} item(s):", file=sys.stderr)
-        for failure in failures:
-            print(f"  {failure}", file=sys.stderr)
-        return 1
-    print(f"centroid check passed: {len(names)} cells")
-    return 0
+    return verdict("centroid", failures, len(names))
 
 
 if __name__ == "__main__":

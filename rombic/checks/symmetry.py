@@ -11,6 +11,7 @@ from fractions import Fraction
 from pathlib import Path
 
 from rombic.checks.centroid import CentroidError, connect_nets, drawn, inner_point, net_name, read_layout
+from rombic.checks.verdict import verdict
 
 GATE_METALS = ("li1", "met1")
 
@@ -89,8 +90,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("cells", nargs="+", help="cell names, each read from GDS/NAME.gds")
     parser.add_argument("--gds", default="build/gds", help="folder of the written GDS files")
-    parser.add_argument("--sides", nargs=4, default=["DA", "GA", "DB", "GB"], metavar=("DRAIN", "GATE", "DRAIN", "GATE"),
-                        help="drain and gate net of each device")
+    parser.add_argument("--sides", nargs=4, default=["DA", "GA", "DB", "GB"],
+                        metavar=("DRAIN", "GATE", "DRAIN", "GATE"), help="drain and gate net of each device")
     options = parser.parse_args(argv)
     sides = [tuple(options.sides[:2]), tuple(options.sides[2:])]
 
@@ -105,13 +106,7 @@ def main(argv=None):
         print("\n".join(report(name, measured)))
         failures += [f"{name}: {line}" for line in differences(*measured)]
 
-    if failures:
-        print(f"symmetry check FAILED on {len(failures)} item(s):", file=sys.stderr)
-        for failure in failures:
-            print(f"  {failure}", file=sys.stderr)
-        return 1
-    print(f"symmetry check passed: {len(options.cells)} cells")
-    return 0
+    return verdict("symmetry", failures, len(options.cells))
 
 
 if __name__ == "__main__":
