@@ -293,7 +293,7 @@ The layout adds wiring capacitance that the schematic cannot see, so the sizing 
 
 `make wiring-budget` (`rombic/sizing/wiring.py`) renames the OTA subcircuit, wraps it in one of the same name that puts an ideal capacitor of the budget on each net, and runs the `ac` bench through `signoff sim` at fs_hot, ff_hot and fs_room, where the margin is least. The OTA netlist itself holds no ideal element. Wiring on GCP and GCN adds to the boosters' compensation and so raises the margin, and the layout may come in under its budget there, so the run is also made with GCP and GCN bare. `tests/test_wiring_budget.py` makes the same run and fails under 62 degrees, which leaves 2 degrees of the 60-degree row for what extraction adds beyond the budget.
 
-On 8c68c8a's netlist the bare case read 61.65 degrees at fs_hot, so the sizing was mended. Each booster output now carries a 3 x 3 um MIM capacitor (cap_mim_m3_1, bottom plate on VDD), which slows the boosters and moves their doublet below the main crossing. A 2 x 2 um capacitor gave 64.23 degrees and a 4 x 4 um one 68.62, at a cost of 2 and 5 MHz of UGF at fs_hot. The 3 x 3 um one was kept. It is a kit device in the OTA netlist for now, like the sensor's strips and bridges, and it will need a cell of its own with the layout.
+On 8c68c8a's netlist the bare case read 61.65 degrees at fs_hot, so the sizing was mended. Each booster output now carries a 3 x 3 um MIM capacitor (cap_mim_m3_1, bottom plate on VDD), which slows the boosters and moves their doublet below the main crossing. In the same run on 8c68c8a's netlist with the capacitors added to it, the bare case at fs_hot read 64.23 degrees with 2 x 2 um, 66.44 with 3 x 3 um and 68.62 with 4 x 4 um, at a cost of 2.5, 4.1 and 5.4 MHz of UGF. The 3 x 3 um one was kept. It is a kit device in the OTA netlist for now, like the sensor's strips and bridges, and it will need a cell of its own with the layout.
 
 | Load | Corner | UGF, 8c68c8a (MHz) | Phase margin, 8c68c8a (deg) | UGF, adcc1c1 (MHz) | Phase margin, adcc1c1 (deg) |
 |---|---|---|---|---|---|
