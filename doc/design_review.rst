@@ -66,7 +66,7 @@ The table below holds the findings of the design review of the OTA plan, one row
      - The OTA stage is about 190 ngspice runs on RC-extracted netlists plus seven rebuilt fault copies. That is 50 to 70 core-minutes by hand, against about 70 available in a 60-minute run on 2 cores.
      - medium
      - Every issue that adds a bench records a timed ``signoff run`` under ``taskset -c 0,1``, and benches stay in their short form.
-     - Partly covered. Each issue that adds a bench records a timed ``signoff run`` under ``taskset -c 0,1`` in its closing note, and the first is the primitives run of step 1, skeleton and pair primitives. With the swing, slew and noise benches on the schematic, ``signoff run signoff/ota.toml`` takes 200 s on two cores and a whole ``.ci/run`` 811 s (``doc/design.md``, Benches). The R-C extracted netlist is not timed yet, because the OTA has no layout.
+     - Partly covered. Each issue that adds a bench records a timed ``signoff run`` under ``taskset -c 0,1`` in its closing note, and the first is the primitives run of step 1, skeleton and pair primitives. With the swing, slew and noise benches on the schematic and every junction in it, ``signoff run signoff/ota.toml`` takes 218 s on two cores and a whole ``.ci/run`` 531 to 646 s on b45ce73 (``doc/design.md``, Benches). The R-C extracted netlist is not timed yet, because the OTA has no layout.
 
 Second review
 -------------

@@ -228,7 +228,7 @@ The swing bench reads, at every step, the differential output, the output common
 
 Each slew edge runs from the level before its step to that level plus the nominal 1 V, and the slope is 0.6 V over the time from 20 to 80 %. An edge that falls short of 80 % in its window leaves its measure failed and the run void.
 
-On 71d41b3, `signoff run signoff/ota.toml` under `taskset -c 0,1` took 200 s of wall time and 395 s of CPU (median of three runs after a warm-up, 198 to 203 s), against 29.6 s with the first three benches on 6467352. The swing bench is the largest part, since each of its 49 points is a full operating point. A whole `.ci/run` on a fresh clone of 96d50d6, under `taskset -c 0,1` with an empty HOME, took 811 s of wall time (13:31) and 1137 s of user time, with 609 tests in 372 s and the OTA's spec check in 205 s.
+On b45ce73, `signoff run signoff/ota.toml` under `taskset -c 0,1` took 218 s of wall time and 432 s of CPU (median of three runs after a warm-up, 211 to 221 s), against 200 s on 71d41b3 before the junctions. The swing bench is the largest part, since each of its 49 points is a full operating point. A whole `.ci/run` on a fresh clone of b45ce73, under `taskset -c 0,1` with an empty HOME, took 646 s of wall time the first time, with the virtual environment still to install, and 531 s the second, with 684 tests in 286 and 281 s and the OTA's spec check in 204 s.
 
 ### Schematic figures
 
