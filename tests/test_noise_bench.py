@@ -4,7 +4,7 @@ import pytest
 
 from rombic import ngspice
 from rombic.blocks import ota as block
-from tests.cases.benches import deck_rule_breaks, deck_text, garbled_standin, printed_names, run_ota, write_cell
+from tests.cases.benches import BROKEN, broken_ota, deck_rule_breaks, deck_text, printed_names, run_ota, write_cell
 from tests.cases.noise import (SummaryError, contributions, hand_estimate, noisy_ota, operating_point,
                                resistor_noise_nv, summary_deck)
 
@@ -55,14 +55,9 @@ def test_figure_is_the_input_resistors_noise(tmp_path, rinp, rinn, temp):
 
 # runs that must not give figures
 
-def test_bench_without_the_ota_gives_no_figure(tmp_path):
-    empty = write_cell(tmp_path, "* no cell here\n")
-    assert surviving_figures(tmp_path, [empty]) == []
-
-
-def test_bench_with_a_garbled_ota_gives_no_figure(tmp_path):
-    garbled = garbled_standin(tmp_path)
-    assert surviving_figures(tmp_path, [garbled]) == []
+@pytest.mark.parametrize("broken", BROKEN)
+def test_bench_on_a_broken_ota_gives_no_figure(tmp_path, broken):
+    assert surviving_figures(tmp_path, [broken_ota(tmp_path, broken)]) == []
 
 
 # noise summary reader

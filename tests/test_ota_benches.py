@@ -5,7 +5,7 @@ import pytest
 from scipy.optimize import brentq
 
 from rombic.blocks import ota as block
-from tests.cases.benches import (STANDIN, deck_rule_breaks, deck_text, garbled_standin, printed_names, run_ota,
+from tests.cases.benches import (BROKEN, STANDIN, broken_ota, deck_rule_breaks, deck_text, printed_names, run_ota,
                                  single_values, surviving, write_cell)
 from tests.cases.ota import HAND, HAND_KSAT, common_mode_loop, crossing, differential_loop, hand_ota
 
@@ -145,15 +145,9 @@ def test_ac_matches_the_open_loop_gain(tmp_path, capsys, request, name):
 # runs that must not give figures
 
 @pytest.mark.parametrize("bench", sorted(FIGURES))
-def test_bench_without_the_ota_gives_no_figure(tmp_path, bench):
-    empty = write_cell(tmp_path, "* no cell here\n")
-    assert surviving_figures(bench, tmp_path, [empty]) == {}
-
-
-@pytest.mark.parametrize("bench", sorted(FIGURES))
-def test_bench_with_a_garbled_ota_gives_no_figure(tmp_path, bench):
-    garbled = garbled_standin(tmp_path)
-    assert surviving_figures(bench, tmp_path, [garbled]) == {}
+@pytest.mark.parametrize("broken", BROKEN)
+def test_bench_on_a_broken_ota_gives_no_figure(tmp_path, bench, broken):
+    assert surviving_figures(bench, tmp_path, [broken_ota(tmp_path, broken)]) == {}
 
 
 @pytest.mark.parametrize("bench, changes, figure", [

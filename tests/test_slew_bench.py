@@ -1,7 +1,7 @@
 import pytest
 
 from rombic.blocks import ota as block
-from tests.cases.benches import (STANDIN, deck_rule_breaks, deck_text, garbled_standin, printed, printed_names,
+from tests.cases.benches import (BROKEN, STANDIN, broken_ota, deck_rule_breaks, deck_text, printed, printed_names,
                                  run_ota, single_values, surviving, write_cell)
 from tests.cases.slew import (FEEDBACK, SAMPLING, gain_for_edge, hand_slope_vus, operating_point_deck,
                               output_capacitance, slew_ota, tail_fingers)
@@ -71,14 +71,9 @@ def test_edge_too_slow_for_its_window_gives_no_figure(tmp_path, edge):
 
 # runs that must not give figures
 
-def test_bench_without_the_ota_gives_no_figure(tmp_path):
-    empty = write_cell(tmp_path, "* no cell here\n")
-    assert surviving_figures(tmp_path, [empty]) == {}
-
-
-def test_bench_with_a_garbled_ota_gives_no_figure(tmp_path):
-    garbled = garbled_standin(tmp_path)
-    assert surviving_figures(tmp_path, [garbled]) == {}
+@pytest.mark.parametrize("broken", BROKEN)
+def test_bench_on_a_broken_ota_gives_no_figure(tmp_path, broken):
+    assert surviving_figures(tmp_path, [broken_ota(tmp_path, broken)]) == {}
 
 
 # product netlist against I_tail / C_L

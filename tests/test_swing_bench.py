@@ -3,7 +3,7 @@ import re
 import pytest
 
 from rombic.blocks import ota as block
-from tests.cases.benches import (deck_rule_breaks, deck_text, garbled_standin, printed_names, run_ota, single_values,
+from tests.cases.benches import (BROKEN, broken_ota, deck_rule_breaks, deck_text, printed_names, run_ota, single_values,
                                  surviving, write_cell)
 from tests.cases.swing import (SWING, closed_form_edge, coarse_windows, fine_edge, hand_cm, hand_edge, open_loop_deck,
                                read_points, swing_ota, with_floor)
@@ -140,14 +140,9 @@ def test_gain_over_the_floor_to_the_end_of_the_sweep_gives_no_figure(tmp_path, k
     assert surviving_figures(tmp_path, netlists) == {}
 
 
-def test_bench_without_the_ota_gives_no_figure(tmp_path):
-    empty = write_cell(tmp_path, "* no cell here\n")
-    assert surviving_figures(tmp_path, [empty]) == {}
-
-
-def test_bench_with_a_garbled_ota_gives_no_figure(tmp_path):
-    garbled = garbled_standin(tmp_path)
-    assert surviving_figures(tmp_path, [garbled]) == {}
+@pytest.mark.parametrize("broken", BROKEN)
+def test_bench_on_a_broken_ota_gives_no_figure(tmp_path, broken):
+    assert surviving_figures(tmp_path, [broken_ota(tmp_path, broken)]) == {}
 
 
 def test_bench_without_a_floor_gives_no_figure(tmp_path):

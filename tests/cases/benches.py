@@ -94,6 +94,19 @@ def garbled_standin(folder):
     return write_cell(folder, "\n".join(lines[:middle] + [lines[middle][:len(lines[middle]) // 2]]))
 
 
+# the OTA netlists that no bench may take a figure from
+BROKEN = ("empty", "garbled")
+
+
+def broken_ota(folder, kind):
+    """An empty netlist, or the stand-in cut off halfway."""
+    if kind == "empty":
+        return write_cell(folder, "* no cell here\n")
+    if kind == "garbled":
+        return garbled_standin(folder)
+    raise ValueError(f"no broken OTA named {kind!r}")
+
+
 def deck_rule_breaks(text, parameters=("vdd", "cload")):
     """The rules of an OTA bench deck that text breaks: title line, the cell by name, its parameters, and no
     models or cells of its own."""
