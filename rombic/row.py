@@ -399,7 +399,7 @@ def draw_implants(cell, kind, frame):
 
 def track_levels(frame, nets):
     """One metal2 track per net above the upper bus, in the order given."""
-    pitch = R.VIA1_DRAWN + R.M2_SPACE
+    pitch = R.TRACK_HEIGHT + R.M2_SPACE
     base = frame.top_bus_y + BUS_HEIGHT + 2 * R.M1_MCON_ENCLOSURE + R.M1_SPACE
     return {net: base + index * pitch for index, net in enumerate(nets)}
 
@@ -416,7 +416,7 @@ def draw_columns(cell, kind, frame, columns, track_y):
         cell.paint(kind.diff_contact, column)
         cell.paint("locali", column.grow(0, R.LI_LICON_ENCLOSURE_END))
         cell.paint("mcon", column)
-        via_y = track_y[net]
+        via_y = track_y[net] + (R.TRACK_HEIGHT - R.VIA1_DRAWN) // 2
         via = Rect(xc - R.VIA1_DRAWN // 2, via_y, xc + R.VIA1_DRAWN // 2, via_y + R.VIA1_DRAWN)
         cell.paint("metal1", Rect(column.x1 - R.M1_MCON_ENCLOSURE, 0, column.x2 + R.M1_MCON_ENCLOSURE, via.y1))
         cell.paint("metal1", via.grow(0, R.M1_VIA1_ENCLOSURE_END - R.M1_VIA1_ENCLOSURE))
@@ -427,7 +427,8 @@ def draw_columns(cell, kind, frame, columns, track_y):
 
 
 def draw_tracks(cell, spans):
-    return {net: cell.paint("metal2", span.grow(R.M2_VIA1_ENCLOSURE_END - R.M2_VIA1_ENCLOSURE, 0))
+    return {net: cell.paint("metal2", span.grow(R.M2_VIA1_ENCLOSURE_END - R.M2_VIA1_ENCLOSURE,
+                                                (R.TRACK_HEIGHT - R.VIA1_DRAWN) // 2))
             for net, span in spans.items()}
 
 
@@ -517,7 +518,8 @@ def tie_gate_to_track(cell: Cell, row: Row, net):
 
     # a via above the pad on the track's level, a metal1 riser from the pad, and the track run out to it
     xc = (pad.x1 + pad.x2) // 2
-    via = Rect(xc - R.VIA1_DRAWN // 2, track.y1, xc + R.VIA1_DRAWN // 2, track.y1 + R.VIA1_DRAWN)
+    y1 = track.y1 + (R.TRACK_HEIGHT - R.VIA1_DRAWN) // 2
+    via = Rect(xc - R.VIA1_DRAWN // 2, y1, xc + R.VIA1_DRAWN // 2, y1 + R.VIA1_DRAWN)
     cell.paint("metal1", Rect(pad.x1, pad.y1, pad.x2, via.y2 + R.M1_VIA1_ENCLOSURE_END - R.M1_VIA1_ENCLOSURE))
     cell.paint("via1", via)
     cell.paint("metal2", track.union(via.grow(R.M2_VIA1_ENCLOSURE_END - R.M2_VIA1_ENCLOSURE, 0)))

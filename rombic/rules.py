@@ -58,6 +58,19 @@ M2_VIA1_ENCLOSURE_END = 85    # m2.5, on one pair of opposite sides
 # Magic draws via1 as the cut plus its metal1 border, so its drawn square is wider than the cut
 VIA1_DRAWN = VIA1 + 2 * M1_VIA1_ENCLOSURE
 
+# Via2 and metal3
+VIA2 = 200                    # via2.1a
+M2_VIA2_ENCLOSURE = 40        # via2.4
+M2_VIA2_ENCLOSURE_END = 85    # via2.4a, on one pair of opposite sides
+M3_VIA2_ENCLOSURE = 65        # via2.5
+M3_VIA2_ENCLOSURE_ADJACENT = 85  # via2.5, on two adjacent sides
+
+# Magic draws via2 as the cut plus its metal2 border
+VIA2_DRAWN = VIA2 + 2 * M2_VIA2_ENCLOSURE
+
+# a row's metal2 track takes a via1 from each strap and a via2 from above anywhere along it
+TRACK_HEIGHT = max(VIA1_DRAWN, VIA2_DRAWN)
+
 # Via3, metal3 and metal4
 VIA3 = 200                    # via3.1
 M3_WIDTH = 300                # m3.1
