@@ -97,7 +97,6 @@ def builds_nothing(tmp_path, monkeypatch, parameters, words):
 
 @pytest.mark.parametrize("change, words", [
     ({"columns": "ABB"}, "does not read the same both ways"),
-    ({"columns": "AAA"}, "at least two groups"),
     ({"columns": "BaB"}, "one capital letter per column"),
     ({"columns": ""}, "one capital letter per column"),
     ({"rows": 0}, "rows = 0"),
@@ -114,3 +113,11 @@ def test_bad_array_stops_and_writes_nothing(tmp_path, monkeypatch, change, words
 def test_smallest_and_largest_unit_build(side):
     built = mim_array.build("probe", replace(SETS["mim_array_3"], unit=side))
     assert {plate.width for plate in built.cell.layers("mimcap")} == {round(side * 1000)}
+
+
+def test_lone_group_is_one_capacitor_in_its_ring():
+    built = mim_array.build("lone", mim_array.ArrayParameters(unit=3.0, rows=1, columns="A"))
+    units = [line.split()[1:3] for line in built.netlist.splitlines() if line.startswith("XC")]
+    assert built.ports == ["TA", "BA", "VSS"]
+    assert len(units) == 9
+    assert [unit for unit in units if unit[0] != unit[1]] == [["TA", "BA"]]

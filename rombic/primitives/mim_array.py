@@ -30,7 +30,8 @@ BUS_SPACE = R.WIDE_METAL_SPACE
 @dataclass(frozen=True)
 class ArrayParameters:
     """unit is the side of one square unit in um. columns gives the group of each column of rows units,
-    left to right, and must read the same both ways. The ring of dummy units is added around it.
+    left to right, and must read the same both ways. The ring of dummy units is added around it. A lone
+    group, such as columns = "A", is one capacitor in its ring.
     """
 
     unit: float
@@ -97,8 +98,6 @@ def check(parameters):
     columns = parameters.columns
     if not isinstance(columns, str) or not columns or not all("A" <= letter <= "Z" for letter in columns):
         raise LayoutError(f"columns = {columns!r}: give one capital letter per column, naming its group")
-    if len(groups(columns)) < 2:
-        raise LayoutError(f"columns = {columns!r}: an array needs at least two groups to match")
     if columns != columns[::-1]:
         raise LayoutError(f"columns = {columns!r} does not read the same both ways, so the groups "
                           f"would not share one centroid")
