@@ -96,6 +96,14 @@ CAPM_M3_SPACE = 1340          # Magic's capm rule on metal3 that is not the unit
 MIM_CONTACT_INSET = 200       # the kit's own units keep their contact this far inside capm
 CAPM_SIDE_MAX = 30000         # the kit's largest unit side
 
+# Precision poly resistor (res_xhigh_po_0p35): the body is uhrpoly, each head xpc
+XPOLY_WIDTH = 350             # the 0p35 model's width, which Magic extracts between 0.34 and 0.36 um
+XPOLY_SPACE = 210             # poly.2, between precision resistors and their heads
+XPOLY_HEAD = 2160             # licon.1c + li.5, xpc past each end of the body
+XPOLY_DIFF_SPACE = 480        # poly.9, poly resistor to diffusion and tap
+XPOLY_BODY_MIN = 350          # P+ poly.1a, Magic's uhrpoly width, which a body shorter than wide breaks
+XPOLY_LENGTH_GAIN = 160       # Magic extracts l as the drawn body plus this
+
 # Smallest gate-to-gate pitch with a diffusion contact between: poly.1a, licon.1 and twice licon.11
 CONTACTED_POLY_PITCH = POLY_WIDTH + LICON + 2 * LICON_GATE_SPACE
 

@@ -5,11 +5,11 @@ import pytest
 
 from rombic import build, magic, primitives
 from rombic.blocks import ota as block
-from rombic.primitives import common_centroid_pair, mim_array
+from rombic.primitives import common_centroid_pair, mim_array, poly_resistor
 from rombic.tcl import DONE
 from tests.cases.cells import instances
 
-ROWS = {name: entry for name, entry in primitives.cells().items() if entry[0] is not mim_array}
+ROWS = {name: entry for name, entry in primitives.cells().items() if entry[0] not in (mim_array, poly_resistor)}
 PAIRS = common_centroid_pair.PARAMETER_SETS
 JUNCTION = re.compile(r"^(ad|as|pd|ps)=(\S+)$")
 

@@ -5,8 +5,8 @@ import pytest
 
 from rombic import build, primitives
 from rombic import rules as R
-from rombic.primitives import (cascode_stack, current_mirror, guard_ring, mim_array, nwell_ring, ptap_ring,
-                               transmission_gate)
+from rombic.primitives import (cascode_stack, current_mirror, guard_ring, mim_array, nwell_ring, poly_resistor,
+                               ptap_ring, transmission_gate)
 from rombic.primitives.base import Device
 from rombic.ring import draw_ring, ring_width, smallest_side
 from rombic.row import DUMMY, LayoutError
@@ -14,7 +14,7 @@ from rombic.tcl import Cell, Rect
 from tests.cases.cells import centres, instances
 
 ALL = primitives.cells()
-ROWS = {name: entry for name, entry in ALL.items() if entry[0] is not mim_array}
+ROWS = {name: entry for name, entry in ALL.items() if entry[0] not in (mim_array, poly_resistor)}
 NEW = {name: entry for name, entry in ALL.items()
        if entry[0] in (current_mirror, cascode_stack, ptap_ring, nwell_ring, transmission_gate)}
 RINGS = {name: entry for name, entry in NEW.items() if entry[0] in (ptap_ring, nwell_ring)}

@@ -1,7 +1,7 @@
 """Primitive cells by name: each module gives its parameter sets and a build function."""
 
 from rombic.primitives import (cascode_stack, common_centroid_pair, current_mirror, interdigitated_pair,
-                               mim_array, nwell_ring, ptap_ring, transmission_gate)
+                               mim_array, nwell_ring, poly_resistor, ptap_ring, transmission_gate)
 
 KINDS = {
     "interdigitated_pair": interdigitated_pair,
@@ -12,6 +12,7 @@ KINDS = {
     "nwell_ring": nwell_ring,
     "mim_array": mim_array,
     "transmission_gate": transmission_gate,
+    "poly_resistor": poly_resistor,
 }
 
 

@@ -16,6 +16,8 @@ environment = jinja2.Environment(
 
 # lengths are kept in nanometres and printed in um
 environment.filters["um"] = lambda value: f"{value / 1000:g}"
+# a whole number of nanometres keeps every digit, since a resistor can be millimetres long
+environment.filters["um_exact"] = lambda value: f"{value / 1000:.3f}".rstrip("0").rstrip(".")
 environment.filters["um2"] = lambda value: f"{value / 1e6:.6g}"
 
 
