@@ -1,6 +1,7 @@
 """Magic Tcl writer: rectangles in nanometres become box, paint and label commands."""
 
 from dataclasses import dataclass, field
+from pathlib import Path
 
 DONE = "ROMBIC_SCRIPT_DONE"
 
@@ -58,13 +59,24 @@ class Label:
     port: bool = True
 
 
+@dataclass(frozen=True)
+class Instance:
+    """A subcell placed with its (0, 0) at origin, turned as Magic's getcell names it; box is where it lands."""
+
+    cell: "Cell"
+    origin: tuple
+    orientation: str
+    box: Rect
+
+
 @dataclass
 class Cell:
-    """A cell as Magic will paint it: shapes in order, then labels."""
+    """A cell as Magic will paint it: subcells, shapes in order, then labels."""
 
     name: str
     shapes: list = field(default_factory=list)
     labels: list = field(default_factory=list)
+    instances: list = field(default_factory=list)
 
     def paint(self, layer, rect):
         self.shapes.append(Shape(layer, rect))
@@ -74,7 +86,7 @@ class Cell:
         self.labels.append(Label(text, layer, rect, port))
 
     def bbox(self):
-        rects = [shape.rect for shape in self.shapes]
+        rects = [shape.rect for shape in self.shapes] + [instance.box for instance in self.instances]
         box = rects[0]
         for rect in rects[1:]:
             box = box.union(rect)
@@ -92,15 +104,31 @@ class Cell:
                 self.label(label.text, label.layer, label.rect.shift(dx, dy), label.port)
 
 
+def internal(value):
+    """nm as Magic's internal units, 0.005 um under the kit's magscale."""
+    return value // 5
+
+
+def place_lines(cell, gds_folder):
+    """Read each subcell's own GDS unchanged, then place every instance."""
+    lines = ["gds readonly true"] if cell.instances else []
+    read = set()
+    for child in cell.instances:
+        if child.cell.name not in read:
+            read.add(child.cell.name)
+            lines.append(f"gds read {gds_folder}/{child.cell.name}.gds")
+    lines += [f"cellname rename (UNNAMED) {cell.name}", f"load {cell.name} -quiet", "box values 0 0 0 0"]
+    for instance in cell.instances:
+        x, y = instance.origin
+        turn = "" if instance.orientation == "0" else f" {instance.orientation}"
+        lines.append(f"getcell {instance.cell.name}{turn} child 0 0 parent {internal(x)} {internal(y)}")
+    return lines
+
+
 def script(cell, gds_path, mag_dir=None):
     """Magic batch script that draws the cell and writes its GDS."""
-    lines = [
-        "drc off",
-        "snap internal",
-        f"cellname rename (UNNAMED) {cell.name}",
-        f"load {cell.name} -quiet",
-        "box values 0 0 0 0",
-    ]
+    folder = str(Path(gds_path).parent)
+    lines = ["drc off", "snap internal"] + place_lines(cell, folder)
     for shape in cell.shapes:
         rect = shape.rect
         lines.append(f"box {um(rect.x1)} {um(rect.y1)} {um(rect.x2)} {um(rect.y2)}")

@@ -1,0 +1,163 @@
+import klayout.db as klayout
+import pytest
+
+from rombic import build, compose, primitives
+from rombic import rules as R
+from rombic.compose import ComposeError, Placement, Region
+from rombic.tcl import Rect
+
+PAIR = "common_centroid_pair_2"
+MIRROR = "current_mirror_3"
+
+
+@pytest.fixture(scope="module")
+def cells():
+    found = {}
+    for name in (PAIR, MIRROR):
+        module, parameters = primitives.cells()[name]
+        found[name] = module.build(name, parameters)
+    return found
+
+
+def pair_nets(suffix=""):
+    return {"DA": f"X{suffix}", "DB": f"Y{suffix}", "GA": "IN", "GB": "IP", "S": "T", "VSS": "VSS"}
+
+
+def mirror_nets():
+    return {"IN": "T", "OUT": "Z", "S": "VSS", "VSS": "VSS"}
+
+
+def beside(cells, gap, orientation="0"):
+    """The pair at the origin and the mirror gap nm right of the pair's box."""
+    pair = Placement("pair", cells[PAIR], (0, 0), "0", pair_nets())
+    box = Placement("mirror", cells[MIRROR], (0, 0), orientation).box
+    x = pair.box.x2 + gap - box.x1
+    y = pair.box.y1 - box.y1
+    return [pair, Placement("mirror", cells[MIRROR], (x, y), orientation, mirror_nets())]
+
+
+# refusals
+
+def test_boxes_that_touch_are_placed(cells):
+    block = compose.place("touching", beside(cells, 0))
+    first, second = block.placements["pair"].box, block.placements["mirror"].box
+    assert first.x2 == second.x1
+
+
+def test_boxes_that_overlap_by_one_grid_step_are_refused_by_name(cells):
+    with pytest.raises(ComposeError, match="cells pair and mirror overlap"):
+        compose.place("overlapping", beside(cells, -R.GRID))
+
+
+def test_a_port_that_the_cell_lacks_is_refused(cells):
+    placements = beside(cells, 2000)
+    wrong = Placement("mirror", cells[MIRROR], placements[1].origin, "0", {**mirror_nets(), "GATE": "Z"})
+    with pytest.raises(ComposeError, match=f"mirror: cell {MIRROR} has no port GATE"):
+        compose.place("lacking", [placements[0], wrong])
+
+
+def test_a_port_left_off_every_net_is_refused(cells):
+    placements = beside(cells, 2000)
+    nets = {port: net for port, net in mirror_nets().items() if port != "OUT"}
+    short = Placement("mirror", cells[MIRROR], placements[1].origin, "0", nets)
+    with pytest.raises(ComposeError, match="port OUT of current_mirror_3 is on no net"):
+        compose.place("open", [placements[0], short])
+
+
+def test_a_net_on_no_placed_port_is_refused_by_name(cells):
+    block = compose.place("netless", beside(cells, 2000))
+    with pytest.raises(ComposeError, match="net VCM is not on a port of any placed cell"):
+        compose.route(block, ["T", "VCM"])
+
+
+def test_an_orientation_that_magic_lacks_is_refused(cells):
+    pair = Placement("pair", cells[PAIR], (0, 0), "45", pair_nets())
+    with pytest.raises(ComposeError, match="orientation '45'"):
+        compose.place("turned", [pair])
+
+
+def test_a_ring_that_runs_into_another_cell_is_refused(cells):
+    block = compose.place("ringed", beside(cells, 500))
+    with pytest.raises(ComposeError, match="ring around pair runs into mirror"):
+        compose.draw_regions(block, [Region("ptap", ("pair",))])
+
+
+# placement and turns
+
+@pytest.mark.parametrize("orientation, expected", [
+    ("0", lambda r: (r.x1, r.y1, r.x2, r.y2)),
+    ("90", lambda r: (r.y1, -r.x2, r.y2, -r.x1)),
+    ("180", lambda r: (-r.x2, -r.y2, -r.x1, -r.y1)),
+    ("270", lambda r: (-r.y2, r.x1, -r.y1, r.x2)),
+    ("h", lambda r: (-r.x2, r.y1, -r.x1, r.y2)),
+    ("v", lambda r: (r.x1, -r.y2, r.x2, -r.y1)),
+])
+def test_port_of_a_turned_cell_lands_where_expected(cells, orientation, expected):
+    origin = (10000, 20000)
+    layer, rect = cells[PAIR].pins["GA"]
+    placed = Placement("pair", cells[PAIR], origin, orientation, pair_nets())
+    x1, y1, x2, y2 = expected(rect)
+    assert placed.pin("GA") == (layer, Rect(x1 + origin[0], y1 + origin[1], x2 + origin[0], y2 + origin[1]))
+
+
+@pytest.mark.parametrize("orientation", ["90", "180", "h", "v"])
+def test_magic_places_a_turned_cell_where_the_composer_expects(cells, tmp_path, orientation):
+    """Magic writes the composed GDS; the subcell's port label, read back through its instance, lands on
+    the composer's pin."""
+    folder = tmp_path / "build"
+    build.write(PAIR, cells[PAIR].cell, cells[PAIR].netlist, folder)
+    placed = Placement("pair", cells[PAIR], (12000, 7000), orientation, pair_nets())
+    block = compose.place("turned_pair", [placed])
+    gds = build.write("turned_pair", block.cell, "", folder)
+
+    layout = klayout.Layout()
+    layout.read(str(gds))
+    found = []
+    shapes = layout.cell("turned_pair").begin_shapes_rec(layout.layer(*R.GDS_LABELS["met1"]))
+    while not shapes.at_end():
+        shape = shapes.shape()
+        if shape.is_text() and shape.text_string == "GA":
+            point = shapes.trans() * klayout.Point(shape.text.x, shape.text.y)
+            found.append((round(point.x * layout.dbu * 1000), round(point.y * layout.dbu * 1000)))
+        shapes.next()
+    _, rect = placed.pin("GA")
+    assert len(found) == 1
+    x, y = found[0]
+    assert rect.x1 <= x <= rect.x2 and rect.y1 <= y <= rect.y2
+
+
+# routing and labels
+
+def test_two_cells_route_and_label_every_port(cells):
+    block = compose.compose("routed", ["IN", "IP", "Z", "VSS"], beside(cells, 3000), [], ["T", "IN", "IP", "Z", "VSS"])
+    assert block.ports == ["IN", "IP", "Z", "VSS"]
+    assert {label.text for label in block.cell.labels} == {"IN", "IP", "Z", "VSS"}
+    assert all(block.pins[net][0] == "metal3" for net in block.ports)
+    assert "Xpair X Y IN IP T VSS common_centroid_pair_2" in block.netlist
+    assert "Xmirror T Z VSS VSS current_mirror_3" in block.netlist
+    assert block.netlist.count(".subckt common_centroid_pair_2 ") == 1
+
+
+def test_routes_of_two_nets_keep_the_metal_spacing(cells):
+    block = compose.place("spaced", beside(cells, 3000))
+    compose.route(block, ["T", "Z", "IN"])
+    routed = [(layer, rect, net) for layer, rect, net in block.shapes[-200:] if net in ("T", "Z", "IN")]
+    for layer, rect, net in routed:
+        for other_layer, other, other_net in routed:
+            if other_layer == layer and other_net != net:
+                assert not compose.overlap(rect.grow(compose.SPACE[layer]), other)
+
+
+def test_a_net_with_no_clear_way_is_refused_by_name(cells):
+    block = compose.place("walled", beside(cells, 3000))
+    box = block.cell.bbox().grow(50000)
+    for layer in ("metal2", "metal3"):
+        block.shapes.append((layer, box, "WALL"))
+    with pytest.raises(ComposeError, match="net T: no clear route"):
+        compose.route(block, ["T"])
+
+
+def test_an_unrouted_port_on_two_cell_pins_is_refused(cells):
+    block = compose.place("unrouted", beside(cells, 3000))
+    with pytest.raises(ComposeError, match="port T is not routed and is on 2 cell pins"):
+        compose.label_pins(block, ["T"])
