@@ -68,27 +68,27 @@ def test_sizing_text_rejects_a_broken_file(tmp_path, edit, tail_ratio):
 
 # core variant
 
-def test_core_netlist_puts_the_servo_in_place_of_the_sense_network(pairs_netlist):
+def test_core_netlist_puts_the_servo_in_place_of_the_cmfb_tile(pairs_netlist):
     lines = pairs_netlist.splitlines()
-    sense = [index for index, line in enumerate(lines) if line.startswith("Xsense_")]
-    assert len(sense) == 4
+    sense = [index for index, line in enumerate(lines) if line.startswith("Xcmfb ")]
+    assert len(sense) == 1
 
     core = study.core_netlist(pairs_netlist).splitlines()
     assert core[sense[0]] == study.CORE_SERVO
     assert core[:sense[0]] + core[sense[0] + 1:] == [line for index, line in enumerate(lines) if index not in sense]
-    assert not [line for line in core if line.startswith("Xsense_")]
+    assert not [line for line in core if line.startswith("Xcmfb ")]
     assert len([line for line in core if line.startswith(".subckt ota ")]) == 1
     assert core.count(".ends ota") == 1
 
 
-@pytest.mark.parametrize("count", [3, 5])
-def test_core_netlist_needs_exactly_four_sense_instances(pairs_netlist, count):
+@pytest.mark.parametrize("count", [0, 2])
+def test_core_netlist_needs_exactly_one_cmfb_tile(pairs_netlist, count):
     lines = pairs_netlist.splitlines()
-    first = next(index for index, line in enumerate(lines) if line.startswith("Xsense_"))
-    if count == 3:
+    first = next(index for index, line in enumerate(lines) if line.startswith("Xcmfb "))
+    if count == 0:
         del lines[first]
     else:
-        lines.insert(first, lines[first].replace("Xsense_", "Xsense_extra_", 1))
+        lines.insert(first, lines[first].replace("Xcmfb ", "Xcmfb_extra ", 1))
     with pytest.raises(StudyError):
         study.core_netlist("\n".join(lines) + "\n")
 

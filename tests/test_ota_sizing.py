@@ -150,7 +150,7 @@ def test_halving_names_the_missing_model():
 
 def test_netlist_holds_every_cell_once_and_no_ideal_element():
     text = block.netlist(ROOT / ota.SIZING)
-    for name in block.CORE + block.BOOSTERS:
+    for name in block.CORE + block.BOOSTERS + ("booster_cap", "sense_resistor", "sense_bridge", "booster", "cmfb"):
         assert text.count(f".subckt ota_{name} ") == 1
     # every element is a subcircuit call: a kit device or one of our cells
     elements = [line for line in text.splitlines() if line.strip() and line[0] not in "*."]
@@ -176,6 +176,9 @@ def garble(tmp_path, old, new):
     ("booster_side = 3.0", "booster_sides = 3.0", "booster_side must be a side in um, not None"),
     ("booster_side = 3.0", "booster_side = 0.0", "booster_side must be a side in um, not 0.0"),
     ('unit = "AABBBBAA"', 'unit = "ABAB"', "cell pair: unit = 'ABAB'"),
+    ("legs = 30", "legs = 0", r"\[sensor_network\] needs bridge_side, legs, length"),
+    ("bridge_side = 5.0", "bridge_sides = 5.0", r"\[sensor_network\] needs"),
+    ("legs = 30", "legs = 7", "cell sense_resistor: length = 4500.0 um over 7 legs"),
 ])
 def test_garbled_sizing_file_fails_with_a_message(tmp_path, old, new, message):
     with pytest.raises(block.SizingFileError, match=message):

@@ -1,17 +1,24 @@
-"""Writes the OTA netlist from blocks/ota/sizing.toml, every cell from its primitive's generator."""
+"""Writes the OTA netlist from blocks/ota/sizing.toml, and every cell's Tcl, GDS and netlist from its
+primitive's generator."""
 
 import argparse
+import os
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import jinja2
 
-from rombic.primitives import cascode_stack, common_centroid_pair, current_mirror
+from rombic import build
+from rombic.blocks import tiles as tile_layouts
+from rombic.primitives import cascode_stack, common_centroid_pair, current_mirror, mim_array, poly_resistor
 from rombic.primitives.base import Device
 from rombic.primitives.cascode_stack import CascodeParameters
 from rombic.primitives.current_mirror import MirrorParameters
+from rombic.primitives.mim_array import ArrayParameters
 from rombic.primitives.pair import PairParameters
+from rombic.primitives.poly_resistor import ResistorParameters
 from rombic.row import LayoutError
 
 BLOCK = Path(__file__).resolve().parents[2] / "blocks" / "ota"
@@ -26,9 +33,7 @@ CORE = ("pair", "tail", "sink", "top", "share", "sense", "sense_load", "sense_ta
         "vcn", "vcp")
 BOOSTERS = ("booster_pair", "booster_stack", "booster_mirror", "booster_tails")
 
-# the resistive sensor's strips and bridge capacitors, in um
-RESISTOR_LENGTH = 4500
-BRIDGE_SIDE = 5
+SENSOR_NETWORK = {"length", "legs", "bridge_side"}
 
 DEVICE_KEYS = {"flavour", "w", "l", "fingers"}
 KEYS = {
@@ -62,9 +67,18 @@ def load(path=SIZING):
         check_entry(path, name, cells[name])
     if data["candidate"] == "boosted":
         side = data.get("compensation", {}).get("booster_side")
-        if isinstance(side, bool) or not isinstance(side, (int, float)) or side <= 0:
+        if not positive(side):
             raise SizingFileError(f"{path}: [compensation] booster_side must be a side in um, not {side!r}")
+    if data["sensor"] == "resistors":
+        network = data.get("sensor_network", {})
+        if set(network) != SENSOR_NETWORK or not all(positive(value) for value in network.values()):
+            raise SizingFileError(f"{path}: [sensor_network] needs {', '.join(sorted(SENSOR_NETWORK))}, each "
+                                  f"a positive number, not {network!r}")
     return data
+
+
+def positive(value):
+    return not isinstance(value, bool) and isinstance(value, (int, float)) and value > 0
 
 
 def check_entry(path, name, entry):
@@ -96,16 +110,52 @@ def parameters(entry):
                                             entry["current"])
 
 
-def cell_netlists(data):
+def passive_parameters(data):
+    """The capacitor and resistor cells, from [compensation] and [sensor_network]."""
+    found = {}
+    if data["candidate"] == "boosted":
+        side = data["compensation"]["booster_side"]
+        found["booster_cap"] = (mim_array, ArrayParameters(unit=side, rows=1, columns="A"))
+    if data["sensor"] == "resistors":
+        network = data["sensor_network"]
+        found["sense_resistor"] = (poly_resistor, ResistorParameters(network["length"], network["legs"]))
+        found["sense_bridge"] = (mim_array, ArrayParameters(unit=network["bridge_side"], rows=1, columns="A"))
+    return found
+
+
+def cells(data):
+    """Every cell that the netlist instantiates, by its cell name, drawn from its sizing entry."""
     names = CORE + (BOOSTERS if data["candidate"] == "boosted" else ())
-    texts = []
-    for name in names:
-        module, values = parameters(data["cell"][name])
+    entries = {name: parameters(data["cell"][name]) for name in names} | passive_parameters(data)
+    drawn = {}
+    for name, (module, values) in entries.items():
         try:
-            texts.append(module.build(f"ota_{name}", values).netlist)
+            drawn[f"ota_{name}"] = module.build(f"ota_{name}", values)
         except (LayoutError, TypeError) as error:
             raise SizingFileError(f"cell {name}: {error}") from None
-    return texts
+    return drawn
+
+
+def tiles(data, drawn):
+    """The composed tiles that the netlist instantiates, from the drawn cells."""
+    try:
+        found = {"ota_cmfb": tile_layouts.cmfb(drawn)}
+        if data["candidate"] == "boosted":
+            found["ota_booster"] = tile_layouts.booster(drawn)
+    except LayoutError as error:
+        raise SizingFileError(f"the cells of this sizing cannot be composed: {error}") from None
+    return found
+
+
+def own_subcircuit(tile):
+    """A tile's own subcircuit, without the cells' subcircuits that its netlist file carries too."""
+    return tile.netlist[tile.netlist.rindex(".subckt "):]
+
+
+def cell_netlists(data):
+    drawn = cells(data)
+    return [primitive.netlist for primitive in drawn.values()] + \
+        [own_subcircuit(tile) for tile in tiles(data, drawn).values()]
 
 
 def netlist(path=SIZING):
@@ -115,26 +165,49 @@ def netlist(path=SIZING):
                                      trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)
     return environment.get_template("ota.spice.j2").render(
         candidate=data["candidate"], sensor=data["sensor"], cells=cell_netlists(data),
-        gate_p="GCP" if boosted else "VCP", gate_n="GCN" if boosted else "VCP",
-        resistor_length=RESISTOR_LENGTH, bridge_side=BRIDGE_SIDE,
-        compensation_side=f"{data['compensation']['booster_side']:g}" if boosted else "")
+        gate_p="GCP" if boosted else "VCP", gate_n="GCN" if boosted else "VCP")
+
+
+def write_cells(drawn, folder, jobs):
+    """Each cell's Tcl, GDS (through Magic) and netlist under folder; the number of cells that failed."""
+    failed = 0
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        runs = {name: pool.submit(build.write, name, primitive.cell, primitive.netlist, folder)
+                for name, primitive in drawn.items()}
+        for name, run in runs.items():
+            try:
+                print(f"{name}: {run.result()}")
+            except Exception as error:
+                failed += 1
+                print(f"{name}: {error}", file=sys.stderr)
+    return failed
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--sizing", default=str(SIZING))
     parser.add_argument("--out", default=str(NETLIST))
+    parser.add_argument("--build", default=str(build.BUILD), help="folder for the cells' Tcl, GDS and netlists")
+    parser.add_argument("--netlist-only", action="store_true", help="write the OTA netlist and no cell")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     options = parser.parse_args(argv)
     try:
+        data = load(options.sizing)
         text = netlist(options.sizing)
-    except SizingFileError as error:
+        drawn = {} if options.netlist_only else cells(data)
+        composed = tiles(data, drawn) if drawn else {}
+    except (SizingFileError, LayoutError) as error:
         print(f"rombic.blocks.ota: {error}; nothing was written", file=sys.stderr)
         return 1
     out = Path(options.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
     print(f"ota: {out}")
-    return 0
+
+    # the tiles read their cells' GDS, so they are written after them
+    if write_cells(drawn, Path(options.build), options.jobs):
+        return 1
+    return 1 if write_cells(composed, Path(options.build), options.jobs) else 0
 
 
 if __name__ == "__main__":

@@ -14,6 +14,7 @@ from pathlib import Path
 
 from rombic import ngspice
 from rombic.blocks import ota as block
+from rombic.sizing import ota as sizing_code
 from rombic.sizing.sweeps import corners
 
 STUDY = Path("build/study")
@@ -30,7 +31,7 @@ GAIN_FLOOR_DB = 54
 # res_xhigh_po_0p35 strips at the resistor-to-resistor spacing of Magic's rules (0.21 um) and MIM bridges
 # at the capm spacing of the MIM arrays, both in um
 STRIP_PITCH = 0.35 + 0.21
-BRIDGE_PITCH = block.BRIDGE_SIDE + 1.48
+BRIDGE_PITCH = sizing_code.BRIDGE_SIDE + 1.48
 
 # both sensors use the same error amplifier: two sense pairs, their load and their tails
 SENSE_CELLS = ("sense", "sense", "sense_load", "sense_tails")
@@ -63,14 +64,13 @@ def sizing_text(sensor, tail_ratio=1, sizing=block.SIZING):
 
 
 def core_netlist(pairs_netlist):
-    """The pairs netlist with its sense network taken out and CMC held by an ideal servo."""
+    """The pairs netlist with its CMFB tile taken out and CMC held by an ideal servo."""
     lines = pairs_netlist.splitlines()
-    sense = [index for index, line in enumerate(lines) if re.match(r"Xsense_\w+ ", line)]
-    if len(sense) != 4:
-        raise StudyError(f"the pairs netlist holds {len(sense)} sense instances, not 4")
-    kept = [line for index, line in enumerate(lines) if index not in sense]
-    kept.insert(sense[0], CORE_SERVO)
-    return "\n".join(kept) + "\n"
+    sense = [index for index, line in enumerate(lines) if re.match(r"X\S+ .* ota_cmfb$", line)]
+    if len(sense) != 1:
+        raise StudyError(f"the pairs netlist holds {len(sense)} CMFB tiles, not 1")
+    lines[sense[0]] = CORE_SERVO
+    return "\n".join(lines) + "\n"
 
 
 def write_variant(name, sizing_source):
@@ -165,7 +165,7 @@ def sense_area(sensor, sizing=block.SIZING):
     if sensor not in SENSORS:
         raise StudyError(f"no sensor {sensor!r}; the study knows {', '.join(SENSORS)}")
     if sensor == "resistors":
-        total += 2 * block.RESISTOR_LENGTH * STRIP_PITCH + 2 * BRIDGE_PITCH ** 2
+        total += 2 * sizing_code.SENSE_LENGTH * STRIP_PITCH + 2 * BRIDGE_PITCH ** 2
     return total
 
 

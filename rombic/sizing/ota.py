@@ -60,6 +60,10 @@ SENSOR = "resistors"
 SENSE_OHMS_PER_UM = 7376.0
 SENSE_LENGTH = 4500.0
 
+# the sensor's strips are drawn in straight legs, and each carries a MIM bridge of this side in um
+SENSE_LEGS = 30
+BRIDGE_SIDE = 5.0
+
 
 class SizingError(RuntimeError):
     pass
@@ -612,6 +616,9 @@ def sizing_toml(chosen, sensor=SENSOR):
     if chosen.candidate.boosted:
         lines += ["", "# MIM capacitor from each booster output to VDD, side in um", "[compensation]",
                   f"booster_side = {_toml(BOOSTER_COMPENSATION_SIDE)}"]
+    lines += ["", "# the resistive sensor: res_xhigh_po_0p35 from each output to SM in straight legs, a MIM bridge",
+              "# across each, side in um", "[sensor_network]", f"length = {_toml(SENSE_LENGTH)}",
+              f"legs = {SENSE_LEGS}", f"bridge_side = {_toml(BRIDGE_SIDE)}"]
     lines += ["", "# wiring budget, fF per net"]
     lines.append("[wiring]")
     for net, value in wiring(chosen.candidate).items():

@@ -17,6 +17,9 @@ from rombic.sizing import cmfb_study
 CORNERS = ("fs_hot", "ff_hot", "fs_room")
 TARGET_DEG = 62.0
 HELPFUL = ("GCP", "GCN")
+
+# the booster tiles' inner nets, by their names in the budget
+INNER = {f"{net}{side}": (f"xbooster_{side.lower()}", net.lower()) for side in "PN" for net in ("YA", "YB", "MB")}
 OUT = Path("build/wiring")
 
 
@@ -46,15 +49,17 @@ def loaded_netlist(text, load):
     if not header or not end or end.start() < header.end():
         raise WiringError("the netlist holds no subcircuit ota")
     ports = header.group(1).split()
-    nodes = {word for line in text[header.end():end.start()].splitlines() if line and line[0] in "XxCcRr"
-             for word in line.split()[1:]}
-    missing = [net for net in load if net not in nodes and net not in ports]
+    body = [line.split() for line in text[header.end():end.start()].splitlines() if line and line[0] in "XxCcRr"]
+    nodes = {word for words in body for word in words[1:]}
+    instances = {words[0].lower() for words in body}
+    missing = [net for net in load if net not in nodes and net not in ports
+               and not (net in INNER and INNER[net][0] in instances)]
     if missing:
         raise WiringError(f"the OTA has no net {', '.join(missing)}")
 
     lines = [f".subckt ota {' '.join(ports)}", f"Xunloaded {' '.join(ports)} ota_unloaded"]
     for net, value in load.items():
-        node = net if net in ports else f"xunloaded.{net.lower()}"
+        node = net if net in ports else f"xunloaded.{'.'.join(INNER.get(net, (net.lower(),)))}"
         lines.append(f"CWIRE_{net} {node} VSS {value:g}f")
     lines.append(".ends ota")
     renamed = text[:header.start()] + f".subckt ota_unloaded {header.group(1)}" + text[header.end():end.start()]

@@ -51,7 +51,8 @@ def resistor_noise_nv(resistance, temp):
 
 # noise summary of an ngspice noise run with one point per summary
 
-DEVICE_SOURCE = re.compile(r"^onoise\.m\.x1\.(\w+)\.(\w+)\.m\w+?(?:\.(\w+))?\s*=\s*(\S+)\s*$")
+# a device in a tile is named by its path, such as xbooster_p.xmirror
+DEVICE_SOURCE = re.compile(r"^onoise\.m\.x1\.([\w.]+)\.(xm\d+)\.m\w+?(?:\.(\w+))?\s*=\s*(\S+)\s*$")
 TOTAL = re.compile(r"^(onoise_spectrum|inoise_spectrum|onoise_rservo)\s*=\s*(\S+)\s*$")
 
 
@@ -93,9 +94,9 @@ PROBES = {
     "sink": ("sink", "lower", "xsink_p.xm1"),
     "top": ("top", "lower", "xtop_p.xm1"),
     "share": ("share", None, "xshare.xm1"),
-    "booster_pair": ("booster_pair", None, "xbooster_pair_p.xm1"),
-    "booster_stack": ("booster_stack", "lower", "xbooster_a_p.xm1"),
-    "booster_mirror": ("booster_mirror", None, "xbooster_mirror_p.xm1"),
+    "booster_pair": ("booster_pair", None, "xbooster_p.xpair.xm1"),
+    "booster_stack": ("booster_stack", "lower", "xbooster_p.xstack_a.xm1"),
+    "booster_mirror": ("booster_mirror", None, "xbooster_p.xmirror.xm1"),
 }
 QUANTITIES = ("id", "gm", "gds", "vdsat")
 
