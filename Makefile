@@ -5,7 +5,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 export OMP_NUM_THREADS := 1
 
-.PHONY: all lut sizing cmfb-study wiring-budget layouts netlists benches check-centroid signoff test clean
+.PHONY: all lut sizing cmfb-study wiring-budget layouts netlists benches check-centroid check-wiring signoff test clean
 
 all: layouts
 
@@ -34,7 +34,7 @@ cmfb-study: $(VENV)/ready
 wiring-budget: layouts
 	$(PYTHON) -m rombic.sizing.wiring -j $(JOBS)
 
-# one run writes every primitive's Tcl, GDS and netlist; the OTA has a netlist only so far
+# every primitive's Tcl, GDS and netlist, then the OTA's cells and tiles and the OTA netlist
 layouts netlists: $(VENV)/ready
 	$(PYTHON) -m rombic.build
 	$(PYTHON) -m rombic.blocks.ota
@@ -49,6 +49,11 @@ benches: $(VENV)/ready
 # reads the GDS that 'make layouts' wrote
 check-centroid: $(VENV)/ready
 	$(PYTHON) -m rombic.checks.centroid
+
+# the booster tile's inner nets from its R-C extraction, against the sizing's wiring budget
+check-wiring: $(VENV)/ready
+	signoff extract signoff/ota.toml ota_booster
+	$(PYTHON) -m rombic.checks.wiring ota_booster
 
 signoff: layouts
 	signoff run signoff/primitives.toml
