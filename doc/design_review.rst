@@ -109,12 +109,12 @@ A later review read the plan's section on the OTA layout against the OTA schemat
      - The templates wrote w and l only. With junctions fs_hot read 62.6 degrees instead of 66.1, and with 25 fF on FP and FN, 5 fF on GCP and GCN and 15 fF on each output 61.6.
      - high
      - The templates write ad, as, pd and ps from the row engine's columns, the sizing carries a wiring budget, and a schematic ``ac`` run with the budget as load holds at least 62 degrees at fs_hot, ff_hot and fs_room, the sizing mended where it does not.
-     - Covered on the schematic. ``tests/test_junctions.py`` checks that every written finger carries nonzero junctions and matches Magic's extraction. On 26de93f the junctions took fs_hot from 67.47 to 63.49 degrees. ``make wiring-budget`` and ``tests/test_wiring_budget.py`` run the budget at the three corners, with GCP and GCN loaded and bare. On 8c68c8a the bare case read 61.65 degrees at fs_hot, so each booster output got a 3 x 3 um MIM capacitor to VDD, and on adcc1c1 the run reads 66.22 degrees at its worst (ff_hot). The extracted wiring comes with the layout issues.
+     - Covered on the schematic. ``tests/test_junctions.py`` checks that every written finger carries nonzero junctions and matches Magic's extraction. On 26de93f the junctions took fs_hot from 67.47 to 63.49 degrees. ``make wiring-budget`` and ``tests/test_wiring_budget.py`` run the budget at the three corners, with GCP and GCN loaded and bare. On 8c68c8a the bare case read 61.65 degrees at fs_hot, so each booster output got a 3 x 3 um MIM capacitor to VDD, and on adcc1c1 the run reads 66.22 degrees at its worst (ff_hot). The booster tile's extracted wiring is read against the budget by ``make check-wiring`` (finding 14). The rest of the extracted wiring comes with the layout issues.
    * - 14. The floorplan splits each booster across the PMOS and NMOS regions
      - Each booster's inner nets (YAP, YBP, MBP and the N side's) would cross from the PMOS to the NMOS region. 5 fF more on each gives 60.3 degrees at fs_hot, and 10 fF 59.3.
      - high
      - Each booster is one tile, ``ota_booster``, placed twice beside the top source it serves, with its inner nets at most 3 fF of wiring each.
-     - Partly covered. The sizing's wiring budget holds 3 fF on each booster inner net, and the budgeted run above loads them. The tile and its extracted inner nets come with the issue that lays out the OTA's cells.
+     - Partly covered. ``ota_booster`` is a cell of ``signoff/ota.toml``, clean in DRC and LVS, and the OTA netlist places it twice, so YA, YB and MB stay inside it. ``make check-wiring`` reads its extracted inner nets at 9.73, 9.96 and 8.90 fF against the budget's 3 fF (on 37b41ab), of which the cells' own metal is 4.6 to 6.6 fF. The miss is listed in ``tests/misses`` (``check-wiring:ota_booster``). With both tiles' R-C extractions in the schematic the ``ac`` bench reads 68.78 degrees at its worst against 68.54 (``doc/design.md``, the OTA's cells and tiles). The inner nets of the extracted whole OTA come with the extraction issue.
    * - 15. Transient benches on the R-C netlist take most of the CI budget
      - A 400 ns transient runs in 122 s on the R-C netlist against 29 s on the schematic, so slew and the integrator at 15 corners would need about 84 core-minutes against about 70.
      - high

@@ -177,7 +177,7 @@ The MIM arrays are checked by the same command. Their groups are told apart by t
 
 ## The OTA at schematic level
 
-The first-integrator OTA is a fully differential folded cascode with an nfet_01v8 input pair, PMOS top sources split into a fixed part and a CMFB share, gain-boosted PMOS cascodes, and NMOS cascodes on NMOS sinks. It is built from the primitive cells only. `rombic.sizing.ota` sizes it from the gm/Id tables and writes `blocks/ota/sizing.toml`, and `rombic.blocks.ota` builds every cell of that file with its primitive's generator and renders `blocks/ota/ota.spice.j2` into `build/netlist/ota.spice` (`make netlists`). There is no layout yet, so `signoff/ota.toml` names the cell with `layout = ""` and the sign-off holds the schematic to each row.
+The first-integrator OTA is a fully differential folded cascode with an nfet_01v8 input pair, PMOS top sources split into a fixed part and a CMFB share, gain-boosted PMOS cascodes, and NMOS cascodes on NMOS sinks. It is built from the primitive cells only. `rombic.sizing.ota` sizes it from the gm/Id tables and writes `blocks/ota/sizing.toml`, and `rombic.blocks.ota` builds every cell of that file with its primitive's generator and renders `blocks/ota/ota.spice.j2` into `build/netlist/ota.spice` (`make netlists`). Its cells and its two tiles are laid out and signed off one by one (below), but the OTA as a whole is not, so `signoff/ota.toml` names the `ota` cell with `layout = ""` and the sign-off holds the schematic to each row.
 
 | Cell | Primitive | Devices | Nets |
 |---|---|---|---|
@@ -187,11 +187,11 @@ The first-integrator OTA is a fully differential folded cascode with an nfet_01v
 | `ota_top` (two) | cascode stack | pfet_01v8 6.95/2 x 10 under pfet_01v8_lvt 9/0.5 x 6 | gates VBP and the booster output GCP or GCN |
 | `ota_share` | common-centroid pair, `AABBBBAA` | pfet_01v8_lvt 2.6/0.5 x 16 per side, 80 uA | gates CMX into FP and FN |
 | `ota_sense` (two), `ota_sense_load`, `ota_sense_tails` | pairs, the first two `AABBBBAA` | nfet_01v8_lvt 0.7/0.5 x 4, pfet_01v8_lvt diodes 2.6/0.5 x 4, nfet_01v8 tails of 20 uA | the sense node SM against VCM, CMC the VCM side's diode |
-| `XRP`, `XRN`, `XCP`, `XCN` (kit devices) | sense network | res_xhigh_po_0p35 4500 um, cap_mim_m3_1 5 x 5 um | OUTP and OUTN to SM |
+| `ota_sense_resistor` (two), `ota_sense_bridge` (two) | poly resistor, MIM array of one group | res_xhigh_po_0p35 4500 um in 30 legs, cap_mim_m3_1 5 x 5 um | OUTP and OUTN to SM |
 | `ota_bias_p`, `ota_bias_sinks` | mirror and pair | pfet_01v8 6.95/2, nfet_01v8 4.25/2, 10 uA each | VBP, and 10 uA into VCN and out of VCP |
 | `ota_vcn`, `ota_vcp` | cascode stacks | lower device in triode, both gates on the drain | VCN for the NMOS cascodes, VCP and its middle node VFR |
 | `ota_booster_pair`, `ota_booster_stack`, `ota_booster_mirror`, `ota_booster_tails` | pair, stacks, mirror, pair | 2.5 uA per side | folding node against VFR, output on the cascode gate |
-| `XCGP`, `XCGN` (kit devices) | booster compensation | cap_mim_m3_1 3 x 3 um | GCP and GCN to VDD |
+| `ota_booster_cap` (two) | MIM array of one group | cap_mim_m3_1 3 x 3 um | GCP and GCN to VDD |
 
 Every bias current is a copy of IBIAS, so there is no self-biased loop. A current mirror in the library has one output, so the other copies of IBIAS are made by devices in other cells whose gates are on the IBIAS net, at the same L and finger width as the diode (the booster tails use half the width). The NMOS cascode bias VCN and the PMOS bias VCP come from self-biased stacks. In each stack the lower device is narrow and runs in triode with both gates on the drain, so the middle node sits about 0.25 V (VCN) or 0.3 V (VFR) from its rail and tracks the sinks' and top sources' saturation voltage over the corners. The folding nodes are held at VFR by the boosters.
 
@@ -293,7 +293,7 @@ The layout adds wiring capacitance that the schematic cannot see, so the sizing 
 
 `make wiring-budget` (`rombic/sizing/wiring.py`) renames the OTA subcircuit, wraps it in one of the same name that puts an ideal capacitor of the budget on each net, and runs the `ac` bench through `signoff sim` at fs_hot, ff_hot and fs_room, where the margin is least. The OTA netlist itself holds no ideal element. Wiring on GCP and GCN adds to the boosters' compensation and so raises the margin, and the layout may come in under its budget there, so the run is also made with GCP and GCN bare. `tests/test_wiring_budget.py` makes the same run and fails under 62 degrees, which leaves 2 degrees of the 60-degree row for what extraction adds beyond the budget.
 
-On 8c68c8a's netlist the bare case read 61.65 degrees at fs_hot, so the sizing was mended. Each booster output now carries a 3 x 3 um MIM capacitor (cap_mim_m3_1, bottom plate on VDD), which slows the boosters and moves their doublet below the main crossing. In the same run on 8c68c8a's netlist with the capacitors added to it, the bare case at fs_hot read 64.23 degrees with 2 x 2 um, 66.44 with 3 x 3 um and 68.62 with 4 x 4 um, at a cost of 2.5, 4.1 and 5.4 MHz of UGF. The 3 x 3 um one was kept. It is a kit device in the OTA netlist for now, like the sensor's strips and bridges, and it will need a cell of its own with the layout.
+On 8c68c8a's netlist the bare case read 61.65 degrees at fs_hot, so the sizing was mended. Each booster output now carries a 3 x 3 um MIM capacitor (cap_mim_m3_1, bottom plate on VDD), which slows the boosters and moves their doublet below the main crossing. In the same run on 8c68c8a's netlist with the capacitors added to it, the bare case at fs_hot read 64.23 degrees with 2 x 2 um, 66.44 with 3 x 3 um and 68.62 with 4 x 4 um, at a cost of 2.5, 4.1 and 5.4 MHz of UGF. The 3 x 3 um one was kept. It is now the cell `ota_booster_cap` (see the OTA's cells and tiles below).
 
 | Load | Corner | UGF, 8c68c8a (MHz) | Phase margin, 8c68c8a (deg) | UGF, adcc1c1 (MHz) | Phase margin, adcc1c1 (deg) |
 |---|---|---|---|---|---|
@@ -329,6 +329,99 @@ In the open-loop run the outputs are loaded by a second copy of the OTA whose in
 
 The tail ratio doubled in a copy of `sizing.toml` gave 400.2, 423.7 and 438.4 uA at tt_cold, tt_room and tt_hot, 1.8 V, on the schematic. The sizing code predicts 465 uA, because it assumes that the share delivers the whole extra current. In the run the share runs out of headroom with only 0.3 V across it, the outputs fall to 0.05 to 0.13 V, and the margin over the supply row is only 0.2 uA at tt_cold.
 
+## The OTA's cells and tiles
+
+Every cell that the OTA netlist instantiates is drawn by its primitive's generator from its entry of `blocks/ota/sizing.toml`, under the name that the netlist uses, and is a cell of `signoff/ota.toml`. `make layouts` writes their GDS and netlists after the primitive cells. The capacitors are MIM arrays of one group, a single capacitor in its ring of dummy units, and the sensor's resistors are the poly resistor primitive (legs of res_xhigh_po_0p35 in series). The OTA netlist holds exactly these cells and two tiles, and no kit device of its own. The `ota` cell keeps `layout = ""` until the whole OTA is laid out.
+
+The boxes below are read from the written GDS (`make layouts` on c370f23) and equal the `area_um2` figures of `signoff run signoff/ota.toml`. The count is how often the OTA places the cell at its top level. The tiles' cells are counted in the tiles.
+
+| Cell | Placed | Box (um) | Area (um2) | Placed area (um2) |
+|---|---|---|---|---|
+| `ota_pair` | 1 | 24.14 x 13.55 | 327.1 | 327.1 |
+| `ota_tail` | 1 | 64.94 x 8.30 | 539.3 | 539.3 |
+| `ota_sink` | 2 | 37.80 x 22.23 | 840.6 | 1681.2 |
+| `ota_top` | 2 | 28.74 x 23.47 | 674.5 | 1349.1 |
+| `ota_share` | 1 | 27.73 x 6.71 | 186.0 | 186.0 |
+| `ota_bias_p` | 1 | 14.88 x 11.06 | 164.6 | 164.6 |
+| `ota_bias_sinks` | 1 | 14.78 x 8.30 | 122.7 | 122.7 |
+| `ota_vcn` | 1 | 8.16 x 14.44 | 117.9 | 117.9 |
+| `ota_vcp` | 1 | 5.22 x 17.27 | 90.1 | 90.1 |
+| `ota_booster_tails` | 1 | 14.78 x 6.16 | 90.9 | 90.9 |
+| `ota_booster_cap` | 2 | 12.24 x 18.32 | 224.2 | 448.5 |
+| `ota_sense_resistor` | 2 | 18.62 x 156.19 | 2908.3 | 5816.5 |
+| `ota_sense_bridge` | 2 | 18.24 x 24.32 | 443.6 | 887.2 |
+| `ota_booster` (tile) | 2 | 20.30 x 25.94 | 526.5 | 1053.0 |
+| `ota_cmfb` (tile) | 1 | 25.46 x 26.50 | 674.9 | 674.9 |
+| `ota_booster_pair`, `ota_booster_stack`, `ota_booster_mirror` | in `ota_booster` | 5.78 x 4.55, 8.22 x 16.42, 8.78 x 4.65 | 26.3, 135.0, 40.8 | |
+| `ota_sense`, `ota_sense_load`, `ota_sense_tails` | in `ota_cmfb` | 8.89 x 4.75, 9.00 x 6.71, 23.89 x 8.30 | 42.3, 60.4, 198.4 | |
+| Sum | | | | 13549.0 |
+
+The sensor's two resistors and two bridges take 6704 um2, half of the sum.
+
+### The composer
+
+`rombic/compose.py` builds a block from cells that are already signed off. It never draws a device, so the block holds exactly the devices of its cells, and its netlist is one instance line for each placement under the cells' own subcircuits. It runs in four steps.
+
+1. **Place.** Each placement gives a cell, the point where the cell's own origin lands, one of Magic's `getcell` turns (0, 90, 180, 270, h, v) and the net on each of the cell's ports. The composer refuses two boxes that overlap (boxes that only touch are accepted), a port that the cell lacks, and a port that is on no net. Magic reads each cell's GDS with `gds readonly true`, so the block's GDS carries the cells exactly as they were signed off.
+2. **Wells, taps and rings.** A region is a list of cells that one ring closes: a p-tap ring on VSS, or an n-tap ring on VDD whose n-well covers all it encloses. The ring keeps the guard ring primitive's clearance from the cells, and a ring that runs into a cell outside its region is refused.
+3. **Route.** Nets are routed in the order given, most sensitive first. Each net gets one metal3 trunk. Every pin reaches it either by a metal2 riser straight from the pin, or by a via stack on the pin, a metal3 run out to one side and a metal2 riser, whichever clear way is shorter. A shape is clear when it keeps the layer's spacing from the cells' metal and from every route drawn so far, of its own net too unless it touches. Metal2 over each small metal1 pad is kept for that pad's own net. The trunk height is tried from the one nearest to the pins outward, and a net with no clear way at any height is refused, naming the pin that could not get out. A net on no placed port is refused.
+4. **Label pins.** Each port is labelled on its trunk, or on a copy of its one cell pin where the net has no route.
+
+A via2 on a metal1 pin sits 0.3 um beside the via1, because Magic's stacked contact fails via2.4a, and a row's metal2 tracks are now one drawn via2 (0.28 um) high so that a via2 can land anywhere along them. `tests/test_compose.py` covers the refusals, boxes that touch (accepted) and boxes that overlap by 5 nm (refused), a port of a turned cell at its expected coordinate for all six turns, and Magic's own placement of a turned cell, read back from the GDS, for four of them.
+
+### Tiles
+
+`rombic/blocks/tiles.py` composes the two tiles from the cells that `rombic.blocks.ota` draws. Both are cells of `signoff/ota.toml` and pass DRC and LVS there.
+
+| Tile | Cells | Rings | Ports | Box (um) |
+|---|---|---|---|---|
+| `ota_booster` | booster pair and mirror below, the two booster stacks above | p-tap around the NMOS cells, n-tap with its n-well around the stacks | GC, F, VFR, T, VCP, VBP, VDD, VSS | 20.30 x 25.94 |
+| `ota_cmfb` | the sense tails, the two sense pairs above them (the second turned h), their load on top | p-tap around the tails and pairs, n-tap around the load | SP, SN, VCM, CMC, IBIAS, VDD, VSS | 25.46 x 26.50 |
+
+The OTA places the booster tile twice, so the inner nets YA, YB and MB stay inside it. With the resistive sensor both sense pairs take SM, through the tile's ports SP and SN. The CMFB study replaces the one `ota_cmfb` instance with its ideal servo.
+
+The schematic figures did not move when the netlist changed to the tiles and the new cells. `signoff sim signoff/ota.toml ac supply cmfb swing slew noise --schematic` at all 15 corners on 117bd91's netlist and on 37b41ab's gives the same worst figures, and no corner of any row differs by more than 1.4e-8 in its unit.
+
+| Row | Corners | Worst, 117bd91 | Worst, 37b41ab | Largest difference at any corner |
+|---|---|---|---|---|
+| dc_gain | 15 | 77.26 dB (ff_hot) | 77.26 dB | 0 |
+| unity_gain_frequency | 15 | 86.32 MHz (ss_hot) | 86.32 MHz | 0 |
+| phase_margin | 15 | 68.54 deg (ff_hot) | 68.54 deg | 0 |
+| output_range | 15 | 1.443 Vpp (ss_hot) | 1.443 Vpp | 1.4e-8 V |
+| supply_current | 3 | 349.5 uA (tt_hot) | 349.5 uA | 0 |
+| slew_rate | 15 | 67.27 V/us (ss_hot) | 67.27 V/us | 0 |
+| input_noise | 15 | 24.42 nV/rtHz (ss_hot) | 24.42 nV/rtHz | 1e-9 nV/rtHz |
+| cmfb_phase_margin | 15 | 82.28 deg (ff_hot) | 82.28 deg | 0 |
+
+The resistor cell's netlist holds the merged resistor, which LVS compares with the drawn legs after merging them in series. A netlist with each leg as its own device was also run (`signoff sim` on a working netlist of this change, all benches at 15 corners). The kit's model puts half of each device's capacitance to the substrate on each end, so 30 legs spread that capacitance along the strip instead of lumping it on OUTP, OUTN and SM. The UGF then rose by 3 to 4.7 % and the CMFB phase margin fell by up to 14 degrees (worst 68.93 degrees at ff_hot), and the `swing` bench lost its range at tt_cold and ff_room, where one sweep step near the centre read under the gain floor. The extracted OTA will carry the legs, so the extraction issue will meet the same effects.
+
+### Booster wiring against the budget
+
+`make check-wiring` extracts the booster tile (`signoff extract signoff/ota.toml ota_booster`) and `rombic/checks/wiring.py` sums, for each net, every capacitor between a piece of that net and another net. Each tile net is held to the lesser budget of the two OTA nets it is (YAP and YAN for YA).
+
+| Net | Wiring (fF) | Of it, in the cells | Budget (fF) |
+|---|---|---|---|
+| YA | 9.73 | 6.60 (pair drain 1.56, stack middle node 5.04) | 3 |
+| YB | 9.96 | 5.64 (0.60 and 5.04) | 3 |
+| MB | 8.90 | 4.63 (stack drain 1.21, mirror input 3.42) | 3 |
+
+The figures are from `make check-wiring` on 37b41ab, and the cells' share from the same nets in the cells' own extraction. The budget is missed on every inner net, and the cascode stack's middle node alone takes more than the budget. Narrowing the tile did not help: with 3.0, 1.5 and 1.0 um between the rings and 2.0, 1.0 and 0.6 um between cells, YA read 9.85, 9.78 and 9.81 fF. A gap of 1.0 um left no way out for the CMFB tile's VSS, so 1.5 um between the rings and 2.0 um between cells were kept. The budget is our own, not a row of the specification, so the miss is listed in `tests/misses` as `check-wiring:ota_booster`. CI runs the check, accepts only that listed miss, and fails once the row is met.
+
+The budget was set when each fF on these nets cost margin, before the boosters had their compensation capacitors. With both tiles' R-C extractions in place of their subcircuits in the schematic, `signoff sim signoff/ota.toml ac cmfb` at all 15 corners reads a worst phase margin of 68.78 degrees (ff_hot, against 68.54), a worst UGF of 84.12 MHz (ss_hot, against 86.32) and a worst CMFB margin of 81.45 degrees (ff_hot, against 82.28). The sum over every capacitor of the booster tile's extraction, 88.16 fF, equals the `ota_booster.wiring_fF` figure that the `pex` check of `signoff run signoff/ota.toml` reports on c370f23, so the check reads the same netlist that sign-off simulates.
+
+### Area of the whole OTA
+
+The plan's floorplan puts the NMOS cells in a band at the bottom with the tail row under them, the PMOS cells and the booster tiles above, and the CMFB tile, the bias cells and the capacitors in a band on top. The estimate below keeps 4 um between cells and 6 um between bands for the routing channels, and 3 um at each edge for the rings and the supply rails.
+
+| Band, bottom to top | Cells, left to right | Width (um) | Height (um) |
+|---|---|---|---|
+| tail | `ota_vcn`, `ota_bias_sinks`, `ota_tail`, `ota_booster_tails` | 114.7 | 14.44 |
+| NMOS | `ota_sink`, `ota_pair`, `ota_sink` | 107.7 | 22.23 |
+| PMOS | `ota_booster`, `ota_top`, `ota_share`, `ota_top`, `ota_booster` | 141.8 | 25.94 |
+| CMFB and bias | `ota_sense_bridge`, `ota_booster_cap`, `ota_bias_p`, `ota_cmfb`, `ota_vcp`, `ota_booster_cap`, `ota_sense_bridge` | 130.5 | 26.50 |
+
+The four bands give a core of about 148 x 113 um (16,700 um2). The two sensor resistors stand in a column at each side. With their present 30 legs of 150 um they are 156 um tall, which sets the block at about 193 x 156 um (30,100 um2). With 45 legs of 100 um (`legs = 45` in `[sensor_network]`) each is about 27 x 106 um and the block about 210 x 113 um (23,700 um2). Either way the estimate misses our own target of 10,000 um2 and the specification's stretch row of 0.02 mm2 (20,000 um2), and the resistive sensor is the largest part of it. The area row is a stretch row, so it gates nothing. The layout of the whole OTA will give the figure.
+
 ## Common-mode feedback study
 
 The plan left two CMFB sensors open, resistive averaging and two low-threshold sense pairs, and the second review argued that the pairs lose the output common mode at the swing edges. The study runs both through `signoff sim` on the schematic, at every corner of the specification, with the same core and the same error amplifier, so the sense network is the only difference. `make cmfb-study` (`rombic/sizing/cmfb_study.py`) writes the variants under `build/study/` from the committed `sizing.toml`, points the configuration at each through its `netlist` entry (`-D netlist=build/study/ota-resistors.spice`) and tabulates what the runs printed. It takes about 7 minutes on six cores and does not run in CI.
@@ -336,7 +429,7 @@ The plan left two CMFB sensors open, resistive averaging and two low-threshold s
 | Figure | How it is read |
 |---|---|
 | gain with the sensor | `ac` bench, `dc_gain_db` |
-| gain without the sensor | `ac` bench on a study-only variant whose four sense instances are replaced by an ideal servo that drives CMC from the output common mode (slope 1200, bounded to 0.4 to 1.6 V) |
+| gain without the sensor | `ac` bench on a study-only variant whose CMFB tile (the four sense instances) is replaced by an ideal servo that drives CMC from the output common mode (slope 1200, bounded to 0.4 to 1.6 V) |
 | common-mode phase margin and crossing | `cmfb` bench |
 | common-mode loop gain at the centre and at both edges | `cmfb` bench at 10 Hz, with the outputs at 0 and at -0.5 and +0.5 V of differential output, the edges of the output_range row's 1 V |
 | range and common mode at its edges | `swing` bench |
