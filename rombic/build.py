@@ -35,6 +35,20 @@ def write(name, cell, netlist, build=BUILD):
     return gds
 
 
+def write_all(generated, build, jobs):
+    """Write every (cell, netlist) by name, Magic runs in parallel; returns how many failed."""
+    failed = 0
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        runs = {name: pool.submit(write, name, cell, netlist, build) for name, (cell, netlist) in generated.items()}
+        for name, run in runs.items():
+            try:
+                print(f"{name}: {run.result()}")
+            except Exception as error:
+                failed += 1
+                print(f"{name}: {error}", file=sys.stderr)
+    return failed
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("cells", nargs="*", help="cell names (default: every primitive cell)")
@@ -49,17 +63,7 @@ def main(argv=None):
 
     # every generator runs before anything is written, so a bad parameter writes nothing
     generated = {name: generate(name) for name in names}
-    build = Path(options.build)
-    with ThreadPoolExecutor(max_workers=max(1, options.jobs)) as pool:
-        jobs = {name: pool.submit(write, name, *generated[name], build) for name in names}
-        failed = 0
-        for name, job in jobs.items():
-            try:
-                print(f"{name}: {job.result()}")
-            except Exception as error:
-                failed += 1
-                print(f"{name}: {error}", file=sys.stderr)
-    return 1 if failed else 0
+    return 1 if write_all(generated, Path(options.build), options.jobs) else 0
 
 
 if __name__ == "__main__":

@@ -5,7 +5,6 @@ import argparse
 import os
 import sys
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import jinja2
@@ -170,17 +169,8 @@ def netlist(path=SIZING):
 
 def write_cells(drawn, folder, jobs):
     """Each cell's Tcl, GDS (through Magic) and netlist under folder; the number of cells that failed."""
-    failed = 0
-    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        runs = {name: pool.submit(build.write, name, primitive.cell, primitive.netlist, folder)
-                for name, primitive in drawn.items()}
-        for name, run in runs.items():
-            try:
-                print(f"{name}: {run.result()}")
-            except Exception as error:
-                failed += 1
-                print(f"{name}: {error}", file=sys.stderr)
-    return failed
+    return build.write_all({name: (primitive.cell, primitive.netlist) for name, primitive in drawn.items()},
+                           folder, jobs)
 
 
 def main(argv=None):
