@@ -96,6 +96,8 @@ def check_placements(placements):
     if twice:
         raise ComposeError(f"cells placed under one name twice: {', '.join(twice)}")
     for placement in placements:
+        if any(value % R.GRID for value in placement.origin):
+            raise ComposeError(f"{placement.name}: origin {placement.origin} is off the {R.GRID} nm grid")
         if placement.orientation not in ORIENTATIONS:
             raise ComposeError(f"{placement.name}: orientation {placement.orientation!r} is not one of "
                                f"{', '.join(ORIENTATIONS)}")

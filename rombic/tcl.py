@@ -106,6 +106,8 @@ class Cell:
 
 def internal(value):
     """nm as Magic's internal units, 0.005 um under the kit's magscale."""
+    if value % 5:
+        raise ValueError(f"{value} nm is off Magic's 5 nm internal grid")
     return value // 5
 
 

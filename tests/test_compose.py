@@ -1,7 +1,7 @@
 import klayout.db as klayout
 import pytest
 
-from rombic import build, compose, primitives
+from rombic import build, compose, primitives, tcl
 from rombic import rules as R
 from rombic.compose import ComposeError, Placement, Region
 from rombic.tcl import Rect
@@ -126,6 +126,12 @@ def test_magic_places_a_turned_cell_where_the_composer_expects(cells, tmp_path, 
     assert rect.x1 <= x <= rect.x2 and rect.y1 <= y <= rect.y2
 
 
+def test_an_origin_off_the_grid_is_refused(cells):
+    placed = Placement("pair", cells[PAIR], (12003, 7000), "0", pair_nets())
+    with pytest.raises(ComposeError, match=r"pair: origin \(12003, 7000\) is off the 5 nm grid"):
+        compose.place("off_grid", [placed])
+
+
 # routing and labels
 
 def test_two_cells_route_and_label_every_port(cells):
@@ -161,3 +167,9 @@ def test_an_unrouted_port_on_two_cell_pins_is_refused(cells):
     block = compose.place("unrouted", beside(cells, 3000))
     with pytest.raises(ComposeError, match="port T is not routed and is on 2 cell pins"):
         compose.label_pins(block, ["T"])
+
+
+def test_magic_units_refuse_a_length_off_their_grid():
+    assert tcl.internal(12005) == 2401
+    with pytest.raises(ValueError, match="12003 nm is off"):
+        tcl.internal(12003)
