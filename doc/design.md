@@ -205,7 +205,7 @@ The budget follows the plan: a 120 uA tail, 70 uA cascode branches (I_tail / 2 p
 
 ### Common-mode feedback
 
-The CMFB study below chose the resistive sensor, and `sizing.toml` selects it (`sensor = "resistors"`). Two 4.5 mm strips of res_xhigh_po_0p35 (33 MOhm each at tt) run from OUTP and OUTN to the sense node SM, and 5 x 5 um MIM capacitors bridge them, so SM is the output common mode at every frequency. The error amplifier is two nfet_01v8_lvt pairs in parallel, each comparing SM with VCM, with their SM sides summed on SX and their VCM sides on CMC, both into pfet_01v8_lvt diodes. CMC is the VCM side's diode, so a rising output common mode raises CMC and turns the share down. The share is a 1:4 copy of the CMC diode, so the loop can raise each top source by its full range when the tail doubles. The strips and bridges are kit devices in the OTA netlist itself, because the library has no resistor primitive yet.
+The CMFB study below chose the resistive sensor, and `sizing.toml` selects it (`sensor = "resistors"`). Two 4.5 mm strips of res_xhigh_po_0p35 (33 MOhm each at tt) run from OUTP and OUTN to the sense node SM, and 5 x 5 um MIM capacitors bridge them, so SM is the output common mode at every frequency. The error amplifier is two nfet_01v8_lvt pairs in parallel, each comparing SM with VCM, with their SM sides summed on SX and their VCM sides on CMC, both into pfet_01v8_lvt diodes. CMC is the VCM side's diode, so a rising output common mode raises CMC and turns the share down. The share is a 1:4 copy of the CMC diode, so the loop can raise each top source by its full range when the tail doubles. The strips are the cell `ota_sense_resistor` (the poly resistor primitive, 30 legs in series) and the bridges the cell `ota_sense_bridge`, both placed twice.
 
 The template still holds the two-pair sensor of the plan (`sensor = "pairs"`), in which each pair compares one output with VCM. It loads the outputs with gates only, but its pairs run out of linear range at the swing edges, which the study shows costs the output range.
 
@@ -435,7 +435,7 @@ The plan left two CMFB sensors open, resistive averaging and two low-threshold s
 | range and common mode at its edges | `swing` bench |
 | supply with the tail ratio doubled | `supply` bench at 1.8 V on a variant with the tail mirror at 1:24 |
 | spread under mismatch | `signoff sim signoff/ota.toml swing --corner ss_hot --samples 40 --schematic --at gain_floor_db=54`, once per sensor. The `--at` is needed, because the mismatch samples do not take the row's `at` and the deck then has no floor |
-| area | the boxes of the error amplifier's primitive cells (`ota_sense` twice, `ota_sense_load`, `ota_sense_tails`), and for the resistive sensor two 4500 um strips at a pitch of 0.56 um (0.35 um wide, 0.21 um apart by Magic's resistor spacing) and two bridges of 5 um with 1.48 um of capm spacing. No resistor is drawn yet, so this part is an estimate |
+| area | the boxes of the error amplifier's primitive cells (`ota_sense` twice, `ota_sense_load`, `ota_sense_tails`), and for the resistive sensor two 4500 um strips at a pitch of 0.56 um (0.35 um wide, 0.21 um apart by Magic's resistor spacing) and two bridges of 5 um with 1.48 um of capm spacing. This is the study's estimate from before the resistor was drawn. The drawn cells are larger (2908.3 um2 for each resistor and 443.6 um2 for each bridge, in the OTA's cells and tiles above) |
 
 The table below is the output of `make cmfb-study` on 71d41b3, at 1.62 V with 1 pF on each output.
 
