@@ -230,6 +230,8 @@ Each slew edge runs from the level before its step to that level plus the nomina
 
 On b45ce73, `signoff run signoff/ota.toml` under `taskset -c 0,1` took 218 s of wall time and 432 s of CPU (median of three runs after a warm-up, 211 to 221 s), against 200 s on 71d41b3 before the junctions. The swing bench is the largest part, since each of its 49 points is a full operating point. A whole `.ci/run` on a fresh clone of b45ce73, under `taskset -c 0,1` with an empty HOME, took 646 s of wall time the first time, with the virtual environment still to install, and 531 s the second, with 684 tests in 286 and 281 s and the OTA's spec check in 204 s.
 
+With the OTA's cells and tiles signed off on 957edd7, the same timed `signoff run signoff/ota.toml` took 223 s of wall time and 443 s of CPU (median of three after a warm-up, 218 to 229 s), of which the 21 cells' DRC, LVS and extraction take under a minute. The whole `.ci/run` on a fresh clone of 957edd7, under `taskset -c 0,1` with an empty HOME, took 756 s and 656 s (median 706 s), with 741 tests in 333 and 346 s and the OTA's spec check in 227 and 233 s. The tests alone under `taskset -c 0,1` took 282 s.
+
 ### Schematic figures
 
 `signoff run signoff/ota.toml` on adcc1c1 judged the schematic at every corner of the specification, 1.62 V, with 1 pF on each output and the resistive CMFB sensor. Every transistor carries its junction areas and perimeters, the mirrored pairs are drawn with `AABBBBAA` units, and the boosters carry their compensation capacitors. The supply current is a row at tt and 1.8 V only, and slew and noise are stretch rows. The CMFB UGF comes from the same run's `cmfb` logs.
