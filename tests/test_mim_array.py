@@ -3,10 +3,9 @@ from dataclasses import replace
 
 import pytest
 
-from rombic import build
 from rombic import rules as R
 from rombic.primitives import mim_array
-from rombic.row import LayoutError
+from tests.cases.cells import builds_nothing
 
 SETS = mim_array.PARAMETER_SETS
 
@@ -87,14 +86,6 @@ def test_sets_hold_two_three_and_four_groups():
     assert mim_array.unit_counts(SETS["mim_array_3"]) == {"A": 1, "B": 2, "C": 4}
 
 
-def builds_nothing(tmp_path, monkeypatch, parameters, words):
-    name = "mim_array_2"
-    monkeypatch.setattr(mim_array, "PARAMETER_SETS", {**SETS, name: parameters})
-    with pytest.raises(LayoutError, match=f"{name}: .*{words}"):
-        build.main(["--build", str(tmp_path / "build")])
-    assert not (tmp_path / "build").exists()
-
-
 @pytest.mark.parametrize("change, words", [
     ({"columns": "ABB"}, "does not read the same both ways"),
     ({"columns": "BaB"}, "one capital letter per column"),
@@ -106,7 +97,8 @@ def builds_nothing(tmp_path, monkeypatch, parameters, words):
     ({"unit": 5.0025}, "off the 0.005 um grid"),
 ])
 def test_bad_array_stops_and_writes_nothing(tmp_path, monkeypatch, change, words):
-    builds_nothing(tmp_path, monkeypatch, replace(SETS["mim_array_2"], **change), words)
+    builds_nothing(tmp_path, monkeypatch, mim_array, "mim_array_2", replace(SETS["mim_array_2"], **change),
+                   f"mim_array_2: .*{words}")
 
 
 @pytest.mark.parametrize("side", [1.0, 30.0])

@@ -5,7 +5,7 @@ import pytest
 from rombic import build, primitives
 from rombic.primitives import common_centroid_pair, interdigitated_pair
 from rombic.row import LayoutError
-from tests.cases.cells import centres
+from tests.cases.cells import builds_nothing, centres
 
 ALL = {name: entry for name, entry in primitives.cells().items()
        if entry[0] in (interdigitated_pair, common_centroid_pair)}
@@ -45,12 +45,7 @@ def test_interdigitated_pattern_alternates_in_pairs():
 ])
 def test_bad_parameters_stop_and_write_nothing(tmp_path, monkeypatch, module, change, words):
     name = f"{module.__name__.rsplit('.', 1)[1]}_2"
-    sets = dict(module.PARAMETER_SETS)
-    sets[name] = replace(sets[name], **change)
-    monkeypatch.setattr(module, "PARAMETER_SETS", sets)
-    with pytest.raises(LayoutError, match=words):
-        build.main(["--build", str(tmp_path / "build")])
-    assert not (tmp_path / "build").exists()
+    builds_nothing(tmp_path, monkeypatch, module, name, replace(module.PARAMETER_SETS[name], **change), words)
 
 
 def test_unknown_pattern_letter_stops(tmp_path, monkeypatch):

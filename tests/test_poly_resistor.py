@@ -4,11 +4,10 @@ from dataclasses import replace
 
 import pytest
 
-from rombic import build
 from rombic import rules as R
 from rombic.primitives import poly_resistor
-from rombic.row import LayoutError
 from rombic.tcl import Rect
+from tests.cases.cells import builds_nothing
 
 SETS = poly_resistor.PARAMETER_SETS
 
@@ -85,14 +84,6 @@ def test_sets_hold_the_sensor_and_two_smaller_ones():
     assert any(each.legs % 2 for each in SETS.values())
 
 
-def builds_nothing(tmp_path, monkeypatch, parameters, words):
-    name = "poly_resistor_3"
-    monkeypatch.setattr(poly_resistor, "PARAMETER_SETS", {**SETS, name: parameters})
-    with pytest.raises(LayoutError, match=f"{name}: .*{words}"):
-        build.main(["--build", str(tmp_path / "build")])
-    assert not (tmp_path / "build").exists()
-
-
 @pytest.mark.parametrize("change, words", [
     ({"legs": 0}, "legs = 0: must be a whole number"),
     ({"legs": 2.5}, "legs = 2.5: must be a whole number"),
@@ -103,7 +94,8 @@ def builds_nothing(tmp_path, monkeypatch, parameters, words):
     ({"length": 2.5}, "gives 0.5 um a leg, under the 0.51 um that leaves a body of 0.35 um"),
 ])
 def test_bad_resistor_stops_and_writes_nothing(tmp_path, monkeypatch, change, words):
-    builds_nothing(tmp_path, monkeypatch, replace(SETS["poly_resistor_3"], **change), words)
+    builds_nothing(tmp_path, monkeypatch, poly_resistor, "poly_resistor_3", replace(SETS["poly_resistor_3"], **change),
+                   f"poly_resistor_3: .*{words}")
 
 
 def test_shortest_leg_builds():

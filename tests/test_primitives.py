@@ -3,7 +3,7 @@ from dataclasses import replace
 
 import pytest
 
-from rombic import build, primitives
+from rombic import primitives
 from rombic import rules as R
 from rombic.primitives import (cascode_stack, current_mirror, guard_ring, mim_array, nwell_ring, poly_resistor,
                                ptap_ring, transmission_gate)
@@ -11,7 +11,7 @@ from rombic.primitives.base import Device
 from rombic.ring import draw_ring, ring_width, smallest_side
 from rombic.row import DUMMY, LayoutError
 from rombic.tcl import Cell, Rect
-from tests.cases.cells import centres, instances
+from tests.cases.cells import builds_nothing, centres, instances
 
 ALL = primitives.cells()
 ROWS = {name: entry for name, entry in ALL.items() if entry[0] not in (mim_array, poly_resistor)}
@@ -23,15 +23,6 @@ RINGS = {name: entry for name, entry in NEW.items() if entry[0] in (ptap_ring, n
 def on_grid(cell):
     return all(value % R.GRID == 0 for shape in cell.shapes
                for value in (shape.rect.x1, shape.rect.y1, shape.rect.x2, shape.rect.y2))
-
-
-def builds_nothing(tmp_path, monkeypatch, module, name, parameters, words):
-    sets = dict(module.PARAMETER_SETS)
-    sets[name] = parameters
-    monkeypatch.setattr(module, "PARAMETER_SETS", sets)
-    with pytest.raises(LayoutError, match=words):
-        build.main(["--build", str(tmp_path / "build")])
-    assert not (tmp_path / "build").exists()
 
 
 def test_library_holds_every_set():
