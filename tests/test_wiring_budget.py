@@ -52,22 +52,28 @@ R1 FP OUTP 1k
 """
 
 
-def test_wrapper_loads_port_and_inner_nets_by_their_names():
+def test_load_goes_on_port_and_inner_nets_by_their_names():
     text = wiring.loaded_netlist(OTA, {"FP": 25.0, "OUTP": 15.0})
-    assert ".subckt ota_unloaded VDD VSS OUTP" in text and ".ends ota_unloaded" in text
-    assert "Xunloaded VDD VSS OUTP ota_unloaded" in text
-    assert "CWIRE_FP xunloaded.fp VSS 25f" in text
-    assert "CWIRE_OUTP OUTP VSS 15f" in text
-    assert text.count(".subckt ota ") == 1
+    assert "CWIRE_FP FP VSS 25f\nCWIRE_OUTP OUTP VSS 15f\n.ends ota" in text
+    # the OTA keeps its own subcircuit and every line of it, so its nets keep the names the node sets give
+    assert text.count(".subckt ota ") == 1 and text.count(".ends ota") == 1
+    assert [line for line in text.splitlines() if not line.startswith(("CWIRE_", "* the wiring"))] == OTA.splitlines()
+
+
+def test_load_on_a_booster_net_names_it_through_its_tile():
+    ota = OTA.replace("R1 FP OUTP 1k\n", "R1 FP OUTP 1k\nXbooster_p A B ota_booster\n")
+    text = wiring.loaded_netlist(ota, {"YAP": 3.0})
+    assert "CWIRE_YAP xbooster_p.ya VSS 3f" in text
 
 
 @pytest.mark.parametrize("text, load, words", [
     (OTA, {"FQ": 25.0}, "no net FQ"),
+    (OTA, {"YAP": 3.0}, "no net YAP"),
     (OTA.replace("ota", "amp"), {"FP": 25.0}, "no subcircuit ota"),
     (OTA.replace(".ends ota\n", ""), {"FP": 25.0}, "no subcircuit ota"),
     ("", {"FP": 25.0}, "no subcircuit ota"),
 ])
-def test_wrapper_refuses_what_it_cannot_load(text, load, words):
+def test_load_refuses_what_it_cannot_load(text, load, words):
     with pytest.raises(WiringError, match=words):
         wiring.loaded_netlist(text, load)
 

@@ -1,8 +1,9 @@
 """The sizing's wiring budget hung on the OTA schematic, and the ac bench run where the phase margin is least.
 
-The OTA subcircuit is renamed and wrapped in one of the same name that puts an ideal capacitor to VSS on
-each budgeted net, so the OTA netlist itself stays as built. The booster outputs' wiring adds to their
-compensation, so the budget is also run with GCP and GCN left bare.
+A copy of the OTA netlist gets an ideal capacitor to VSS on each budgeted net, written inside the subcircuit
+ota, so the OTA netlist itself stays as built and every net keeps the name that the benches' node sets give
+it. The booster outputs' wiring adds to their compensation, so the budget is also run with GCP and GCN left
+bare.
 """
 
 import argparse
@@ -43,7 +44,11 @@ def budget(sizing=block.SIZING):
 
 
 def loaded_netlist(text, load):
-    """The OTA netlist text with its subcircuit ota wrapped in one that puts load (fF per net) on its nets."""
+    """The OTA netlist text with a capacitor of load (fF per net) on each named net, inside the subcircuit ota.
+
+    An inner net of a booster tile is named through its instance, xbooster_p.ya, which ngspice expands to the
+    tile's own net.
+    """
     header = re.search(r"^\.subckt ota (.+)$", text, flags=re.MULTILINE)
     end = re.search(r"^\.ends ota$", text, flags=re.MULTILINE)
     if not header or not end or end.start() < header.end():
@@ -57,14 +62,11 @@ def loaded_netlist(text, load):
     if missing:
         raise WiringError(f"the OTA has no net {', '.join(missing)}")
 
-    lines = [f".subckt ota {' '.join(ports)}", f"Xunloaded {' '.join(ports)} ota_unloaded"]
+    lines = ["* the wiring budget, an ideal capacitor on each net"]
     for net, value in load.items():
-        node = net if net in ports else f"xunloaded.{'.'.join(INNER.get(net, (net.lower(),)))}"
+        node = ".".join(INNER[net]) if net in INNER else net
         lines.append(f"CWIRE_{net} {node} VSS {value:g}f")
-    lines.append(".ends ota")
-    renamed = text[:header.start()] + f".subckt ota_unloaded {header.group(1)}" + text[header.end():end.start()]
-    renamed += ".ends ota_unloaded" + text[end.end():]
-    return renamed.rstrip("\n") + "\n\n* the wiring budget, an ideal capacitor on each net\n" + "\n".join(lines) + "\n"
+    return text[:end.start()] + "\n".join(lines) + "\n" + text[end.start():]
 
 
 def cases(load):
