@@ -9,9 +9,25 @@ X1 vdd 0 inp inn outp outn vcm ibias cmc cmc ota
 CLOADP outp 0 {cload}
 CLOADN outn 0 {cload}
 
+* The operating point starts from the outputs and the sense node at VCM, so that it is the circuit's.
+.nodeset v(outp)=0.8 v(outn)=0.8 v(x1.sm)=0.8
+
+* When Newton's method fails from the node sets, the operating point is found by stepping the sources up from
+* zero, as at power-up. Gmin stepping, ngspice's first fallback, settled on points with the sense node near
+* 1e14 V, where the body resistance of the kit's res_xhigh_po model has turned negative.
+.options gminsteps=0
+
 .control
+* An operating point whose output common mode strays more than 0.2 V from VCM is not the circuit's: the run
+* is void.
 op
-let current_ua = -i(vsupply) * 1e6
-print current_ua
+let cm = (v(outp) + v(outn)) / 2
+let stray = cm - v(vcm)
+if abs(stray) > 0.2
+  echo Error: supply: false operating point: output common mode $&cm V is $&stray V from VCM
+else
+  let current_ua = -i(vsupply) * 1e6
+  print current_ua
+end
 .endc
 .end

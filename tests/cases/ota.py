@@ -22,21 +22,24 @@ RCMX CMX VSS 1meg
 """
 
 
-def sensed(output, saturated):
+def sensed(output, saturated, cm_shift="0"):
     """One output's term of the common-mode sensor; a saturated one gives at most 1 / ksat above VCM."""
-    deviation = f"(V({output}) - V(VCM))"
+    deviation = f"(V({output}) - V(VCM) - ({cm_shift}))"
     if not saturated:
         return deviation
     return f"({deviation} > 0 ? tanh({HAND_KSAT} * {deviation}) / {HAND_KSAT} : {deviation})"
 
 
-def hand_ota(saturate="", **changes):
+def hand_ota(saturate="", cm_shift="0", **changes):
     """The OTA's ports around ideal sources and passives, with the values of HAND unless changed.
 
     saturate names the outputs (OUTP, OUTN) whose sensor term saturates above VCM, as a sense pair does.
+    cm_shift, an expression in V that may use time, moves the level to which the common-mode loop holds the
+    outputs away from VCM; its loop gain of about 200 leaves about 0.5 % of the shift uncorrected.
     """
     value = {name: repr(number) for name, number in dict(HAND, **changes).items()}
-    sensor = f"({sensed('OUTP', 'OUTP' in saturate)} + {sensed('OUTN', 'OUTN' in saturate)}) / 2"
+    sensor = (f"({sensed('OUTP', 'OUTP' in saturate, cm_shift)}"
+              f" + {sensed('OUTN', 'OUTN' in saturate, cm_shift)}) / 2")
     return f"""\
 .subckt ota VDD VSS INP INN OUTP OUTN VCM IBIAS CMC CMX
 * supply and reference current

@@ -34,13 +34,32 @@ ELOADSERVO loadsense 0 loadoutn loadoutp 1
 RLOADSERVO loadsense loadservo 1g
 CLOADSERVO loadservo 0 1
 
+* Each OTA's operating point starts from its outputs and its sense node at VCM, so that it is the circuit's.
+.nodeset v(outp)=0.8 v(outn)=0.8 v(x1.sm)=0.8 v(loadoutp)=0.8 v(loadoutn)=0.8 v(x2.sm)=0.8
+
+* When Newton's method fails from the node sets, the operating point is found by stepping the sources up from
+* zero, as at power-up. Gmin stepping, ngspice's first fallback, settled on points with the sense node near
+* 1e14 V, where the body resistance of the kit's res_xhigh_po model has turned negative.
+.options gminsteps=0
+
 .control
+* An operating point whose output common mode strays more than 0.2 V from VCM, on either OTA, is not the
+* circuit's: the run is void.
 op
 let output_cm = (v(outp) + v(outn)) / 2
 let output_dm = v(outp) - v(outn)
 let load_output_dm = v(loadoutp) - v(loadoutn)
 print output_cm output_dm load_output_dm
-
+let stray = output_cm - v(vcm)
+let load_stray = (v(loadoutp) + v(loadoutn)) / 2 - v(vcm)
+if abs(stray) > 0.2
+  echo Error: open loop: false operating point: output common mode $&output_cm V is $&stray V from VCM
+end
+if abs(load_stray) > 0.2
+  echo Error: open loop: false operating point of the load OTA: its output common mode is $&load_stray V from VCM
+end
+if abs(stray) <= 0.2
+if abs(load_stray) <= 0.2
 ac dec 40 1 10g
 let gain = v(outp) - v(outn)
 let gain_db = db(gain)
@@ -52,5 +71,7 @@ let ugf_mhz = crossing_hz / 1e6
 let phase_margin_deg = 180 + crossing_deg
 print ugf_mhz
 print phase_margin_deg
+end
+end
 .endc
 .end

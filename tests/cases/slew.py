@@ -87,8 +87,23 @@ VTESTN inn holdn dc 0 ac 0
 ITESTP 0 outp dc 0 ac 1
 ITESTN 0 outn dc 0 ac 1 180
 
+* The operating point starts from the outputs and the sense node at VCM, so that it is the circuit's.
+.nodeset v(outp)=0.8 v(outn)=0.8 v(x1.sm)=0.8
+
+* When Newton's method fails from the node sets, the operating point is found by stepping the sources up from
+* zero, as at power-up. Gmin stepping, ngspice's first fallback, settled on points with the sense node near
+* 1e14 V, where the body resistance of the kit's res_xhigh_po model has turned negative.
+.options gminsteps=0
+
 .control
+* An operating point whose output common mode strays more than 0.2 V from VCM is not the circuit's: the run
+* is void.
 op
+let cm = (v(outp) + v(outn)) / 2
+let stray = cm - v(vcm)
+if abs(stray) > 0.2
+  echo Error: slew operating point: false operating point: output common mode $&cm V is $&stray V from VCM
+end
 let tail_ua = ({currents}) * 1e6
 print tail_ua
 

@@ -14,8 +14,11 @@ OPEN_LOOP = Path(__file__).resolve().parent / "swing_open_loop.sp"
 VCM = 0.8
 SWEEP_END = 1.2
 
+# The output common mode stays within 0.2 V of VCM over the whole sweep, as the bench asks of a true point; jump
+# plants a narrow dip of the common mode at one output difference, jump_at.
 SWING = {"gain": 1000.0, "knee_high": 0.55, "knee_low": 0.55, "offset": 0.0, "dip": 0.0, "dip_at": 0.25,
-         "dip_width": 0.05, "cm_slope": 0.05, "cm_bow": -0.2}
+         "dip_width": 0.05, "cm_slope": 0.04, "cm_bow": -0.08, "cm_offset": 0.0, "jump": 0.0, "jump_at": -0.4,
+         "jump_width": 0.005}
 
 
 def with_floor(text, floor_db):
@@ -31,7 +34,8 @@ def swing_ota(**changes):
 
     so the gain 1 / H'(u) is A / (1 + (u / Vk)^2) away from the dip of depth D (dip) and width w (dip_width)
     at u0 (dip_at). Vk is knee_high above zero output and knee_low below it. Both outputs carry a common mode
-    that is a parabola in u.
+    that is a parabola in u, moved by cm_offset, with a Gaussian of height jump and width jump_width at
+    jump_at.
 
     We write the input from the output, not the output from the input, because the bench's loop then solves a
     nearly linear equation. With a tanh output stage Newton cycles between the two rails at some sweep points.
@@ -42,7 +46,8 @@ def swing_ota(**changes):
              f" : ({u} + {u}^3 / (3 * {p['knee_low']}^2)) / {p['gain']})")
     dip = (f"{p['dip']} * {p['dip_width']} * (tanh(({u} - {p['dip_at']}) / {p['dip_width']})"
            f" + tanh({p['dip_at']} / {p['dip_width']}))")
-    common = f"{p['cm_slope']} * {u} + {p['cm_bow']} * {u} * {u}"
+    common = (f"{p['cm_offset']} + {p['cm_slope']} * {u} + {p['cm_bow']} * {u} * {u}"
+              f" + {p['jump']} * exp(-(({u} - {p['jump_at']}) / {p['jump_width']})^2)")
     return f"""\
 {IDLE_PINS}
 * differential output, the node where the input difference equals H(vod)
@@ -95,7 +100,8 @@ def closed_form_edge(knee, gain=SWING["gain"], floor_db=54):
 
 def hand_cm(vod, **changes):
     p = dict(SWING, **changes)
-    return VCM + p["cm_slope"] * vod + p["cm_bow"] * vod ** 2
+    jump = p["jump"] * math.exp(-((vod - p["jump_at"]) / p["jump_width"]) ** 2)
+    return VCM + p["cm_offset"] + p["cm_slope"] * vod + p["cm_bow"] * vod ** 2 + jump
 
 
 # open-loop reading

@@ -21,21 +21,41 @@ EINN inn cmi diff 0 -0.5
 .csparam high_stop={high_stop}
 .csparam step={step}
 
+* Each sweep's first point starts from the outputs and the sense node at VCM, so that it is the circuit's.
+.nodeset v(outp)=0.8 v(outn)=0.8 v(x1.sm)=0.8
+
+* When Newton's method fails from the node sets, the operating point is found by stepping the sources up from
+* zero, as at power-up. Gmin stepping, ngspice's first fallback, settled on points with the sense node near
+* 1e14 V, where the body resistance of the kit's res_xhigh_po model has turned negative.
+.options gminsteps=0
+
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=15
 
+* A point whose output common mode strays more than 0.2 V from VCM is not the circuit's: the run is void.
+
 * low window
 dc vdiff $&low_start $&low_stop $&step
 let vid = v(inp) - v(inn)
 let vod = v(outp) - v(outn)
+let stray = (v(outp) + v(outn)) / 2 - v(vcm)
+let worst = vecmax(abs(stray))
+if worst > 0.2
+  echo Error: swing open loop: false operating point in the low window: its worst point is $&worst V from VCM
+end
 wrdata low.txt vid vod
 
 * high window
 dc vdiff $&high_start $&high_stop $&step
 let vid = v(inp) - v(inn)
 let vod = v(outp) - v(outn)
+let stray = (v(outp) + v(outn)) / 2 - v(vcm)
+let worst = vecmax(abs(stray))
+if worst > 0.2
+  echo Error: swing open loop: false operating point in the high window: its worst point is $&worst V from VCM
+end
 wrdata high.txt vid vod
 .endc
 .end
