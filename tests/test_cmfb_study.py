@@ -136,6 +136,28 @@ def test_figures_fails_on_a_bad_run(tmp_path, log):
         study.figures(tmp_path, "ac", ["dc_gain_db", "ugf_mhz"])
 
 
+FALSE_POINT = ("Error: cmfb: false operating point at the low edge of a 1 V range: output common mode 0.579541 V "
+               "is -0.220459 V from VCM\n")
+
+
+def test_figures_keeps_a_false_point_run_as_void_when_asked(tmp_path):
+    write_log(tmp_path, "ac", "ss_hot", LOG)
+    write_log(tmp_path, "ac", "tt_room", FALSE_POINT)
+    found = study.figures(tmp_path, "ac", ["dc_gain_db", "ugf_mhz"], voids=True)
+    assert found["tt_room"] == {study.VOID: FALSE_POINT.strip()}
+    assert found["ss_hot"] == {"dc_gain_db": 61.234, "ugf_mhz": 12.5}
+    with pytest.raises(StudyError, match="false operating point"):
+        study.figures(tmp_path, "ac", ["dc_gain_db", "ugf_mhz"])
+
+
+@pytest.mark.parametrize("log", [FALSE_POINT + "Error: no such vector vdb(outp)\n",
+                                 "Error: no such vector vdb(outp)\n" + FALSE_POINT])
+def test_figures_fails_on_a_false_point_run_with_another_error(tmp_path, log):
+    write_log(tmp_path, "ac", "tt_room", log)
+    with pytest.raises(StudyError, match="vdb" if log.startswith("Error: no") else "false operating point"):
+        study.figures(tmp_path, "ac", ["dc_gain_db", "ugf_mhz"], voids=True)
+
+
 def test_figures_fails_without_a_run(tmp_path):
     (tmp_path / "spec" / "ac").mkdir(parents=True)
     with pytest.raises(StudyError):
@@ -251,3 +273,33 @@ def test_report_fails_on_a_missing_corner(sensor, bench, corner):
     del found[sensor][bench][corner]
     with pytest.raises(StudyError):
         study.report(found)
+
+
+def test_void_runs_show_in_every_table_and_are_listed():
+    found = results()
+    found["pairs"]["cmfb"]["ss_hot"] = {study.VOID: "Error: cmfb: false operating point at ss_hot"}
+    found["pairs"]["doubled"]["tt_cold"] = {study.VOID: "Error: supply: false operating point"}
+    found["resistors"]["mismatch"].append({study.VOID: "Error: swing: false operating point at a sweep of -0.4 V"})
+    rows = study.corner_rows(found)[2:]
+    assert rows[2] == "| ss_hot | pairs | 61.00 | 64.50 | void | void | void | 1.100 | 0.450, 1.350 |"
+    assert study.summary_rows(found)[2:] == ["| pairs | 300 | void / 401.0 / 402.0 | 1 of 3 |",
+                                             "| resistors | 5300 | 405.0 / 406.0 / 407.0 | 2 of 5, and 1 void |"]
+    # the spread is over the four samples that gave figures: a mean of 3.95 / 4
+    assert study.mismatch_rows(found)[5].startswith("| resistors | range_vpp | 0.950 | 0.988 |")
+    report = study.report(found)
+    assert report.endswith("Runs voided for a false operating point:\n"
+                           "- pairs, cmfb at ss_hot: Error: cmfb: false operating point at ss_hot\n"
+                           "- pairs, doubled at tt_cold: Error: supply: false operating point\n"
+                           "- resistors, mismatch sample 5: Error: swing: false operating point at a sweep of -0.4 V\n")
+
+
+@pytest.mark.parametrize("valued", [0, 1])
+def test_mismatch_rows_are_void_with_fewer_than_two_samples(valued):
+    found = results()
+    samples = found["pairs"]["mismatch"]
+    found["pairs"]["mismatch"] = samples[:valued] + [{study.VOID: "Error: swing: false operating point"}] * 2
+    rows = study.mismatch_rows(found)[2:]
+    assert rows[:3] == [f"| pairs | {name} | void | void | void | void |"
+                        for name in ("range_vpp", "cm_low_edge_v", "cm_high_edge_v")]
+    assert rows[3].startswith("| resistors | range_vpp | 0.950 |")
+    assert study.summary_rows(found)[2].endswith(f"| {int(valued and samples[0]['range_vpp'] < 1)} of {valued + 2}, and 2 void |")

@@ -42,6 +42,11 @@ SENSE_CELLS = ("sense", "sense", "sense_load", "sense_tails")
 CORE_SERVO = "BCMFB CMC VSS V = 1.0 + 0.6 * tanh(2000 * ((V(OUTP) + V(OUTN)) / 2 - V(VCM)))"
 
 
+# what the benches print when they void a run for a false operating point, and the key of such a run
+FALSE_POINT = "false operating point"
+VOID = "void"
+
+
 class StudyError(RuntimeError):
     pass
 
@@ -105,8 +110,12 @@ def simulate(netlist, benches, out, *options):
     return Path(out)
 
 
-def figures(out, bench, names, samples=False):
-    """Figures of every run of a bench under a signoff sim folder: {run folder name: {figure: value}}."""
+def figures(out, bench, names, samples=False, voids=False):
+    """Figures of every run of a bench under a signoff sim folder: {run folder name: {figure: value}}.
+
+    With voids, a run that the bench voided for a false operating point, and for nothing else, is kept as
+    {VOID: its first message} in place of its figures.
+    """
     folders = sorted((Path(out) / "spec" / bench).glob("*"))
     found = {}
     for folder in folders:
@@ -117,6 +126,9 @@ def figures(out, bench, names, samples=False):
             raise StudyError(f"{folder} has no run.log")
         text = log.read_text()
         errors = ngspice.error_lines(text)
+        if voids and errors and all(FALSE_POINT in line for line in errors):
+            found[folder.name] = {VOID: errors[0].strip()}
+            continue
         if errors:
             raise StudyError(f"{log}: {errors[0].strip()}")
         values = {}
@@ -177,25 +189,33 @@ def run(jobs):
     for sensor in SENSORS:
         out = simulate(paths[sensor], ["ac", "cmfb", "swing"], STUDY / f"sim-{sensor}", "-j", str(jobs))
         results[sensor] = {
-            "ac": by_corner(figures(out, "ac", ["dc_gain_db"])),
+            "ac": by_corner(figures(out, "ac", ["dc_gain_db"], voids=True)),
             "cmfb": by_corner(figures(out, "cmfb", ["cm_phase_margin_deg", "cm_ugf_mhz", "cm_dc_gain_db",
-                                                    "cm_gain_low_edge_db", "cm_gain_high_edge_db"])),
-            "swing": by_corner(figures(out, "swing", ["range_vpp", "cm_low_edge_v", "cm_high_edge_v"])),
+                                                    "cm_gain_low_edge_db", "cm_gain_high_edge_db"], voids=True)),
+            "swing": by_corner(figures(out, "swing", ["range_vpp", "cm_low_edge_v", "cm_high_edge_v"], voids=True)),
         }
         doubled = simulate(paths[f"{sensor}-doubled"], ["supply"], STUDY / f"sim-{sensor}-doubled",
                            "--corner", ",".join(SUPPLY_CORNERS), "-j", str(jobs))
-        results[sensor]["doubled"] = by_corner(figures(doubled, "supply", ["current_ua"]))
+        results[sensor]["doubled"] = by_corner(figures(doubled, "supply", ["current_ua"], voids=True))
         mismatch = simulate(paths[sensor], ["swing"], STUDY / f"mismatch-{sensor}", "--corner", MISMATCH_CORNER,
                             "--samples", str(MISMATCH_SAMPLES), "--at", f"gain_floor_db={GAIN_FLOOR_DB}",
                             "-j", str(jobs))
-        samples = figures(mismatch, "swing", ["range_vpp", "cm_low_edge_v", "cm_high_edge_v"], samples=True)
+        samples = figures(mismatch, "swing", ["range_vpp", "cm_low_edge_v", "cm_high_edge_v"], samples=True,
+                          voids=True)
         if len(samples) != MISMATCH_SAMPLES:
             raise StudyError(f"{len(samples)} mismatch samples of {sensor} came back, not {MISMATCH_SAMPLES}")
         results[sensor]["mismatch"] = list(samples.values())
         results[sensor]["area"] = sense_area(sensor)
     core = simulate(paths["core"], ["ac"], STUDY / "sim-core", "-j", str(jobs))
-    results["core"] = by_corner(figures(core, "ac", ["dc_gain_db"]))
+    results["core"] = by_corner(figures(core, "ac", ["dc_gain_db"], voids=True))
     return results
+
+
+def shown(values, *names, digits=1, between=" / "):
+    """The named figures of one run, formatted, or "void" for a run voided for a false operating point."""
+    if VOID in values:
+        return VOID
+    return between.join(f"{values[name]:.{digits}f}" for name in names)
 
 
 def corner_rows(results):
@@ -208,19 +228,25 @@ def corner_rows(results):
             found = results[sensor]
             cmfb, swing = found["cmfb"][corner], found["swing"][corner]
             lines.append(
-                f"| {corner} | {sensor} | {found['ac'][corner]['dc_gain_db']:.2f} "
-                f"| {results['core'][corner]['dc_gain_db']:.2f} | {cmfb['cm_phase_margin_deg']:.1f} "
-                f"| {cmfb['cm_ugf_mhz']:.1f} | {cmfb['cm_dc_gain_db']:.1f} / {cmfb['cm_gain_low_edge_db']:.1f} / "
-                f"{cmfb['cm_gain_high_edge_db']:.1f} | {swing['range_vpp']:.3f} "
-                f"| {swing['cm_low_edge_v']:.3f}, {swing['cm_high_edge_v']:.3f} |")
+                f"| {corner} | {sensor} | {shown(found['ac'][corner], 'dc_gain_db', digits=2)} "
+                f"| {shown(results['core'][corner], 'dc_gain_db', digits=2)} "
+                f"| {shown(cmfb, 'cm_phase_margin_deg')} | {shown(cmfb, 'cm_ugf_mhz')} "
+                f"| {shown(cmfb, 'cm_dc_gain_db', 'cm_gain_low_edge_db', 'cm_gain_high_edge_db')} "
+                f"| {shown(swing, 'range_vpp', digits=3)} "
+                f"| {shown(swing, 'cm_low_edge_v', 'cm_high_edge_v', digits=3, between=', ')} |")
     return lines
 
 
 def mismatch_rows(results):
+    """The spread of each figure over the samples that gave one, void where fewer than two did; the voided
+    samples are counted in the summary."""
     lines = ["| Sensor | Figure | Least | Mean | Sigma | Greatest |", "|---|---|---|---|---|---|"]
     for sensor in SENSORS:
-        samples = results[sensor]["mismatch"]
+        samples = [sample for sample in results[sensor]["mismatch"] if VOID not in sample]
         for name in ("range_vpp", "cm_low_edge_v", "cm_high_edge_v"):
+            if len(samples) < 2:
+                lines.append(f"| {sensor} | {name} | {VOID} | {VOID} | {VOID} | {VOID} |")
+                continue
             least, mean, sigma, greatest = spread([sample[name] for sample in samples])
             lines.append(f"| {sensor} | {name} | {least:.3f} | {mean:.3f} | {sigma:.4f} | {greatest:.3f} |")
     return lines
@@ -231,9 +257,26 @@ def summary_rows(results):
              "| Mismatch samples under 1 Vpp |", "|---|---|---|---|"]
     for sensor in SENSORS:
         found = results[sensor]
-        doubled = " / ".join(f"{found['doubled'][corner]['current_ua']:.1f}" for corner in SUPPLY_CORNERS)
-        short = sum(1 for sample in found["mismatch"] if sample["range_vpp"] < RANGE_VPP)
-        lines.append(f"| {sensor} | {found['area']:.0f} | {doubled} | {short} of {len(found['mismatch'])} |")
+        doubled = " / ".join(shown(found["doubled"][corner], "current_ua") for corner in SUPPLY_CORNERS)
+        samples = found["mismatch"]
+        void = sum(1 for sample in samples if VOID in sample)
+        short = sum(1 for sample in samples if VOID not in sample and sample["range_vpp"] < RANGE_VPP)
+        voided = f", and {void} void" if void else ""
+        lines.append(f"| {sensor} | {found['area']:.0f} | {doubled} | {short} of {len(samples)}{voided} |")
+    return lines
+
+
+def void_lines(results):
+    """Every run of the study that was voided for a false operating point, with its message."""
+    lines = []
+    for sensor in SENSORS:
+        found = results[sensor]
+        for bench in ("ac", "cmfb", "swing", "doubled"):
+            lines += [f"- {sensor}, {bench} at {corner}: {values[VOID]}"
+                      for corner, values in found[bench].items() if VOID in values]
+        lines += [f"- {sensor}, mismatch sample {index}: {sample[VOID]}"
+                  for index, sample in enumerate(found["mismatch"], start=1) if VOID in sample]
+    lines += [f"- core, ac at {corner}: {values[VOID]}" for corner, values in results["core"].items() if VOID in values]
     return lines
 
 
@@ -250,7 +293,10 @@ def check_corners(results):
 
 def report(results):
     check_corners(results)
-    return "\n".join(corner_rows(results) + [""] + summary_rows(results) + [""] + mismatch_rows(results)) + "\n"
+    voids = void_lines(results)
+    tail = ["", "Runs voided for a false operating point:", *voids] if voids else []
+    return "\n".join(corner_rows(results) + [""] + summary_rows(results) + [""] + mismatch_rows(results)
+                     + tail) + "\n"
 
 
 def main(argv=None):
