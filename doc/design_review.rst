@@ -125,3 +125,53 @@ A later review read the plan's section on the OTA layout against the OTA schemat
      - medium
      - A pair unit that ends on the common source column (``AABBBBAA``), with the dummies on the source and both gate buses brought out the same way.
      - Covered in the cells. ``common_centroid_pair_4`` signs the unit off in ``signoff run signoff/primitives.toml``. ``ota_pair``, ``ota_share``, ``ota_sense`` and ``ota_sense_load`` use it, and ``tests/test_symmetry.py`` counts each drain's columns (4 and 4 in ``ota_pair``, against 7 and 4 with ``ABBA``) and each gate bus's locali and metal1 from the written GDS. On 8c68c8a the units gave 1.4 of the 4 degrees that the junctions cost at fs_hot back. The balance of FP and FN, INP and INN in the extracted OTA comes with the extraction issue.
+
+Review of the OTA schematic before its layout
+---------------------------------------------
+
+A review measured the landed schematic as a whole before its layout was drawn: every bench at crossings of process, passives, temperature and supply, a noise run with each device's share, a sweep of the CMFB sensor's resistance, and 40 mismatch samples with a seed that the project had not used. A second reviewer then ran the resizes of findings 17 and 18 together. The failing cases are their runs, on the schematic of 341876d.
+
+.. list-table:: Findings of the review of the OTA schematic
+   :header-rows: 1
+   :widths: 16 32 8 24 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17. Input noise misses 20 nV/rtHz at 12 of 15 corners, and the boosters are half of it
+     - ss_hot reads 24.42 nV/rtHz. The near-triode CMFB share turns booster noise into output current, and sets about 65 % of the offset variance (2.37 mV sigma at tt_room over 40 samples).
+     - medium
+     - The share and its diode in the sense load at L = 1 um with the current per finger kept, and the booster pair at W = 1 um.
+     - Not built yet. It goes with the repair that resizes the OTA before its layout.
+   * - 18. The 33 MOhm sensor takes a third of the area budget for 1 dB of gain
+     - The resistors and bridges take 6,704 um2, and the whole OTA was estimated at about 23,700 um2 against the 20,000 um2 row.
+     - medium
+     - R_s of 5 to 10 MOhm per resistor, chosen by the sizing code for at least 66 dB of worst-corner gain with the sensor's load.
+     - Not built yet. It goes with the same resize. The benches that will read it now refuse false operating points (findings 19, 21 and 22), and ``tests/cases/sizing_sensor_10meg.toml`` holds a 10 MOhm sensor for their tests.
+   * - 19. The swing bench can take a false operating point for a figure
+     - Seed 91226, sample 20 at ss_hot read 0.636 Vpp, because one sweep point settled with the output common mode at -0.38 V. At 10 MOhm the ``ac`` bench settled at tt_hot with SM at -4.6e14 V.
+     - high
+     - Node sets on OUTP, OUTN and SM, and a point more than 0.2 V from VCM voids the run, never gives a figure.
+     - Covered on the schematic. ``tests/test_false_points.py`` runs the sample through ``signoff sim``: it reads 1.4332 Vpp. A common-mode dip planted at one sweep point of a behavioural OTA voids the ``swing`` run with a message that names the point and the value, and a common mode 0.21 V from VCM voids every bench, while 0.19 V gives its figures. With the 10 MOhm sensor of ``tests/cases/sizing_sensor_10meg.toml`` the ``ac``, ``cmfb`` and ``swing`` benches run at tt_hot, sf_cold and ff_hot with no void; the ``ac`` run at tt_hot was void before. ``doc/design.md``, False operating points, gives the runs.
+   * - 20. With both resizes in, the common-mode loop misses its 45 degree row
+     - The larger share puts about 1.1 pF on CMC, and a shorter strip lets more of the output reach SM at high frequency: 44.88 degrees at 5 MOhm (ff_hot), 46.06 and 46.66 with the legs split.
+     - high
+     - The bridges scale with R_s, chosen with it at all 15 corners with the legs split, for at least 55 degrees on the schematic.
+     - Not built yet. It goes with the resize.
+   * - 21. Node sets do not keep the swing sweep off false operating points
+     - With node sets alone, 40 samples at ss_hot still held false points at 5, 10 and 33 MOhm, because every ``dc`` sweep point starts again from gmin stepping.
+     - high
+     - The swing sweep continues from a converged centre point, and the sensor resistance is fixed only after 40 samples of the CI seed at ss_hot run clean.
+     - Covered on the schematic for the swing bench. It now sweeps by two slow transient ramps, each from the operating point at zero output outward, which never fall back to gmin stepping. 40 samples at ss_hot with the CI seed and with seed 91226, on the 33 MOhm sensor and on the 10 MOhm one, give figures in all 160 runs, 1.3133 to 1.5112 Vpp; with the old ``dc`` sweep the 10 MOhm runs held 5 bad samples of 80. With the sensor split into its legs the range reads 1.4470 Vpp or more at all 15 corners (0 at ff_room and 1.1909 at tt_cold before). The sensor's resistance is chosen with the resize, and the yield row in CI comes with the yield bench.
+   * - 22. Only three decks were to get the node sets
+     - The ``cmfb`` bench at sf_cold with the 5 MOhm sensor settled with both outputs at 1.914 V and SM at -4.98e14 V, so the run was void and the CMFB row failed. The ``supply`` bench at ss_room and 1.8 V hit the same overflow.
+     - high
+     - Node sets and the 0.2 V check in every deck that instantiates the OTA, and in the wiring-budget and CMFB-study runs.
+     - Covered for the decks that exist. ``tests/test_false_points.py`` reads every deck that instantiates the OTA (the six benches, the two open-loop decks of ``tests/cases/`` and the slew operating-point deck) for the node sets at VCM and the check, so a bench added under ``benches/`` (offset, yield, integrator) must carry both. ``make wiring-budget`` and ``make cmfb-study`` run the same benches through ``signoff sim``; the budget's capacitors now go inside the OTA subcircuit, so SM keeps its name, and the study lists a run voided for a false point instead of failing. Every deck also turns gmin stepping off, so a failed Newton solve falls back to source stepping: with the node sets alone a 5 MOhm sensor still voided the ``cmfb`` run at fs_cold, and with source stepping all six benches give figures at all 15 corners on it, on the 10 MOhm one and with the sensor split into its legs. The failing case itself did not show on the 5 MOhm sizing run here (678 um in 6 legs), whose old ``cmfb`` run at sf_cold and ``supply`` runs at ss_room gave figures.
+   * - 23. The larger share takes back the sensor's area
+     - ``ota_share`` at L = 1 um is drawn 44.73 x 9.31 um, and the core with 5 or 10 MOhm resistors comes to about 21,400 or 22,200 um2 by the band method.
+     - medium
+     - The area estimate counts the growth, the share in two rows, and the resistors in the spare width of the narrower bands.
+     - Not built yet. It goes with the resize and the whole OTA's layout.

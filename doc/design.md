@@ -218,19 +218,58 @@ The share and its diodes run at L = 0.5 um. At L = 2 um their gates put about 4 
 | `benches/ac.sp` | unity feedback, each output to the opposite input through a Tian probe and a 0.25 V source, 1 pF on each output | `dc_gain_db` at 10 Hz, `ugf_mhz`, `phase_margin_deg` |
 | `benches/supply.sp` | operating point with both inputs at 1.05 V | `current_ua`, the supply current including IBIAS |
 | `benches/cmfb.sp` | the same differential loop, and a Tian probe between CMC and CMX; then the shifts set to 0.5 and 0 V, one way and the other, for the loop gain with the outputs at each edge of a 1 V differential range | `cm_phase_margin_deg`, `cm_ugf_mhz`, `cm_dc_gain_db`, `cm_gain_low_edge_db` and `cm_gain_high_edge_db` at 10 Hz |
-| `benches/swing.sp` | the `ac` loop with a differential term in the level shifts, swept by `dc` from -1.2 to 1.2 V in 50 mV steps, so the loop sets the differential output | `range_vpp`, `low_edge_v`, `high_edge_v`, `cm_low_edge_v`, `cm_high_edge_v` |
+| `benches/swing.sp` | the `ac` loop with a differential term in the level shifts, so the loop sets the differential output; two slow transient ramps from zero out to 1.2 V and to -1.2 V, read at every 50 mV | `range_vpp`, `low_edge_v`, `high_edge_v`, `cm_low_edge_v`, `cm_high_edge_v` |
 | `benches/slew.sp` | 0.5 pF input and feedback capacitors, each output to the opposite input, with the DC loop through 1 GOhm and the 0.25 V shifts; a 1 V differential step up at 30 ns and down at 60 ns | `slew_vus` (the lesser edge), `slew_rise_vus`, `slew_fall_vus` |
 | `benches/noise.sp` | inputs at 1.05 V from one differential source, outputs held by a slow ideal servo (1 GOhm, 1 F), `noise` at 1 MHz | `vn_1mhz_nv`, referred to the whole differential input |
 
 The probe runs two AC analyses, one with a voltage injected in series at each output (plus on one side, minus on the other) and one with a current injected into each output. The loop gain is Middlebrook's combination of the voltage and current loop gains, T = (Tv Ti - 1) / (Tv + Ti + 2), which equals Tian's result.
 
-The swing bench reads, at every step, the differential output, the output common mode and the OTA's own input difference, which is only microvolts, so the deck sets `reltol=1e-7` and `vntol=1e-12`. The incremental gain of each step is the output's rise over the input's rise, at the mean output of the two points. From the step nearest zero output the script walks out on each side to the first step under `{gain_floor_db}` and interpolates the crossing in dB. The figure is the widest span centred on zero output that both edges allow, which is twice the nearer edge, and the common mode is read at both ends of that span. A side that stays above the floor to the end of the sweep prints no figure, and a step whose output rises over a flat or falling input counts as far above the floor, because there the gain is near 1e6 and the input step is within the solver's tolerance. We first swept in 10 mV steps. Under the kit's `ngbehavior=hsa`, which signoff sets, ngspice solves every point of a `dc` sweep from scratch with gmin stepping, so that run took 84 s. With 50 mV steps it takes 15 s on the schematic, and in a 5 mV sweep at tt_room the edges read by the 50 mV rule differed from the 5 mV ones by 0.3 mV.
+The swing bench reads, at every step, the differential output, the output common mode and the OTA's own input difference, which is only microvolts, so the deck sets `reltol=1e-7` and `vntol=1e-12`. The incremental gain of each step is the output's rise over the input's rise, at the mean output of the two points. From the step nearest zero output the script walks out on each side to the first step under `{gain_floor_db}` and interpolates the crossing in dB. The figure is the widest span centred on zero output that both edges allow, which is twice the nearer edge, and the common mode is read at both ends of that span. A side that stays above the floor to the end of the sweep prints no figure, and a step whose output rises over a flat or falling input counts as far above the floor, because there the gain is near 1e6 and the input step is within the solver's tolerance. The bench first swept with `dc` in 10 mV steps, then in 50 mV steps; in a 5 mV sweep at tt_room the edges read by the 50 mV rule differed from the 5 mV ones by 0.3 mV. A `dc` sweep of this OTA solves every point again from scratch with gmin stepping, and gmin stepping can settle on a false point (the next section), so the sweep is now two transient ramps, each continued from the operating point at zero output. The next section gives the method and its runs.
 
 Each slew edge runs from the level before its step to that level plus the nominal 1 V, and the slope is 0.6 V over the time from 20 to 80 %. An edge that falls short of 80 % in its window leaves its measure failed and the run void.
 
 On b45ce73, `signoff run signoff/ota.toml` under `taskset -c 0,1` took 218 s of wall time and 432 s of CPU (median of three runs after a warm-up, 211 to 221 s), against 200 s on 71d41b3 before the junctions. The swing bench is the largest part, since each of its 49 points is a full operating point. A whole `.ci/run` on a fresh clone of b45ce73, under `taskset -c 0,1` with an empty HOME, took 646 s of wall time the first time, with the virtual environment still to install, and 531 s the second, with 684 tests in 286 and 281 s and the OTA's spec check in 204 s.
 
 With the OTA's cells and tiles signed off on 957edd7, the same timed `signoff run signoff/ota.toml` took 223 s of wall time and 443 s of CPU (median of three after a warm-up, 218 to 229 s), of which the 21 cells' DRC, LVS and extraction take under a minute. The whole `.ci/run` on a fresh clone of 957edd7, under `taskset -c 0,1` with an empty HOME, took 756 s and 656 s (median 706 s), with 741 tests in 333 and 346 s and the OTA's spec check in 227 and 233 s. The tests alone under `taskset -c 0,1` took 282 s.
+
+### False operating points
+
+The design review's findings 19, 21 and 22 (Review of the OTA schematic before its layout) showed the benches taking figures from operating points that are not the circuit's: a swing sample whose output common mode sat at -0.38 V at one sweep point, and, with shorter sensor resistors, the `ac`, `cmfb` and `supply` benches settling with the sense node SM near 1e14 V and the outputs at a rail. Each such point came out of gmin stepping, the first fallback of ngspice's operating-point solve.
+
+Every deck that instantiates the OTA now does two things:
+
+- It sets OUTP, OUTN and the sense node (`v(x1.sm)`) to 0.8 V, the VCM that `VREF` gives, with `.nodeset`, so the first operating point starts there. A netlist without SM (the pair sensor, the study's core) leaves that one ignored with a warning.
+- It turns gmin stepping off (`.options gminsteps=0`), so that when Newton's method fails from the node sets ngspice finds the operating point by stepping the sources up from zero, as at power-up. Gmin stepping settled on the false points above, with SM near 1e14 V, where the body resistance of the kit's `res_xhigh_po` model has turned negative (its voltage term goes negative above some 27 kV across the 4500 um strip). With node sets alone, the `cmfb` bench still voided at fs_cold on a 5 MOhm sensor, at its high edge with the outputs' common mode at 1.934 V; with source stepping it reads 87.4 degrees there.
+- It checks the output common mode against VCM, and a point more than 0.2 V from it voids the run. The deck prints an `Error:` line that names the point and the value (`Error: swing: false operating point at a sweep of -0.4 V: output common mode -0.398379 V is -1.19838 V from VCM`, from the planted case below), which voids the run in `signoff` and fails our own runs, and it prints no figure. The `ac`, `supply` and `noise` benches check their operating point, the `cmfb` bench each of its three (zero output and both edges of a 1 V range), the `slew` bench every timepoint of its transient, and the `swing` bench every sweep point.
+
+The `ac`, `cmfb` and `noise` analyses solve their operating point again after the check, from the same node sets. So the check reads a separate solve. At all 15 corners on the schematic, no figure of those benches moved by more than 0.29 % (below), which a different operating point would not give.
+
+**Why the swing bench ramps.** ngspice's `dc` sweep first tries Newton's method from the previous point, and only when that fails after `itl2` iterations does it solve the point from scratch with gmin stepping. With this OTA the first try fails almost everywhere. The 49-point sweep fell back to gmin stepping 47 times at ss_hot and 49 times at tt_room on the schematic, and 49 times in 50 points on sample 20 of seed 91226 at ss_hot, swept from zero outward with `itl2` at 50, 200 or 1000. With the sense resistors made ideal resistors and the steps cut to 0.2 mV, 4 of 6 points still fell back. Node sets apply to every such solve, but they did not keep all samples off false points (finding 21). A transient never solves a point from scratch after its first one: when Newton's method fails it shortens the step. So the sweep source is given two ramps in the control block, 0 to +1.2 V and 0 to -1.2 V, each 24 steps of 50 mV with 1 ms a step and a corner at every sweep point, where the transient lands exactly. Each ramp starts from the operating point at zero output, set by the node sets and checked with the rest. At 50 V/s of differential output the loop needs about 25 nV at its input to charge the 1 pF loads (1 mS of input gm), against 6 uV or more of static input difference between two points, so the two ramps' opposite senses move a step's gain by under 0.05 dB. The bench then runs in about 3 s against 15 s on the schematic. With gmin stepping off, all six benches at 15 corners take about 22 % more CPU time than with it on (218 s against 178 s with `-j 8`).
+
+**Runs.** Each is `signoff sim` on the schematic of this change, with `-j 8`.
+
+| Run | Deck | Result |
+|---|---|---|
+| all six benches, 15 corners | old and new | the largest change of any printed figure is 0.39 % (`cm_ugf_mhz` at sf_cold, 14.759 to 14.818 MHz); `range_vpp` moves by at most 0.011 %, and no row's worst moves by more than 0.03 % |
+| swing, ss_hot, 40 samples, seed 91226 | old | sample 20 reads 0.636 Vpp, with a sweep point at an output common mode of -0.38 V and SM at 1.5e15 V |
+| the same | new | all 40 clean; 1.3232 to 1.5112 Vpp; sample 20 reads 1.4332 Vpp |
+| swing, ss_hot, 40 samples, the CI seed | new | all 40 clean; 1.3459 to 1.5087 Vpp |
+| ac, cmfb, swing at tt_hot, sf_cold, ff_hot, 10 MOhm sensor (`tests/cases/sizing_sensor_10meg.toml`) | old | `ac` at tt_hot void: its crossing measure found nothing |
+| the same | new | all nine clean; `ac` at tt_hot 73.83 dB, 90.89 MHz, 69.27 degrees |
+| swing, ss_hot, 40 samples, 10 MOhm sensor, the CI seed and seed 91226 | old | CI seed: samples 5 and 34 end in an ngspice overflow error in the resistor model, sample 23 reads 0 Vpp and sample 9 0.841 Vpp; seed 91226: sample 25 reads 0 Vpp |
+| the same | new | all 80 clean; 1.3387 to 1.5011 Vpp (CI seed) and 1.3133 to 1.5029 Vpp (seed 91226) |
+| all six benches, 15 corners, 10 MOhm sensor | new | no void; worst dc_gain 73.08 dB (ff_hot), worst CMFB phase margin 72.02 degrees (ff_hot) |
+| all six benches, 15 corners, a 5 MOhm sensor (678 um in 6 legs) | new | no void; worst dc_gain 69.29 dB (ff_hot), worst CMFB phase margin 68.31 degrees (ff_hot). With the node sets but gmin stepping still on, the `cmfb` run at fs_cold was void. The old decks gave figures for this sizing at sf_cold (`cmfb`) and at ss_room, sf_cold and ss_hot at 1.8 V (`supply`), so finding 22's failing case did not show on it |
+| all six benches, 15 corners, the sensor split into its 30 legs | new | no void; output range 1.4470 to 1.9237 Vpp, worst at ss_hot (the old deck read 0 at ff_room and 1.1909 at tt_cold); CMFB phase margin 68.89 degrees at its worst (ff_hot) |
+
+`tests/test_false_points.py` holds the cases:
+
+- every deck that instantiates the OTA, the benches, the open-loop decks of `tests/cases/` and the slew operating-point deck, sets the three nodes at VCM, for each OTA it holds, and checks the common mode;
+- a behavioural OTA whose common-mode loop holds its outputs 0.21 V above or below VCM voids the `ac`, `cmfb`, `supply`, `noise` and `slew` benches with the stray named, and at 0.19 V above or below each prints its figures;
+- the `cmfb` bench voids on a stray at only its high edge and at only its low edge, the `slew` bench on one that starts at 40 ns and names its time, and the `swing` bench on a planted common-mode dip of -1.18 V at -0.4 V of output, naming the point, or on an offset of 0.21 V at every point, while 0.19 V gives its figures;
+- through `signoff sim`, sample 20 of seed 91226 at ss_hot reads over 1.3 Vpp, and the 10 MOhm sizing runs `ac`, `cmfb` and `swing` at tt_hot, sf_cold and ff_hot with no void.
+
+`make wiring-budget` and `make cmfb-study` run these same benches through `signoff sim`. The wiring budget's capacitors now go inside the OTA's own subcircuit, so SM keeps the name that the node sets give it.
 
 ### Schematic figures
 
@@ -293,7 +332,7 @@ The layout adds wiring capacitance that the schematic cannot see, so the sizing 
 | OUTP, OUTN | 15 |
 | YAP, YBP, MBP, YAN, YBN, MBN (the booster inner nets) | 3 |
 
-`make wiring-budget` (`rombic/sizing/wiring.py`) renames the OTA subcircuit, wraps it in one of the same name that puts an ideal capacitor of the budget on each net, and runs the `ac` bench through `signoff sim` at fs_hot, ff_hot and fs_room, where the margin is least. The OTA netlist itself holds no ideal element. Wiring on GCP and GCN adds to the boosters' compensation and so raises the margin, and the layout may come in under its budget there, so the run is also made with GCP and GCN bare. `tests/test_wiring_budget.py` makes the same run and fails under 62 degrees, which leaves 2 degrees of the 60-degree row for what extraction adds beyond the budget.
+`make wiring-budget` (`rombic/sizing/wiring.py`) copies the OTA netlist with an ideal capacitor of the budget on each net, written inside the subcircuit `ota` (a booster's inner net through its tile, `xbooster_p.ya`), and runs the `ac` bench through `signoff sim` at fs_hot, ff_hot and fs_room, where the margin is least. The OTA netlist itself holds no ideal element. Wiring on GCP and GCN adds to the boosters' compensation and so raises the margin, and the layout may come in under its budget there, so the run is also made with GCP and GCN bare. `tests/test_wiring_budget.py` makes the same run and fails under 62 degrees, which leaves 2 degrees of the 60-degree row for what extraction adds beyond the budget.
 
 On 8c68c8a's netlist the bare case read 61.65 degrees at fs_hot, so the sizing was mended. Each booster output now carries a 3 x 3 um MIM capacitor (cap_mim_m3_1, bottom plate on VDD), which slows the boosters and moves their doublet below the main crossing. In the same run on 8c68c8a's netlist with the capacitors added to it, the bare case at fs_hot read 64.23 degrees with 2 x 2 um, 66.44 with 3 x 3 um and 68.62 with 4 x 4 um, at a cost of 2.5, 4.1 and 5.4 MHz of UGF. The 3 x 3 um one was kept. It is now the cell `ota_booster_cap` (see the OTA's cells and tiles below).
 
@@ -325,7 +364,7 @@ With the budget the worst margin is 66.22 degrees (ff_hot, GCP and GCN bare) and
 | `noise` against a hand estimate from the operating point and the kit's noise parameters, tt_room and ss_hot | `tests/test_noise_bench.py` | 21.66 against 23.33 and 24.42 against 26.61 nV/rtHz (limit 25 %), and against the design review's 20 nV/rtHz at 85 C within a factor of 1.5 |
 | junctions of every non-dummy finger of `common_centroid_pair_1` against Magic's extraction of its GDS | `tests/test_junctions.py` | all 16 fingers equal in ad, as, pd and ps (for example 0.14 um2 and 1.28 um per side of an inner column at W = 1 um), and each net of `common_centroid_pair_4` sums to its drawn columns |
 | the symmetry check against cells whose two sides are known | `tests/test_symmetry.py` | the four `AABBBBAA` cells of the OTA equal on both sides, the `ABBA` input pair 7 against 4 drain columns from either side, and one 5 nm step of extra metal1 on one gate pad found (0.002 um2) |
-| the wiring wrapper against the same capacitance drawn inside a behavioural OTA, 1 pF on the inner net of its second pole | `tests/test_wiring_budget.py` | 46.768 degrees both ways, against 56.517 with no load |
+| the wiring budget's capacitor against the same capacitance drawn inside a behavioural OTA, 1 pF on the inner net of its second pole | `tests/test_wiring_budget.py` | 46.768 degrees both ways, against 56.517 with no load |
 
 In the open-loop run the outputs are loaded by a second copy of the OTA whose inputs take them through the 0.25 V shifts, because the opposite input's gate capacitance loads each output in the unity loop. Without that load the open-loop UGF read 38 % higher on the stand-in. The `ac` figure is therefore the UGF of the loop at unity feedback, as the phase-margin row asks, and not the UGF of the bare OTA with 1 pF. Both runs hold the inputs at 1.05 V, so the outputs sit at the common mode that the CMFB sets, a little under VCM.
 
@@ -395,7 +434,7 @@ The schematic figures did not move when the netlist changed to the tiles and the
 | input_noise | 15 | 24.42 nV/rtHz (ss_hot) | 24.42 nV/rtHz | 1e-9 nV/rtHz |
 | cmfb_phase_margin | 15 | 82.28 deg (ff_hot) | 82.28 deg | 0 |
 
-The resistor cell's netlist holds the merged resistor, which LVS compares with the drawn legs after merging them in series. A netlist with each leg as its own device was also run (`signoff sim` on a working netlist of this change, all benches at 15 corners). The kit's model puts half of each device's capacitance to the substrate on each end, so 30 legs spread that capacitance along the strip instead of lumping it on OUTP, OUTN and SM. The UGF then rose by 3 to 4.7 % and the CMFB phase margin fell by up to 14 degrees (worst 68.93 degrees at ff_hot), and the `swing` bench lost its range at tt_cold and ff_room, where one sweep step near the centre read under the gain floor. The extracted OTA will carry the legs, so the extraction issue will meet the same effects.
+The resistor cell's netlist holds the merged resistor, which LVS compares with the drawn legs after merging them in series. A netlist with each leg as its own device was also run (`signoff sim` on a working netlist of this change, all benches at 15 corners). The kit's model puts half of each device's capacitance to the substrate on each end, so 30 legs spread that capacitance along the strip instead of lumping it on OUTP, OUTN and SM. The UGF then rose by 3 to 4.7 % and the CMFB phase margin fell by up to 14 degrees (worst 68.93 degrees at ff_hot), and the `swing` bench lost its range at tt_cold and ff_room, where one sweep step near the centre read under the gain floor. The extracted OTA will carry the legs, so the extraction issue will meet the same effects. Since the repair against false operating points, the `swing` bench on the same split netlist reads 1.4470 Vpp or more at all 15 corners (False operating points, above).
 
 ### Booster wiring against the budget
 
@@ -493,6 +532,8 @@ The two-pair sensor holds the common mode only near the centre. Its pairs run at
 The resistive sensor averages the outputs linearly, so its loop gain at the edges is within 0.2 dB of the centre and the common mode at the edges stays between 0.728 and 0.789 V. Its range is 1.456 Vpp or more at every corner, and under mismatch at ss_hot its 40 samples read 1.349 to 1.510 Vpp with the common mode at both edges between 0.734 and 0.775 V (sigma 9 mV). It costs 2.1 to 2.8 dB of gain against the core alone (worst 77.26 dB at ff_hot, where the resistors are at their low corner), about 5100 um2 of resistor and bridge area, and about 117 fF on each output (the `slew` check below reads 168.8 fF on each output node against 51.5 fF with the pairs). Its common-mode loop crosses at 8.7 to 20.3 MHz, lower than the pairs' 28.7 to 54.4 MHz, with 82 to 96 degrees of phase margin. The doubled tail reads the same 400.2, 423.7 and 438.4 uA with both sensors, because the share runs out of headroom before either loop matters.
 
 We chose the resistive sensor, because the two-pair sensor loses the output range at 9 corners without mismatch and in every mismatch sample, and the resistive sensor keeps at least 1.349 Vpp in all of them. `rombic/sizing/ota.py` names the choice (`SENSOR`), and `make sizing` wrote `blocks/ota/sizing.toml` and `doc/ota_sizing.md` again with it. The resistive sensor's error amplifier was first drawn as one pair with both tails (40 uA) in its source. That left the pair's tail node so low at ss_cold that the common-mode loop did not reach 0 dB there, so it is now the same two pairs as the other sensor, both on SM.
+
+The study was run again on the repair against false operating points (`make cmfb-study` with `JOBS=5`), whose benches void a run wherever the output common mode is more than 0.2 V from VCM. The resistive sensor gives figures in every run: its range is 1.443 Vpp or more at the 15 corners, and its 40 mismatch samples read 1.346 to 1.509 Vpp with no void. Its other figures differ from the table above by what the netlist gained since 71d41b3 (junctions, the drawn cells). The two-pair sensor's own common mode leaves the 0.2 V band near the ends of the sweep, at 0.578 to 0.600 V where it first strays, between -0.9 and -1.2 V of sweep, so its `swing` runs are now void at every corner and in all 40 samples, and its `cmfb` runs at fs_cold, sf_cold, ss_cold, ss_room and tt_cold, where the low edge of a 1 V range holds the common mode at 0.551 to 0.584 V. These are the circuit's true points, which the rule cannot tell from false ones, and they lead to the same choice. The supply runs with the tail ratio doubled are void for both sensors, with the output common mode at 0.05 to 0.13 V, because the CMFB share runs out of headroom. The study now lists every void run with its message instead of stopping at the first.
 
 ## Sizing
 
