@@ -25,7 +25,7 @@ VSHIFTN inp yn 0.25
 
 .control
 * An operating point whose output common mode strays more than 0.2 V from VCM is not the circuit's: the run
-* is void. The ac runs below solve the same operating point from the same node sets.
+* is void. The ac runs below solve it again from the same node sets.
 op
 let cm = (v(outp) + v(outn)) / 2
 let stray = cm - v(vcm)
