@@ -169,7 +169,7 @@ A review measured the landed schematic as a whole before its layout was drawn: e
      - The ``cmfb`` bench at sf_cold with the 5 MOhm sensor settled with both outputs at 1.914 V and SM at -4.98e14 V, so the run was void and the CMFB row failed. The ``supply`` bench at ss_room and 1.8 V hit the same overflow.
      - high
      - Node sets and the 0.2 V check in every deck that instantiates the OTA, and in the wiring-budget and CMFB-study runs.
-     - Covered for the decks that exist. ``tests/test_false_points.py`` reads every deck that instantiates the OTA (the six benches, the two open-loop decks of ``tests/cases/`` and the slew operating-point deck) for the node sets at VCM and the check, so a bench added under ``benches/`` (offset, yield, integrator) must carry both. ``make wiring-budget`` and ``make cmfb-study`` run the same benches through ``signoff sim``; the budget's capacitors now go inside the OTA subcircuit, so SM keeps its name, and the study lists a run voided for a false point instead of failing. Every deck also turns gmin stepping off, so a failed Newton solve falls back to source stepping: with the node sets alone a 5 MOhm sensor still voided the ``cmfb`` run at fs_cold, and with source stepping all six benches give figures at all 15 corners on it, on the 10 MOhm one and with the sensor split into its legs. The failing case itself did not show on the 5 MOhm sizing run here (678 um in 6 legs), whose old ``cmfb`` run at sf_cold and ``supply`` runs at ss_room gave figures.
+     - Covered for the decks that exist. ``tests/test_false_points.py`` reads every deck that instantiates the OTA (the six benches, the two open-loop decks of ``tests/cases/`` and the slew operating-point deck) for the node sets at VCM, the check and, except the open-loop swing deck, source stepping, so a bench added under ``benches/`` (offset, yield, integrator) must carry both. ``make wiring-budget`` and ``make cmfb-study`` run the same benches through ``signoff sim``; the budget's capacitors now go inside the OTA subcircuit, so SM keeps its name, and the study lists a run voided for a false point instead of failing. Every bench also turns gmin stepping off, so a failed Newton solve falls back to source stepping: with the node sets alone a 5 MOhm sensor still voided the ``cmfb`` run at fs_cold, and with source stepping all six benches give figures at all 15 corners on it, on the 10 MOhm one and with the sensor split into its legs. The failing case itself did not show on the 5 MOhm sizing run here (678 um in 6 legs), whose old ``cmfb`` run at sf_cold and ``supply`` runs at ss_room gave figures.
    * - 23. The larger share takes back the sensor's area
      - ``ota_share`` at L = 1 um is drawn 44.73 x 9.31 um, and the core with 5 or 10 MOhm resistors comes to about 21,400 or 22,200 um2 by the band method.
      - medium

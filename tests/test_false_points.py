@@ -87,7 +87,7 @@ def test_the_inventory_holds_every_bench_and_case_deck():
 
 
 @pytest.mark.parametrize("name", sorted(ota_decks()))
-def test_every_ota_deck_sets_its_nodes_near_vcm_steps_its_sources_and_checks_the_common_mode(name):
+def test_every_ota_deck_sets_its_nodes_near_vcm_and_checks_the_common_mode(name):
     text = ota_decks()[name]
     assert re.search(r"^VREF vcm 0 0\.8$", text, flags=re.MULTILINE), "VCM is not the 0.8 V the node sets give"
     sets = node_sets(text)
@@ -97,7 +97,9 @@ def test_every_ota_deck_sets_its_nodes_near_vcm_steps_its_sources_and_checks_the
             assert sets.get(node.lower()) == VCM, f"{name}: no node set of {node} at VCM"
     assert re.search(r"(>|\bgt) 0\.2$", text, flags=re.MULTILINE), f"{name}: no check of the common mode against 0.2 V"
     assert "false operating point" in text
-    assert re.search(r"^\.options gminsteps=0$", text, flags=re.MULTILINE), f"{name}: gmin stepping is left on"
+    # the open-loop swing deck keeps gmin stepping, for the reason its comment gives
+    if name != "cases/swing_open_loop":
+        assert re.search(r"^\.options gminsteps=0$", text, flags=re.MULTILINE), f"{name}: gmin stepping is left on"
 
 
 def test_the_studies_run_only_the_committed_benches():

@@ -24,10 +24,9 @@ EINN inn cmi diff 0 -0.5
 * Each sweep's first point starts from the outputs and the sense node at VCM, so that it is the circuit's.
 .nodeset v(outp)=0.8 v(outn)=0.8 v(x1.sm)=0.8
 
-* When Newton's method fails from the node sets, the operating point is found by stepping the sources up from
-* zero, as at power-up. Gmin stepping, ngspice's first fallback, settled on points with the sense node near
-* 1e14 V, where the body resistance of the kit's res_xhigh_po model has turned negative.
-.options gminsteps=0
+* Unlike the benches, this deck keeps gmin stepping. Its dc sweep solves almost every point again from scratch,
+* and by source stepping the open-loop transfer read at tt_room fell between two points 20 uV apart near an
+* edge, and the run took 190 s instead of 60; the check below still voids a false point.
 
 .control
 set wr_singlescale

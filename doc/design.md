@@ -236,10 +236,10 @@ With the OTA's cells and tiles signed off on 957edd7, the same timed `signoff ru
 
 The design review's findings 19, 21 and 22 (Review of the OTA schematic before its layout) showed the benches taking figures from operating points that are not the circuit's: a swing sample whose output common mode sat at -0.38 V at one sweep point, and, with shorter sensor resistors, the `ac`, `cmfb` and `supply` benches settling with the sense node SM near 1e14 V and the outputs at a rail. Each such point came out of gmin stepping, the first fallback of ngspice's operating-point solve.
 
-Every deck that instantiates the OTA now does two things:
+Every deck that instantiates the OTA now does the following:
 
 - It sets OUTP, OUTN and the sense node (`v(x1.sm)`) to 0.8 V, the VCM that `VREF` gives, with `.nodeset`, so the first operating point starts there. A netlist without SM (the pair sensor, the study's core) leaves that one ignored with a warning.
-- It turns gmin stepping off (`.options gminsteps=0`), so that when Newton's method fails from the node sets ngspice finds the operating point by stepping the sources up from zero, as at power-up. Gmin stepping settled on the false points above, with SM near 1e14 V, where the body resistance of the kit's `res_xhigh_po` model has turned negative (its voltage term goes negative above some 27 kV across the 4500 um strip). With node sets alone, the `cmfb` bench still voided at fs_cold on a 5 MOhm sensor, at its high edge with the outputs' common mode at 1.934 V; with source stepping it reads 87.4 degrees there.
+- It turns gmin stepping off (`.options gminsteps=0`), except the open-loop swing deck of `tests/cases/`, whose `dc` sweep by source stepping read a falling transfer near an edge at tt_room and took 190 s instead of 60. So when Newton's method fails from the node sets ngspice finds the operating point by stepping the sources up from zero, as at power-up. Gmin stepping settled on the false points above, with SM near 1e14 V, where the body resistance of the kit's `res_xhigh_po` model has turned negative (its voltage term goes negative above some 27 kV across the 4500 um strip). With node sets alone, the `cmfb` bench still voided at fs_cold on a 5 MOhm sensor, at its high edge with the outputs' common mode at 1.934 V; with source stepping it reads 87.4 degrees there.
 - It checks the output common mode against VCM, and a point more than 0.2 V from it voids the run. The deck prints an `Error:` line that names the point and the value (`Error: swing: false operating point at a sweep of -0.4 V: output common mode -0.398379 V is -1.19838 V from VCM`, from the planted case below), which voids the run in `signoff` and fails our own runs, and it prints no figure. The `ac`, `supply` and `noise` benches check their operating point, the `cmfb` bench each of its three (zero output and both edges of a 1 V range), the `slew` bench every timepoint of its transient, and the `swing` bench every sweep point.
 
 The `ac`, `cmfb` and `noise` analyses solve their operating point again after the check, from the same node sets. So the check reads a separate solve. At all 15 corners on the schematic, no figure of those benches moved by more than 0.29 % (below), which a different operating point would not give.
