@@ -246,6 +246,8 @@ The `ac`, `cmfb` and `noise` analyses solve their operating point again after th
 
 **Why the swing bench ramps.** ngspice's `dc` sweep first tries Newton's method from the previous point, and only when that fails after `itl2` iterations does it solve the point from scratch with gmin stepping. With this OTA the first try fails almost everywhere. The 49-point sweep fell back to gmin stepping 47 times at ss_hot and 49 times at tt_room on the schematic, and 49 times in 50 points on sample 20 of seed 91226 at ss_hot, swept from zero outward with `itl2` at 50, 200 or 1000. With the sense resistors made ideal resistors and the steps cut to 0.2 mV, 4 of 6 points still fell back. Node sets apply to every such solve, but they did not keep all samples off false points (finding 21). A transient never solves a point from scratch after its first one: when Newton's method fails it shortens the step. So the sweep source is given two ramps in the control block, 0 to +1.2 V and 0 to -1.2 V, each 24 steps of 50 mV with 1 ms a step and a corner at every sweep point, where the transient lands exactly. Each ramp starts from the operating point at zero output, set by the node sets and checked with the rest. At 50 V/s of differential output the loop needs about 25 nV at its input to charge the 1 pF loads (1 mS of input gm), against 6 uV or more of static input difference between two points, so the two ramps' opposite senses move a step's gain by under 0.05 dB. The bench then runs in about 3 s against 15 s on the schematic. With gmin stepping off, all six benches at 15 corners take about 22 % more CPU time than with it on (218 s against 178 s with `-j 8`).
 
+On 318c33c, with these benches, `signoff run signoff/ota.toml` under `farm-bench --pin 0,1` took a median of 133 s of wall time (132 to 138 s, three runs after a warm-up) and 262 s of CPU, against 223 s on 957edd7. The whole `.ci/run` on a fresh clone of 318c33c, pinned the same way with an empty HOME, took 706 s and 601 s (median 653 s), with 794 tests in 398 and 399 s and the OTA's spec check in 128 and 134 s. The tests alone under `taskset -c 0,1` took 378 s, of which 75 s is finding 19's sample through `signoff sim`.
+
 **Runs.** Each is `signoff sim` on the schematic of this change, with `-j 8`.
 
 | Run | Deck | Result |
@@ -533,7 +535,7 @@ The resistive sensor averages the outputs linearly, so its loop gain at the edge
 
 We chose the resistive sensor, because the two-pair sensor loses the output range at 9 corners without mismatch and in every mismatch sample, and the resistive sensor keeps at least 1.349 Vpp in all of them. `rombic/sizing/ota.py` names the choice (`SENSOR`), and `make sizing` wrote `blocks/ota/sizing.toml` and `doc/ota_sizing.md` again with it. The resistive sensor's error amplifier was first drawn as one pair with both tails (40 uA) in its source. That left the pair's tail node so low at ss_cold that the common-mode loop did not reach 0 dB there, so it is now the same two pairs as the other sensor, both on SM.
 
-The study was run again on the repair against false operating points (`make cmfb-study` with `JOBS=5`), whose benches void a run wherever the output common mode is more than 0.2 V from VCM. The resistive sensor gives figures in every run: its range is 1.443 Vpp or more at the 15 corners, and its 40 mismatch samples read 1.346 to 1.509 Vpp with no void. Its other figures differ from the table above by what the netlist gained since 71d41b3 (junctions, the drawn cells). The two-pair sensor's own common mode leaves the 0.2 V band near the ends of the sweep, at 0.578 to 0.600 V where it first strays, between -0.9 and -1.2 V of sweep, so its `swing` runs are now void at every corner and in all 40 samples, and its `cmfb` runs at fs_cold, sf_cold, ss_cold, ss_room and tt_cold, where the low edge of a 1 V range holds the common mode at 0.551 to 0.584 V. These are the circuit's true points, which the rule cannot tell from false ones, and they lead to the same choice. The supply runs with the tail ratio doubled are void for both sensors, with the output common mode at 0.05 to 0.13 V, because the CMFB share runs out of headroom. The study now lists every void run with its message instead of stopping at the first.
+The study was run again on the repair against false operating points (`make cmfb-study` with `JOBS=7` on 318c33c, 2 min 38 s), whose benches void a run wherever the output common mode is more than 0.2 V from VCM. The resistive sensor gives figures in every run: its range is 1.443 Vpp or more at the 15 corners, and its 40 mismatch samples read 1.346 to 1.509 Vpp with no void. Its other figures differ from the table above by what the netlist gained since 71d41b3 (junctions, the drawn cells). The two-pair sensor's own common mode leaves the 0.2 V band near the ends of the sweep, at 0.578 to 0.600 V where it first strays, between -0.9 and -1.2 V of sweep, so its `swing` runs are now void at every corner and in all 40 samples, and its `cmfb` runs at fs_cold, sf_cold, ss_cold, ss_room and tt_cold, where the low edge of a 1 V range holds the common mode at 0.551 to 0.584 V. These are the circuit's true points, which the rule cannot tell from false ones, and they lead to the same choice. The supply runs with the tail ratio doubled are void for both sensors, with the output common mode at 0.05 to 0.13 V, because the CMFB share runs out of headroom. The study now lists every void run with its message instead of stopping at the first.
 
 ## Sizing
 
