@@ -302,4 +302,5 @@ def test_mismatch_rows_are_void_with_fewer_than_two_samples(valued):
     assert rows[:3] == [f"| pairs | {name} | void | void | void | void |"
                         for name in ("range_vpp", "cm_low_edge_v", "cm_high_edge_v")]
     assert rows[3].startswith("| resistors | range_vpp | 0.950 |")
-    assert study.summary_rows(found)[2].endswith(f"| {int(valued and samples[0]['range_vpp'] < 1)} of {valued + 2}, and 2 void |")
+    short = int(valued and samples[0]["range_vpp"] < 1)
+    assert study.summary_rows(found)[2].endswith(f"| {short} of {valued + 2}, and 2 void |")

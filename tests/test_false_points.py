@@ -12,7 +12,7 @@ from rombic import ngspice
 from rombic.blocks import ota as block
 from rombic.sizing import cmfb_study, wiring
 from rombic.sizing.ota import SENSE_OHMS_PER_UM
-from tests.cases.benches import BENCHES, deck_text, printed, run_ota, write_cell
+from tests.cases.benches import BENCHES, OTA_FIGURES, deck_text, printed, run_ota, write_cell
 from tests.cases.ota import hand_ota
 from tests.cases.slew import operating_point_deck
 from tests.cases.swing import swing_ota, with_floor
@@ -22,15 +22,6 @@ CASES = Path(__file__).resolve().parent / "cases"
 SENSOR_10MEG = CASES / "sizing_sensor_10meg.toml"
 VCM = 0.8
 
-# every bench that runs the OTA, and what each prints when its operating point is the circuit's
-FIGURES = {
-    "ac": ["dc_gain_db", "ugf_mhz", "phase_margin_deg"],
-    "cmfb": ["cm_phase_margin_deg", "cm_ugf_mhz", "cm_dc_gain_db", "cm_gain_low_edge_db", "cm_gain_high_edge_db"],
-    "supply": ["current_ua"],
-    "noise": ["vn_1mhz_nv"],
-    "slew": ["slew_rise_vus", "slew_fall_vus", "slew_vus"],
-    "swing": ["range_vpp", "low_edge_v", "high_edge_v", "cm_low_edge_v", "cm_high_edge_v"],
-}
 OTA_INSTANCE = re.compile(r"^(X\w+)((?: \S+){10}) ota$", re.MULTILINE)
 
 
@@ -65,7 +56,7 @@ def void_message(bench, folder, ota_text):
     with pytest.raises(ngspice.SimulationError):
         run_bench(bench, folder, ota_text)
     log = (folder / "run" / "ngspice.log").read_text()
-    assert printed(log, FIGURES[bench]) == {}
+    assert printed(log, OTA_FIGURES[bench]) == {}
     lines = [line for line in log.splitlines() if "false operating point" in line]
     assert lines and all(line.startswith(f"Error: {bench}: false operating point") for line in lines), lines
     return lines
@@ -82,7 +73,7 @@ def stray_of(line):
 
 def test_the_inventory_holds_every_bench_and_case_deck():
     names = set(ota_decks())
-    assert set(FIGURES) <= names
+    assert set(OTA_FIGURES) <= names
     assert {"cases/ota_open_loop", "cases/swing_open_loop", "cases/slew operating point"} <= names
 
 
@@ -107,7 +98,7 @@ def test_the_studies_run_only_the_committed_benches():
     # signoff sim, so they carry the same node sets and checks
     config = tomllib.loads((ROOT / "signoff" / "ota.toml").read_text())
     decks = {bench["name"]: bench["deck"] for bench in config["bench"]}
-    assert decks == {name: f"benches/{name}.sp" for name in FIGURES}
+    assert decks == {name: f"benches/{name}.sp" for name in OTA_FIGURES}
 
 
 def test_the_wiring_budget_keeps_the_sense_node_where_the_node_sets_name_it():
@@ -133,7 +124,7 @@ def test_operating_point_just_past_the_limit_voids_the_run(tmp_path, bench, shif
 def test_operating_point_just_inside_the_limit_gives_its_figures(tmp_path, bench, shift):
     log = run_bench(bench, tmp_path, hand_ota(cm_shift=repr(shift)))
     assert "false operating point" not in log
-    assert sorted(printed(log, FIGURES[bench])) == sorted(FIGURES[bench])
+    assert sorted(printed(log, OTA_FIGURES[bench])) == sorted(OTA_FIGURES[bench])
 
 
 @pytest.mark.parametrize("edge, sign", [("high", 1), ("low", -1)])
@@ -173,8 +164,8 @@ def test_swing_common_mode_just_past_the_limit_voids_every_point(tmp_path, offse
 @pytest.mark.parametrize("offset", [0.19, -0.19])
 def test_swing_common_mode_just_inside_the_limit_gives_the_figures(tmp_path, offset):
     log = run_bench("swing", tmp_path, swing_ota(cm_slope=0.0, cm_bow=0.0, cm_offset=offset))
-    figures = printed(log, FIGURES["swing"])
-    assert sorted(figures) == sorted(FIGURES["swing"])
+    figures = printed(log, OTA_FIGURES["swing"])
+    assert sorted(figures) == sorted(OTA_FIGURES["swing"])
     assert figures["cm_low_edge_v"][0] == pytest.approx(VCM + offset, abs=1e-6)
 
 
@@ -191,7 +182,7 @@ def test_finding_19_sample_reads_over_1_3_vpp(tmp_path):
     # mode at -0.38 V; continued from the centre it reads 1.433 Vpp
     out = simulate(tmp_path, block.SIZING, ["swing"], "--corner", "ss_hot", "--samples", "20", "--seed", "91226",
                    "--at", "gain_floor_db=54")
-    samples = cmfb_study.figures(out, "swing", FIGURES["swing"], samples=True)
+    samples = cmfb_study.figures(out, "swing", OTA_FIGURES["swing"], samples=True)
     assert len(samples) == 20
     (sample_20,) = [values for folder, values in samples.items() if folder.endswith("_sample_912260020")]
     print(f"seed 91226, sample 20 at ss_hot: {sample_20['range_vpp']:.4f} Vpp")
@@ -203,7 +194,7 @@ def test_10_mohm_sensor_runs_the_nominal_benches_with_no_void(tmp_path):
     corners = ("tt_hot", "sf_cold", "ff_hot")
     out = simulate(tmp_path, SENSOR_10MEG, ["ac", "cmfb", "swing"], "--corner", ",".join(corners))
     for bench in ("ac", "cmfb", "swing"):
-        runs = cmfb_study.by_corner(cmfb_study.figures(out, bench, FIGURES[bench]))
+        runs = cmfb_study.by_corner(cmfb_study.figures(out, bench, OTA_FIGURES[bench]))
         assert sorted(runs) == sorted(corners), bench
         for corner, values in runs.items():
             print(f"10 MOhm sensor, {bench} at {corner}: " + ", ".join(f"{k} {v:.4g}" for k, v in values.items()))

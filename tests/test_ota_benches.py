@@ -5,16 +5,12 @@ import pytest
 from scipy.optimize import brentq
 
 from rombic.blocks import ota as block
-from tests.cases.benches import (BROKEN, STANDIN, broken_ota, deck_rule_breaks, deck_text, printed_names, run_ota,
-                                 single_values, surviving, write_cell)
+from tests.cases.benches import (BROKEN, OTA_FIGURES, STANDIN, broken_ota, deck_rule_breaks, deck_text, printed_names,
+                                 run_ota, single_values, surviving, write_cell)
 from tests.cases.ota import HAND, HAND_KSAT, common_mode_loop, crossing, differential_loop, hand_ota
 
 CASES = Path(__file__).resolve().parent / "cases"
-FIGURES = {
-    "ac": ["dc_gain_db", "ugf_mhz", "phase_margin_deg"],
-    "supply": ["current_ua"],
-    "cmfb": ["cm_phase_margin_deg", "cm_ugf_mhz", "cm_dc_gain_db", "cm_gain_low_edge_db", "cm_gain_high_edge_db"],
-}
+FIGURES = {bench: OTA_FIGURES[bench] for bench in ("ac", "supply", "cmfb")}
 
 
 def surviving_figures(bench, folder, netlists):

@@ -1,12 +1,12 @@
 import pytest
 
 from rombic.blocks import ota as block
-from tests.cases.benches import (BROKEN, STANDIN, broken_ota, deck_rule_breaks, deck_text, printed, printed_names,
-                                 run_ota, single_values, surviving, write_cell)
+from tests.cases.benches import (BROKEN, OTA_FIGURES, STANDIN, broken_ota, deck_rule_breaks, deck_text, printed,
+                                 printed_names, run_ota, single_values, surviving, write_cell)
 from tests.cases.slew import (FEEDBACK, SAMPLING, gain_for_edge, hand_slope_vus, operating_point_deck,
                               output_capacitance, slew_ota, tail_fingers)
 
-FIGURES = ["slew_vus", "slew_rise_vus", "slew_fall_vus"]
+FIGURES = OTA_FIGURES["slew"]
 
 
 def slew_figures(folder, netlists, cload=1e-12):

@@ -3,12 +3,12 @@ import re
 import pytest
 
 from rombic.blocks import ota as block
-from tests.cases.benches import (BROKEN, broken_ota, deck_rule_breaks, deck_text, printed_names, run_ota, single_values,
-                                 surviving, write_cell)
+from tests.cases.benches import (BROKEN, OTA_FIGURES, broken_ota, deck_rule_breaks, deck_text, printed_names, run_ota,
+                                 single_values, surviving, write_cell)
 from tests.cases.swing import (SWING, closed_form_edge, coarse_windows, fine_edge, hand_cm, hand_edge, open_loop_deck,
                                read_points, swing_ota, with_floor)
 
-FIGURES = ["range_vpp", "low_edge_v", "high_edge_v", "cm_low_edge_v", "cm_high_edge_v"]
+FIGURES = OTA_FIGURES["swing"]
 
 
 def swing_figures(folder, netlists, floor_db=54):

@@ -94,6 +94,16 @@ def garbled_standin(folder):
     return write_cell(folder, "\n".join(lines[:middle] + [lines[middle][:len(lines[middle]) // 2]]))
 
 
+# what each OTA bench prints when its run gives figures
+OTA_FIGURES = {
+    "ac": ["dc_gain_db", "ugf_mhz", "phase_margin_deg"],
+    "cmfb": ["cm_phase_margin_deg", "cm_ugf_mhz", "cm_dc_gain_db", "cm_gain_low_edge_db", "cm_gain_high_edge_db"],
+    "supply": ["current_ua"],
+    "noise": ["vn_1mhz_nv"],
+    "slew": ["slew_vus", "slew_rise_vus", "slew_fall_vus"],
+    "swing": ["range_vpp", "low_edge_v", "high_edge_v", "cm_low_edge_v", "cm_high_edge_v"],
+}
+
 # the OTA netlists that no bench may take a figure from
 BROKEN = ("empty", "garbled")
 
