@@ -52,26 +52,27 @@ let load_output_dm = v(loadoutp) - v(loadoutn)
 print output_cm output_dm load_output_dm
 let stray = output_cm - v(vcm)
 let load_stray = (v(loadoutp) + v(loadoutn)) / 2 - v(vcm)
+let held = 1
 if abs(stray) > 0.2
   echo Error: open loop: false operating point: output common mode $&output_cm V is $&stray V from VCM
+  let held = 0
 end
 if abs(load_stray) > 0.2
   echo Error: open loop: false operating point of the load OTA: its output common mode is $&load_stray V from VCM
+  let held = 0
 end
-if abs(stray) <= 0.2
-if abs(load_stray) <= 0.2
-ac dec 40 1 10g
-let gain = v(outp) - v(outn)
-let gain_db = db(gain)
-let gain_deg = 180 * cph(gain) / pi
-meas ac dc_gain_db find gain_db at=10
-meas ac crossing_hz when gain_db=0 fall=1
-meas ac crossing_deg find gain_deg when gain_db=0 fall=1
-let ugf_mhz = crossing_hz / 1e6
-let phase_margin_deg = 180 + crossing_deg
-print ugf_mhz
-print phase_margin_deg
-end
+if held = 1
+  ac dec 40 1 10g
+  let gain = v(outp) - v(outn)
+  let gain_db = db(gain)
+  let gain_deg = 180 * cph(gain) / pi
+  meas ac dc_gain_db find gain_db at=10
+  meas ac crossing_hz when gain_db=0 fall=1
+  meas ac crossing_deg find gain_deg when gain_db=0 fall=1
+  let ugf_mhz = crossing_hz / 1e6
+  let phase_margin_deg = 180 + crossing_deg
+  print ugf_mhz
+  print phase_margin_deg
 end
 .endc
 .end
