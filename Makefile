@@ -28,11 +28,11 @@ sizing: lut
 # both CMFB sensors at every corner and under mismatch, through signoff sim; several minutes, outside CI
 JOBS ?= 2
 cmfb-study: $(VENV)/ready
-	$(PYTHON) -m rombic.sizing.cmfb_study -j $(JOBS)
+	$(PYTHON) -m rombic.studies.cmfb_study -j $(JOBS)
 
 # the ac bench at fs_hot, ff_hot and fs_room with the sizing's wiring budget on the OTA schematic
 wiring-budget: layouts
-	$(PYTHON) -m rombic.sizing.wiring -j $(JOBS)
+	$(PYTHON) -m rombic.studies.wiring -j $(JOBS)
 
 # every primitive's Tcl, GDS and netlist, then the OTA's cells and tiles and the OTA netlist
 layouts netlists: $(VENV)/ready

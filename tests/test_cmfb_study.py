@@ -5,8 +5,8 @@ import pytest
 
 from rombic import ngspice
 from rombic.blocks import ota as block
-from rombic.sizing import cmfb_study as study
-from rombic.sizing.cmfb_study import StudyError
+from rombic.studies import cmfb_study as study
+from rombic.studies.cmfb_study import StudyError
 
 FAILED = (StudyError, ngspice.SimulationError)
 

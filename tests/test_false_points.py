@@ -10,7 +10,7 @@ import pytest
 
 from rombic import ngspice
 from rombic.blocks import ota as block
-from rombic.sizing import cmfb_study, wiring
+from rombic.studies import cmfb_study, wiring
 from rombic.sizing.ota import SENSE_OHMS_PER_UM
 from tests.cases.benches import BENCHES, OTA_FIGURES, deck_text, printed, run_ota, write_cell
 from tests.cases.ota import hand_ota

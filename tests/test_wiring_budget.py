@@ -3,8 +3,8 @@ import pytest
 from rombic import ngspice
 from rombic.blocks import ota as block
 from rombic.sizing import ota as sizing
-from rombic.sizing import wiring
-from rombic.sizing.wiring import WiringError
+from rombic.studies import wiring
+from rombic.studies.wiring import WiringError
 from tests.cases.benches import deck_text, run_ota
 from tests.cases.ota import HAND, hand_ota
 

@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from rombic.checks.verdict import verdict
-from rombic.sizing.wiring import WiringError, budget
+from rombic.studies.wiring import WiringError, budget
 
 SIZING = Path("blocks/ota/sizing.toml")
 

@@ -13,7 +13,7 @@ import tomllib
 from pathlib import Path
 
 from rombic.blocks import ota as block
-from rombic.sizing import cmfb_study
+from rombic.studies import cmfb_study
 
 CORNERS = ("fs_hot", "ff_hot", "fs_room")
 TARGET_DEG = 62.0

@@ -334,7 +334,7 @@ The layout adds wiring capacitance that the schematic cannot see, so the sizing 
 | OUTP, OUTN | 15 |
 | YAP, YBP, MBP, YAN, YBN, MBN (the booster inner nets) | 3 |
 
-`make wiring-budget` (`rombic/sizing/wiring.py`) copies the OTA netlist with an ideal capacitor of the budget on each net, written inside the subcircuit `ota` (a booster's inner net through its tile, `xbooster_p.ya`), and runs the `ac` bench through `signoff sim` at fs_hot, ff_hot and fs_room, where the margin is least. The OTA netlist itself holds no ideal element. Wiring on GCP and GCN adds to the boosters' compensation and so raises the margin, and the layout may come in under its budget there, so the run is also made with GCP and GCN bare. `tests/test_wiring_budget.py` makes the same run and fails under 62 degrees, which leaves 2 degrees of the 60-degree row for what extraction adds beyond the budget.
+`make wiring-budget` (`rombic/studies/wiring.py`) copies the OTA netlist with an ideal capacitor of the budget on each net, written inside the subcircuit `ota` (a booster's inner net through its tile, `xbooster_p.ya`), and runs the `ac` bench through `signoff sim` at fs_hot, ff_hot and fs_room, where the margin is least. The OTA netlist itself holds no ideal element. Wiring on GCP and GCN adds to the boosters' compensation and so raises the margin, and the layout may come in under its budget there, so the run is also made with GCP and GCN bare. `tests/test_wiring_budget.py` makes the same run and fails under 62 degrees, which leaves 2 degrees of the 60-degree row for what extraction adds beyond the budget.
 
 On 8c68c8a's netlist the bare case read 61.65 degrees at fs_hot, so the sizing was mended. Each booster output now carries a 3 x 3 um MIM capacitor (cap_mim_m3_1, bottom plate on VDD), which slows the boosters and moves their doublet below the main crossing. In the same run on 8c68c8a's netlist with the capacitors added to it, the bare case at fs_hot read 64.23 degrees with 2 x 2 um, 66.44 with 3 x 3 um and 68.62 with 4 x 4 um, at a cost of 2.5, 4.1 and 5.4 MHz of UGF. The 3 x 3 um one was kept. It is now the cell `ota_booster_cap` (see the OTA's cells and tiles below).
 
@@ -467,7 +467,7 @@ The four bands give a core of about 148 x 113 um (16,700 um2). The two sensor re
 
 ## Common-mode feedback study
 
-The plan left two CMFB sensors open, resistive averaging and two low-threshold sense pairs, and the second review argued that the pairs lose the output common mode at the swing edges. The study runs both through `signoff sim` on the schematic, at every corner of the specification, with the same core and the same error amplifier, so the sense network is the only difference. `make cmfb-study` (`rombic/sizing/cmfb_study.py`) writes the variants under `build/study/` from the committed `sizing.toml`, points the configuration at each through its `netlist` entry (`-D netlist=build/study/ota-resistors.spice`) and tabulates what the runs printed. It takes about 7 minutes on six cores and does not run in CI.
+The plan left two CMFB sensors open, resistive averaging and two low-threshold sense pairs, and the second review argued that the pairs lose the output common mode at the swing edges. The study runs both through `signoff sim` on the schematic, at every corner of the specification, with the same core and the same error amplifier, so the sense network is the only difference. `make cmfb-study` (`rombic/studies/cmfb_study.py`) writes the variants under `build/study/` from the committed `sizing.toml`, points the configuration at each through its `netlist` entry (`-D netlist=build/study/ota-resistors.spice`) and tabulates what the runs printed. It takes about 7 minutes on six cores and does not run in CI.
 
 | Figure | How it is read |
 |---|---|
