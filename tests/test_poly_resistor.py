@@ -21,12 +21,15 @@ def length_of(words):
 
 
 @pytest.mark.parametrize("name", sorted(SETS))
-def test_netlist_holds_the_merged_resistor_and_the_drawn_legs_run_in_series(name):
+def test_netlist_holds_one_device_per_leg_and_the_drawn_legs_run_in_series(name):
     parameters = SETS[name]
     lines = devices(poly_resistor.build(name, parameters).netlist)
-    assert len(lines) == 1
-    assert lines[0][1:6] == ["A", "B", "VSS", poly_resistor.MODEL, "w=0.35"]
-    assert length_of(lines[0]) == pytest.approx(parameters.length, abs=1e-9)
+    assert len(lines) == parameters.legs
+    nets = poly_resistor.chain_nets(parameters.legs)
+    assert [words[1:3] for words in lines] == [[start, end] for start, end in zip(nets, nets[1:])]
+    assert all(words[3:6] == ["VSS", poly_resistor.MODEL, "w=0.35"] for words in lines)
+    assert sum(length_of(words) for words in lines) == pytest.approx(parameters.length, abs=1e-9)
+    assert len({length_of(words) for words in lines}) == 1
 
     # A and B end the chain, and every joint between them joins two legs
     drawn = poly_resistor.lay_out_legs(parameters.legs, poly_resistor.leg_length(parameters))

@@ -134,6 +134,8 @@ def build(name, parameters):
     # add the pins
     label_ports(cell, pins, PORTS)
 
-    netlist = render("poly_resistor.spice.j2", name=name, legs=legs, ports=PORTS, model=MODEL, body=BODY_NET,
-                     width=R.XPOLY_WIDTH, length=length * parameters.legs)
+    nets = chain_nets(parameters.legs)
+    netlist = render("poly_resistor.spice.j2", name=name, legs=legs, chain=list(zip(nets, nets[1:])), ports=PORTS,
+                     model=MODEL, body=BODY_NET, width=R.XPOLY_WIDTH, length=length * parameters.legs,
+                     leg_length=length)
     return Primitive(cell, netlist, [], PORTS, pins)
