@@ -74,7 +74,8 @@ def stray_of(line):
 def test_the_inventory_holds_every_bench_and_case_deck():
     names = set(ota_decks())
     assert set(OTA_FIGURES) <= names
-    assert {"cases/ota_open_loop", "cases/swing_open_loop", "cases/slew operating point"} <= names
+    assert {"cases/ota_open_loop", "cases/swing_open_loop", "cases/offset_open_loop",
+            "cases/slew operating point"} <= names
 
 
 @pytest.mark.parametrize("name", sorted(ota_decks()))
@@ -110,7 +111,7 @@ def test_the_wiring_budget_keeps_the_sense_node_where_the_node_sets_name_it():
 
 # planted false points on behavioural OTAs
 
-@pytest.mark.parametrize("bench", ["ac", "cmfb", "supply", "noise", "slew"])
+@pytest.mark.parametrize("bench", ["ac", "cmfb", "supply", "noise", "slew", "offset"])
 @pytest.mark.parametrize("shift", [0.21, -0.21])
 def test_operating_point_just_past_the_limit_voids_the_run(tmp_path, bench, shift):
     (line, *_) = void_message(bench, tmp_path, hand_ota(cm_shift=repr(shift)))
@@ -119,7 +120,7 @@ def test_operating_point_just_past_the_limit_voids_the_run(tmp_path, bench, shif
     assert cm == pytest.approx(VCM + stray, abs=1e-4)
 
 
-@pytest.mark.parametrize("bench", ["ac", "cmfb", "supply", "noise", "slew"])
+@pytest.mark.parametrize("bench", ["ac", "cmfb", "supply", "noise", "slew", "offset"])
 @pytest.mark.parametrize("shift", [0.19, -0.19])
 def test_operating_point_just_inside_the_limit_gives_its_figures(tmp_path, bench, shift):
     log = run_bench(bench, tmp_path, hand_ota(cm_shift=repr(shift)))
@@ -206,4 +207,4 @@ def test_the_10_mohm_case_holds_a_10_mohm_sensor():
     # R of a res_xhigh_po_0p35 strip at the sizing's nominal ohms per um
     assert case["sensor_network"]["length"] * SENSE_OHMS_PER_UM == pytest.approx(10e6, rel=0.01)
     netlist = block.netlist(SENSOR_10MEG)
-    assert "sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=1356" in netlist
+    assert netlist.count("sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=113\n") == 12

@@ -176,9 +176,9 @@ def garble(tmp_path, old, new):
     ("booster_side = 3.0", "booster_sides = 3.0", "booster_side must be a side in um, not None"),
     ("booster_side = 3.0", "booster_side = 0.0", "booster_side must be a side in um, not 0.0"),
     ('unit = "AABBBBAA"', 'unit = "ABAB"', "cell pair: unit = 'ABAB'"),
-    ("legs = 30", "legs = 0", r"\[sensor_network\] needs bridge_side, legs, length"),
-    ("bridge_side = 5.0", "bridge_sides = 5.0", r"\[sensor_network\] needs"),
-    ("legs = 30", "legs = 7", "cell sense_resistor: length = 4500.0 um over 7 legs"),
+    ("legs = 7", "legs = 0", r"\[sensor_network\] needs bridge_side, legs, length"),
+    ("bridge_side = 2.0", "bridge_sides = 2.0", r"\[sensor_network\] needs"),
+    ("legs = 7", "legs = 3", "cell sense_resistor: length = 791.0 um over 3 legs"),
 ])
 def test_garbled_sizing_file_fails_with_a_message(tmp_path, old, new, message):
     with pytest.raises(block.SizingFileError, match=message):

@@ -58,11 +58,21 @@ SENSOR = "resistors"
 
 # res_xhigh_po_0p35 reads 7.376 MOhm for 1 mm at tt in an ngspice operating point
 SENSE_OHMS_PER_UM = 7376.0
-SENSE_LENGTH = 4500.0
 
-# the sensor's strips are drawn in straight legs, and each carries a MIM bridge of this side in um
-SENSE_LEGS = 30
-BRIDGE_SIDE = 5.0
+# Each sensor resistor is a chain of straight legs of this length in um, 0.83 MOhm each at tt. The sizing
+# takes the fewest legs between 5 and 10 MOhm whose worst-corner gain, with the resistors' load, keeps the
+# plan's gain budget plus the 3 dB by which a prediction may stray from simulation (design review,
+# finding 18). Fewer legs take less area and let less of the outputs' current into the sensor.
+SENSE_LEG = 113.0
+SENSE_OHMS_RANGE = (5e6, 10e6)
+GAIN_BUDGET_DB = {"plain": 63.0, "boosted": 66.0}
+
+# Side in um of the MIM bridge across each resistor. The CMFB study's scan of sides at 5, 7.5 and 10 MOhm,
+# on the netlist with the legs split, read its best worst-corner CMFB phase margin at 2 to 2.25 um at
+# every resistance; 1.5 um and 3 um lost 10 to 30 degrees (doc/design.md, "The sensor's resistance and
+# bridges"). The bridge sets the share of the outputs that reaches the sense node above the strip's own
+# corner, so it follows the sense node's capacitance, which the resistance hardly moves.
+BRIDGE_SIDE = 2.0
 
 
 class SizingError(RuntimeError):
@@ -93,11 +103,22 @@ class Budget:
 
 @dataclass(frozen=True)
 class Choice:
-    """A device's flavour, L in um, and the gm/Id (1/V) it is sized for at its design current."""
+    """A device's flavour, L in um, and the gm/Id (1/V) it is sized for at its design current.
+
+    scale draws the sized finger with W and L both multiplied, so the finger keeps its W/L and its
+    overdrive with scale squared times the gate area. width, when given, fixes the finger's width in um
+    instead of the gm/Id.
+    """
 
     flavour: str
     length: float
     gm_id: float
+    scale: float = 1.0
+    width: float = None
+
+    @property
+    def drawn_length(self):
+        return self.length * self.scale
 
 
 @dataclass(frozen=True)
@@ -119,6 +140,16 @@ class Candidate:
     ncas_fingers: int = 4
     pair_fingers: int = 8
 
+
+# The boosted candidate's CMFB share, and its diode in the sense load, are sized at L = 0.5 um and drawn
+# at 1 um with the same W/L and current per finger. At 0.5 um they sat close to triode and gave most of
+# the folding node's conductance, which turned booster noise into output current, and they set about two
+# thirds of the offset variance (design review, finding 17).
+SHARE = Choice("pfet_01v8_lvt", 0.5, 9, scale=2.0)
+
+# the booster pair's fingers are 1 um wide for its flicker noise, which reaches the output through the
+# folding node (design review, finding 17)
+BOOSTER_PAIR = Choice("nfet_01v8", 0.5, 16, width=1.0)
 
 CANDIDATES = (
     Candidate(
@@ -142,9 +173,9 @@ CANDIDATES = (
         ncas=Choice("nfet_01v8", 1.0, 15),
         top=Choice("pfet_01v8", 2.0, 9),
         pcas=Choice("pfet_01v8_lvt", 0.5, 11),
-        share=Choice("pfet_01v8_lvt", 0.5, 9),
+        share=SHARE,
         sense=Choice("nfet_01v8_lvt", 0.5, 15),
-        booster=Choice("nfet_01v8", 0.5, 16),
+        booster=BOOSTER_PAIR,
         booster_load=Choice("nfet_01v8", 1.0, 14),
     ),
 )
@@ -157,10 +188,12 @@ def on_grid(width):
 
 
 def finger_width(tables, choice, current, fingers, vds, vsb=0.0):
-    """Width of one finger, in um, for current (uA) over fingers at the choice's gm/Id."""
+    """Width of one finger, in um, for current (uA) over fingers at the choice's gm/Id, or its fixed width."""
+    if choice.width is not None:
+        return round(on_grid(choice.width), 2)
     table = tables.get(choice.flavour, DESIGN_CORNER)
     sized = table.size(current * 1e-6, choice.gm_id, choice.length, vds, vsb)
-    return round(on_grid(sized.width / fingers), 2)
+    return round(on_grid(sized.width / fingers * choice.scale), 2)
 
 
 def even_fingers(width):
@@ -243,11 +276,11 @@ def core_cells(candidate, widths):
                 "lower": device(top.flavour, widths.top, top.length, units(budget.fixed_top)),
                 "upper": device(candidate.pcas.flavour, widths.pcas, candidate.pcas.length, candidate.pcas_fingers)},
         "share": {"kind": "common_centroid_pair", "current": float(budget.share),
-                  **device(share.flavour, widths.share, share.length, units(budget.share))},
+                  **device(share.flavour, widths.share, share.drawn_length, units(budget.share))},
         "sense": {"kind": "common_centroid_pair", "current": budget.sense_tail / 2,
                   **device(candidate.sense.flavour, widths.sense, candidate.sense.length, SENSE_FINGERS)},
         "sense_load": {"kind": "common_centroid_pair", "current": float(budget.sense_tail),
-                       **device(share.flavour, widths.share, share.length, units(budget.sense_tail))},
+                       **device(share.flavour, widths.share, share.drawn_length, units(budget.sense_tail))},
         "sense_tails": {"kind": "common_centroid_pair", "current": float(budget.sense_tail),
                         **device(sink.flavour, widths.sink, sink.length, units(budget.sense_tail))},
         "bias_p": {"kind": "current_mirror", "current": budget.bias_branch, "ratio": 1,
@@ -319,7 +352,7 @@ def booster_cells(candidate, tables, wn, wp, pcas_width_per_ua):
         raise SizingError(f"booster top source of {budget.booster_top:g} uA is no whole number of units")
     return {
         "booster_pair": {"kind": "common_centroid_pair", "current": half,
-                         **device(candidate.booster.flavour, booster_w, candidate.booster.length, 2)},
+                         **device(candidate.booster.flavour, booster_w, candidate.booster.drawn_length, 2)},
         "booster_stack": {"kind": "cascode_stack", "current": float(fold),
                           "lower": device(candidate.top.flavour, wp, candidate.top.length, int(top_fingers)),
                           "upper": device(candidate.pcas.flavour, cascode_w, candidate.pcas.length, 1)},
@@ -393,7 +426,9 @@ def parallel(*resistances):
     return 1.0 / sum(1.0 / value for value in resistances if value not in (None, math.inf))
 
 
-def predict(candidate, cells, tables, corner, sensor=SENSOR, vdd=VDD):
+def predict(candidate, cells, tables, corner, sense_length=None, vdd=VDD):
+    """The prediction at corner, with resistors of sense_length um from each output to the sense node,
+    or no sensor load when it is None."""
     budget = candidate.budget
     fold = vdd - FOLD_DROP
     half = budget.tail / 2
@@ -414,7 +449,7 @@ def predict(candidate, cells, tables, corner, sensor=SENSOR, vdd=VDD):
     boost = booster_gain(candidate, cells, tables, corner, fold) if candidate.boosted else 0.0
     r_up = (1 + boost) * cascode_gain * fold_resistance + fold_resistance
     r_down = (ncas.gm + ncas.gmb) / ncas.gds / sink.gds + 1 / sink.gds
-    r_sense = sense_resistance(corner) if sensor == "resistors" else math.inf
+    r_sense = math.inf if sense_length is None else sense_resistance(corner, sense_length)
     rout = parallel(r_up, r_down, r_sense)
     gain_db = 20 * math.log10(pair.gm * rout)
 
@@ -448,10 +483,48 @@ def booster_gain(candidate, cells, tables, corner, fold):
     return pair.gm * parallel(r_up, 1 / load.gds)
 
 
-def sense_resistance(corner):
-    """res_xhigh_po from each output to the sense node, at the corner's resistor spread."""
+def sense_resistance(corner, length):
+    """res_xhigh_po of length um from each output to the sense node, at the corner's resistor spread."""
     spread = {"ss": 1.15, "ff": 0.85}.get(corner.split("_")[0], 1.0)
-    return SENSE_OHMS_PER_UM * SENSE_LENGTH * spread
+    return SENSE_OHMS_PER_UM * length * spread
+
+
+@dataclass(frozen=True)
+class SensorNetwork:
+    """The resistive sensor: each resistor's length in um and legs, the bridge's side in um, and the
+    worst-corner gain (corner, dB) that it leaves."""
+
+    length: float
+    legs: int
+    bridge_side: float
+    worst_gain: tuple
+
+    @property
+    def megaohms(self):
+        return self.length * SENSE_OHMS_PER_UM / 1e6
+
+
+def sensor_network(candidate, cells, tables, corner_names):
+    """The fewest legs in SENSE_OHMS_RANGE whose worst-corner gain keeps the candidate's budget plus the
+    prediction's tolerance; the most legs in range, when none does."""
+    fewest, most = (math.ceil(ohms / SENSE_OHMS_PER_UM / SENSE_LEG - 1e-9) for ohms in SENSE_OHMS_RANGE)
+    if fewest * SENSE_LEG * SENSE_OHMS_PER_UM > SENSE_OHMS_RANGE[1]:
+        raise SizingError(f"no whole number of {SENSE_LEG:g} um legs lies between "
+                          f"{SENSE_OHMS_RANGE[0] / 1e6:g} and {SENSE_OHMS_RANGE[1] / 1e6:g} MOhm")
+    most = min(most, math.floor(SENSE_OHMS_RANGE[1] / SENSE_OHMS_PER_UM / SENSE_LEG + 1e-9))
+    target = GAIN_BUDGET_DB[candidate.name] + GAIN_TOLERANCE_DB
+    found = None
+    for legs in range(fewest, most + 1):
+        length = legs * SENSE_LEG
+        gain = worst({corner: predict(candidate, cells, tables, corner, length).gain_db for corner in corner_names})
+        found = SensorNetwork(length, legs, BRIDGE_SIDE, gain)
+        if gain[1] >= target:
+            break
+    return found
+
+
+def sensor_meets(candidate, network):
+    return network.worst_gain[1] >= GAIN_BUDGET_DB[candidate.name] + GAIN_TOLERANCE_DB
 
 
 def supply_current(candidate, cells, tables, corner=DESIGN_CORNER, tail_ratio=1):
@@ -564,6 +637,7 @@ class Study:
     predictions: dict
     supply: float
     doubled_tail: float
+    sensor: SensorNetwork = None
     halved_gain: tuple = None
     halved_note: str = ""
     headroom: dict = field(default_factory=dict)
@@ -588,12 +662,14 @@ def halve_cascodes(cells):
 
 def study(candidate, tables, corner_names):
     cells = size(candidate, tables)
-    predictions = {corner: predict(candidate, cells, tables, corner) for corner in corner_names}
+    network = sensor_network(candidate, cells, tables, corner_names)
+    predictions = {corner: predict(candidate, cells, tables, corner, network.length) for corner in corner_names}
     halved, note = halve_cascodes(cells)
-    halved_gain = worst({corner: predict(candidate, halved, tables, corner).gain_db for corner in corner_names})
+    halved_gain = worst({corner: predict(candidate, halved, tables, corner, network.length).gain_db
+                         for corner in corner_names})
     return Study(candidate, cells, predictions,
                  supply=supply_current(candidate, cells, tables),
-                 doubled_tail=supply_current(candidate, cells, tables, tail_ratio=2),
+                 doubled_tail=supply_current(candidate, cells, tables, tail_ratio=2), sensor=network,
                  halved_gain=halved_gain, halved_note=note,
                  headroom=headroom(candidate, cells, tables))
 
@@ -617,8 +693,8 @@ def sizing_toml(chosen, sensor=SENSOR):
         lines += ["", "# MIM capacitor from each booster output to VDD, side in um", "[compensation]",
                   f"booster_side = {_toml(BOOSTER_COMPENSATION_SIDE)}"]
     lines += ["", "# the resistive sensor: res_xhigh_po_0p35 from each output to SM in straight legs, a MIM bridge",
-              "# across each, side in um", "[sensor_network]", f"length = {_toml(SENSE_LENGTH)}",
-              f"legs = {SENSE_LEGS}", f"bridge_side = {_toml(BRIDGE_SIDE)}"]
+              "# across each, side in um", "[sensor_network]", f"length = {_toml(float(chosen.sensor.length))}",
+              f"legs = {chosen.sensor.legs}", f"bridge_side = {_toml(float(chosen.sensor.bridge_side))}"]
     lines += ["", "# wiring budget, fF per net"]
     lines.append("[wiring]")
     for net, value in wiring(chosen.candidate).items():
@@ -672,6 +748,14 @@ def summary_lines(found, bounds):
         "- Headroom at ss -40 C: " + ", ".join(f"{name} {value * 1000:+.0f} mV"
                                               for name, value in found.headroom.items()) + ".",
     ]
+    network = found.sensor
+    target = GAIN_BUDGET_DB[found.candidate.name] + GAIN_TOLERANCE_DB
+    verdict = "keeps" if sensor_meets(found.candidate, network) else "misses"
+    lines.append(f"- Sensor: {network.legs} legs of {SENSE_LEG:g} um, {network.length:g} um or "
+                 f"{network.megaohms:.2f} MOhm per resistor at tt, with {network.bridge_side:g} um bridges. The "
+                 f"worst-corner gain with its load, {network.worst_gain[1]:.1f} dB ({network.worst_gain[0]}), "
+                 f"{verdict} the budget of {GAIN_BUDGET_DB[found.candidate.name]:g} dB plus {GAIN_TOLERANCE_DB:g} "
+                 f"dB ({target:g} dB).")
     if found.halved_note:
         lines.append(f"- Note: {found.halved_note}.")
     return lines
@@ -721,7 +805,13 @@ def run(folder=LUT, specification=SPECIFICATION):
     names = [corner.name for corner in corners(specification)]
     bounds = limits(specification)
     studies = {candidate.name: study(candidate, tables, names) for candidate in CANDIDATES}
-    return studies, choose(studies, bounds), bounds
+    chosen = choose(studies, bounds)
+    if not sensor_meets(studies[chosen].candidate, studies[chosen].sensor):
+        network = studies[chosen].sensor
+        raise SizingError(f"no sensor between {SENSE_OHMS_RANGE[0] / 1e6:g} and {SENSE_OHMS_RANGE[1] / 1e6:g} MOhm "
+                          f"keeps the {chosen} candidate's gain budget: {network.worst_gain[1]:.1f} dB at "
+                          f"{network.megaohms:.2f} MOhm")
+    return studies, chosen, bounds
 
 
 def main(argv=None):
