@@ -102,6 +102,7 @@ OTA_FIGURES = {
     "noise": ["vn_1mhz_nv"],
     "slew": ["slew_vus", "slew_rise_vus", "slew_fall_vus"],
     "swing": ["range_vpp", "low_edge_v", "high_edge_v", "cm_low_edge_v", "cm_high_edge_v"],
+    "offset": ["vos_mv"],
 }
 
 # the OTA netlists that no bench may take a figure from

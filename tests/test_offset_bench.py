@@ -1,0 +1,83 @@
+import math
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from rombic import ngspice
+from tests.cases.benches import (BROKEN, OTA_FIGURES, broken_ota, deck_rule_breaks, deck_text, printed_names,
+                                 run_ota, single_values, surviving, write_cell)
+from tests.cases.ota import hand_ota
+
+ROOT = Path(__file__).resolve().parents[1]
+SECOND = "tests/cases/offset_second.toml"
+FIGURES = OTA_FIGURES["offset"]
+
+# Seed 32 at tt_room: both samples leave the open-loop output difference under 0.3 V, where the OTA is still
+# linear, so that difference over the ac bench's gain reads the offset a second way.
+SEED = 32
+SAMPLES = 2
+LINEAR_MV = 300.0
+
+
+def with_offset(offset):
+    """The hand OTA with offset V at its differential input; INP must sit offset over INN for zero output."""
+    text = hand_ota()
+    planted = text.replace("EDIFF diff VSS INP INN 1", f"BDIFF diff VSS V = V(INP) - V(INN) - {offset!r}")
+    assert planted != text
+    return planted
+
+
+def offset_of(folder, ota_text):
+    log = run_ota(deck_text("offset"), folder, "offset bench", [write_cell(folder, ota_text)])
+    return single_values(log, FIGURES)["vos_mv"]
+
+
+def test_deck_prints_its_figure_once_and_takes_its_parameters():
+    text = deck_text("offset")
+    assert deck_rule_breaks(text) == []
+    assert printed_names(text).count("vos_mv") == 1
+
+
+@pytest.mark.parametrize("offset_mv", [1.5, -1.5, 0.0])
+def test_planted_offset_is_read_back_with_its_sign(tmp_path, offset_mv):
+    # the hand OTA's gain of 1000 and the servo's 1000 leave a millionth of the offset on the output
+    assert offset_of(tmp_path, with_offset(offset_mv / 1000)) == pytest.approx(offset_mv, abs=1e-3)
+
+
+@pytest.mark.parametrize("broken", BROKEN)
+def test_bench_on_a_broken_ota_gives_no_figure(tmp_path, broken):
+    assert surviving(deck_text("offset"), tmp_path, [broken_ota(tmp_path, broken)], FIGURES, "offset bench") == {}
+
+
+def sample_figures(out, bench, name):
+    """{sample folder: value} of one figure over the mismatch samples of a bench."""
+    found = {}
+    for folder in sorted((out / "spec" / bench).glob("*_sample_*")):
+        values = ngspice.figures((folder / "run.log").read_text(), name)
+        assert len(values) == 1, folder
+        found[folder.name] = values[0]
+    assert len(found) == SAMPLES, f"{bench}: {sorted(found)}"
+    return found
+
+
+def test_offset_agrees_with_the_open_loop_output_over_the_gain(tmp_path):
+    # the offset bench servoes the output difference to zero; the second reading leaves both inputs at VCMI
+    # and divides the open-loop output difference by the same sample's loop gain at 10 Hz
+    out = tmp_path / "sim"
+    command = ["signoff", "sim", SECOND, "offset", "ac", "open_loop", "--schematic", "--corner", "tt_room",
+               "--samples", str(SAMPLES), "--seed", str(SEED), "-j", "2", "--out", str(out)]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    assert result.returncode in (0, 1), result.stdout + result.stderr
+
+    offsets = sample_figures(out, "offset", "vos_mv")
+    gains = sample_figures(out, "ac", "dc_gain_db")
+    outputs = sample_figures(out, "open_loop", "vod_mv")
+    assert sorted(offsets) == sorted(gains) == sorted(outputs)
+    for sample, vos_mv in offsets.items():
+        vod_mv = outputs[sample]
+        assert abs(vod_mv) < LINEAR_MV, f"{sample}: {vod_mv} mV open loop is past the linear range; pick another seed"
+        second = -vod_mv / 10 ** (gains[sample] / 20)
+        print(f"{sample}: offset bench {vos_mv:.5f} mV, open loop {vod_mv:.2f} mV over "
+              f"{gains[sample]:.2f} dB gives {second:.5f} mV")
+        assert second == pytest.approx(vos_mv, rel=0.1)
