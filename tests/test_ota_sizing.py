@@ -194,3 +194,58 @@ def test_unbuildable_cell_fails_with_its_name(tmp_path):
 def test_missing_sizing_file_fails(tmp_path):
     with pytest.raises(block.SizingFileError, match="cannot read"):
         block.netlist(tmp_path / "sizing.toml")
+
+
+# the sensor: the fewest legs in range whose worst-corner gain keeps the budget plus the tolerance
+
+CORNERS = [corner.name for corner in ota.corners()]
+
+
+def sensor_gain(tables, legs):
+    candidate = boosted()
+    cells = ota.size(candidate, tables)
+    return ota.worst({corner: ota.predict(candidate, cells, tables, corner, legs * ota.SENSE_LEG).gain_db
+                      for corner in CORNERS})[1]
+
+
+def sensor_for_target(tables, monkeypatch, target):
+    monkeypatch.setitem(ota.GAIN_BUDGET_DB, "boosted", target - ota.GAIN_TOLERANCE_DB)
+    candidate = boosted()
+    return ota.sensor_network(candidate, ota.size(candidate, tables), tables, CORNERS)
+
+
+def test_committed_sensor_is_the_fewest_legs_that_keep_the_budget(studies, tables):
+    network = studies[0]["boosted"].sensor
+    target = ota.GAIN_BUDGET_DB["boosted"] + ota.GAIN_TOLERANCE_DB
+    assert network.legs == 7 and network.length == 791.0 and network.bridge_side == ota.BRIDGE_SIDE
+    assert sensor_gain(tables, 6) < target <= sensor_gain(tables, 7)
+    assert 5.0 <= network.megaohms <= 10.0
+
+
+def test_target_just_past_a_legs_gain_takes_one_leg_more(tables, monkeypatch):
+    gain = sensor_gain(tables, 8)
+    assert sensor_for_target(tables, monkeypatch, gain).legs == 8
+    assert sensor_for_target(tables, monkeypatch, gain + 1e-6).legs == 9
+
+
+def test_target_out_of_reach_gives_the_most_legs_in_range_and_stops_the_run(tables, monkeypatch):
+    network = sensor_for_target(tables, monkeypatch, 90.0)
+    assert network.legs == 11 and network.megaohms <= 10.0 < (network.legs + 1) * ota.SENSE_LEG * ota.SENSE_OHMS_PER_UM / 1e6
+    assert not ota.sensor_meets(boosted(), network)
+    with pytest.raises(ota.SizingError, match="no sensor between 5 and 10 MOhm keeps the boosted candidate's gain"):
+        ota.run(ROOT / LUT, ROOT / ota.SPECIFICATION)
+
+
+def test_range_with_no_whole_leg_fails(tables, monkeypatch):
+    monkeypatch.setattr(ota, "SENSE_OHMS_RANGE", (5.01e6, 5.5e6))
+    candidate = boosted()
+    with pytest.raises(ota.SizingError, match="no whole number of 113 um legs"):
+        ota.sensor_network(candidate, ota.size(candidate, tables), tables, CORNERS)
+
+
+def test_share_and_its_diode_keep_w_over_l_and_the_booster_pair_is_1_um(studies):
+    cells = studies[0]["boosted"].cells
+    assert cells["share"]["l"] == cells["sense_load"]["l"] == 1.0
+    assert cells["share"]["w"] == cells["sense_load"]["w"] == 5.15
+    assert cells["share"]["fingers"] == 16 and cells["share"]["current"] / cells["share"]["fingers"] == 5.0
+    assert cells["booster_pair"]["w"] == 1.0 and cells["booster_pair"]["l"] == 0.5
