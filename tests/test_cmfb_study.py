@@ -204,8 +204,8 @@ def test_spread_needs_two_samples(values):
 
 def test_sense_area_adds_the_strips_and_bridges():
     pairs, resistors = study.sense_area("pairs"), study.sense_area("resistors")
-    assert resistors - pairs == pytest.approx(2 * 4500 * 0.56 + 2 * 6.48 ** 2, abs=0.01)
-    assert resistors - pairs == pytest.approx(5123.98, abs=0.01)
+    assert resistors - pairs == pytest.approx(2 * 791 * 0.56 + 2 * 3.48 ** 2, abs=0.01)
+    assert resistors - pairs == pytest.approx(910.14, abs=0.01)
     assert 0 < pairs < 2000
 
 
@@ -233,9 +233,13 @@ def results():
             "area": 300.0 + offset * 1000,
         }
 
+    scan = {(legs, side): {"tt_room": {"cm_phase_margin_deg": 50.0 + legs + side},
+                           "ss_hot": {"cm_phase_margin_deg": 49.0 + legs + side}}
+            for legs in study.SCAN_LEGS for side in study.SCAN_SIDES}
     return {"pairs": sensor(0, [0.999, 1.001, 1.2]),
             "resistors": sensor(5, [0.95, 1.0, 0.9999, 1.0001]),
-            "core": {"tt_room": {"dc_gain_db": 66.0}, "ss_hot": {"dc_gain_db": 64.5}}}
+            "core": {"tt_room": {"dc_gain_db": 66.0}, "ss_hot": {"dc_gain_db": 64.5}},
+            "scan": scan}
 
 
 def test_corner_rows_hold_each_figure():
@@ -259,8 +263,65 @@ def test_mismatch_rows_and_report():
     assert rows[3].startswith("| resistors | range_vpp | 0.950 |")
 
     report = study.report(results())
-    assert report.count("\n\n") == 2
-    assert len(report.splitlines()) == 6 + 4 + 8 + 2
+    assert report.count("\n\n") == 4
+    assert len(report.splitlines()) == 6 + 4 + 4 + 8 + 5 + 4
+
+
+# the budget: gain with the sensor and the common-mode phase margin, each at its worst corner
+
+def budgeted(gain, margin, gain_order=(0.5, 0.0), margin_order=(0.0, 2.0)):
+    found = results()
+    for corner, extra in zip(("tt_room", "ss_hot"), gain_order):
+        found["resistors"]["ac"][corner] = {"dc_gain_db": gain + extra}
+    for corner, extra in zip(("tt_room", "ss_hot"), margin_order):
+        found["resistors"]["cmfb"][corner]["cm_phase_margin_deg"] = margin + extra
+    return study.budget_rows(found)[3]
+
+
+@pytest.mark.parametrize("gain_order, margin_order, corners", [
+    ((0.5, 0.0), (0.0, 2.0), ("ss_hot", "tt_room")),
+    ((0.0, 0.5), (2.0, 0.0), ("tt_room", "ss_hot")),
+])
+def test_budget_takes_each_worst_corner_in_either_order(gain_order, margin_order, corners):
+    row = budgeted(66.0, 55.0, gain_order, margin_order)
+    assert row == f"| resistors | 66.00 ({corners[0]}) | 55.0 ({corners[1]}) | 66 dB, 55 deg | meets |"
+
+
+@pytest.mark.parametrize("gain, margin", [(65.99, 60.0), (70.0, 54.99)])
+def test_budget_just_missed_is_a_miss(gain, margin):
+    assert budgeted(gain, margin).endswith("| misses |")
+
+
+def test_budget_with_a_void_run_is_a_miss():
+    found = results()
+    found["resistors"]["cmfb"]["ss_hot"] = {study.VOID: "Error: cmfb: false operating point"}
+    row = study.budget_rows(found)[3]
+    assert row == "| resistors | 65.00 (tt_room) | 75.0 (tt_room), 1 void | 66 dB, 55 deg | misses |"
+
+
+def test_scan_rows_hold_each_worst_corner():
+    rows = study.scan_rows(results())
+    assert rows[0] == "| Resistors | 1.5 um bridges | 2 um bridges | 2.5 um bridges | 3 um bridges |"
+    assert rows[2] == "| 6 legs, 5.00 MOhm | 56.5 (ss_hot) | 57.0 (ss_hot) | 57.5 (ss_hot) | 58.0 (ss_hot) |"
+    assert rows[4].startswith("| 12 legs, 10.00 MOhm | 62.5 (ss_hot) |")
+
+
+def test_scan_side_all_void_shows_void():
+    found = results()
+    found["scan"][9, 2.0] = {corner: {study.VOID: "Error: cmfb: false operating point"} for corner in ("tt_room", "ss_hot")}
+    assert "| void, 2 void |" in study.scan_rows(found)[3]
+
+
+def test_scan_text_swaps_only_the_sensor_network(tmp_path):
+    original = block.SIZING.read_text()
+    text = study.scan_text(9, 2.5)
+    assert "length = 1017.0\nlegs = 9\nbridge_side = 2.50\n" in text
+    assert len(text.splitlines()) == len(original.splitlines())
+    assert sum(old != new for old, new in zip(original.splitlines(), text.splitlines())) == 3
+    garbled = tmp_path / "sizing.toml"
+    garbled.write_text(original.replace("legs = ", "leg_count = "))
+    with pytest.raises(StudyError):
+        study.scan_text(9, 2.5, sizing=garbled)
 
 
 @pytest.mark.parametrize("sensor, bench, corner", [
@@ -271,6 +332,17 @@ def test_mismatch_rows_and_report():
 def test_report_fails_on_a_missing_corner(sensor, bench, corner):
     found = results()
     del found[sensor][bench][corner]
+    with pytest.raises(StudyError):
+        study.report(found)
+
+
+@pytest.mark.parametrize("drop", ["key", "corner"])
+def test_report_fails_on_a_missing_scan_run(drop):
+    found = results()
+    if drop == "key":
+        del found["scan"][12, 3.0]
+    else:
+        del found["scan"][6, 1.5]["ss_hot"]
     with pytest.raises(StudyError):
         study.report(found)
 

@@ -28,10 +28,10 @@ SUPPLY_CORNERS = ("tt_cold", "tt_room", "tt_hot")
 RANGE_VPP = 1.0
 GAIN_FLOOR_DB = 54
 
-# res_xhigh_po_0p35 strips at the resistor-to-resistor spacing of Magic's rules (0.21 um) and MIM bridges
-# at the capm spacing of the MIM arrays, both in um
+# res_xhigh_po_0p35 strips at the resistor-to-resistor spacing of Magic's rules (0.21 um), and MIM bridges
+# with the capm spacing of the MIM arrays around them, both in um
 STRIP_PITCH = 0.35 + 0.21
-BRIDGE_PITCH = sizing_code.BRIDGE_SIDE + 1.48
+BRIDGE_SPACING = 1.48
 
 # both sensors use the same error amplifier: two sense pairs, their load and their tails
 SENSE_CELLS = ("sense", "sense", "sense_load", "sense_tails")
@@ -41,6 +41,15 @@ SENSE_CELLS = ("sense", "sense", "sense_load", "sense_tails")
 # under ground and the outputs at 0.33 V.
 CORE_SERVO = "BCMFB CMC VSS V = 1.0 + 0.6 * tanh(2000 * ((V(OUTP) + V(OUTN)) / 2 - V(VCM)))"
 
+
+# The resistive sensor's budget: the boosted candidate's worst-corner gain with the sensor's load, and a
+# common-mode phase margin that leaves 10 degrees over our own row for the legs and wiring of the layout
+GAIN_BUDGET_DB = sizing_code.GAIN_BUDGET_DB["boosted"]
+CM_PM_BUDGET_DEG = 55.0
+
+# the bridge scan: resistors of 6, 9 and 12 legs (5.0, 7.5 and 10.0 MOhm) against these bridge sides in um
+SCAN_LEGS = (6, 9, 12)
+SCAN_SIDES = (1.5, 2.0, 2.5, 3.0)
 
 # what the benches print when they void a run for a false operating point, and the key of such a run
 FALSE_POINT = "false operating point"
@@ -65,6 +74,16 @@ def sizing_text(sensor, tail_ratio=1, sizing=block.SIZING):
         if not match:
             raise StudyError(f"{sizing} has no ratio in [cell.tail]")
         text = text[:match.start(2)] + str(int(match.group(2)) * tail_ratio) + text[match.end(2):]
+    return text
+
+
+def scan_text(legs, side, sizing=block.SIZING):
+    """The committed sizing file with the resistors in legs of the sizing's leg length and bridges of side um."""
+    text = Path(sizing).read_text()
+    network = (f"length = {legs * sizing_code.SENSE_LEG:.1f}\nlegs = {legs}\nbridge_side = {side:.2f}")
+    text, count = re.subn(r"^length = \S+\nlegs = \d+\nbridge_side = \S+$", network, text, flags=re.MULTILINE)
+    if count != 1:
+        raise StudyError(f"{sizing} has no single [sensor_network] of length, legs and bridge_side")
     return text
 
 
@@ -177,7 +196,8 @@ def sense_area(sensor, sizing=block.SIZING):
     if sensor not in SENSORS:
         raise StudyError(f"no sensor {sensor!r}; the study knows {', '.join(SENSORS)}")
     if sensor == "resistors":
-        total += 2 * sizing_code.SENSE_LENGTH * STRIP_PITCH + 2 * BRIDGE_PITCH ** 2
+        network = data["sensor_network"]
+        total += 2 * network["length"] * STRIP_PITCH + 2 * (network["bridge_side"] + BRIDGE_SPACING) ** 2
     return total
 
 
@@ -208,7 +228,19 @@ def run(jobs):
         results[sensor]["area"] = sense_area(sensor)
     core = simulate(paths["core"], ["ac"], STUDY / "sim-core", "-j", str(jobs))
     results["core"] = by_corner(figures(core, "ac", ["dc_gain_db"], voids=True))
+    results["scan"] = run_scan(jobs)
     return results
+
+
+def run_scan(jobs):
+    """The cmfb bench at every corner for each resistance and bridge side of the scan, {(legs, side): runs}."""
+    found = {}
+    for legs in SCAN_LEGS:
+        for side in SCAN_SIDES:
+            name = f"scan-{legs}-legs-{side:g}-um"
+            out = simulate(write_variant(name, scan_text(legs, side)), ["cmfb"], STUDY / f"sim-{name}", "-j", str(jobs))
+            found[legs, side] = by_corner(figures(out, "cmfb", ["cm_phase_margin_deg"], voids=True))
+    return found
 
 
 def shown(values, *names, digits=1, between=" / "):
@@ -266,6 +298,46 @@ def summary_rows(results):
     return lines
 
 
+def least(runs, name):
+    """The corner with the least figure over the runs that gave one, and the number of void runs."""
+    given = {corner: values[name] for corner, values in runs.items() if VOID not in values}
+    if not given:
+        return None, len(runs)
+    corner = min(given, key=given.get)
+    return (corner, given[corner]), len(runs) - len(given)
+
+
+def budget_rows(results):
+    """The resistive sensor against its budget: a void run at any corner misses it."""
+    lines = ["| Sensor | Worst gain (dB) | Worst CM PM (deg) | Budget | Verdict |", "|---|---|---|---|---|"]
+    for sensor in SENSORS:
+        gain, gain_voids = least(results[sensor]["ac"], "dc_gain_db")
+        margin, margin_voids = least(results[sensor]["cmfb"], "cm_phase_margin_deg")
+        meets = (gain and margin and not gain_voids and not margin_voids and gain[1] >= GAIN_BUDGET_DB
+                 and margin[1] >= CM_PM_BUDGET_DEG)
+        shown_gain = f"{gain[1]:.2f} ({gain[0]})" if gain else VOID
+        shown_margin = f"{margin[1]:.1f} ({margin[0]})" if margin else VOID
+        voids = gain_voids + margin_voids
+        lines.append(f"| {sensor} | {shown_gain} | {shown_margin}{f', {voids} void' if voids else ''} "
+                     f"| {GAIN_BUDGET_DB:g} dB, {CM_PM_BUDGET_DEG:g} deg | {'meets' if meets else 'misses'} |")
+    return lines
+
+
+def scan_rows(results):
+    """The worst-corner CM phase margin of each resistance and bridge side of the scan."""
+    lines = ["| Resistors | " + " | ".join(f"{side:g} um bridges" for side in SCAN_SIDES) + " |",
+             "|---|" + "---|" * len(SCAN_SIDES)]
+    for legs in SCAN_LEGS:
+        ohms = legs * sizing_code.SENSE_LEG * sizing_code.SENSE_OHMS_PER_UM / 1e6
+        cells = []
+        for side in SCAN_SIDES:
+            margin, voids = least(results["scan"][legs, side], "cm_phase_margin_deg")
+            text = f"{margin[1]:.1f} ({margin[0]})" if margin else VOID
+            cells.append(text + (f", {voids} void" if voids else ""))
+        lines.append(f"| {legs} legs, {ohms:.2f} MOhm | " + " | ".join(cells) + " |")
+    return lines
+
+
 def void_lines(results):
     """Every run of the study that was voided for a false operating point, with its message."""
     lines = []
@@ -277,6 +349,9 @@ def void_lines(results):
         lines += [f"- {sensor}, mismatch sample {index}: {sample[VOID]}"
                   for index, sample in enumerate(found["mismatch"], start=1) if VOID in sample]
     lines += [f"- core, ac at {corner}: {values[VOID]}" for corner, values in results["core"].items() if VOID in values]
+    for (legs, side), runs in results.get("scan", {}).items():
+        lines += [f"- scan, {legs} legs with {side:g} um bridges, cmfb at {corner}: {values[VOID]}"
+                  for corner, values in runs.items() if VOID in values]
     return lines
 
 
@@ -289,14 +364,20 @@ def check_corners(results):
                 raise StudyError(f"{sensor} {bench} ran at {sorted(results[sensor][bench])}, not {sorted(wanted)}")
         if set(results[sensor]["doubled"]) != set(SUPPLY_CORNERS):
             raise StudyError(f"{sensor} doubled tail ran at {sorted(results[sensor]['doubled'])}")
+    scanned = results.get("scan", {})
+    if set(scanned) != {(legs, side) for legs in SCAN_LEGS for side in SCAN_SIDES}:
+        raise StudyError(f"the bridge scan holds {sorted(scanned)}, not every resistance and side")
+    for key, runs in scanned.items():
+        if set(runs) != wanted:
+            raise StudyError(f"the bridge scan at {key} ran at {sorted(runs)}, not {sorted(wanted)}")
 
 
 def report(results):
     check_corners(results)
     voids = void_lines(results)
     tail = ["", "Runs voided for a false operating point:", *voids] if voids else []
-    return "\n".join(corner_rows(results) + [""] + summary_rows(results) + [""] + mismatch_rows(results)
-                     + tail) + "\n"
+    return "\n".join(corner_rows(results) + [""] + summary_rows(results) + [""] + budget_rows(results) + [""]
+                     + mismatch_rows(results) + [""] + scan_rows(results) + tail) + "\n"
 
 
 def main(argv=None):
