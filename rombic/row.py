@@ -235,15 +235,26 @@ def row_frame(pattern, width, length):
     return Frame(width, length, centers, gate_x, pad_half, width + R.POLY_ENDCAP + R.POLY_SPACE, *lower_levels())
 
 
-def bus_nets(pattern, gates):
-    """Devices in the order the row first names them, and the gate nets of the upper and lower bus.
+def device_order(pattern, order=None):
+    """Devices in the order the row first names them, or in the order given, which must name the same devices."""
+    found = []
+    for letter in pattern.strip(DUMMY):
+        if letter not in found:
+            found.append(letter)
+    if order is None:
+        return found
+    if sorted(order) != sorted(found):
+        raise LayoutError(f"pattern {pattern!r}: the device order {order!r} does not name its devices "
+                          f"{''.join(found)} once each")
+    return list(order)
+
+
+def bus_nets(pattern, gates, order=None):
+    """Devices in order, and the gate nets of the upper and lower bus.
 
     Devices that share a gate net share its bus.
     """
-    order = []
-    for letter in pattern.strip(DUMMY):
-        if letter not in order:
-            order.append(letter)
+    order = device_order(pattern, order)
     gate_nets = []
     for letter in order:
         if gates[letter] not in gate_nets:
@@ -452,18 +463,21 @@ def draw_well(cell, kind, frame, body, tap):
                                       body.x2 + R.NWELL_DIFF_ENCLOSURE, frame.width + R.NWELL_DIFF_ENCLOSURE))
 
 
-def draw_row(cell: Cell, pattern, flavour, width, length, drains, gates, source, labels=True, mirrored=False):
+def draw_row(cell: Cell, pattern, flavour, width, length, drains, gates, source, labels=True, mirrored=False,
+             order=None):
     """Draw one row into cell with its lower left diffusion corner at the origin.
 
     A mirrored row brings both gate buses out alike, on locali to a metal1 pad past the right end,
     and gives every drain track the same length, so that the two devices carry equal metal.
+    The first device of order, by default the first the pattern names, takes the upper gate bus
+    and the lower drain track.
     """
     check_parameters(pattern, flavour, width, length)
     kind = FLAVOURS[flavour]
     columns, fingers = assign_nets(pattern, drains, gates, source, kind.rail)
     check_tap_reach(width)
     frame = row_frame(pattern, width, length)
-    order, top, bottom = bus_nets(pattern, gates)
+    order, top, bottom = bus_nets(pattern, gates, order)
     start = first_contact_edge(frame, pattern) if mirrored else None
 
     # place the devices

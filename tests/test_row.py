@@ -207,3 +207,17 @@ def test_shifted_row_moves_every_rectangle():
     assert moved.gate_pads["GB"] == row.gate_pads["GB"].shift(10, -20)
     assert moved.pins["S"][1] == row.pins["S"][1].shift(10, -20)
     assert moved.fingers == row.fingers
+
+
+def test_given_order_takes_the_upper_bus_and_the_lower_track():
+    row = draw_row(Cell("t"), "DBAABD", "nfet_01v8", 1000, 150, DRAINS, GATES, "S", order="AB")
+    natural = draw_row(Cell("t"), "DBAABD", "nfet_01v8", 1000, 150, DRAINS, GATES, "S")
+    assert row.gate_pads["GA"].y1 > 0 > row.gate_pads["GB"].y2
+    assert row.tracks["S"].y1 < row.tracks["DA"].y1 < row.tracks["DB"].y1
+    assert natural.gate_pads["GB"].y1 > 0 and natural.tracks["DB"].y1 < natural.tracks["DA"].y1
+
+
+@pytest.mark.parametrize("order", ["A", "ABC", "AA", "BC"])
+def test_order_that_does_not_name_the_devices_fails(order):
+    with pytest.raises(LayoutError, match=f"device order '{order}' does not name its devices AB"):
+        draw_row(Cell("t"), "DABBAD", "nfet_01v8", 1000, 150, DRAINS, GATES, "S", order=order)
