@@ -14,9 +14,9 @@ ALL = {name: entry for name, entry in primitives.cells().items()
 @pytest.mark.parametrize("name", sorted(ALL))
 def test_halves_hold_their_fingers(name):
     module, parameters = ALL[name]
-    row = module.build(name, parameters).row
+    drawn = "".join(row.pattern for row in module.build(name, parameters).rows)
     per_device = parameters.fingers * parameters.m
-    assert row.pattern.count("A") == row.pattern.count("B") == per_device
+    assert drawn.count("A") == drawn.count("B") == per_device
 
 
 def test_common_centroid_pattern_is_symmetric():

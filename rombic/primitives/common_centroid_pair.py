@@ -1,4 +1,4 @@
-"""Common-centroid pair: ABBA units along one row, or AABBBBAA units for a pair on a mirrored net pair."""
+"""Common-centroid pair: ABBA units, or AABBBBAA units for a pair on a mirrored net pair, in one row or two."""
 
 from rombic.primitives import pair
 from rombic.primitives.pair import PairParameters
@@ -8,6 +8,10 @@ MATCHING = "common_centroid"
 
 # ABBA ends on a drain, AABBBBAA on the source column
 MIRRORED = "AABBBBAA"
+
+# the upper row's unit under each lower row's unit: BAAB puts B where A lies below, so both devices
+# share one centroid across the rows as well as along them
+UPPER_UNITS = {"ABBA": "BAAB", MIRRORED: MIRRORED}
 
 PARAMETER_SETS = {
     "common_centroid_pair_1": PairParameters("nfet_01v8", w=5.0, l=1.0, fingers=8, current=50),
@@ -26,10 +30,12 @@ def mirrored_unit_pattern(fingers):
 
 
 def build(name, parameters):
+    if parameters.unit not in UPPER_UNITS:
+        raise LayoutError(f"unit = {parameters.unit!r}: a common-centroid pair repeats ABBA or {MIRRORED}")
+    if parameters.unit == MIRRORED and parameters.fingers % 4:
+        raise LayoutError(f"fingers = {parameters.fingers}: the {MIRRORED} unit holds four fingers of each device")
+    if parameters.rows == 2:
+        return pair.build_stacked(name, parameters, (parameters.unit, UPPER_UNITS[parameters.unit]))
     if parameters.unit == "ABBA":
         return pair.build(name, parameters, unit_pattern)
-    if parameters.unit != MIRRORED:
-        raise LayoutError(f"unit = {parameters.unit!r}: a common-centroid pair repeats ABBA or {MIRRORED}")
-    if parameters.fingers % 4:
-        raise LayoutError(f"fingers = {parameters.fingers}: the {MIRRORED} unit holds four fingers of each device")
     return pair.build(name, parameters, mirrored_unit_pattern, mirrored=True)

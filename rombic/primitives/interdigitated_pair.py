@@ -20,4 +20,6 @@ def unit_pattern(fingers):
 def build(name, parameters):
     if parameters.unit != "ABBA":
         raise LayoutError(f"unit = {parameters.unit!r}: an interdigitated pair repeats AABB only")
+    if parameters.rows != 1:
+        raise LayoutError(f"rows = {parameters.rows!r}: an interdigitated pair is drawn in one row")
     return pair.build(name, parameters, unit_pattern)
