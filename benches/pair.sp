@@ -75,6 +75,15 @@ VGB7 gb7 gate_p 0 ac 1
 ITAIL7 vdd s7 80u
 CHOLD7 s7 0 1
 
+* common_centroid_pair_5: 80 uA in each half
+X8 da8 db8 ga8 gb8 s8 vdd common_centroid_pair_5
+VDA8 drain_p da8 0
+VDB8 drain_p db8 0
+VGA8 ga8 gate_p 0 ac 1
+VGB8 gb8 gate_p 0 ac 1
+ITAIL8 vdd s8 160u
+CHOLD8 s8 0 1
+
 .control
 ac lin 1 1k 1k
 * interdigitated_pair_1
@@ -110,6 +119,11 @@ print gm_mismatch_pct
 * common_centroid_pair_4
 let gm_a = mag(i(vda7))
 let gm_b = mag(i(vdb7))
+let gm_mismatch_pct = real(100 * abs(gm_a - gm_b) / (0.5 * (gm_a + gm_b)))
+print gm_mismatch_pct
+* common_centroid_pair_5
+let gm_a = mag(i(vda8))
+let gm_b = mag(i(vdb8))
 let gm_mismatch_pct = real(100 * abs(gm_a - gm_b) / (0.5 * (gm_a + gm_b)))
 print gm_mismatch_pct
 .endc

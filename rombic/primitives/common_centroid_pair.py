@@ -18,6 +18,8 @@ PARAMETER_SETS = {
     "common_centroid_pair_2": PairParameters("nfet_01v8", w=1.0, l=0.15, fingers=2, current=10),
     "common_centroid_pair_3": PairParameters("nfet_01v8_lvt", w=2.0, l=0.5, fingers=2, current=20, m=2),
     "common_centroid_pair_4": PairParameters("pfet_01v8_lvt", w=2.6, l=0.5, fingers=8, current=40, unit=MIRRORED),
+    "common_centroid_pair_5": PairParameters("pfet_01v8_lvt", w=5.15, l=1.0, fingers=16, current=80, unit=MIRRORED,
+                                             rows=2),
 }
 
 
