@@ -78,8 +78,8 @@ def split_units(parameters, unit):
     """Units in each of the two rows; fails where they do not split evenly."""
     count = 2 * parameters.fingers * parameters.m // len(unit)
     if count % 2:
-        raise LayoutError(f"rows = 2: the pair has {count} {unit} unit{'s' if count > 1 else ''}, "
-                          f"which do not split evenly between two rows")
+        raise LayoutError(f"rows = 2 needs an even number of {unit} units, half for each row, "
+                          f"and the pair has {count}")
     return count // 2
 
 
