@@ -40,6 +40,8 @@ KEYS = {
     "current_mirror": DEVICE_KEYS | {"kind", "current", "ratio"},
     "cascode_stack": {"kind", "current", "lower", "upper"},
 }
+# keys an entry may leave out, each for its primitive's default
+OPTIONAL = {"common_centroid_pair": {"rows"}}
 
 
 class SizingFileError(ValueError):
@@ -84,9 +86,10 @@ def check_entry(path, name, entry):
     kind = entry.get("kind")
     if kind not in KEYS:
         raise SizingFileError(f"{path}: cell {name} has kind {kind!r}, not one of {', '.join(KEYS)}")
-    if set(entry) != KEYS[kind]:
-        raise SizingFileError(f"{path}: cell {name} ({kind}) has keys {', '.join(sorted(entry))}, "
-                              f"not {', '.join(sorted(KEYS[kind]))}")
+    optional = OPTIONAL.get(kind, set())
+    if not KEYS[kind] <= set(entry) <= KEYS[kind] | optional:
+        allowed = ", ".join(sorted(KEYS[kind])) + "".join(f" and optionally {key}" for key in sorted(optional))
+        raise SizingFileError(f"{path}: cell {name} ({kind}) has keys {', '.join(sorted(entry))}, not {allowed}")
     devices = [entry["lower"], entry["upper"]] if kind == "cascode_stack" else [entry]
     for found in devices:
         if not isinstance(found, dict) or not DEVICE_KEYS <= set(found):
@@ -101,7 +104,7 @@ def parameters(entry):
     kind = entry["kind"]
     if kind == "common_centroid_pair":
         return common_centroid_pair, PairParameters(entry["flavour"], entry["w"], entry["l"], entry["fingers"],
-                                                    entry["current"], unit=entry["unit"])
+                                                    entry["current"], unit=entry["unit"], rows=entry.get("rows", 1))
     if kind == "current_mirror":
         return current_mirror, MirrorParameters(entry["flavour"], entry["w"], entry["l"], entry["fingers"],
                                                 entry["ratio"], entry["current"])
