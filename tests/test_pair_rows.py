@@ -1,0 +1,212 @@
+from dataclasses import replace
+from fractions import Fraction
+from pathlib import Path
+
+import pytest
+
+from rombic import build
+from rombic.blocks import ota as block
+from rombic.checks import centroid, symmetry
+from rombic.checks.centroid import connect_nets, drawn, read_layout
+from rombic.primitives import common_centroid_pair, interdigitated_pair
+from rombic.primitives.common_centroid_pair import MIRRORED, PARAMETER_SETS
+from rombic.tcl import script
+from tests.cases.cells import builds_nothing, centres, instances
+
+CASES = Path(__file__).parent / "cases" / "one_row"
+SIDES = [("DA", "GA"), ("DB", "GB")]
+SHARE = "common_centroid_pair_5"
+
+# the fifth set in both units: the OTA's share, and the same devices in ABBA units
+TWO_ROW = {
+    "mirrored": PARAMETER_SETS[SHARE],
+    "abba": replace(PARAMETER_SETS[SHARE], unit="ABBA"),
+}
+
+
+def two_row(unit):
+    return common_centroid_pair.build(f"rows_{unit}", TWO_ROW[unit])
+
+
+def written(tmp_path, name, built):
+    return build.write(name, built.cell, built.netlist, tmp_path / "build")
+
+
+# the drawn rows
+
+def test_share_draws_half_of_its_units_in_each_row():
+    built = common_centroid_pair.build(SHARE, PARAMETER_SETS[SHARE])
+    assert [row.pattern for row in built.rows] == ["D" + MIRRORED * 2 + "D"] * 2
+    drawn_fingers = "".join(row.pattern for row in built.rows)
+    assert drawn_fingers.count("A") == drawn_fingers.count("B") == 16
+    assert drawn_fingers.count("D") == 4
+
+
+def test_abba_pair_puts_baab_above_it():
+    built = two_row("abba")
+    lower, upper = (row.pattern for row in built.rows)
+    assert lower == "D" + "ABBA" * 4 + "D"
+    assert upper == "D" + "BAAB" * 4 + "D"
+    for core in (lower.strip("D"), upper.strip("D")):
+        assert centres(core)["A"] == centres(core)["B"]
+
+
+@pytest.mark.parametrize("unit", sorted(TWO_ROW))
+def test_two_row_pair_keeps_the_ports_and_labels_of_one_row(unit):
+    built = two_row(unit)
+    one = common_centroid_pair.build("one", replace(TWO_ROW[unit], rows=1))
+    assert built.ports == one.ports == ["DA", "DB", "GA", "GB", "S", "VDD"]
+    assert sorted(label.text for label in built.cell.labels) == sorted(one.ports)
+    for label in built.cell.labels:
+        assert label.layer == one.pins[label.text][0]
+        assert label.rect in built.cell.layers(label.layer)
+
+
+@pytest.mark.parametrize("unit", sorted(TWO_ROW))
+def test_both_rows_take_one_order_of_buses_and_tracks(unit):
+    lower, upper = two_row(unit).rows
+    rise = upper.rail.y1 - lower.rail.y1
+    assert rise > 0
+    for net in ("GA", "GB"):
+        assert upper.gate_pads[net] == lower.gate_pads[net].shift(0, rise)
+    for net in ("S", "DA", "DB"):
+        assert upper.tracks[net].y1 - lower.tracks[net].y1 == rise
+    assert lower.gate_pads["GA"].y1 > 0 > lower.gate_pads["GB"].y2
+
+
+# the netlist
+
+@pytest.mark.parametrize("unit", sorted(TWO_ROW))
+def test_netlist_has_one_device_per_finger_of_both_rows(unit):
+    built = two_row(unit)
+    devices = instances(built.netlist)
+    fingers = [finger for row in built.rows for finger in row.fingers]
+    assert len(devices) == len(fingers) == 36
+    junctions = [junction for row in built.rows for junction in row.junctions]
+    for words, finger, junction in zip(devices, fingers, junctions):
+        assert words[1:5] == [finger.drain, finger.gate, finger.source, finger.body]
+        assert f"ad={junction.drain_area / 1e6:.6g}" in words
+        assert f"ps={junction.source_perimeter / 1000:g}" in words
+    assert " m=" not in built.netlist
+
+
+# one-row cells as they were
+
+@pytest.mark.parametrize("name", ["common_centroid_pair_1", "common_centroid_pair_4"])
+@pytest.mark.parametrize("rows", [None, 1])
+def test_one_row_cell_is_byte_equal_to_its_earlier_form(name, rows):
+    parameters = PARAMETER_SETS[name] if rows is None else replace(PARAMETER_SETS[name], rows=rows)
+    built = common_centroid_pair.build(name, parameters)
+    assert script(built.cell, f"build/gds/{name}.gds") == (CASES / f"{name}.tcl").read_text()
+    assert built.netlist == (CASES / f"{name}.spice").read_text()
+
+
+# bad rows
+
+@pytest.mark.parametrize("module, name, change, words", [
+    (common_centroid_pair, "common_centroid_pair_1", {"rows": 0}, "rows = 0"),
+    (common_centroid_pair, "common_centroid_pair_1", {"rows": 3}, "rows = 3"),
+    (common_centroid_pair, "common_centroid_pair_1", {"rows": -2}, "rows = -2"),
+    (common_centroid_pair, "common_centroid_pair_1", {"rows": "2"}, "rows = '2'"),
+    (common_centroid_pair, "common_centroid_pair_1", {"rows": 2.0}, "rows = 2.0"),
+    (common_centroid_pair, "common_centroid_pair_1", {"rows": True}, "rows = True"),
+    (common_centroid_pair, "common_centroid_pair_2", {"rows": 2}, "rows = 2 .*ABBA units.* has 1$"),
+    (common_centroid_pair, "common_centroid_pair_1", {"rows": 2, "fingers": 6}, "rows = 2 .*ABBA units.* has 3$"),
+    (common_centroid_pair, "common_centroid_pair_4", {"rows": 2, "fingers": 4}, "rows = 2 .*AABBBBAA units.* has 1$"),
+    (common_centroid_pair, "common_centroid_pair_4", {"rows": 2, "fingers": 12}, "rows = 2 .*AABBBBAA units.* has 3$"),
+    (interdigitated_pair, "interdigitated_pair_1", {"rows": 2}, "rows = 2: an interdigitated pair"),
+])
+def test_bad_rows_stop_and_write_nothing(tmp_path, monkeypatch, module, name, change, words):
+    builds_nothing(tmp_path, monkeypatch, module, name, replace(module.PARAMETER_SETS[name], **change), words)
+
+
+def test_uneven_units_still_split_with_m():
+    parameters = replace(PARAMETER_SETS["common_centroid_pair_2"], m=2, rows=2)
+    built = common_centroid_pair.build("split", parameters)
+    assert [row.pattern for row in built.rows] == ["DABBAD", "DBAABD"]
+
+
+# the layout checks on written two-row cells
+
+@pytest.mark.parametrize("unit, columns", [("mirrored", 8), ("abba", 11)])
+def test_centroid_and_symmetry_checks_pass_a_two_row_pair(tmp_path, unit, columns):
+    built = two_row(unit)
+    gds = written(tmp_path, f"rows_{unit}", built)
+    lines, failures = centroid.check_cell(f"rows_{unit}", "common_centroid",
+                                          tuple(built.row.device_nets().values()), gds)
+    print("\n".join(lines))
+    assert failures == []
+    assert lines[-1].endswith("dx +0.0000 um  dy +0.0000 um")
+
+    # the devices lie in both rows, so their centroid is between the rows' middles
+    lower, upper = built.rows
+    middle = (lower.width / 2 + (upper.rail.y1 - lower.rail.y1) + lower.width / 2) / 2 / 1000
+    assert f"y {middle:10.4f} um" in lines[1] and f"y {middle:10.4f} um" in lines[2]
+
+    first, second = symmetry.measure(gds, SIDES)
+    print("\n".join(symmetry.report(f"rows_{unit}", (first, second))))
+    assert first.columns == second.columns == columns
+    assert symmetry.differences(first, second) == []
+
+
+@pytest.mark.parametrize("unit", sorted(TWO_ROW))
+def test_both_drains_carry_equal_metal2(tmp_path, unit):
+    layout, top = read_layout(written(tmp_path, f"rows_{unit}", two_row(unit)))
+    netlist, layers = connect_nets(layout, top)
+    areas = symmetry.areas_by_net(netlist, layers["met2"], drawn(layout, top, "met2"), Fraction(str(layout.dbu)))
+    assert areas["DA"] == areas["DB"]
+    assert areas["GA"] == areas["GB"]
+
+
+def test_symmetry_check_finds_abba_in_both_rows_unequal(tmp_path, monkeypatch):
+    monkeypatch.setitem(common_centroid_pair.UPPER_UNITS, "ABBA", "ABBA")
+    first, second = symmetry.measure(written(tmp_path, "rows_abba", two_row("abba")), SIDES)
+    assert (first.columns, second.columns) == (14, 8)
+    assert len(symmetry.differences(first, second)) == 2
+
+
+def test_centroid_check_finds_an_upper_row_that_breaks_the_centroid(tmp_path, monkeypatch):
+    monkeypatch.setitem(common_centroid_pair.UPPER_UNITS, "ABBA", "AABB")
+    built = two_row("abba")
+    lines, failures = centroid.check_cell("rows_abba", "common_centroid", tuple(built.row.device_nets().values()),
+                                          written(tmp_path, "rows_abba", built))
+    assert len(failures) == 1 and "in x" in failures[0]
+
+
+# the sizing file
+
+def test_sizing_entry_passes_rows_to_the_pair():
+    entry = dict(block.load()["cell"]["share"])
+    assert block.parameters(entry)[1].rows == 1
+    module, parameters = block.parameters(entry | {"rows": 2})
+    assert module is common_centroid_pair and parameters.rows == 2
+
+
+def sizing_with(tmp_path, cell, line):
+    text = block.SIZING.read_text()
+    marker = f"[cell.{cell}]\n"
+    assert marker in text
+    path = tmp_path / "sizing.toml"
+    path.write_text(text.replace(marker, marker + line + "\n", 1))
+    return path
+
+
+def test_sizing_file_with_two_rows_builds_the_share(tmp_path):
+    path = sizing_with(tmp_path, "share", "rows = 2")
+    assert ".subckt ota_share " in block.netlist(path)
+    assert [row.pattern for row in block.cells(block.load(path))["ota_share"].rows] == ["D" + MIRRORED * 2 + "D"] * 2
+
+
+@pytest.mark.parametrize("cell, line, words", [
+    ("share", "rows = 0", "cell share: rows = 0"),
+    ("share", "rows = 3", "cell share: rows = 3"),
+    ("share", 'rows = "2"', "cell share: rows = '2'"),
+    ("share", "rows = 2.0", "cell share: rows = 2.0"),
+    ("share", "rows = true", "cell share: rows = True"),
+    ("sense", "rows = 2", "cell sense: rows = 2 needs an even number"),
+    ("share", "rowz = 2", "cell share .* has keys"),
+    ("tail", "rows = 2", "cell tail .* has keys"),
+])
+def test_sizing_file_with_bad_rows_fails(tmp_path, cell, line, words):
+    with pytest.raises(block.SizingFileError, match=words):
+        block.netlist(sizing_with(tmp_path, cell, line))
