@@ -56,8 +56,8 @@ def ports(flavour_rail):
     return ["DA", "DB", "GA", "GB", "S", flavour_rail]
 
 
-def netlist(name, rows, ports, width, length):
-    return render("pair.spice.j2", name=name, rows=rows, ports=ports, w=f"{width / 1000:g}", l=f"{length / 1000:g}")
+def netlist(name, rows, names, width, length):
+    return render("pair.spice.j2", name=name, rows=rows, ports=names, w=f"{width / 1000:g}", l=f"{length / 1000:g}")
 
 
 def build(name, parameters, unit_pattern, mirrored=False):
@@ -145,12 +145,12 @@ def build_stacked(name, parameters, units):
     """
     check_counts(parameters)
     lower_unit, upper_unit = units
-    count = split_units(parameters, lower_unit)
+    per_row = split_units(parameters, lower_unit)
     cell = Cell(name)
 
     # place the lower row on the rail, then the upper row above it
-    lower = draw_half(cell, parameters, lower_unit * count)
-    upper = place_upper(cell, parameters, upper_unit * count)
+    lower = draw_half(cell, parameters, lower_unit * per_row)
+    upper = place_upper(cell, parameters, upper_unit * per_row)
 
     # join the like nets, tie the rails, merge the wells
     join_rows(cell, lower, upper)
