@@ -34,10 +34,15 @@ The contacted poly pitch is L + 0.28 um (licon.1 and twice licon.11). PMOS rows 
 | common_centroid_pair_2 | nfet_01v8 | 1 | 0.15 | 2 | 10 |
 | common_centroid_pair_3 | nfet_01v8_lvt | 2 | 0.5 | 4 (m = 2) | 20 |
 | common_centroid_pair_4 | pfet_01v8_lvt | 2.6 | 0.5 | 8, `AABBBBAA` units | 40 |
+| common_centroid_pair_5 | pfet_01v8_lvt | 5.15 | 1 | 16, `AABBBBAA` units in two rows | 80 |
 
 The first set of each kind is close to the OTA's input pair. The pair bench (`benches/pair.sp`, written by `benches/pair.py`) holds each cell's source at AC ground, sets the tail to twice the design current and drives both gates with the same signal, so each drain's AC current is the gm of its half. Its arithmetic was checked on schematic pairs whose halves differ only in finger count (10 and 11), where the hand value is 1 / 10.5 = 9.524 % in either order (`tests/test_pair_bench.py`).
 
 The common-centroid pair repeats `ABBA` by default. Such a row ends on a drain, so in `DABBA...ABBAD` both end dummies and 7 of the 11 drain columns land on net A, and its gate leaves on the upper bus while B's runs along a metal1 strap. That is harmless in a library cell, but on a pair whose drains are a mirrored net pair (FP and FN in the OTA) it puts more capacitance on one side. The `AABBBBAA` unit ends on the common source column instead, so both drains own the same columns, the dummies sit on the source, and the row is drawn mirrored (four fingers of each device per unit, so `fingers` must be a multiple of four). `common_centroid_pair_4` signs the unit off in the library.
+
+A common-centroid pair with `rows = 2` is drawn in two stacked rows, each with half of the units and a dummy run at both ends. The `AABBBBAA` unit repeats unchanged in the upper row, so each row is mirror-symmetric by itself. Above `ABBA` units the upper row repeats `BAAB`, which puts B where A lies below, so the two devices share one centroid across the rows as well as along them, and each drain owns the same number of columns over both rows. Both rows are mirrored rows, and both put A's gate on the upper bus and A's drain on the lower drain track, even where the upper row starts with B (the engine's `order` argument). The upper row is drawn apart and set one metal1 space above the lower row's highest shape, as in a cascode stack. GA, DA, S, DB and GB each leave both rows at the same level of their row, on the track or on a via1 in the gate pad, and run out on metal2 to a metal1 riser of their own past the right end. Every riser is therefore one row pitch long. The risers stand in the order GA, DA, S, DB, GB, and each drain and each gate runs out as far as its twin's riser, so that both drains and both gates carry equal metal. A metal1 bar left of both rows ties the two tap rails, one n-well covers both rows of a PMOS pair, and the ports and their labels are those of a one-row pair, placed on the lower row. Units that do not split evenly between the rows and any other value of `rows` stop the build with the parameter named. The interdigitated pair is drawn in one row only.
+
+`common_centroid_pair_5` is the OTA's new CMFB share in two rows. Its box is 26.27 x 18.66 um, where the same devices in one row take 44.725 x 9.26 um. In `signoff run signoff/primitives.toml --only drc,lvs` on the commit that added it, it has no DRC violation and its 36 devices and 6 ports match, and `signoff sim signoff/primitives.toml pair` reads a mismatch of 0.164 % at tt_room and at most 0.203 % (sf_cold) on its extracted netlist. The centroid and symmetry checks read a two-row cell without any change, since both take every gate, column and gate-bus shape of the cell. In `make check-centroid` the set reads 0 um in both axes, with both devices at y = 7.275 um, halfway between the middles of its rows. The same devices in `ABBA` units over `BAAB` read 0 um too, and give 11 drain columns of 15.9135 um2 and 10.283 um2 of gate-bus metal on each side (`tests/test_pair_rows.py`). Within each row a strap to the DB track is still one track pitch longer than a strap to the DA track, as in a one-row pair.
 
 `rombic/checks/symmetry.py` reads a pair's GDS with KLayout, traces the labelled nets through the contacts, and counts each drain's diffusion columns and the area of locali and metal1 on each gate net. It fails a cell whose two sides differ in any of them.
 
@@ -45,6 +50,7 @@ The common-centroid pair repeats `ABBA` by default. Such a row ends on a drain, 
 |---|---|---|---|
 | `common_centroid_pair_1` (`ABBA`) | DA 7, DB 4 | 9.850, 5.600 | 3.878, 6.779 |
 | `common_centroid_pair_4` (`AABBBBAA`) | 4, 4 | 2.912, 2.912 | 2.475, 2.475 |
+| `common_centroid_pair_5` (`AABBBBAA`, two rows) | 8, 8 | 11.536, 11.536 | 10.283, 10.283 |
 
 On the extracted netlists the worst mismatch is 0.495 % (interdigitated_pair_2 at ff_cold, `signoff run signoff/primitives.toml`). That cell has a single contact in each 0.5 um column, so each source column reaches the port through about 430 ohms. An operating point added to signoff's tt_room run of the pair bench shows the two halves of the extracted cell carrying 4.994 and 5.006 uA, and the source network that Magic's resistance extraction builds differs between them (one dummy's source node joins the port through 152 ohms, while the other dummy's two nodes join it through 233 and 433 ohms). `common_centroid_pair_4` reads 0.278 % at tt_room and 0.346 % at sf_cold in the same run on adcc1c1, more than the `ABBA` cells but within the 1 % row. We have not traced where its difference comes from.
 
