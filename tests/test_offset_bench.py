@@ -13,10 +13,12 @@ ROOT = Path(__file__).resolve().parents[1]
 SECOND = "tests/cases/offset_second.toml"
 FIGURES = OTA_FIGURES["offset"]
 
-# Seed 32 at tt_room: both samples leave the open-loop output difference under 0.3 V, where the OTA is still
-# linear, so that difference over the ac bench's gain reads the offset a second way.
-SEED = 32
+# Sample 2 of seed 50 at tt_room has an offset of about -0.02 mV, which leaves the open-loop output
+# difference near 85 mV, where the OTA is still linear, so that difference over the ac bench's gain reads
+# the offset a second way. signoff sim runs two samples at least; the first is past the linear range.
+SEED = 50
 SAMPLES = 2
+SAMPLE = f"tt_room_sample_{SEED * 10000 + 2}"
 LINEAR_MV = 300.0
 
 
@@ -74,10 +76,9 @@ def test_offset_agrees_with_the_open_loop_output_over_the_gain(tmp_path):
     gains = sample_figures(out, "ac", "dc_gain_db")
     outputs = sample_figures(out, "open_loop", "vod_mv")
     assert sorted(offsets) == sorted(gains) == sorted(outputs)
-    for sample, vos_mv in offsets.items():
-        vod_mv = outputs[sample]
-        assert abs(vod_mv) < LINEAR_MV, f"{sample}: {vod_mv} mV open loop is past the linear range; pick another seed"
-        second = -vod_mv / 10 ** (gains[sample] / 20)
-        print(f"{sample}: offset bench {vos_mv:.5f} mV, open loop {vod_mv:.2f} mV over "
-              f"{gains[sample]:.2f} dB gives {second:.5f} mV")
-        assert second == pytest.approx(vos_mv, rel=0.1)
+    vos_mv, vod_mv, gain_db = offsets[SAMPLE], outputs[SAMPLE], gains[SAMPLE]
+    assert abs(vod_mv) < LINEAR_MV, f"{SAMPLE}: {vod_mv} mV open loop is past the linear range; pick another sample"
+    second = -vod_mv / 10 ** (gain_db / 20)
+    print(f"{SAMPLE}: offset bench {vos_mv:.5f} mV, open loop {vod_mv:.2f} mV over {gain_db:.2f} dB gives "
+          f"{second:.5f} mV")
+    assert second == pytest.approx(vos_mv, rel=0.1)

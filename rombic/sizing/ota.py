@@ -36,6 +36,9 @@ SINK_DROP = 0.25
 # pairs on a mirrored net pair repeat units that end on the source column, four fingers a side each
 MIRRORED_UNIT = "AABBBBAA"
 MIRRORED_PAIRS = ("pair", "share", "sense", "sense_load")
+
+# the share at L = 1 um is 44.7 um long in one row; in two it fits the height of the PMOS band
+TWO_ROW_PAIRS = ("share",)
 SENSE_FINGERS = 4
 
 # wiring that the layout may add, in fF per net: the folding nodes, the booster outputs, the outputs and
@@ -308,6 +311,8 @@ def set_units(cells):
     for name, entry in cells.items():
         if entry["kind"] == "common_centroid_pair":
             entry["unit"] = MIRRORED_UNIT if name in MIRRORED_PAIRS else "ABBA"
+            if name in TWO_ROW_PAIRS:
+                entry["rows"] = 2
 
 
 def size(candidate, tables):
