@@ -144,12 +144,12 @@ A review measured the landed schematic as a whole before its layout was drawn: e
      - ss_hot reads 24.42 nV/rtHz. The near-triode CMFB share turns booster noise into output current, and sets about 65 % of the offset variance (2.37 mV sigma at tt_room over 40 samples).
      - medium
      - The share and its diode in the sense load at L = 1 um with the current per finger kept, and the booster pair at W = 1 um.
-     - Not built yet. It goes with the repair that resizes the OTA before its layout.
+     - Covered on the schematic. The sizing code draws the share and its diode at 5.15/1 um (sized at 0.5 um and scaled, 5 uA a finger) and the booster pair at 1/0.5 um. The ``noise`` bench reads 19.04 nV/rtHz at its worst corner (ss_hot), and the new ``offset`` bench 1.290 mV sigma over the 40 samples at tt_room that CI runs, against 2.451 mV on the old netlist (``signoff run`` on 2df56e3). After extraction both come with the whole OTA's layout.
    * - 18. The 33 MOhm sensor takes a third of the area budget for 1 dB of gain
      - The resistors and bridges take 6,704 um2, and the whole OTA was estimated at about 23,700 um2 against the 20,000 um2 row.
      - medium
      - R_s of 5 to 10 MOhm per resistor, chosen by the sizing code for at least 66 dB of worst-corner gain with the sensor's load.
-     - Not built yet. It goes with the same resize. The benches that will read it now refuse false operating points (findings 19, 21 and 22), and ``tests/cases/sizing_sensor_10meg.toml`` holds a 10 MOhm sensor for their tests.
+     - Covered on the schematic. The sizing code takes the fewest 113 um legs between 5 and 10 MOhm whose predicted worst-corner gain keeps 66 dB plus its 3 dB tolerance: seven legs, 791 um or 5.83 MOhm. The ``ac`` bench reads 70.69 dB at ff_hot, each resistor cell is 5.74 x 119.19 um (684 um2, against 2908 um2), and the CMFB study's budget table holds the sensor to 66 dB and 55 degrees. ``tests/test_ota_sizing.py`` moves the target just past one leg's gain and takes one leg more.
    * - 19. The swing bench can take a false operating point for a figure
      - Seed 91226, sample 20 at ss_hot read 0.636 Vpp, because one sweep point settled with the output common mode at -0.38 V. At 10 MOhm the ``ac`` bench settled at tt_hot with SM at -4.6e14 V.
      - high
@@ -159,7 +159,7 @@ A review measured the landed schematic as a whole before its layout was drawn: e
      - The larger share puts about 1.1 pF on CMC, and a shorter strip lets more of the output reach SM at high frequency: 44.88 degrees at 5 MOhm (ff_hot), 46.06 and 46.66 with the legs split.
      - high
      - The bridges scale with R_s, chosen with it at all 15 corners with the legs split, for at least 55 degrees on the schematic.
-     - Not built yet. It goes with the resize.
+     - Covered on the schematic, with a different bridge rule. The resistor's netlist now writes one device per leg, so every bench runs on the legs. The CMFB study's scan of 5, 7.5 and 10 MOhm against 1.5 to 3 um bridges found the best margin at 2 um for every resistance (71.7, 78.0 and 76.3 degrees) and 42.8 to 60.0 degrees at 1.5 and 3 um, so the bridge follows the sense node's capacitance rather than R_s and stays at 2 um. The CMFB phase margin reads 79.70 degrees at its worst (ff_hot) on 2df56e3. At 10 MOhm the ``cmfb`` run at fs_cold settles at a false point with the outputs at 1.976 V whatever the bridge, which the bench voids.
    * - 21. Node sets do not keep the swing sweep off false operating points
      - With node sets alone, 40 samples at ss_hot still held false points at 5, 10 and 33 MOhm, because every ``dc`` sweep point starts again from gmin stepping.
      - high
@@ -174,4 +174,4 @@ A review measured the landed schematic as a whole before its layout was drawn: e
      - ``ota_share`` at L = 1 um is drawn 44.73 x 9.31 um, and the core with 5 or 10 MOhm resistors comes to about 21,400 or 22,200 um2 by the band method.
      - medium
      - The area estimate counts the growth, the share in two rows, and the resistors in the spare width of the narrower bands.
-     - Not built yet. It goes with the resize and the whole OTA's layout.
+     - Covered by the estimate. The share is drawn in two rows, 26.27 x 18.66 um (``common_centroid_pair_5`` signs the form off among the primitives), so the PMOS band is 140.4 um wide instead of 158.8. The band method in ``doc/design.md`` puts the core at 16,990 um2, and the block at 16,990, 20,420 or 20,760 um2 with the 5.83 MOhm resistors cut into the narrower bands' spare width, turned into thin bands, or in side columns. The layout of the whole OTA picks one and measures it.

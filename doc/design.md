@@ -191,12 +191,12 @@ The first-integrator OTA is a fully differential folded cascode with an nfet_01v
 | `ota_tail` | current mirror 1:12 | nfet_01v8 4.25/2 um, 2 reference fingers | IBIAS (the pin is the diode) into TAIL |
 | `ota_sink` (two) | cascode stack | nfet_01v8 4.25/2 x 14 under nfet_01v8 10.7/1 x 4, 70 uA | gates IBIAS and VCN |
 | `ota_top` (two) | cascode stack | pfet_01v8 6.95/2 x 10 under pfet_01v8_lvt 9/0.5 x 6 | gates VBP and the booster output GCP or GCN |
-| `ota_share` | common-centroid pair, `AABBBBAA` | pfet_01v8_lvt 2.6/0.5 x 16 per side, 80 uA | gates CMX into FP and FN |
-| `ota_sense` (two), `ota_sense_load`, `ota_sense_tails` | pairs, the first two `AABBBBAA` | nfet_01v8_lvt 0.7/0.5 x 4, pfet_01v8_lvt diodes 2.6/0.5 x 4, nfet_01v8 tails of 20 uA | the sense node SM against VCM, CMC the VCM side's diode |
-| `ota_sense_resistor` (two), `ota_sense_bridge` (two) | poly resistor, MIM array of one group | res_xhigh_po_0p35 4500 um in 30 legs, cap_mim_m3_1 5 x 5 um | OUTP and OUTN to SM |
+| `ota_share` | common-centroid pair, `AABBBBAA` in two rows | pfet_01v8_lvt 5.15/1 x 16 per side, 80 uA | gates CMX into FP and FN |
+| `ota_sense` (two), `ota_sense_load`, `ota_sense_tails` | pairs, the first two `AABBBBAA` | nfet_01v8_lvt 0.7/0.5 x 4, pfet_01v8_lvt diodes 5.15/1 x 4, nfet_01v8 tails of 20 uA | the sense node SM against VCM, CMC the VCM side's diode |
+| `ota_sense_resistor` (two), `ota_sense_bridge` (two) | poly resistor, MIM array of one group | res_xhigh_po_0p35 791 um in 7 legs, cap_mim_m3_1 2 x 2 um | OUTP and OUTN to SM |
 | `ota_bias_p`, `ota_bias_sinks` | mirror and pair | pfet_01v8 6.95/2, nfet_01v8 4.25/2, 10 uA each | VBP, and 10 uA into VCN and out of VCP |
 | `ota_vcn`, `ota_vcp` | cascode stacks | lower device in triode, both gates on the drain | VCN for the NMOS cascodes, VCP and its middle node VFR |
-| `ota_booster_pair`, `ota_booster_stack`, `ota_booster_mirror`, `ota_booster_tails` | pair, stacks, mirror, pair | 2.5 uA per side | folding node against VFR, output on the cascode gate |
+| `ota_booster_pair`, `ota_booster_stack`, `ota_booster_mirror`, `ota_booster_tails` | pair, stacks, mirror, pair | 2.5 uA per side, booster pair nfet_01v8 1/0.5 x 2 | folding node against VFR, output on the cascode gate |
 | `ota_booster_cap` (two) | MIM array of one group | cap_mim_m3_1 3 x 3 um | GCP and GCN to VDD |
 
 Every bias current is a copy of IBIAS, so there is no self-biased loop. A current mirror in the library has one output, so the other copies of IBIAS are made by devices in other cells whose gates are on the IBIAS net, at the same L and finger width as the diode (the booster tails use half the width). The NMOS cascode bias VCN and the PMOS bias VCP come from self-biased stacks. In each stack the lower device is narrow and runs in triode with both gates on the drain, so the middle node sits about 0.25 V (VCN) or 0.3 V (VFR) from its rail and tracks the sinks' and top sources' saturation voltage over the corners. The folding nodes are held at VFR by the boosters.
@@ -211,11 +211,11 @@ The budget follows the plan: a 120 uA tail, 70 uA cascode branches (I_tail / 2 p
 
 ### Common-mode feedback
 
-The CMFB study below chose the resistive sensor, and `sizing.toml` selects it (`sensor = "resistors"`). Two 4.5 mm strips of res_xhigh_po_0p35 (33 MOhm each at tt) run from OUTP and OUTN to the sense node SM, and 5 x 5 um MIM capacitors bridge them, so SM is the output common mode at every frequency. The error amplifier is two nfet_01v8_lvt pairs in parallel, each comparing SM with VCM, with their SM sides summed on SX and their VCM sides on CMC, both into pfet_01v8_lvt diodes. CMC is the VCM side's diode, so a rising output common mode raises CMC and turns the share down. The share is a 1:4 copy of the CMC diode, so the loop can raise each top source by its full range when the tail doubles. The strips are the cell `ota_sense_resistor` (the poly resistor primitive, 30 legs in series) and the bridges the cell `ota_sense_bridge`, both placed twice.
+The CMFB study below chose the resistive sensor, and `sizing.toml` selects it (`sensor = "resistors"`). Two 791 um strips of res_xhigh_po_0p35 (5.83 MOhm each at tt) run from OUTP and OUTN to the sense node SM, and 2 x 2 um MIM capacitors bridge them, so above a few MHz the outputs reach SM through the bridges, where the strips alone would lag. The error amplifier is two nfet_01v8_lvt pairs in parallel, each comparing SM with VCM, with their SM sides summed on SX and their VCM sides on CMC, both into pfet_01v8_lvt diodes. CMC is the VCM side's diode, so a rising output common mode raises CMC and turns the share down. The share is a 1:4 copy of the CMC diode, so the loop can raise each top source by its full range when the tail doubles. The strips are the cell `ota_sense_resistor` (the poly resistor primitive, 7 legs in series) and the bridges the cell `ota_sense_bridge`, both placed twice.
 
 The template still holds the two-pair sensor of the plan (`sensor = "pairs"`), in which each pair compares one output with VCM. It loads the outputs with gates only, but its pairs run out of linear range at the swing edges, which the study shows costs the output range.
 
-The share and its diodes run at L = 0.5 um. At L = 2 um their gates put about 4 pF on CMC, which left a common-mode phase margin of 20 degrees in an exploratory run. The sense pairs run at a gm/Id of 15, which keeps their gate capacitance small.
+The share and its diodes are sized at L = 0.5 um and drawn at 1 um with twice the width, so each finger keeps its W/L and its 5 uA. At 0.5 um the share sat close to triode (0.32 V across it against a VDSAT of 0.23 V) and made most of the conductance at the folding nodes, which turned booster noise into output current. At L = 2 um their gates put about 4 pF on CMC, which left a common-mode phase margin of 20 degrees in an exploratory run. At 1 um they put about 1.1 pF there, and the sensor's bridges are sized for it (The resize before layout, below). The sense pairs run at a gm/Id of 15, which keeps their gate capacitance small.
 
 ### Benches
 
@@ -227,6 +227,7 @@ The share and its diodes run at L = 0.5 um. At L = 2 um their gates put about 4 
 | `benches/swing.sp` | the `ac` loop with a differential term in the level shifts, so the loop sets the differential output; two slow transient ramps from zero out to 1.2 V and to -1.2 V, read at every 50 mV | `range_vpp`, `low_edge_v`, `high_edge_v`, `cm_low_edge_v`, `cm_high_edge_v` |
 | `benches/slew.sp` | 0.5 pF input and feedback capacitors, each output to the opposite input, with the DC loop through 1 GOhm and the 0.25 V shifts; a 1 V differential step up at 30 ns and down at 60 ns | `slew_vus` (the lesser edge), `slew_rise_vus`, `slew_fall_vus` |
 | `benches/noise.sp` | inputs at 1.05 V from one differential source, outputs held by a slow ideal servo (1 GOhm, 1 F), `noise` at 1 MHz | `vn_1mhz_nv`, referred to the whole differential input |
+| `benches/offset.sp` | an ideal servo of gain 1000 drives the input difference against the output difference around 1.05 V, so the output difference stays within microvolts of zero; one mismatch sample per run | `vos_mv`, the input difference (INP over INN) that zeroes the output |
 
 The probe runs two AC analyses, one with a voltage injected in series at each output (plus on one side, minus on the other) and one with a current injected into each output. The loop gain is Middlebrook's combination of the voltage and current loop gains, T = (Tv Ti - 1) / (Tv + Ti + 2), which equals Tian's result.
 
@@ -279,7 +280,7 @@ On 318c33c, with these benches, `signoff run signoff/ota.toml` under `farm-bench
 
 `make wiring-budget` and `make cmfb-study` run these same benches through `signoff sim`. The wiring budget's capacitors now go inside the OTA's own subcircuit, so SM keeps the name that the node sets give it.
 
-### Schematic figures
+### Schematic figures before the resize
 
 `signoff run signoff/ota.toml` on adcc1c1 judged the schematic at every corner of the specification, 1.62 V, with 1 pF on each output and the resistive CMFB sensor. Every transistor carries its junction areas and perimeters, the mirrored pairs are drawn with `AABBBBAA` units, and the boosters carry their compensation capacitors. The supply current is a row at tt and 1.8 V only, and slew and noise are stretch rows. The CMFB UGF comes from the same run's `cmfb` logs.
 
@@ -315,6 +316,61 @@ The slew rate meets its stretch row at every corner, at least 67.3 V/us (ss_hot)
 | `xtop_p` and `_n` | 2.6 % | 2.8 % |
 
 The design review's estimate counted the pair, the sinks and the top sources, which with the share give 16.0 nV/rtHz at tt_room and 18.1 at ss_hot by our hand estimate. Its fixes took effect, since the top sources now give under 3 % of the power. About half of the noise comes from the gain boosters, which the estimate left out. Each booster's input pair is only 2 x 0.5/0.5 um a side, so its flicker noise moves the folding node, and the folding node's conductance (mostly the L = 0.5 um share) turns that into current. A booster pair with more gate area would cut this, but its gates sit on FP and FN, whose capacitance sets the non-dominant pole. We have not changed it. Even with no flicker noise from the booster pairs at all, ss_hot would read about 21.4 nV/rtHz (24.42 x sqrt(1 - 0.232)), so the row would also need the booster mirrors' and the input pair's flicker cut, and each fF of gate added to FP and FN costs about 0.09 degrees of the margin that the wiring budget leaves. input_noise stays missed. It is a stretch row, which gates nothing, so it has no row of its own in `signoff/pending`, and the miss is recorded here.
+
+### The resize before layout
+
+A measurement of the whole schematic before its layout (design review, findings 17, 18, 20 and 23) found the input noise over its row at 12 of 15 corners, two thirds of the offset variance in the CMFB share, and a third of the area in the 33 MOhm sensor. Three changes answer it, all made in the sizing code (`rombic/sizing/ota.py`), which wrote `blocks/ota/sizing.toml` again.
+
+- The CMFB share and its diode in the sense load are sized at L = 0.5 um and drawn with W and L both doubled, 5.15/1 um, so each finger keeps its W/L and its 5 uA with four times the gate area. The share is drawn in two rows of `AABBBBAA` units to fit the height of the PMOS band.
+- The booster pair's fingers are 1 um wide instead of 0.5 um, for their flicker noise.
+- The sensor's resistance is chosen by the gain budget. The sizing takes the fewest legs of 113 um between 5 and 10 MOhm whose predicted worst-corner gain, with the resistors' load, keeps the plan's 66 dB plus the 3 dB by which a prediction may stray from simulation. Six legs (5.00 MOhm) predict 68.9 dB and seven (5.83 MOhm, 791 um) predict 69.8 dB at ff_hot, so seven are drawn. The `ac` bench reads 70.69 dB there.
+
+The bridges come from a scan in the CMFB study, which runs the `cmfb` bench at all 15 corners for three resistances and four bridge sides, on the netlist with each leg as its own device (`make cmfb-study` with `JOBS=5` on 4a1f52e, 8 min 32 s). The table gives the worst corner's CMFB phase margin in degrees.
+
+| Resistors | 1.5 um bridges | 2 um bridges | 2.5 um bridges | 3 um bridges |
+|---|---|---|---|---|
+| 6 legs, 5.00 MOhm | 42.8 (ff_hot) | 71.7 (ff_hot) | 67.2 (ff_hot) | 60.0 (ff_hot) |
+| 9 legs, 7.50 MOhm | 51.4 (ff_hot) | 78.0 (sf_hot) | 67.3 (sf_hot) | 59.4 (ff_hot) |
+| 12 legs, 10.00 MOhm | 56.5 (ff_hot), 1 void | 76.3 (sf_hot), 1 void | 65.6 (ff_hot), 1 void | 58.4 (ff_hot), 1 void |
+
+A 2 um bridge is best at every resistance, and the margin falls steeply on both sides of it. A smaller bridge leaves the strip's own RC lag near the loop's crossing, and a larger one lets more of the outputs through above it, so the loop crosses higher, where the 1.1 pF that the larger share puts on CMC costs phase. The optimum follows the sense node's capacitance, which the resistance hardly moves, so the sizing keeps `BRIDGE_SIDE = 2.0` and does not scale it with the resistance. With 10 MOhm the `cmfb` run at fs_cold is void at every side, with the outputs settled at 1.976 V, above the supply. That is a false operating point, which source stepping does not avoid at that resistance. The chosen 5.83 MOhm gives figures at every corner.
+
+`signoff run signoff/ota.toml` on 2df56e3 judged the resized schematic, with the sensor written as its seven legs.
+
+| Corner | Gain (dB) | UGF (MHz) | Phase margin (deg) | Range (Vpp) | Slew (V/us) | Noise at 1 MHz (nV/rtHz) | CMFB phase margin (deg) | CMFB UGF (MHz) | Supply at 1.8 V (uA) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_cold | 73.34 | 129.2 | 69.3 | 1.922 | 78.7 | 15.02 | 86.4 | 19.6 | 342.3 |
+| tt_room | 72.57 | 113.9 | 67.3 | 1.722 | 77.2 | 16.88 | 83.3 | 18.1 | 346.9 |
+| tt_hot | 71.71 | 102.6 | 66.4 | 1.554 | 75.3 | 18.82 | 82.1 | 16.7 | 349.6 |
+| ss_cold | 74.08 | 126.9 | 70.2 | 1.834 | 78.0 | 15.27 | 96.3 | 14.7 |  |
+| ss_room | 73.35 | 111.9 | 68.3 | 1.647 | 76.6 | 17.10 | 88.0 | 16.3 |  |
+| ss_hot | 72.49 | 100.9 | 67.4 | 1.486 | 74.6 | 19.04 | 85.0 | 15.9 |  |
+| ff_cold | 72.36 | 131.3 | 68.4 | 1.964 | 79.3 | 14.77 | 84.6 | 18.2 |  |
+| ff_room | 71.56 | 115.7 | 66.3 | 1.762 | 77.9 | 16.66 | 81.9 | 15.9 |  |
+| ff_hot | 70.69 | 104.2 | 65.4 | 1.597 | 76.0 | 18.59 | 79.7 | 14.3 |  |
+| sf_cold | 73.21 | 130.7 | 70.2 | 1.931 | 79.3 | 15.06 | 84.0 | 23.1 |  |
+| sf_room | 72.48 | 115.3 | 68.3 | 1.731 | 77.8 | 16.90 | 81.6 | 20.6 |  |
+| sf_hot | 71.65 | 103.9 | 67.4 | 1.566 | 75.9 | 18.83 | 80.7 | 18.8 |  |
+| fs_cold | 73.41 | 127.3 | 67.8 | 1.874 | 78.0 | 14.88 | 94.9 | 11.1 |  |
+| fs_room | 72.61 | 112.1 | 65.9 | 1.688 | 76.7 | 16.79 | 89.3 | 12.9 |  |
+| fs_hot | 71.71 | 101.0 | 65.2 | 1.527 | 74.8 | 18.74 | 86.3 | 12.9 |  |
+
+| Figure | Before, c8d6cc6 | After, 2df56e3 |
+|---|---|---|
+| dc_gain | 77.26 dB (ff_hot) | 70.69 dB (ff_hot) |
+| unity-gain frequency | 86.32 MHz (ss_hot) | 100.90 MHz (ss_hot) |
+| phase margin | 68.55 deg (ff_hot) | 65.15 deg (fs_hot) |
+| CMFB phase margin | 82.26 deg (ff_hot) | 79.70 deg (ff_hot) |
+| output range | 1.443 Vpp (ss_hot) | 1.486 Vpp (ss_hot) |
+| slew rate | 67.27 V/us (ss_hot) | 74.63 V/us (ss_hot) |
+| input noise at 1 MHz | 24.42 nV/rtHz (ss_hot) | 19.04 nV/rtHz (ss_hot) |
+| offset sigma, 40 samples | 2.451 mV (tt_room) | 1.290 mV (tt_room) |
+| supply current at 1.8 V | 349.52 uA (tt_hot) | 349.58 uA (tt_hot) |
+| current efficiency, UGF x 1 pF / supply at 1.62 V | 249 MHz pF/mA (ss_hot, 347.3 uA) | 290 MHz pF/mA (ss_hot, 347.6 uA) |
+
+The before column is `signoff sim` of every bench on c8d6cc6's netlist (the 33 MOhm sensor as one device), the offset from the new `offset` bench with the same 40 samples that CI runs, and both supply currents at ss_hot from the `supply` bench at 1.62 V. With the share still in one row the same 40 samples read 1.198 mV. Drawing it in two rows orders its fingers differently in the netlist, so every sample draws its mismatch differently, and no other figure moved. Every binding row and our CMFB row are still met on the schematic, and the input noise and the offset sigma now meet their stretch rows at every corner. The unity-gain frequency and the slew rate rose, because the 791 um strips put much less capacitance on the outputs than the 4500 um ones did. The gain fell by the sensor's larger load, as the budget allows, and the phase margin by the higher crossing.
+
+The doubled tail, in a copy of `sizing.toml` (the CMFB study's `ota-resistors-doubled.spice`), now draws 423.42, 440.65 and 450.54 uA at tt_cold, tt_room and tt_hot, 1.8 V. These figures come from the `supply` deck with its common-mode check taken out, because the outputs really fall to 0.080 to 0.164 V, which the bench voids. The sizing still predicts 465 uA, since it lets the share deliver the whole extra current.
 
 ### Junctions
 
@@ -353,7 +409,9 @@ On 8c68c8a's netlist the bare case read 61.65 degrees at fs_hot, so the sizing w
 | budget, GCP and GCN bare | ff_hot | 94.1 | 62.19 | 89.9 | 66.22 |
 | budget, GCP and GCN bare | fs_room | 100.9 | 62.59 | 96.3 | 67.11 |
 
-With the budget the worst margin is 66.22 degrees (ff_hot, GCP and GCN bare) and the worst UGF at these corners 85.9 MHz. The UGF row binds at ss_hot, which is not in this run. Its schematic figure of 86.3 MHz less the 3.2 MHz that the budget costs at fs_hot leaves about 83 MHz against the 50 MHz row.
+With the budget the worst margin is 66.22 degrees (ff_hot, GCP and GCN bare) and the worst UGF at these corners 85.9 MHz.
+
+After the resize before layout the same run reads 63.18, 63.34 and 63.92 degrees with the whole budget and 62.11 (fs_hot), 62.22 (ff_hot) and 62.91 (fs_room) with GCP and GCN bare, at 99.2 to 111.2 MHz (`make wiring-budget` on 2df56e3). The run still clears its 62 degrees, by 0.11 degrees. The resize took 3.4 degrees from the schematic's margin (68.55 to 65.15), and the budget's cost stayed at about 3 degrees, so the layout has little room for wiring beyond the budget on FP and FN. The UGF row binds at ss_hot, which is not in this run. Its schematic figure of 86.3 MHz less the 3.2 MHz that the budget costs at fs_hot leaves about 83 MHz against the 50 MHz row.
 
 ### Checks of our own figures
 
@@ -373,6 +431,8 @@ With the budget the worst margin is 66.22 degrees (ff_hot, GCP and GCN bare) and
 | junctions of every non-dummy finger of `common_centroid_pair_1` against Magic's extraction of its GDS | `tests/test_junctions.py` | all 16 fingers equal in ad, as, pd and ps (for example 0.14 um2 and 1.28 um per side of an inner column at W = 1 um), and each net of `common_centroid_pair_4` sums to its drawn columns |
 | the symmetry check against cells whose two sides are known | `tests/test_symmetry.py` | the four `AABBBBAA` cells of the OTA equal on both sides, the `ABBA` input pair 7 against 4 drain columns from either side, and one 5 nm step of extra metal1 on one gate pad found (0.002 um2) |
 | the wiring budget's capacitor against the same capacitance drawn inside a behavioural OTA, 1 pF on the inner net of its second pole | `tests/test_wiring_budget.py` | 46.768 degrees both ways, against 56.517 with no load |
+| `offset` against offsets of 1.5, -1.5 and 0 mV planted at the input of a behavioural OTA | `tests/test_offset_bench.py` | each read back within 1 uV, with its sign |
+| `offset` against a second reading of the same mismatch sample: the open-loop output difference with both inputs at 1.05 V (`tests/cases/offset_open_loop.sp`) over the `ac` bench's gain, seed 50, sample 2, tt_room | `tests/test_offset_bench.py` | -0.02032 mV against -0.02032 mV (86.81 mV over 72.61 dB, limit 10 %) |
 
 In the open-loop run the outputs are loaded by a second copy of the OTA whose inputs take them through the 0.25 V shifts, because the opposite input's gate capacitance loads each output in the unity loop. Without that load the open-loop UGF read 38 % higher on the stand-in. The `ac` figure is therefore the UGF of the loop at unity feedback, as the phase-margin row asks, and not the UGF of the bare OTA with 1 pF. Both runs hold the inputs at 1.05 V, so the outputs sit at the common mode that the CMFB sets, a little under VCM.
 
@@ -382,30 +442,30 @@ The tail ratio doubled in a copy of `sizing.toml` gave 400.2, 423.7 and 438.4 uA
 
 Every cell that the OTA netlist instantiates is drawn by its primitive's generator from its entry of `blocks/ota/sizing.toml`, under the name that the netlist uses, and is a cell of `signoff/ota.toml`. `make layouts` writes their GDS and netlists after the primitive cells. The capacitors are MIM arrays of one group, a single capacitor in its ring of dummy units, and the sensor's resistors are the poly resistor primitive (legs of res_xhigh_po_0p35 in series). The OTA netlist holds exactly these cells and two tiles, and no kit device of its own. The `ota` cell keeps `layout = ""` until the whole OTA is laid out.
 
-The boxes below are read from the written GDS (`make layouts` on c370f23) and equal the `area_um2` figures of `signoff run signoff/ota.toml`. The count is how often the OTA places the cell at its top level. The tiles' cells are counted in the tiles.
+The boxes below are read from the written GDS (`make layouts` after the resize before layout, on 2df56e3) and equal the `area_um2` figures of `signoff run signoff/ota.toml`. The count is how often the OTA places the cell at its top level. The tiles' cells are counted in the tiles.
 
 | Cell | Placed | Box (um) | Area (um2) | Placed area (um2) |
 |---|---|---|---|---|
 | `ota_pair` | 1 | 24.14 x 13.55 | 327.1 | 327.1 |
 | `ota_tail` | 1 | 64.94 x 8.30 | 539.3 | 539.3 |
 | `ota_sink` | 2 | 37.80 x 22.23 | 840.6 | 1681.2 |
-| `ota_top` | 2 | 28.74 x 23.47 | 674.5 | 1349.1 |
-| `ota_share` | 1 | 27.73 x 6.71 | 186.0 | 186.0 |
+| `ota_top` | 2 | 28.74 x 23.47 | 674.5 | 1349.0 |
+| `ota_share` | 1 | 26.27 x 18.66 | 490.2 | 490.2 |
 | `ota_bias_p` | 1 | 14.88 x 11.06 | 164.6 | 164.6 |
 | `ota_bias_sinks` | 1 | 14.78 x 8.30 | 122.7 | 122.7 |
 | `ota_vcn` | 1 | 8.16 x 14.44 | 117.9 | 117.9 |
 | `ota_vcp` | 1 | 5.22 x 17.27 | 90.1 | 90.1 |
 | `ota_booster_tails` | 1 | 14.78 x 6.16 | 90.9 | 90.9 |
-| `ota_booster_cap` | 2 | 12.24 x 18.32 | 224.2 | 448.5 |
-| `ota_sense_resistor` | 2 | 18.62 x 156.19 | 2908.3 | 5816.5 |
-| `ota_sense_bridge` | 2 | 18.24 x 24.32 | 443.6 | 887.2 |
-| `ota_booster` (tile) | 2 | 20.30 x 25.94 | 526.5 | 1053.0 |
-| `ota_cmfb` (tile) | 1 | 25.46 x 26.50 | 674.9 | 674.9 |
-| `ota_booster_pair`, `ota_booster_stack`, `ota_booster_mirror` | in `ota_booster` | 5.78 x 4.55, 8.22 x 16.42, 8.78 x 4.65 | 26.3, 135.0, 40.8 | |
-| `ota_sense`, `ota_sense_load`, `ota_sense_tails` | in `ota_cmfb` | 8.89 x 4.75, 9.00 x 6.71, 23.89 x 8.30 | 42.3, 60.4, 198.4 | |
-| Sum | | | | 13549.0 |
+| `ota_booster_cap` | 2 | 12.24 x 18.32 | 224.2 | 448.4 |
+| `ota_sense_resistor` | 2 | 5.74 x 119.19 | 684.2 | 1368.4 |
+| `ota_sense_bridge` | 2 | 9.24 x 15.32 | 141.6 | 283.2 |
+| `ota_booster` (tile) | 2 | 20.30 x 26.34 | 534.6 | 1069.2 |
+| `ota_cmfb` (tile) | 1 | 25.46 x 29.05 | 739.9 | 739.9 |
+| `ota_booster_pair`, `ota_booster_stack`, `ota_booster_mirror` | in `ota_booster` | 5.78 x 5.05, 8.22 x 16.42, 8.78 x 4.65 | 29.2, 135.0, 40.8 |  |
+| `ota_sense`, `ota_sense_load`, `ota_sense_tails` | in `ota_cmfb` | 8.89 x 4.75, 14.00 x 9.26, 23.89 x 8.30 | 42.3, 129.7, 198.4 |  |
+| Sum | | | | 8882.1 |
 
-The sensor's two resistors and two bridges take 6704 um2, half of the sum.
+The sensor's two resistors and two bridges take 1652 um2, a fifth of the sum. At 33 MOhm they took 6704 um2, half of it.
 
 ### The composer
 
@@ -424,8 +484,8 @@ A via2 on a metal1 pin sits 0.3 um beside the via1, because Magic's stacked cont
 
 | Tile | Cells | Rings | Ports | Box (um) |
 |---|---|---|---|---|
-| `ota_booster` | booster pair and mirror below, the two booster stacks above | p-tap around the NMOS cells, n-tap with its n-well around the stacks | GC, F, VFR, T, VCP, VBP, VDD, VSS | 20.30 x 25.94 |
-| `ota_cmfb` | the sense tails, the two sense pairs above them (the second turned h), their load on top | p-tap around the tails and pairs, n-tap around the load | SP, SN, VCM, CMC, IBIAS, VDD, VSS | 25.46 x 26.50 |
+| `ota_booster` | booster pair and mirror below, the two booster stacks above | p-tap around the NMOS cells, n-tap with its n-well around the stacks | GC, F, VFR, T, VCP, VBP, VDD, VSS | 20.30 x 26.34 |
+| `ota_cmfb` | the sense tails, the two sense pairs above them (the second turned h), their load on top | p-tap around the tails and pairs, n-tap around the load | SP, SN, VCM, CMC, IBIAS, VDD, VSS | 25.46 x 29.05 |
 
 The OTA places the booster tile twice, so the inner nets YA, YB and MB stay inside it. With the resistive sensor both sense pairs take SM, through the tile's ports SP and SN. The CMFB study replaces the one `ota_cmfb` instance with its ideal servo.
 
@@ -442,7 +502,7 @@ The schematic figures did not move when the netlist changed to the tiles and the
 | input_noise | 15 | 24.42 nV/rtHz (ss_hot) | 24.42 nV/rtHz | 1e-9 nV/rtHz |
 | cmfb_phase_margin | 15 | 82.28 deg (ff_hot) | 82.28 deg | 0 |
 
-The resistor cell's netlist holds the merged resistor, which LVS compares with the drawn legs after merging them in series. A netlist with each leg as its own device was also run (`signoff sim` on a working netlist of this change, all benches at 15 corners). The kit's model puts half of each device's capacitance to the substrate on each end, so 30 legs spread that capacitance along the strip instead of lumping it on OUTP, OUTN and SM. The UGF then rose by 3 to 4.7 % and the CMFB phase margin fell by up to 14 degrees (worst 68.93 degrees at ff_hot), and the `swing` bench lost its range at tt_cold and ff_room, where one sweep step near the centre read under the gain floor. The extracted OTA will carry the legs, so the extraction issue will meet the same effects. Since the repair against false operating points, the `swing` bench on the same split netlist reads 1.4470 Vpp or more at all 15 corners (False operating points, above).
+The resistor cell's netlist first held the merged resistor, which LVS compared with the drawn legs after merging them in series. A netlist with each leg as its own device was also run (`signoff sim` on a working netlist of this change, all benches at 15 corners). The kit's model puts half of each device's capacitance to the substrate on each end, so 30 legs spread that capacitance along the strip instead of lumping it on OUTP, OUTN and SM. The UGF then rose by 3 to 4.7 % and the CMFB phase margin fell by up to 14 degrees (worst 68.93 degrees at ff_hot), and the `swing` bench lost its range at tt_cold and ff_room, where one sweep step near the centre read under the gain floor. The extracted OTA will carry the legs, so the extraction issue will meet the same effects. Since the repair against false operating points, the `swing` bench on the same split netlist reads 1.4470 Vpp or more at all 15 corners (False operating points, above). Since the resize before layout, the resistor's netlist writes one device per leg (`XR0` to `XR6` between A, N1 to N6 and B), so every bench runs on the legs as extraction sees them, and LVS compares leg with leg.
 
 ### Booster wiring against the budget
 
@@ -454,22 +514,30 @@ The resistor cell's netlist holds the merged resistor, which LVS compares with t
 | YB | 9.96 | 5.64 (0.60 and 5.04) | 3 |
 | MB | 8.90 | 4.63 (stack drain 1.21, mirror input 3.42) | 3 |
 
-The figures are from `make check-wiring` on 37b41ab, and the cells' share from the same nets in the cells' own extraction. The budget is missed on every inner net, and the cascode stack's middle node alone takes more than the budget. Narrowing the tile did not help: with 3.0, 1.5 and 1.0 um between the rings and 2.0, 1.0 and 0.6 um between cells, YA read 9.85, 9.78 and 9.81 fF. A gap of 1.0 um left no way out for the CMFB tile's VSS, so 1.5 um between the rings and 2.0 um between cells were kept. The budget is our own, not a row of the specification, so the miss is listed in `tests/misses` as `check-wiring:ota_booster`. CI runs the check, accepts only that listed miss, and fails once the row is met.
+The figures are from `make check-wiring` on 37b41ab, and the cells' share from the same nets in the cells' own extraction. After the resize before layout, with the booster pair's fingers 1 um wide, the check reads 10.01, 9.95 and 8.79 fF (`make check-wiring` on 2df56e3). The budget is missed on every inner net, and the cascode stack's middle node alone takes more than the budget. Narrowing the tile did not help: with 3.0, 1.5 and 1.0 um between the rings and 2.0, 1.0 and 0.6 um between cells, YA read 9.85, 9.78 and 9.81 fF. A gap of 1.0 um left no way out for the CMFB tile's VSS, so 1.5 um between the rings and 2.0 um between cells were kept. The budget is our own, not a row of the specification, so the miss is listed in `tests/misses` as `check-wiring:ota_booster`. CI runs the check, accepts only that listed miss, and fails once the row is met.
 
 The budget was set when each fF on these nets cost margin, before the boosters had their compensation capacitors. With both tiles' R-C extractions in place of their subcircuits in the schematic, `signoff sim signoff/ota.toml ac cmfb` at all 15 corners reads a worst phase margin of 68.78 degrees (ff_hot, against 68.54), a worst UGF of 84.12 MHz (ss_hot, against 86.32) and a worst CMFB margin of 81.45 degrees (ff_hot, against 82.28). The sum over every capacitor of the booster tile's extraction, 88.16 fF, equals the `ota_booster.wiring_fF` figure that the `pex` check of `signoff run signoff/ota.toml` reports on c370f23, so the check reads the same netlist that sign-off simulates.
 
 ### Area of the whole OTA
 
-The plan's floorplan puts the NMOS cells in a band at the bottom with the tail row under them, the PMOS cells and the booster tiles above, and the CMFB tile, the bias cells and the capacitors in a band on top. The estimate below keeps 4 um between cells and 6 um between bands for the routing channels, and 3 um at each edge for the rings and the supply rails.
+The plan's floorplan puts the NMOS cells in a band at the bottom with the tail row under them, the PMOS cells and the booster tiles above, and the CMFB tile, the bias cells and the capacitors in a band on top. The estimate below keeps 4 um between cells and 6 um between bands for the routing channels, and 3 um at each edge for the rings and the supply rails. The boxes are those of `make layouts` after the resize before layout, in which the share is drawn in two rows (26.27 x 18.66 um instead of 44.73 x 9.26 um in one).
 
 | Band, bottom to top | Cells, left to right | Width (um) | Height (um) |
 |---|---|---|---|
 | tail | `ota_vcn`, `ota_bias_sinks`, `ota_tail`, `ota_booster_tails` | 114.7 | 14.44 |
 | NMOS | `ota_sink`, `ota_pair`, `ota_sink` | 107.7 | 22.23 |
-| PMOS | `ota_booster`, `ota_top`, `ota_share`, `ota_top`, `ota_booster` | 141.8 | 25.94 |
-| CMFB and bias | `ota_sense_bridge`, `ota_booster_cap`, `ota_bias_p`, `ota_cmfb`, `ota_vcp`, `ota_booster_cap`, `ota_sense_bridge` | 130.5 | 26.50 |
+| PMOS | `ota_booster`, `ota_top`, `ota_share`, `ota_top`, `ota_booster` | 140.4 | 26.34 |
+| CMFB and bias | `ota_sense_bridge`, `ota_booster_cap`, `ota_bias_p`, `ota_cmfb`, `ota_vcp`, `ota_booster_cap`, `ota_sense_bridge` | 112.5 | 29.05 |
 
-The four bands give a core of about 148 x 113 um (16,700 um2). The two sensor resistors stand in a column at each side. With their present 30 legs of 150 um they are 156 um tall, which sets the block at about 193 x 156 um (30,100 um2). With 45 legs of 100 um (`legs = 45` in `[sensor_network]`) each is about 27 x 106 um and the block about 210 x 113 um (23,700 um2). Either way the estimate misses our own target of 10,000 um2 and the specification's stretch row of 0.02 mm2 (20,000 um2), and the resistive sensor is the largest part of it. The area row is a stretch row, so it gates nothing. The layout of the whole OTA will give the figure.
+The four bands give a core of about 146.4 x 116.1 um (16,990 um2). In one row the share would have made the PMOS band 158.8 um wide and the core 19,130 um2. The two sensor resistors of 5.83 MOhm are 5.74 x 119.19 um each (seven legs of 113 um), against 18.62 x 156.19 um at 33 MOhm.
+
+| Resistors | Block (um) | Area (um2) |
+|---|---|---|
+| a column at each side, as the plan drew them | 165.8 x 125.2 | 20,760 |
+| turned a quarter turn, each a thin band of 119.19 x 5.74 um across the core | 146.4 x 139.5 | 20,420 |
+| legs cut to the heights of the tail, NMOS and CMFB bands, in their spare width, each resistor in three pieces | 146.4 x 116.1 | 16,990 |
+
+The narrower bands leave about 1,900 um2 of spare width beside them, and each resistor needs about 700 um2 with its rings, so the third way fits by area, with legs of about 11, 19 and 26 um on each side. It costs two more rings and two more joins on each resistor, which the layout of the whole OTA weighs against the 3,000 um2 it saves. Every way misses our own target of 10,000 um2. Only the third meets the specification's stretch row of 0.02 mm2 (20,000 um2) by this estimate. The first misses it by 4 % and the second by 2 %. The area row is a stretch row, so it gates nothing, and the layout of the whole OTA will give the figure.
 
 ## Common-mode feedback study
 
@@ -542,6 +610,15 @@ The resistive sensor averages the outputs linearly, so its loop gain at the edge
 We chose the resistive sensor, because the two-pair sensor loses the output range at 9 corners without mismatch and in every mismatch sample, and the resistive sensor keeps at least 1.349 Vpp in all of them. `rombic/sizing/ota.py` names the choice (`SENSOR`), and `make sizing` wrote `blocks/ota/sizing.toml` and `doc/ota_sizing.md` again with it. The resistive sensor's error amplifier was first drawn as one pair with both tails (40 uA) in its source. That left the pair's tail node so low at ss_cold that the common-mode loop did not reach 0 dB there, so it is now the same two pairs as the other sensor, both on SM.
 
 The study was run again on the repair against false operating points (`make cmfb-study` with `JOBS=7` on 318c33c, 2 min 38 s), whose benches void a run wherever the output common mode is more than 0.2 V from VCM. The resistive sensor gives figures in every run: its range is 1.443 Vpp or more at the 15 corners, and its 40 mismatch samples read 1.346 to 1.509 Vpp with no void. Its other figures differ from the table above by what the netlist gained since 71d41b3 (junctions, the drawn cells). The two-pair sensor's own common mode leaves the 0.2 V band near the ends of the sweep, at 0.578 to 0.600 V where it first strays, between -0.9 and -1.2 V of sweep, so its `swing` runs are now void at every corner and in all 40 samples, and its `cmfb` runs at fs_cold, sf_cold, ss_cold, ss_room and tt_cold, where the low edge of a 1 V range holds the common mode at 0.551 to 0.584 V. These are the circuit's true points, which the rule cannot tell from false ones, and they lead to the same choice. The supply runs with the tail ratio doubled are void for both sensors, with the output common mode at 0.05 to 0.13 V, because the CMFB share runs out of headroom. The study now lists every void run with its message instead of stopping at the first.
+
+The study was run once more on the resize before layout (`make cmfb-study` with `JOBS=5` on 4a1f52e, 8 min 32 s). Its table now holds each sensor against the budget of the resize instead of the old rule that the sensor cost under 1 dB of gain. The resistive sensor must keep the boosted candidate's 66 dB at its worst corner and a CMFB phase margin of 55 degrees, 10 degrees over our own row, with every run giving figures.
+
+| Sensor | Worst gain (dB) | Worst CM PM (deg) | Budget | Verdict |
+|---|---|---|---|---|
+| pairs | 81.45 (sf_hot) | 37.5 (ff_hot), 2 void | 66 dB, 55 deg | misses |
+| resistors | 70.69 (ff_hot) | 79.7 (ff_hot) | 66 dB, 55 deg | meets |
+
+The resistive sensor meets it at 5.83 MOhm with 2 um bridges. Its 40 mismatch samples at ss_hot (the seed that CI uses) read 1.418 to 1.530 Vpp with the common mode at both edges between 0.754 and 0.781 V, and none is void, so the resistance was fixed on this run. The two-pair sensor now has the larger share's 1.1 pF on CMC as well, and its margin falls to 37.5 degrees at ff_hot. Its `swing` runs stay void everywhere. The supply runs with the tail doubled are void for both sensors, as before (The resize before layout, above, gives their currents). The bridge scan of the same run is in the section on the resize.
 
 ## Sizing
 
