@@ -177,24 +177,34 @@ def test_centroid_check_finds_an_upper_row_that_breaks_the_centroid(tmp_path, mo
 
 def test_sizing_entry_passes_rows_to_the_pair():
     entry = dict(block.load()["cell"]["share"])
+    assert block.parameters(entry)[1].rows == 2
+    entry.pop("rows")
     assert block.parameters(entry)[1].rows == 1
     module, parameters = block.parameters(entry | {"rows": 2})
     assert module is common_centroid_pair and parameters.rows == 2
 
 
 def sizing_with(tmp_path, cell, line):
+    """The committed sizing file with line in place of the cell's rows line, or added to the cell."""
     text = block.SIZING.read_text()
     marker = f"[cell.{cell}]\n"
     assert marker in text
+    head, rest = text.split(marker, 1)
+    body, sep, tail = rest.partition("\n\n")
+    body = "\n".join(entry for entry in body.splitlines() if not entry.startswith("rows = "))
     path = tmp_path / "sizing.toml"
-    path.write_text(text.replace(marker, marker + line + "\n", 1))
+    path.write_text(head + marker + line + "\n" + body + sep + tail)
     return path
 
 
-def test_sizing_file_with_two_rows_builds_the_share(tmp_path):
-    path = sizing_with(tmp_path, "share", "rows = 2")
-    assert ".subckt ota_share " in block.netlist(path)
-    assert [row.pattern for row in block.cells(block.load(path))["ota_share"].rows] == ["D" + MIRRORED * 2 + "D"] * 2
+def test_committed_sizing_draws_the_share_in_two_rows():
+    assert [row.pattern for row in block.cells(block.load())["ota_share"].rows] == ["D" + MIRRORED * 2 + "D"] * 2
+
+
+def test_sizing_file_without_rows_draws_one_row(tmp_path):
+    path = sizing_with(tmp_path, "share", "")
+    assert "rows" not in block.load(path)["cell"]["share"]
+    assert [row.pattern for row in block.cells(block.load(path))["ota_share"].rows] == ["D" + MIRRORED * 4 + "D"]
 
 
 @pytest.mark.parametrize("cell, line, words", [
