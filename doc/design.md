@@ -541,7 +541,7 @@ The narrower bands leave about 1,900 um2 of spare width beside them, and each re
 
 ## Common-mode feedback study
 
-The plan left two CMFB sensors open, resistive averaging and two low-threshold sense pairs, and the second review argued that the pairs lose the output common mode at the swing edges. The study runs both through `signoff sim` on the schematic, at every corner of the specification, with the same core and the same error amplifier, so the sense network is the only difference. `make cmfb-study` (`rombic/studies/cmfb_study.py`) writes the variants under `build/study/` from the committed `sizing.toml`, points the configuration at each through its `netlist` entry (`-D netlist=build/study/ota-resistors.spice`) and tabulates what the runs printed. It takes about 7 minutes on six cores and does not run in CI.
+The plan left two CMFB sensors open, resistive averaging and two low-threshold sense pairs, and the second review argued that the pairs lose the output common mode at the swing edges. The study runs both through `signoff sim` on the schematic, at every corner of the specification, with the same core and the same error amplifier, so the sense network is the only difference. `make cmfb-study` (`rombic/studies/cmfb_study.py`) writes the variants under `build/study/` from the committed `sizing.toml`, points the configuration at each through its `netlist` entry (`-D netlist=build/study/ota-resistors.spice`) and tabulates what the runs printed. It took 8 min 32 s with `JOBS=5` on 4a1f52e, bridge scan included, and does not run in CI.
 
 | Figure | How it is read |
 |---|---|
