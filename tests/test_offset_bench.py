@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 
 from rombic import ngspice
+from rombic.blocks import ota as block
 from tests.cases.benches import (BROKEN, OTA_FIGURES, broken_ota, deck_rule_breaks, deck_text, printed_names,
                                  run_ota, single_values, surviving, write_cell)
 from tests.cases.ota import hand_ota
@@ -67,8 +68,10 @@ def test_offset_agrees_with_the_open_loop_output_over_the_gain(tmp_path):
     # the offset bench servoes the output difference to zero; the second reading leaves both inputs at VCMI
     # and divides the open-loop output difference by the same sample's loop gain at 10 Hz
     out = tmp_path / "sim"
-    command = ["signoff", "sim", SECOND, "offset", "ac", "open_loop", "--schematic", "--corner", "tt_room",
-               "--samples", str(SAMPLES), "--seed", str(SEED), "-j", "2", "--out", str(out)]
+    netlist = tmp_path / "ota.spice"
+    netlist.write_text(block.netlist())
+    command = ["signoff", "sim", SECOND, "offset", "ac", "open_loop", "--schematic", "-D", f"netlist={netlist}",
+               "--corner", "tt_room", "--samples", str(SAMPLES), "--seed", str(SEED), "-j", "2", "--out", str(out)]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     assert result.returncode in (0, 1), result.stdout + result.stderr
 
