@@ -175,7 +175,7 @@ The 0.215 um is half the kit's smallest contacted poly pitch of 0.43 um (poly.1a
 
 The figures below are from the `make check-centroid` step of `.ci/run` on the commit that added this section, which checks the six pair cells after `make layouts`. All three common-centroid cells read 0 um in both axes, and the interdigitated cells read 2.56, 0.86 and 1.56 um in x (two pitches of 1.28, 0.43 and 0.78 um) and 0 um in y. The centroids of `common_centroid_pair_1` and `interdigitated_pair_1` are compared in `tests/test_centroid.py` with the hand values from the row pitch (L + 0.28 um) and the finger indices, for example 11.52 um and 2.5 um for both devices of `common_centroid_pair_1`.
 
-The planted fault `centroid_broken` (`tests/faults/centroid_broken.patch`) turns the common-centroid unit from ABBA into AABB. In signoff's fault run the check then reports 2.56, 0.86 and 1.56 um in x on `common_centroid_pair_1..3` and fails. The fault entry waits for the line `centroid check FAILED`, because the cell names print the word centroid on a passing run too.
+The planted fault `centroid_broken` (`tests/faults/centroid_broken.patch`) turns the common-centroid unit from ABBA into AABB. In signoff's fault run the check then reports 2.56, 0.86 and 1.56 um in x on `common_centroid_pair_1..3` and fails. The fault entry waits for the line `centroid check FAILED`, because the cell names print the word centroid on a passing run too. That patch changes the one-row unit only, so it leaves the two-row `common_centroid_pair_5` as it was. The fault `two_row_centroid_broken` (`tests/faults/two_row_centroid_broken.patch`) draws that cell's upper row as `AAAABBBB`, and the check then reports 2.56 um in x on it and fails (`make layouts` and `make check-centroid` on a copy with the patch applied).
 
 The four mirrors read 0 um in both axes in `make check-centroid` on the commit that added them to the check, and `current_mirror_1` is compared in `tests/test_centroid.py` with its hand value of 13.68 um and 1 um for both devices (1.14 + 2.28 x 5.5 um along the row). The planted fault `mirror_centroid_broken` (`tests/faults/mirror_centroid_broken.patch`) draws every mirror with the reference at one end and all output fingers after it. Its fault entry waits for the failure line of `current_mirror_1`, whose centroids then lie five pitches (11.4 um) apart. In the fault run of the sign-off on the commit that added it, the check reported 11.4, 3.84, 1.56 and 6.84 um in x on `current_mirror_1..4` (five, three, two and three pitches of 2.28, 1.28, 0.78 and 2.28 um) and failed.
 
