@@ -207,7 +207,7 @@ The plain candidate of the plan (tail 80 uA, 45 uA branches, pair in weak invers
 
 The boosters multiply the cascode's gain by their own, about 40 dB, so the output resistance is set by the NMOS side. Each booster is a small NMOS-input folded amplifier. Its pair compares the folding node with VFR, its PMOS top sources and low-threshold cascodes fold the signal down, and an NMOS mirror turns it into a single output near 0.5 to 0.9 V on the main cascode's gate. A folding node above VFR pulls that gate down, which makes the cascode conduct more and brings the node back.
 
-The budget follows the plan: a 120 uA tail, 70 uA cascode branches (I_tail / 2 plus 17 %), 130 uA top sources with an 80 uA CMFB share (62 %), 40 uA in the sense pairs, 20 uA in the boosters and 40 uA of bias with IBIAS. The tail ratio doubled adds 120 uA to a predicted 348 uA at 1.8 V, tt, which puts it at 465 uA, above the supply_current row. The gain fault with both cascode lengths halved still predicts 73.1 dB at its worst corner. The boosters hide it, so `faults:cascode_length_halved` will be a listed miss unless its output_range entry catches it. The PMOS cascode cannot be halved in the model anyway, since pfet_01v8_lvt has no model under 0.35 um, and the sizing code holds it at 0.35 um for that prediction.
+The budget follows the plan: a 120 uA tail, 70 uA cascode branches (I_tail / 2 plus 17 %), 130 uA top sources with an 80 uA CMFB share (62 %), 40 uA in the sense pairs, 20 uA in the boosters and 40 uA of bias with IBIAS. The tail ratio doubled adds 120 uA to a predicted 348 uA at 1.8 V, tt, which puts it at 465 uA, above the supply_current row. The gain fault with both cascode lengths halved still predicts 67.9 dB at its worst corner with the 5.83 MOhm sensor (73.1 dB with the old 33 MOhm one). The boosters hide it, so `faults:cascode_length_halved` will be a listed miss unless its output_range entry catches it. The PMOS cascode cannot be halved in the model anyway, since pfet_01v8_lvt has no model under 0.35 um, and the sizing code holds it at 0.35 um for that prediction.
 
 ### Common-mode feedback
 
@@ -436,7 +436,7 @@ After the resize before layout the same run reads 63.18, 63.34 and 63.92 degrees
 
 In the open-loop run the outputs are loaded by a second copy of the OTA whose inputs take them through the 0.25 V shifts, because the opposite input's gate capacitance loads each output in the unity loop. Without that load the open-loop UGF read 38 % higher on the stand-in. The `ac` figure is therefore the UGF of the loop at unity feedback, as the phase-margin row asks, and not the UGF of the bare OTA with 1 pF. Both runs hold the inputs at 1.05 V, so the outputs sit at the common mode that the CMFB sets, a little under VCM.
 
-The tail ratio doubled in a copy of `sizing.toml` gave 400.2, 423.7 and 438.4 uA at tt_cold, tt_room and tt_hot, 1.8 V, on the schematic. The sizing code predicts 465 uA, because it assumes that the share delivers the whole extra current. In the run the share runs out of headroom with only 0.3 V across it, the outputs fall to 0.05 to 0.13 V, and the margin over the supply row is only 0.2 uA at tt_cold.
+Before the resize, the tail ratio doubled in a copy of `sizing.toml` gave 400.2, 423.7 and 438.4 uA at tt_cold, tt_room and tt_hot, 1.8 V, on the schematic (423.42, 440.65 and 450.54 uA after it, The resize before layout, above). The sizing code predicts 465 uA, because it assumes that the share delivers the whole extra current. In the run the share runs out of headroom with only 0.3 V across it, the outputs fall to 0.05 to 0.13 V, and the margin over the supply row is only 0.2 uA at tt_cold.
 
 ## The OTA's cells and tiles
 
