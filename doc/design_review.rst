@@ -41,7 +41,7 @@ The table below holds the findings of the design review of the OTA plan, one row
      - At ff_hot a design with 63.5 dB at its worst corner loses about 3 dB when the PMOS cascode L goes from 1 to 0.5 um. It still has 60.5 dB, no corner fails, and a boosted design has more margin still.
      - high
      - The patch halves both the NMOS and the PMOS cascode L, a second entry names output_range, and the sizing code prints the worst-corner gain with the patch applied. The design is not weakened to catch the fault.
-     - Partly covered. The sizing report prints 73.1 dB at ff_hot with both cascode lengths halved, so the boosted design's margin hides the dc_gain entry. The PMOS cascode is held at 0.35 um in that prediction, because pfet_01v8_lvt has no model under it. The two fault entries come with step 7, remaining benches, mismatch and faults, and a fault the margin hides stays a listed miss.
+     - Partly covered. The sizing report prints 67.9 dB at ff_hot with both cascode lengths halved (73.1 dB before the resize before layout), so the boosted design's margin hides the dc_gain entry. The PMOS cascode is held at 0.35 um in that prediction, because pfet_01v8_lvt has no model under it. The two fault entries come with step 7, remaining benches, mismatch and faults, and a fault the margin hides stays a listed miss.
    * - 10 MOhm sense resistors cost more than 1 dB
      - Each output sees R_s in parallel with its 1.5 to 3 MOhm output resistance, so 10 MOhm costs 1.2 to 2.3 dB at tt_room. At ff_hot the low res_xhigh_po corner and tc1 bring R_s near 7.4 MOhm and the loss to 3 dB.
      - medium
