@@ -315,7 +315,7 @@ The slew rate meets its stretch row at every corner, at least 67.3 V/us (ss_hot)
 | `xshare` | 4.5 % | 4.9 % |
 | `xtop_p` and `_n` | 2.6 % | 2.8 % |
 
-The design review's estimate counted the pair, the sinks and the top sources, which with the share give 16.0 nV/rtHz at tt_room and 18.1 at ss_hot by our hand estimate. Its fixes took effect, since the top sources now give under 3 % of the power. About half of the noise comes from the gain boosters, which the estimate left out. Each booster's input pair is only 2 x 0.5/0.5 um a side, so its flicker noise moves the folding node, and the folding node's conductance (mostly the L = 0.5 um share) turns that into current. A booster pair with more gate area would cut this, but its gates sit on FP and FN, whose capacitance sets the non-dominant pole. We have not changed it. Even with no flicker noise from the booster pairs at all, ss_hot would read about 21.4 nV/rtHz (24.42 x sqrt(1 - 0.232)), so the row would also need the booster mirrors' and the input pair's flicker cut, and each fF of gate added to FP and FN costs about 0.09 degrees of the margin that the wiring budget leaves. input_noise stays missed. It is a stretch row, which gates nothing, so it has no row of its own in `signoff/pending`, and the miss is recorded here.
+The design review's estimate counted the pair, the sinks and the top sources, which with the share give 16.0 nV/rtHz at tt_room and 18.1 at ss_hot by our hand estimate. Its fixes took effect, since the top sources now give under 3 % of the power. About half of the noise comes from the gain boosters, which the estimate left out. Each booster's input pair is only 2 x 0.5/0.5 um a side, so its flicker noise moves the folding node, and the folding node's conductance (mostly the L = 0.5 um share) turns that into current. A booster pair with more gate area would cut this, but its gates sit on FP and FN, whose capacitance sets the non-dominant pole. We have not changed it. Even with no flicker noise from the booster pairs at all, ss_hot would read about 21.4 nV/rtHz (24.42 x sqrt(1 - 0.232)), so the row would also need the booster mirrors' and the input pair's flicker cut, and each fF of gate added to FP and FN costs about 0.09 degrees of the margin that the wiring budget leaves. input_noise stayed missed on that netlist. The resize before layout (below) took the share out of near-triode and widened the booster pair, and the row is now met on the schematic at every corner.
 
 ### The resize before layout
 
