@@ -618,7 +618,7 @@ The study was run once more on the resize before layout (`make cmfb-study` with 
 | pairs | 81.45 (sf_hot) | 37.5 (ff_hot), 2 void | 66 dB, 55 deg | misses |
 | resistors | 70.69 (ff_hot) | 79.7 (ff_hot) | 66 dB, 55 deg | meets |
 
-The resistive sensor meets it at 5.83 MOhm with 2 um bridges. Its 40 mismatch samples at ss_hot (the seed that CI uses) read 1.418 to 1.530 Vpp with the common mode at both edges between 0.754 and 0.781 V, and none is void, so the resistance was fixed on this run. The two-pair sensor now has the larger share's 1.1 pF on CMC as well, and its margin falls to 37.5 degrees at ff_hot. Its `swing` runs stay void everywhere. The supply runs with the tail doubled are void for both sensors, as before (The resize before layout, above, gives their currents). The bridge scan of the same run is in the section on the resize.
+The resistive sensor meets it at 5.83 MOhm with 2 um bridges. Its 40 mismatch samples at ss_hot (the seed that CI uses) read 1.418 to 1.530 Vpp with the common mode at both edges between 0.754 and 0.781 V, and none is void, so the resistance was fixed on this run. With the share then drawn in two rows, every sample draws its mismatch anew, and the same 40 samples on 2df56e3 (`signoff sim signoff/ota.toml swing --corner ss_hot --samples 40 --at gain_floor_db=54 --schematic`) read 1.4354 to 1.5279 Vpp with the common mode at both edges between 0.752 and 0.781 V, again with no void. The two-pair sensor now has the larger share's 1.1 pF on CMC as well, and its margin falls to 37.5 degrees at ff_hot. Its `swing` runs stay void everywhere. The supply runs with the tail doubled are void for both sensors, as before (The resize before layout, above, gives their currents). The bridge scan of the same run is in the section on the resize.
 
 ## Sizing
 
