@@ -255,6 +255,8 @@ The `ac`, `cmfb` and `noise` analyses solve their operating point again after th
 
 On 318c33c, with these benches, `signoff run signoff/ota.toml` under `farm-bench --pin 0,1` took a median of 133 s of wall time (132 to 138 s, three runs after a warm-up) and 262 s of CPU, against 223 s on 957edd7. The whole `.ci/run` on a fresh clone of 318c33c, pinned the same way with an empty HOME, took 706 s and 601 s (median 653 s), with 794 tests in 398 and 399 s and the OTA's spec check in 128 and 134 s. The tests alone under `taskset -c 0,1` took 378 s, of which 75 s is finding 19's sample through `signoff sim`.
 
+After the resize before layout, with the `offset` bench's 40 samples and the sensor written as its legs, `signoff run signoff/ota.toml` on a fresh clone of 352f26f under `farm-bench --pin 0,1` took 201.3 and 201.5 s of wall time and 397 s of CPU (two runs, no warm-up), the spec check 200 and 201 s of it. The whole `.ci/run` there, pinned the same way with an empty HOME, took 850 s and 920 s (median 885 s), with 871 tests in 505 and 520 s, over the plan's 5 minutes for the tests and well inside the 60 minutes for the whole run.
+
 **Runs.** Each is `signoff sim` on the schematic of this change, with `-j 8`.
 
 | Run | Deck | Result |
