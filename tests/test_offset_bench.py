@@ -4,8 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from rombic import ngspice
 from rombic.blocks import ota as block
+from rombic.studies import cmfb_study
 from tests.cases.benches import (BROKEN, OTA_FIGURES, broken_ota, deck_rule_breaks, deck_text, printed_names,
                                  run_ota, single_values, surviving, write_cell)
 from tests.cases.ota import hand_ota
@@ -14,12 +14,13 @@ ROOT = Path(__file__).resolve().parents[1]
 SECOND = "tests/cases/offset_second.toml"
 FIGURES = OTA_FIGURES["offset"]
 
-# Sample 2 of seed 50 at tt_room has an offset of about -0.02 mV, which leaves the open-loop output
-# difference near 85 mV, where the OTA is still linear, so that difference over the ac bench's gain reads
-# the offset a second way. signoff sim runs two samples at least; the first is past the linear range.
-SEED = 50
+# Sample 1 of seed 15 at tt_room has an offset of about +0.014 mV, which leaves the open-loop output
+# difference near -60 mV, where the OTA is still linear, so that difference over the ac bench's gain reads
+# the offset a second way. signoff sim runs two samples at least; the second is past the linear range. Both
+# samples of seed 50, an earlier choice, held an ngspice error from source stepping, which voids a run.
+SEED = 15
 SAMPLES = 2
-SAMPLE = f"tt_room_sample_{SEED * 10000 + 2}"
+SAMPLE = f"tt_room_sample_{SEED * 10000 + 1}"
 LINEAR_MV = 300.0
 
 
@@ -55,11 +56,7 @@ def test_bench_on_a_broken_ota_gives_no_figure(tmp_path, broken):
 
 def sample_figures(out, bench, name):
     """{sample folder: value} of one figure over the mismatch samples of a bench."""
-    found = {}
-    for folder in sorted((out / "spec" / bench).glob("*_sample_*")):
-        values = ngspice.figures((folder / "run.log").read_text(), name)
-        assert len(values) == 1, folder
-        found[folder.name] = values[0]
+    found = {folder: values[name] for folder, values in cmfb_study.figures(out, bench, [name], samples=True).items()}
     assert len(found) == SAMPLES, f"{bench}: {sorted(found)}"
     return found
 

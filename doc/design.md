@@ -434,7 +434,7 @@ After the resize before layout the same run reads 63.18, 63.34 and 63.92 degrees
 | the symmetry check against cells whose two sides are known | `tests/test_symmetry.py` | the four `AABBBBAA` cells of the OTA equal on both sides, the `ABBA` input pair 7 against 4 drain columns from either side, and one 5 nm step of extra metal1 on one gate pad found (0.002 um2) |
 | the wiring budget's capacitor against the same capacitance drawn inside a behavioural OTA, 1 pF on the inner net of its second pole | `tests/test_wiring_budget.py` | 46.768 degrees both ways, against 56.517 with no load |
 | `offset` against offsets of 1.5, -1.5 and 0 mV planted at the input of a behavioural OTA | `tests/test_offset_bench.py` | each read back within 1 uV, with its sign |
-| `offset` against a second reading of the same mismatch sample: the open-loop output difference with both inputs at 1.05 V (`tests/cases/offset_open_loop.sp`) over the `ac` bench's gain, seed 50, sample 2, tt_room | `tests/test_offset_bench.py` | -0.02032 mV against -0.02032 mV (86.81 mV over 72.61 dB, limit 10 %) |
+| `offset` against a second reading of the same mismatch sample: the open-loop output difference with both inputs at 1.05 V (`tests/cases/offset_open_loop.sp`) over the `ac` bench's gain, seed 15, sample 1, tt_room | `tests/test_offset_bench.py` | 0.01393 mV against 0.01390 mV (-59.29 mV over 72.58 dB, limit 10 %). The runs are read as the CMFB study reads them, so a run with any ngspice error fails the test. Both samples of seed 50, the first choice, held an error from the poly resistor's model during source stepping (2.6e163 out of range for `^`), which voids a run in `signoff` too. Such errors showed in 5 of 240 offset runs over 120 other seeds, and in none of the 40 that CI runs |
 
 In the open-loop run the outputs are loaded by a second copy of the OTA whose inputs take them through the 0.25 V shifts, because the opposite input's gate capacitance loads each output in the unity loop. Without that load the open-loop UGF read 38 % higher on the stand-in. The `ac` figure is therefore the UGF of the loop at unity feedback, as the phase-margin row asks, and not the UGF of the bare OTA with 1 pF. Both runs hold the inputs at 1.05 V, so the outputs sit at the common mode that the CMFB sets, a little under VCM.
 
