@@ -19,7 +19,10 @@ ORIENTATIONS = {
 }
 
 ROUTED = ("metal1", "metal2", "metal3")
-SPACE = {"metal1": R.M1_SPACE, "metal2": R.M2_SPACE, "metal3": R.M3_SPACE}
+CUTS = ("via1", "via2")
+VIAS = {"via1": ("metal1", "metal2"), "via2": ("metal2", "metal3"), "via3": ("metal3", "metal4")}
+SPACE = {"metal1": R.M1_SPACE, "metal2": R.M2_SPACE, "metal3": R.M3_SPACE,
+         "via1": R.VIA1_SPACE, "via2": R.VIA2_SPACE}
 
 # a riser is one via2 wide, and a horizontal run covers a via2 with met3.4 to spare
 RISER = R.VIA2_DRAWN
@@ -28,9 +31,16 @@ RISER_END = R.M2_VIA2_ENCLOSURE_END - R.M2_VIA2_ENCLOSURE
 STEP = R.M2_WIDTH
 VIA_STEP = 300
 PAD_LARGEST = 1000
+WIDE_METAL = 3000
+BIN = 4000
+JOG_RISES = (700, -700, 1400, -1400, 2100, -2100)
+DROP_DEPTH = 1500
+
 RISE_LEAST = RUN + R.M3_SPACE
+RUN_LEAST = -(-R.M3_AREA // RUN)
 REACH = 40000
-TRUNK_TRIES = 60
+JOG_REACH = REACH
+TRUNK_TRIES = 400
 TRUNK_LEAST = 1000
 
 
@@ -67,10 +77,23 @@ class Placement:
 
 @dataclass(frozen=True)
 class Region:
-    """Cells that one ring closes: kind is ptap or ntap, as in rombic.ring."""
+    """Cells that one ring closes: kind is ptap or ntap, as in rombic.ring. A named region's ring can be
+    routed to by name."""
 
     kind: str
     cells: tuple
+    name: str = ""
+
+
+@dataclass(frozen=True)
+class Pad:
+    """Metal that the block draws for a net before routing, such as a supply rail or a pin at its edge.
+    A port with a pad is labelled on it."""
+
+    name: str
+    net: str
+    layer: str
+    rect: Rect
 
 
 @dataclass
@@ -81,10 +104,17 @@ class Block:
     placements: dict
     shapes: list = field(default_factory=list)
     pins: dict = field(default_factory=dict)
+    rings: dict = field(default_factory=dict)
+    pads: dict = field(default_factory=dict)
+    index: dict = field(default_factory=dict)
+    indexed: int = 0
+    jogs: bool = False
+    cuts: bool = False
+    boundary: Rect = None
 
     def paint(self, layer, rect, net):
         self.cell.paint(layer, rect)
-        if layer in ROUTED:
+        if layer in ROUTED or (self.cuts and layer in CUTS):
             self.shapes.append((layer, rect, net))
         return rect
 
@@ -119,15 +149,21 @@ def overlap(first, second):
     return first.x1 < second.x2 and second.x1 < first.x2 and first.y1 < second.y2 and second.y1 < first.y2
 
 
-def place(name, placements):
-    """A block holding every placement as a subcell, with their metal as obstacles on their nets."""
+def place(name, placements, careful=False):
+    """A block holding every placement as a subcell, with their metal as obstacles on their nets.
+
+    A careful block also keeps its routes' vias off the cells' vias and MIM plates, and lets a pin whose
+    own height is taken jog to another.
+    """
     check_placements(placements)
     cell = Cell(name)
-    block = Block(cell, {placement.name: placement for placement in placements})
+    block = Block(cell, {placement.name: placement for placement in placements}, jogs=careful, cuts=careful)
     for placement in placements:
         cell.instances.append(Instance(placement.cell.cell, placement.origin, placement.orientation,
                                        placement.box))
         block.shapes += cell_obstacles(placement) + pad_reserves(placement)
+        if careful:
+            block.shapes += cell_cuts(placement)
     return block
 
 
@@ -142,16 +178,83 @@ def pad_reserves(placement):
 
 
 def cell_obstacles(placement):
-    """Each metal shape of a placed cell, with the net of the port it touches, or None."""
-    pins = [(placement.nets[port], *placement.pin(port)) for port in placement.cell.ports]
-    found = []
-    for layer, rect in flat_shapes(placement.cell.cell):
+    """Each metal shape of a placed cell, with the net of the port it touches, or None.
+
+    Metal3 wider than 3 um is kept m3.3cd's wider spacing off, by drawing it that much larger.
+    """
+    shapes = [(layer, placement.moved(rect)) for layer, rect in flat_shapes(placement.cell.cell)]
+    pins = [(placement.nets[port], layer, rect) for port in placement.cell.ports
+            for layer, rect in pin_shapes(placement, port)]
+    pins += through_vias(pins, shapes)
+    found = capm_reserves(shapes, pins)
+    for layer, rect in shapes:
         if layer not in ROUTED:
             continue
-        rect = placement.moved(rect)
         nets = {net for net, pin_layer, pin in pins if pin_layer == layer and touches(rect, pin)}
+        if layer == "metal3" and min(rect.width, rect.height) > WIDE_METAL:
+            rect = rect.grow(R.WIDE_METAL_SPACE - R.M3_SPACE)
         found.append((layer, rect, nets.pop() if len(nets) == 1 else None))
     return found
+
+
+def capm_reserves(shapes, pins):
+    """Metal3 kept capm.11's spacing off each MIM plate, on the net of the bottom plate under it, which a
+    route of that net may join."""
+    found = []
+    for layer, rect in shapes:
+        if layer == "mimcap":
+            nets = {net for net, pin_layer, pin in pins if pin_layer == "metal3" and overlap(rect, pin)}
+            found.append(("metal3", rect.grow(R.CAPM_M3_SPACE - R.M3_SPACE), nets.pop() if len(nets) == 1 else None))
+    return found
+
+
+def cell_cuts(placement):
+    """A placed cell's via1 and via2, and its MIM plates as via2 grown by capm.8 less via2.2, so that a
+    route's via keeps both spacings."""
+    found = []
+    for layer, rect in flat_shapes(placement.cell.cell):
+        rect = placement.moved(rect)
+        if layer in CUTS:
+            found.append((layer, rect, None))
+        elif layer == "via3":
+            found.append(("via2", rect, None))
+        elif layer == "mimcap":
+            found.append(("via2", rect.grow(R.CAPM_VIA2_SPACE - R.VIA2_SPACE), None))
+    return found
+
+
+def through_vias(pins, shapes):
+    """Each via of a cell that lands on a pin, as a place on the metal at its other end with the pin's net."""
+    found = []
+    for via, (low, high) in VIAS.items():
+        for layer, rect in shapes:
+            if layer != via:
+                continue
+            for net, pin_layer, pin in pins:
+                if pin_layer in (low, high) and touches(rect, pin):
+                    found.append((net, high if pin_layer == low else low, rect))
+    return found
+
+
+def pin_shapes(placement, port, above=False):
+    """The metal that a route may land on for a port: the pin itself, or for a metal4 pin the cell's own
+    metal3 under the via3 that it lands on. With above, a metal1 pin that the cell's own via1 already
+    joins to metal2 offers that metal2 too."""
+    layer, rect = placement.pin(port)
+    if layer == "metal1" and above:
+        shapes = [(found, placement.moved(shape)) for found, shape in flat_shapes(placement.cell.cell)]
+        vias = [shape for found, shape in shapes if found == "via1" and touches(shape, rect)]
+        return [(layer, rect)] + [("metal2", shape) for found, shape in shapes
+                                  if found == "metal2" and any(touches(shape, via) for via in vias)]
+    if layer != "metal4":
+        return [(layer, rect)]
+    shapes = [(found, placement.moved(shape)) for found, shape in flat_shapes(placement.cell.cell)]
+    vias = [shape for found, shape in shapes if found == "via3" and touches(shape, rect)]
+    below = [("metal3", shape) for found, shape in shapes
+             if found == "metal3" and any(touches(shape, via) for via in vias)]
+    if not below:
+        raise ComposeError(f"{placement.name}: port {port} is on metal4 with no via3 down to metal3")
+    return below
 
 
 def flat_shapes(cell):
@@ -186,7 +289,18 @@ def draw_regions(block, regions):
         for side in ring.metal:
             block.shapes.append(("metal1", side, ring.net))
         rings.setdefault(ring.net, []).append(ring)
+        if region.name:
+            block.rings[region.name] = ring
     return rings
+
+
+def draw_pads(block, pads):
+    """Paint each pad on its net before any route, so that routes keep clear of it or join it."""
+    for pad in pads:
+        if pad.name in block.pads or pad.name in block.placements or pad.name in block.rings:
+            raise ComposeError(f"pad {pad.name} takes a name that is already used")
+        block.paint(pad.layer, pad.rect, pad.net)
+        block.pads[pad.name] = pad
 
 
 def check_ring(block, region, ring):
@@ -197,16 +311,47 @@ def check_ring(block, region, ring):
                                f"{placement.name}")
 
 
+def bins(rect):
+    return [(x, y) for x in range(rect.x1 // BIN, rect.x2 // BIN + 1) for y in range(rect.y1 // BIN, rect.y2 // BIN + 1)]
+
+
+def near(block, layer, rect):
+    """The block's shapes on layer whose bins meet rect's. Shapes appended since the last call are binned
+    first; an entry left by a shape that was taken back points past the list's end or at a later shape,
+    which the caller's own overlap test then judges."""
+    count = len(block.shapes)
+    block.indexed = min(block.indexed, count)
+    for number in range(block.indexed, count):
+        found, shape, _ = block.shapes[number]
+        for key in bins(shape):
+            block.index.setdefault((found, key), []).append(number)
+    block.indexed = count
+    numbers = {number for key in bins(rect) for number in block.index.get((layer, key), ()) if number < count}
+    return [block.shapes[number] for number in sorted(numbers)]
+
+
 def conflicts(block, layer, rect, net):
     """True when a new shape comes closer than the layer's spacing to metal of another net, or to metal of
-    its own net that it does not touch."""
+    its own net that it does not touch. A via comes no closer than its spacing to any other via of its
+    layer, of any net, unless it is the same square on the same net."""
     reach = rect.grow(SPACE[layer])
+    if layer in CUTS:
+        return any(found == layer and overlap(reach, shape) and (other != net or shape != rect)
+                   for found, shape, other in near(block, layer, reach))
     return any(found == layer and overlap(reach, shape) and (other != net or not touches(rect, shape))
-               for found, shape, other in block.shapes)
+               for found, shape, other in near(block, layer, reach))
 
 
 def clear(block, shapes, net):
-    return not any(layer in ROUTED and conflicts(block, layer, rect, net) for layer, rect in shapes)
+    """No shape conflicts, and none leaves the block's boundary where it has one."""
+    kept = ROUTED + CUTS if block.cuts else ROUTED
+    if block.boundary and not all(inside(rect, block.boundary) for layer, rect in shapes if layer in kept):
+        return False
+    return not any(layer in kept and conflicts(block, layer, rect, net) for layer, rect in shapes)
+
+
+def inside(rect, box):
+    return box.x1 <= rect.x1 and rect.x2 <= box.x2 and box.y1 <= rect.y1 and rect.y2 <= box.y2
 
 
 def square(x, y, side):
@@ -247,7 +392,11 @@ def riser(x, y1, y2, start):
 
 
 def run(x1, x2, y):
+    """A metal3 run, never shorter than m3.6's least area allows."""
     low, high = min(x1, x2), max(x1, x2)
+    short = RUN_LEAST - (high - low + RUN)
+    if short > 0:
+        low, high = low - on_grid(short // 2 + R.GRID), high + on_grid(short // 2 + R.GRID)
     return ("metal3", Rect(low - RUN // 2, y - RUN // 2, high + RUN // 2, y + RUN // 2))
 
 
@@ -284,6 +433,9 @@ def escape(layer, rect, trunk_y, sense):
         access = on_grid(rect.x2 - inset if sense > 0 else rect.x1 + inset)
     start, access = via_stack(access, y, layer, sense)
     for offset in range(0, REACH, STEP):
+        # a riser just past the stack's metal2 pad would leave a gap under m2.2 to it
+        if start and 0 < offset - RISER - RISER_END < R.M2_SPACE:
+            continue
         x = access + sense * offset
         shapes = start + [run(access, x, y)]
         if trunk_y != y:
@@ -296,17 +448,74 @@ def ways(layer, rect, trunk_y):
     return [direct_risers(layer, rect, trunk_y), escape(layer, rect, trunk_y, 1), escape(layer, rect, trunk_y, -1)]
 
 
-def connect(block, net, pin, trunk_y):
-    """The shortest clear way from one pin to a trunk at trunk_y, as (x on the trunk, shapes), or None."""
+def drops(layer, rect, trunk_y):
+    """From a metal3 pin, a via2 near its lower or upper edge and a metal2 riser from there to the trunk:
+    the way onto a MIM bottom plate, which its own dummies close in on metal3."""
+    if layer != "metal3" or rect.height < R.VIA2_DRAWN + 2 * R.M3_VIA2_ENCLOSURE_ADJACENT:
+        return
+    edge = R.VIA2_DRAWN // 2 + R.M3_VIA2_ENCLOSURE_ADJACENT
+    low, high = rect.y1 + edge, rect.y2 - edge
+    heights = sorted({on_grid(y) for y in list(range(low, min(high, low + DROP_DEPTH) + 1, STEP)) +
+                      list(range(high, max(low, high - DROP_DEPTH) - 1, -STEP))})
+    places = sorted({on_grid(rect.x1 + edge), middle(rect.x1, rect.x2), on_grid(rect.x2 - edge)})
+    for y in sorted(heights, key=lambda y: abs(trunk_y - y)):
+        if 0 < abs(trunk_y - y) < RISE_LEAST:
+            continue
+        for x in places:
+            yield abs(trunk_y - y), x, riser(x, y, trunk_y, "via2")
+
+
+def careful_ways(layer, rect, trunk_y):
+    return ways(layer, rect, trunk_y) + [drops(layer, rect, trunk_y)]
+
+
+def jog(layer, rect, trunk_y, rise, sense):
+    """A metal2 jog from one end of a metal1 or metal2 pin up or down by rise, a metal3 run out that way
+    from there, and a riser to the trunk: the way out for a pin whose own height is taken."""
+    if layer == "metal3":
+        return
+    y = middle(rect.y1, rect.y2)
+    level = y + rise
+    if 0 < abs(trunk_y - level) < RISE_LEAST:
+        return
+    inset = RISER // 2 + RISER_END
+    access = middle(rect.x1, rect.x2) if rect.width <= 2 * inset else \
+        on_grid(rect.x2 - inset if sense > 0 else rect.x1 + inset)
+    start = lift(access, y) + riser(access, y, level, "via1") if layer == "metal1" else \
+        riser(access, y, level, "metal2")
+    for offset in range(0, JOG_REACH, STEP):
+        x = access + sense * offset
+        shapes = start + [run(access, x, level)]
+        if trunk_y != level:
+            shapes += riser(x, level, trunk_y, "via2")
+        yield abs(rise) + offset + abs(trunk_y - level) + STEP, x, shapes
+
+
+def jogs(layer, rect, trunk_y):
+    return [jog(layer, rect, trunk_y, rise, sense) for rise in JOG_RISES for sense in (1, -1)]
+
+
+def best_way(block, net, pin, trunk_y, found):
     best = None
     for layer, rect in pin:
-        for candidates in ways(layer, rect, trunk_y):
+        for candidates in found(layer, rect, trunk_y):
             for length, x, shapes in candidates:
                 if best is not None and length >= best[0]:
                     break
                 if clear(block, shapes, net):
                     best = (length, x, shapes)
                     break
+    return best
+
+
+def connect(block, net, pin, trunk_y):
+    """The shortest clear way from one pin to a trunk at trunk_y, as (x on the trunk, shapes), or None.
+
+    A block that allows jogs tries them where no straight way is clear.
+    """
+    best = best_way(block, net, pin, trunk_y, careful_ways if block.cuts else ways)
+    if best is None and block.jogs:
+        best = best_way(block, net, pin, trunk_y, jogs)
     return None if best is None else best[1:]
 
 
@@ -356,31 +565,53 @@ def trunk_span(xs):
     return low, high
 
 
-def net_pins(block, net, rings):
-    """Each pin on net, as its alternative shapes: one for a port, the four sides for a ring."""
+def net_pins(block, net, rings, names=None):
+    """Each pin on net, as its alternative shapes: one for a port, the four sides for a ring, and each pad.
+
+    With names, only the pins of the placements, ports (as placement.port), named rings and pads that it
+    lists.
+    """
     pins = []
     for placement in block.placements.values():
         for port, found in placement.nets.items():
-            if found == net:
-                pins.append((f"{placement.name}.{port}", [placement.pin(port)]))
-    for index, ring in enumerate(rings.get(net, [])):
-        pins.append((f"{net} ring {index + 1}", [("metal1", side) for side in ring.metal]))
+            where = f"{placement.name}.{port}"
+            if found == net and (names is None or placement.name in names or where in names):
+                pins.append((where, pin_shapes(placement, port, block.cuts)))
+    if names is None:
+        for index, ring in enumerate(rings.get(net, [])):
+            pins.append((f"{net} ring {index + 1}", [("metal1", side) for side in ring.metal]))
+    else:
+        for name, ring in block.rings.items():
+            if name in names and ring.net == net:
+                pins.append((f"{name} ring", [("metal1", side) for side in ring.metal]))
+    for pad in block.pads.values():
+        if pad.net == net and (names is None or pad.name in names):
+            pins.append((pad.name, [(pad.layer, pad.rect)]))
     return pins
 
 
 def route(block, order, rings=None):
-    """Route the nets in the order given, most sensitive first; every routed net gets a trunk."""
+    """Route the nets in the order given, most sensitive first; every routed net gets a trunk.
+
+    An entry (net, names) routes only the pins of the placements, named rings and pads listed, on a trunk
+    of their own, so one net may be routed in groups that each join a ring or pad of that net.
+    """
     rings = rings or {}
-    for net in order:
-        pins = net_pins(block, net, rings)
+    for entry in order:
+        net, names = (entry, None) if isinstance(entry, str) else entry
+        pins = net_pins(block, net, rings, names)
         if not pins:
             raise ComposeError(f"net {net} is not on a port of any placed cell")
-        block.pins[net] = ("metal3", route_net(block, net, pins))
+        trunk = ("metal3", route_net(block, net, pins))
+        block.pins.setdefault(net, trunk)
 
 
 def label_pins(block, ports):
     """Label each port of the block on its trunk, or on a copy of the one cell pin it has."""
     for net in ports:
+        pads = [pad for pad in block.pads.values() if pad.net == net]
+        if pads:
+            block.pins[net] = (pads[0].layer, pads[0].rect)
         if net not in block.pins:
             pins = net_pins(block, net, {})
             if len(pins) != 1:
@@ -406,10 +637,11 @@ def subcircuit(name, ports, placements):
     return "\n\n".join(texts + ["\n".join(lines)]) + "\n"
 
 
-def compose(name, ports, placements, regions, order):
-    """Place, draw rings, route and label: a block that holds exactly the placed cells' devices."""
+def compose(name, ports, placements, regions, order, pads=()):
+    """Place, draw rings and pads, route and label: a block that holds exactly the placed cells' devices."""
     block = place(name, placements)
     rings = draw_regions(block, regions)
+    draw_pads(block, pads)
     route(block, order, rings)
     label_pins(block, ports)
     return Primitive(block.cell, subcircuit(name, ports, placements), [], list(ports), dict(block.pins))

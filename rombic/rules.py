@@ -67,6 +67,9 @@ M3_VIA2_ENCLOSURE_ADJACENT = 85  # via2.5, on two adjacent sides
 
 # Magic draws via2 as the cut plus its metal2 border
 VIA2_DRAWN = VIA2 + 2 * M2_VIA2_ENCLOSURE
+VIA2_SPACE = 200              # via2.2
+CAPM_VIA2_SPACE = 100         # capm.8
+M3_AREA = 240000              # m3.6, in square nanometres
 
 # a row's metal2 track takes a via1 from each strap and a via2 from above anywhere along it
 TRACK_HEIGHT = max(VIA1_DRAWN, VIA2_DRAWN)

@@ -173,3 +173,82 @@ def test_magic_units_refuse_a_length_off_their_grid():
     assert tcl.internal(12005) == 2401
     with pytest.raises(ValueError, match="12003 nm is off"):
         tcl.internal(12003)
+
+
+# what the whole OTA needed: pads, groups, metal4 pins, vias kept apart, a boundary
+
+def test_a_pad_that_takes_a_used_name_is_refused(cells):
+    block = compose.place("padded", beside(cells, 3000))
+    pad = compose.Pad("pair", "T", "metal3", Rect(0, -5000, 2000, -4000))
+    with pytest.raises(ComposeError, match="pad pair takes a name that is already used"):
+        compose.draw_pads(block, [pad])
+
+
+def test_a_group_takes_only_the_pins_that_it_names(cells):
+    block = compose.place("grouped", beside(cells, 3000))
+    compose.draw_pads(block, [compose.Pad("T rail", "T", "metal3", Rect(0, -6000, 20000, -4000))])
+    everything = [where for where, _ in compose.net_pins(block, "T", {})]
+    named = [where for where, _ in compose.net_pins(block, "T", {}, ("pair", "T rail"))]
+    one_port = [where for where, _ in compose.net_pins(block, "T", {}, ("mirror.IN",))]
+    assert sorted(everything) == ["T rail", "mirror.IN", "pair.S"]
+    assert sorted(named) == ["T rail", "pair.S"] and one_port == ["mirror.IN"]
+
+
+def test_a_port_labelled_on_its_pad_and_not_on_its_trunk(cells):
+    block = compose.place("labelled", beside(cells, 3000))
+    rail = Rect(-2000, -6000, 30000, -4000)
+    compose.draw_pads(block, [compose.Pad("T", "T", "metal3", rail)])
+    compose.route(block, [("T", ("pair", "T")), ("T", ("mirror", "T"))])
+    compose.label_pins(block, ["T"])
+    assert block.pins["T"] == ("metal3", rail)
+
+
+def test_a_metal4_pin_is_reached_on_the_metal3_under_its_via3():
+    module, parameters = primitives.cells()["mim_array_2"]
+    cap = module.build("mim_array_2", parameters)
+    placement = Placement("cap", cap, (0, 0), "0", {port: port for port in cap.ports})
+    layer, pin = placement.pin("BA")
+    assert layer == "metal4"
+    shapes = compose.pin_shapes(placement, "BA")
+    assert shapes and all(found == "metal3" for found, _ in shapes)
+    vias = [rect for found, rect in compose.flat_shapes(cap.cell) if found == "via3" and compose.touches(rect, pin)]
+    assert all(any(compose.touches(shape, via) for via in vias) for _, shape in shapes)
+
+
+def test_a_careful_block_keeps_a_via_off_another_of_its_own_net_unless_it_is_the_same(cells):
+    block = compose.place("careful", beside(cells, 3000), careful=True)
+    via = compose.square(0, -8000, R.VIA2_DRAWN)
+    block.paint("via2", via, "T")
+    assert compose.clear(block, [("via2", via)], "T")
+    assert not compose.clear(block, [("via2", via.shift(R.GRID, 0))], "T")
+    assert not compose.clear(block, [("via2", via.shift(R.VIA2_DRAWN + R.VIA2_SPACE - R.GRID, 0))], "Z")
+    assert compose.clear(block, [("via2", via.shift(R.VIA2_DRAWN + R.VIA2_SPACE, 0))], "Z")
+
+
+def test_a_boundary_refuses_a_shape_that_reaches_past_it_by_one_step(cells):
+    block = compose.place("bounded", beside(cells, 3000))
+    block.boundary = Rect(-50000, -20000, 50000, 20000)
+    inside = Rect(49000, 0, 50000, 1000)
+    assert compose.clear(block, [("metal3", inside.shift(0, -10000))], "T")
+    assert not compose.clear(block, [("metal3", inside.shift(R.GRID, -10000))], "T")
+
+
+def test_a_short_run_is_lengthened_to_metal3s_least_area():
+    _, rect = compose.run(0, 0, 0)
+    assert rect.width * rect.height >= R.M3_AREA
+    _, long = compose.run(0, 5000, 0)
+    assert long.width == 5000 + compose.RUN
+
+
+def test_an_escape_never_puts_its_riser_just_past_its_stack_pad():
+    pin = Rect(0, 0, 2000, 280)
+    for sense in (1, -1):
+        for _, x, shapes in compose.escape("metal1", pin, 20000, sense):
+            pads = [rect for layer, rect in shapes if layer == "metal2" and rect.height < 1000]
+            risers = [rect for layer, rect in shapes if layer == "metal2" and rect.height >= 1000]
+            for pad in pads:
+                for riser in risers:
+                    gap = max(riser.x1 - pad.x2, pad.x1 - riser.x2)
+                    assert gap <= 0 or gap >= R.M2_SPACE
+            if abs(x) > 3000:
+                break
