@@ -335,6 +335,16 @@ def draw_gate_bus(cell, frame, pattern, gates, net, y):
     return contacts, strip
 
 
+# A pad bus's locali strip is widened over the contacts' own, towards the diffusion to li.3 from the
+# diffusion columns' locali and away from it to li.3 from the lower end dummies' locali, the same both
+# ways on the upper and the lower bus. A strip 0.17 um wide across a long row put about 1 kOhm between
+# the pad and the far gates of the OTA's input pair.
+BUS_LI_INWARD = (R.POLY_ENDCAP + R.POLY_SPACE + R.POLY_LICON_ENCLOSURE_END) - \
+    (R.LI_LICON_ENCLOSURE_END - R.DIFF_LICON_ENCLOSURE) - R.LI_SPACE
+BUS_LI_OUTWARD = (R.POLY_SPACE + BUS_HEIGHT + R.POLY_LICON_ENCLOSURE_END) - \
+    (R.POLY_LICON_ENCLOSURE_END + R.LICON + R.LI_LICON_ENCLOSURE_END) - R.LI_SPACE
+
+
 def draw_pad_bus(cell, frame, pattern, gates, net, y, start=None):
     """A gate bus that leaves on locali to a metal1 pad past the row end.
 
@@ -344,7 +354,8 @@ def draw_pad_bus(cell, frame, pattern, gates, net, y, start=None):
     pad_x = frame.centers[-1] + (R.VIA1_DRAWN // 2 + R.M1_SPACE) + 200 + 30
     pad = Rect(pad_x - 200, strip.y1 + R.LICON // 2 - 200, pad_x + 200, strip.y1 + R.LICON // 2 + 200)
     x1 = strip.x1 if start is None else start
-    cell.paint("locali", Rect(x1, strip.y1, pad_x + R.LICON // 2, strip.y2))
+    below, above = (BUS_LI_INWARD, BUS_LI_OUTWARD) if y == frame.top_bus_y else (BUS_LI_OUTWARD, BUS_LI_INWARD)
+    cell.paint("locali", Rect(x1, strip.y1 - below, pad_x + R.LICON // 2, strip.y2 + above))
     cell.paint("mcon", Rect(pad_x - R.LICON // 2, strip.y1, pad_x + R.LICON // 2, strip.y2))
     cell.paint("metal1", pad)
     return pad

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from rombic import build
+from rombic import build, row
 from rombic.blocks import ota as block
 from rombic.checks import centroid, symmetry
 from rombic.checks.centroid import connect_nets, drawn, read_layout
@@ -90,15 +90,50 @@ def test_netlist_has_one_device_per_finger_of_both_rows(unit):
     assert " m=" not in built.netlist
 
 
-# one-row cells as they were
+# one-row cells as they were, but for the wider gate-bus locali
 
-@pytest.mark.parametrize("name", ["common_centroid_pair_1", "common_centroid_pair_4"])
+def box_um(line):
+    return tuple(round(float(word.removesuffix("um")) * 1000) for word in line.split()[1:])
+
+
+def grown_locali(old_lines, new_lines):
+    """The pad buses whose locali box alone changed, each checked to have grown by the row engine's two
+    widths, one towards its diffusion and one away from it; any other change fails."""
+    assert len(old_lines) == len(new_lines)
+    grown = 0
+    for index, (old, new) in enumerate(zip(old_lines, new_lines)):
+        if old == new or old.startswith("gds write"):
+            continue
+        assert old.startswith("box ") and new.startswith("box "), f"line {index + 1} changed: {old!r} to {new!r}"
+        assert old_lines[index + 1] == new_lines[index + 1] == "paint locali"
+        (ox1, oy1, ox2, oy2), (nx1, ny1, nx2, ny2) = box_um(old), box_um(new)
+        assert (nx1, nx2) == (ox1, ox2)
+        assert (oy1 - ny1, ny2 - oy2) in ((row.BUS_LI_INWARD, row.BUS_LI_OUTWARD),
+                                          (row.BUS_LI_OUTWARD, row.BUS_LI_INWARD))
+        grown += 1
+    return grown
+
+
+@pytest.mark.parametrize("name, buses", [("common_centroid_pair_1", 1), ("common_centroid_pair_4", 2)])
 @pytest.mark.parametrize("rows", [None, 1])
-def test_one_row_cell_is_byte_equal_to_its_earlier_form(name, rows):
+def test_one_row_cell_differs_from_its_earlier_form_only_in_its_wider_bus_locali(name, buses, rows):
     parameters = PARAMETER_SETS[name] if rows is None else replace(PARAMETER_SETS[name], rows=rows)
     built = common_centroid_pair.build(name, parameters)
-    assert script(built.cell, f"build/gds/{name}.gds") == (CASES / f"{name}.tcl").read_text()
+    old = (CASES / f"{name}.tcl").read_text().splitlines()
+    assert grown_locali(old, script(built.cell, f"build/gds/{name}.gds").splitlines()) == buses
     assert built.netlist == (CASES / f"{name}.spice").read_text()
+
+
+def test_a_bus_grown_by_other_widths_is_refused():
+    old = ["box 1.755um 5.420um 23.625um 5.590um", "paint locali"]
+    assert grown_locali(old, ["box 1.755um 5.190um 23.625um 5.710um", "paint locali"]) == 1
+    with pytest.raises(AssertionError):
+        grown_locali(old, ["box 1.755um 5.195um 23.625um 5.710um", "paint locali"])
+    with pytest.raises(AssertionError):
+        grown_locali(old, ["box 1.755um 5.190um 23.630um 5.710um", "paint locali"])
+    with pytest.raises(AssertionError):
+        grown_locali(["box 1.755um 5.420um 23.625um 5.590um", "paint metal1"],
+                     ["box 1.755um 5.190um 23.625um 5.710um", "paint metal1"])
 
 
 # bad rows
