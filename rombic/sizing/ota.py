@@ -48,8 +48,9 @@ WIRING_FF = {"FP": 25.0, "FN": 25.0, "GCP": 5.0, "GCN": 5.0, "OUTP": 15.0, "OUTN
 BOOSTER_NETS = ("GCP", "GCN", "YAP", "YBP", "MBP", "YAN", "YBN", "MBN")
 
 # side in um of the MIM capacitor from each booster output to VDD. The budgeted ac run with GCP and GCN
-# bare read 61.65 degrees at fs_hot without it, and 66.44 with it.
-BOOSTER_COMPENSATION_SIDE = 3.0
+# bare read 61.65 degrees at fs_hot without it, and 66.44 with 3 um. On the extracted OTA, 3 um left
+# 58.52 degrees at fs_hot, so the side is 5 um (the OTA laid out whole, in doc/design.md).
+BOOSTER_COMPENSATION_SIDE = 5.0
 
 # finger widths are kept on this grid, in um
 WIDTH_GRID = 0.05

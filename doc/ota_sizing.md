@@ -81,7 +81,7 @@ The boosted candidate is built. The plain one predicts ss_hot 57.1 dB, 76 MHz, 7
 
 ## Wiring budget
 
-The layout may add this much wiring capacitance to each net. `make wiring-budget` hangs it on the schematic and runs the `ac` bench where the phase margin is least (`doc/design.md`). Each booster output also carries a 3 x 3 um MIM capacitor to VDD, which these predictions leave out.
+The layout may add this much wiring capacitance to each net. `make wiring-budget` hangs it on the schematic and runs the `ac` bench where the phase margin is least (`doc/design.md`). Each booster output also carries a 5 x 5 um MIM capacitor to VDD, which these predictions leave out.
 
 | Net | Wiring (fF) |
 |---|---|
