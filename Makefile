@@ -5,7 +5,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 export OMP_NUM_THREADS := 1
 
-.PHONY: all lut sizing cmfb-study wiring-budget layouts netlists benches check-centroid check-wiring signoff test clean
+.PHONY: all lut sizing cmfb-study wiring-budget layouts netlists extract benches check-centroid check-wiring signoff test clean
 
 all: layouts
 
@@ -39,6 +39,12 @@ layouts netlists: $(VENV)/ready
 	$(PYTHON) -m rombic.build
 	$(PYTHON) -m rombic.blocks.ota
 
+# Magic's R-C extraction of the whole OTA, and the coarser one that signoff simulates: each supply shorted
+# into one node, every signal net as Magic drew it (rombic/coarse.py)
+extract: $(VENV)/ready
+	signoff extract signoff/ota.toml ota -D coarse=
+	$(PYTHON) -m rombic.coarse build/extracted/ota.spice build/extracted/ota_coarse.spice
+
 benches: $(VENV)/ready
 	$(PYTHON) -m benches.pair
 	$(PYTHON) -m benches.mirror
@@ -55,7 +61,7 @@ check-wiring: $(VENV)/ready
 	signoff extract signoff/ota.toml ota_booster
 	$(PYTHON) -m rombic.checks.wiring ota_booster
 
-signoff: layouts
+signoff: layouts extract
 	signoff run signoff/primitives.toml
 	signoff run signoff/ota.toml
 

@@ -23,12 +23,15 @@ def generate(name):
 
 
 def write(name, cell, netlist, build=BUILD):
+    """Tcl, GDS and netlist of one cell; a netlist of None keeps the one that is there, such as the OTA's
+    schematic beside its layout."""
     for folder in ("tcl", "gds", "netlist", "magic"):
         (build / folder).mkdir(parents=True, exist_ok=True)
     gds = (build / "gds" / f"{name}.gds").resolve()
     tcl = build / "tcl" / f"{name}.tcl"
     tcl.write_text(script(cell, str(gds)))
-    (build / "netlist" / f"{name}.spice").write_text(netlist)
+    if netlist is not None:
+        (build / "netlist" / f"{name}.spice").write_text(netlist)
     magic.run(tcl, build / "magic" / name)
     if not gds.is_file():
         raise magic.MagicError(f"Magic wrote no GDS for {name}")

@@ -79,3 +79,22 @@ def test_command_on_a_missing_netlist_exits_apart_from_a_miss(tmp_path):
     sizing = write_sizing(tmp_path / "sizing.toml", 3.0)
     code = wiring.main(["ota_booster", "--netlist", str(tmp_path / "none.spice"), "--sizing", str(sizing)])
     assert code == wiring.UNREAD
+
+
+def test_the_whole_ota_reads_its_folding_nodes_and_each_booster_tiles_inner_nets_by_their_flat_names():
+    text = """* ota, extracted by Magic
+.subckt ota VDD VSS INP INN OUTP OUTN VCM IBIAS CMC CMX
+Cw1 fp__a_n1 VSS 2.0e-14
+Cw2 xbooster_p_ya__a1 fp__a_n1 1.0e-15
+Cw3 XBOOSTER_N_MB VDD__label6xn1 4.0e-15
+.ends ota
+"""
+    table = {"FP": 25.0, "FN": 25.0, "GCP": 5.0, "GCN": 5.0, "YAP": 3.0, "YBP": 3.0, "MBP": 3.0, "YAN": 3.0,
+             "YBN": 3.0, "MBN": 3.0}
+    found = wiring.net_wiring(text)
+    allowed = wiring.limits("ota", table)
+    assert allowed["FP"] == 25.0 and allowed["XBOOSTER_N_MB"] == 3.0
+    assert found["FP"] == pytest.approx(21.0) and found["XBOOSTER_P_YA"] == pytest.approx(1.0)
+    failures = wiring.differences(found, allowed)
+    assert "XBOOSTER_N_MB: 4.000 fF of wiring, over the budget of 3 fF" in failures
+    assert "FN: not in the extracted netlist" in failures and not any(line.startswith("FP:") for line in failures)

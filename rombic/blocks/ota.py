@@ -10,6 +10,7 @@ from pathlib import Path
 import jinja2
 
 from rombic import build
+from rombic.blocks import floorplan
 from rombic.blocks import tiles as tile_layouts
 from rombic.primitives import cascode_stack, common_centroid_pair, current_mirror, mim_array, poly_resistor
 from rombic.primitives.base import Device
@@ -170,10 +171,10 @@ def netlist(path=SIZING):
         gate_p="GCP" if boosted else "VCP", gate_n="GCN" if boosted else "VCP")
 
 
-def write_cells(drawn, folder, jobs):
+def write_cells(drawn, folder, jobs, keep_netlist=False):
     """Each cell's Tcl, GDS (through Magic) and netlist under folder; the number of cells that failed."""
-    return build.write_all({name: (primitive.cell, primitive.netlist) for name, primitive in drawn.items()},
-                           folder, jobs)
+    return build.write_all({name: (primitive.cell, None if keep_netlist else primitive.netlist)
+                            for name, primitive in drawn.items()}, folder, jobs)
 
 
 def main(argv=None):
@@ -197,10 +198,24 @@ def main(argv=None):
     out.write_text(text)
     print(f"ota: {out}")
 
-    # the tiles read their cells' GDS, so they are written after them
+    # the tiles read their cells' GDS, and the OTA's top cell reads theirs, so each is written after them
     if write_cells(drawn, Path(options.build), options.jobs):
         return 1
-    return 1 if write_cells(composed, Path(options.build), options.jobs) else 0
+    if write_cells(composed, Path(options.build), options.jobs):
+        return 1
+    if not composed:
+        return 0
+    return write_layout(drawn | composed, Path(options.build))
+
+
+def write_layout(drawn, folder):
+    """The OTA's top cell from its floorplan, as Tcl and GDS; its netlist stays the schematic's."""
+    try:
+        block, _ = floorplan.compose_ota(drawn)
+    except LayoutError as error:
+        print(f"rombic.blocks.ota: the OTA's cells cannot be composed: {error}", file=sys.stderr)
+        return 1
+    return write_cells({"ota": floorplan.primitive(block)}, folder, 1, keep_netlist=True)
 
 
 if __name__ == "__main__":

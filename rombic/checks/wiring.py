@@ -1,4 +1,5 @@
-"""Wiring capacitance of each net of an extracted netlist, read against the sizing's wiring budget."""
+"""Wiring capacitance of each net of an extracted netlist, read against the sizing's wiring budget: the booster
+tile's inner nets, or the whole OTA's folding nodes, booster outputs and booster inner nets."""
 
 import argparse
 import re
@@ -13,6 +14,11 @@ SIZING = Path("blocks/ota/sizing.toml")
 # each tile net, and the budget entries of the nets that it is in the OTA
 TILE_NETS = {
     "ota_booster": {"YA": ("YAP", "YAN"), "YB": ("YBP", "YBN"), "MB": ("MBP", "MBN")},
+    # the whole OTA: its folding nodes and booster outputs, and each booster tile's inner nets under the
+    # names that the flat extraction gives them (Xbooster_p/YA becomes XBOOSTER_P_YA)
+    "ota": {"FP": ("FP",), "FN": ("FN",), "GCP": ("GCP",), "GCN": ("GCN",),
+            "XBOOSTER_P_YA": ("YAP",), "XBOOSTER_P_YB": ("YBP",), "XBOOSTER_P_MB": ("MBP",),
+            "XBOOSTER_N_YA": ("YAN",), "XBOOSTER_N_YB": ("YBN",), "XBOOSTER_N_MB": ("MBN",)},
 }
 
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
