@@ -104,27 +104,27 @@ A later review read the plan's section on the OTA layout against the OTA schemat
      - With the P half on the left and both outputs pinned on the right edge, OUTP needs about 110 um more metal3 than OUTN, about 9.5 fF. INP and INN both enter on the left, and the pair brings INP out on another bus than INN. 5 % of the wiring capacitance is only 0.3 to 1 fF, smaller than any effect on offset or CMRR.
      - medium
      - Pins symmetric about the centre line, both gate buses of a pair brought out the same way, and a balance check that fails a pair only past 5 % of the larger and 1 fF.
-     - Partly covered. The ``AABBBBAA`` pairs bring both gate buses out on locali to a metal1 pad past the row end, with equal metal (``tests/test_symmetry.py``, ``doc/design.md``, Pair cells). The pins come with the issue that lays out the whole OTA, and the balance check with the extraction issue.
+     - Partly covered. The ``AABBBBAA`` pairs bring both gate buses out on locali to a metal1 pad past the row end, with equal metal (``tests/test_symmetry.py``, ``doc/design.md``, Pair cells). The whole OTA pins OUTP on the left edge and OUTN on the right, INP and INN, VCM and IBIAS mirrored on the bottom edge, and CMC and CMX side by side at the top centre, which ``tests/test_ota_layout.py`` checks in the built GDS. In the extracted OTA FP and FN differ by 0.1 %, but INP carries 7.8 fF (21 %) more than INN, because both gate pads of the pair sit at its right end, so INP crosses the axis (``doc/design.md``, The OTA laid out whole). The balance check comes with the extraction issue.
    * - 13. The schematic's phase margin leaves out the junctions
      - The templates wrote w and l only. With junctions fs_hot read 62.6 degrees instead of 66.1, and with 25 fF on FP and FN, 5 fF on GCP and GCN and 15 fF on each output 61.6.
      - high
      - The templates write ad, as, pd and ps from the row engine's columns, the sizing carries a wiring budget, and a schematic ``ac`` run with the budget as load holds at least 62 degrees at fs_hot, ff_hot and fs_room, the sizing mended where it does not.
-     - Covered on the schematic. ``tests/test_junctions.py`` checks that every written finger carries nonzero junctions and matches Magic's extraction. On 26de93f the junctions took fs_hot from 67.47 to 63.49 degrees. ``make wiring-budget`` and ``tests/test_wiring_budget.py`` run the budget at the three corners, with GCP and GCN loaded and bare. On 8c68c8a the bare case read 61.65 degrees at fs_hot, so each booster output got a 3 x 3 um MIM capacitor to VDD, and on adcc1c1 the run reads 66.22 degrees at its worst (ff_hot). The booster tile's extracted wiring is read against the budget by ``make check-wiring`` (finding 14). The rest of the extracted wiring comes with the layout issues.
+     - Covered on the schematic. ``tests/test_junctions.py`` checks that every written finger carries nonzero junctions and matches Magic's extraction. On 26de93f the junctions took fs_hot from 67.47 to 63.49 degrees. ``make wiring-budget`` and ``tests/test_wiring_budget.py`` run the budget at the three corners, with GCP and GCN loaded and bare. On 8c68c8a the bare case read 61.65 degrees at fs_hot, so each booster output got a 3 x 3 um MIM capacitor to VDD, and on adcc1c1 the run reads 66.22 degrees at its worst (ff_hot). The booster tile's extracted wiring is read against the budget by ``make check-wiring`` (finding 14). On the extracted OTA FP and FN carry 86 fF and GCP and GCN 32 fF against 25 and 5 fF, of which 67.6 fF of FP is the cells' own metal, a miss listed in ``tests/misses`` (``check-wiring:ota``). ``signoff run`` on the extracted OTA reads 62.51 degrees at its worst (ff_hot), after the booster capacitors went to 5 x 5 um and the gate buses' locali was widened (finding 24).
    * - 14. The floorplan splits each booster across the PMOS and NMOS regions
      - Each booster's inner nets (YAP, YBP, MBP and the N side's) would cross from the PMOS to the NMOS region. 5 fF more on each gives 60.3 degrees at fs_hot, and 10 fF 59.3.
      - high
      - Each booster is one tile, ``ota_booster``, placed twice beside the top source it serves, with its inner nets at most 3 fF of wiring each.
-     - Partly covered. ``ota_booster`` is a cell of ``signoff/ota.toml``, clean in DRC and LVS, and the OTA netlist places it twice, so YA, YB and MB stay inside it. ``make check-wiring`` reads its extracted inner nets at 9.73, 9.96 and 8.90 fF against the budget's 3 fF (on 37b41ab), of which the cells' own metal is 4.6 to 6.6 fF. The miss is listed in ``tests/misses`` (``check-wiring:ota_booster``). With both tiles' R-C extractions in the schematic the ``ac`` bench reads 68.78 degrees at its worst against 68.54 (``doc/design.md``, the OTA's cells and tiles). The inner nets of the extracted whole OTA come with the extraction issue.
+     - Partly covered. ``ota_booster`` is a cell of ``signoff/ota.toml``, clean in DRC and LVS, and the OTA netlist places it twice, so YA, YB and MB stay inside it. ``make check-wiring`` reads its extracted inner nets at 9.73, 9.96 and 8.90 fF against the budget's 3 fF (on 37b41ab), of which the cells' own metal is 4.6 to 6.6 fF. The miss is listed in ``tests/misses`` (``check-wiring:ota_booster``). With both tiles' R-C extractions in the schematic the ``ac`` bench reads 68.78 degrees at its worst against 68.54 (``doc/design.md``, the OTA's cells and tiles). In the extracted whole OTA, CI reads them at 9.59 to 11.09 fF with ``python -m rombic.checks.wiring ota``, listed as ``check-wiring:ota``, and every binding row is met with them.
    * - 15. Transient benches on the R-C netlist take most of the CI budget
      - A 400 ns transient runs in 122 s on the R-C netlist against 29 s on the schematic, so slew and the integrator at 15 corners would need about 84 core-minutes against about 70.
      - high
      - Short transient windows, each bench timed on an R-C stand-in before it is added, and a coarser R-C netlist of our own through signoff's ``extracted`` key if still over. No corner or row is dropped.
-     - Not built yet. The slew window is 85 ns. The timed runs on the extracted OTA come with the extraction issue.
+     - Covered for the benches that exist. The slew window is 85 ns. ``rombic/coarse.py`` shorts each supply of Magic's R-C netlist into one node (92 % of its 21,827 resistors) and keeps every signal net's resistors and every capacitor, and ``signoff/ota.toml`` takes it through ``extracted``. At ff_hot, fs_hot and ss_hot it reads within 0.61 % of Magic's netlist in UGF and slew and within 0.08 degrees in phase margin, in 24 s against 5 min 23 s (``doc/design.md``, The coarser R-C netlist). The timed runs are in the closing record of the layout issue.
    * - 16. The centre common-centroid cells are not mirror-symmetric
      - In ``DABBA...ABBAD`` both end dummies and 7 diffusion columns against 4 land on net A, which is FN in ``ota_pair``, about 18 fF more than FP, and ``ota_share`` puts its dummies on FP. INP leaves on the upper bus and INN on a metal1 strap.
      - medium
      - A pair unit that ends on the common source column (``AABBBBAA``), with the dummies on the source and both gate buses brought out the same way.
-     - Covered in the cells. ``common_centroid_pair_4`` signs the unit off in ``signoff run signoff/primitives.toml``. ``ota_pair``, ``ota_share``, ``ota_sense`` and ``ota_sense_load`` use it, and ``tests/test_symmetry.py`` counts each drain's columns (4 and 4 in ``ota_pair``, against 7 and 4 with ``ABBA``) and each gate bus's locali and metal1 from the written GDS. On 8c68c8a the units gave 1.4 of the 4 degrees that the junctions cost at fs_hot back. The balance of FP and FN, INP and INN in the extracted OTA comes with the extraction issue.
+     - Covered in the cells. ``common_centroid_pair_4`` signs the unit off in ``signoff run signoff/primitives.toml``. ``ota_pair``, ``ota_share``, ``ota_sense`` and ``ota_sense_load`` use it, and ``tests/test_symmetry.py`` counts each drain's columns (4 and 4 in ``ota_pair``, against 7 and 4 with ``ABBA``) and each gate bus's locali and metal1 from the written GDS. On 8c68c8a the units gave 1.4 of the 4 degrees that the junctions cost at fs_hot back. In the extracted OTA FP and FN differ by 0.13 fF (0.1 %), INP and INN by 7.8 fF (21 %). The balance check comes with the extraction issue.
 
 Review of the OTA schematic before its layout
 ---------------------------------------------
@@ -174,4 +174,24 @@ A review measured the landed schematic as a whole before its layout was drawn: e
      - ``ota_share`` at L = 1 um is drawn 44.73 x 9.31 um, and the core with 5 or 10 MOhm resistors comes to about 21,400 or 22,200 um2 by the band method.
      - medium
      - The area estimate counts the growth, the share in two rows, and the resistors in the spare width of the narrower bands.
-     - Covered by the estimate. The share is drawn in two rows, 26.27 x 18.66 um (``common_centroid_pair_5`` signs the form off among the primitives), so the PMOS band is 140.4 um wide instead of 158.8. The band method in ``doc/design.md`` puts the core at 16,990 um2, and the block at 16,990, 20,420 or 20,760 um2 with the 5.83 MOhm resistors cut into the narrower bands' spare width, turned into thin bands, or in side columns. The layout of the whole OTA picks one and measures it.
+     - Covered by the estimate. The share is drawn in two rows, 26.27 x 18.66 um (``common_centroid_pair_5`` signs the form off among the primitives), so the PMOS band is 140.4 um wide instead of 158.8. The band method in ``doc/design.md`` puts the core at 16,990 um2, and the block at 16,990, 20,420 or 20,760 um2 with the 5.83 MOhm resistors cut into the narrower bands' spare width, turned into thin bands, or in side columns. The layout of the whole OTA puts the resistors in side columns that reach under the channels and rails, and ``signoff run`` reads ``ota.area_um2`` at 19,658 um2.
+
+Findings made while the whole OTA was laid out
+----------------------------------------------
+
+The whole OTA was extracted (R-C) and run through every bench. The failing case below is a run of the ``ac`` bench on its first extracted layout, and its parts were found by shorting one group of nets at a time in the coarser R-C netlist.
+
+.. list-table:: Findings of the OTA's layout
+   :header-rows: 1
+   :widths: 16 32 8 24 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 24. The input pair's gate buses put about 1 kOhm inside the loop
+     - The extracted OTA read 56.56 degrees of phase margin at fs_hot on Magic's netlist. From the INN pin to the pair's gates the extraction holds 0.76 to 1.33 kOhm, most of it in the 0.17 um locali strip that brings each gate bus of a mirrored row out to its pad. Shorting INP and INN alone took fs_room from 54.61 to 61.93 degrees, and no other group of nets moved it by more than 0.3 degrees.
+     - high
+     - Each pad bus's locali strip is widened by 0.23 um towards the diffusion and 0.12 um away from it, alike on both buses, and the booster capacitors go from 3 x 3 to 5 x 5 um, the fix of finding 13 for a margin under 62 degrees.
+     - Covered on the extracted OTA. From INN to the gates the resistance is 0.48 to 0.76 kOhm. ``signoff run signoff/ota.toml`` reads 62.51 degrees at its worst (ff_hot) and meets every binding row at all 15 corners. The primitives and the OTA's cells pass DRC and LVS as drawn again, and ``tests/test_symmetry.py`` still finds equal locali on both buses of each pair cell.

@@ -197,7 +197,7 @@ The first-integrator OTA is a fully differential folded cascode with an nfet_01v
 | `ota_bias_p`, `ota_bias_sinks` | mirror and pair | pfet_01v8 6.95/2, nfet_01v8 4.25/2, 10 uA each | VBP, and 10 uA into VCN and out of VCP |
 | `ota_vcn`, `ota_vcp` | cascode stacks | lower device in triode, both gates on the drain | VCN for the NMOS cascodes, VCP and its middle node VFR |
 | `ota_booster_pair`, `ota_booster_stack`, `ota_booster_mirror`, `ota_booster_tails` | pair, stacks, mirror, pair | 2.5 uA per side, booster pair nfet_01v8 1/0.5 x 2 | folding node against VFR, output on the cascode gate |
-| `ota_booster_cap` (two) | MIM array of one group | cap_mim_m3_1 3 x 3 um | GCP and GCN to VDD |
+| `ota_booster_cap` (two) | MIM array of one group | cap_mim_m3_1 5 x 5 um | GCP and GCN to VDD |
 
 Every bias current is a copy of IBIAS, so there is no self-biased loop. A current mirror in the library has one output, so the other copies of IBIAS are made by devices in other cells whose gates are on the IBIAS net, at the same L and finger width as the diode (the booster tails use half the width). The NMOS cascode bias VCN and the PMOS bias VCP come from self-biased stacks. In each stack the lower device is narrow and runs in triode with both gates on the drain, so the middle node sits about 0.25 V (VCN) or 0.3 V (VFR) from its rail and tracks the sinks' and top sources' saturation voltage over the corners. The folding nodes are held at VFR by the boosters.
 
@@ -400,7 +400,7 @@ The layout adds wiring capacitance that the schematic cannot see, so the sizing 
 
 `make wiring-budget` (`rombic/studies/wiring.py`) copies the OTA netlist with an ideal capacitor of the budget on each net, written inside the subcircuit `ota` (a booster's inner net through its tile, `xbooster_p.ya`), and runs the `ac` bench through `signoff sim` at fs_hot, ff_hot and fs_room, where the margin is least. The OTA netlist itself holds no ideal element. Wiring on GCP and GCN adds to the boosters' compensation and so raises the margin, and the layout may come in under its budget there, so the run is also made with GCP and GCN bare. `tests/test_wiring_budget.py` makes the same run and fails under 62 degrees, which leaves 2 degrees of the 60-degree row for what extraction adds beyond the budget.
 
-On 8c68c8a's netlist the bare case read 61.65 degrees at fs_hot, so the sizing was mended. Each booster output now carries a 3 x 3 um MIM capacitor (cap_mim_m3_1, bottom plate on VDD), which slows the boosters and moves their doublet below the main crossing. In the same run on 8c68c8a's netlist with the capacitors added to it, the bare case at fs_hot read 64.23 degrees with 2 x 2 um, 66.44 with 3 x 3 um and 68.62 with 4 x 4 um, at a cost of 2.5, 4.1 and 5.4 MHz of UGF. The 3 x 3 um one was kept. It is now the cell `ota_booster_cap` (see the OTA's cells and tiles below).
+On 8c68c8a's netlist the bare case read 61.65 degrees at fs_hot, so the sizing was mended. Each booster output now carries a 3 x 3 um MIM capacitor (cap_mim_m3_1, bottom plate on VDD), which slows the boosters and moves their doublet below the main crossing. In the same run on 8c68c8a's netlist with the capacitors added to it, the bare case at fs_hot read 64.23 degrees with 2 x 2 um, 66.44 with 3 x 3 um and 68.62 with 4 x 4 um, at a cost of 2.5, 4.1 and 5.4 MHz of UGF. The 3 x 3 um one was kept. It is now the cell `ota_booster_cap` (see the OTA's cells and tiles below). On the extracted OTA 3 um left too little margin, and the side is now 5 um (The OTA laid out whole, Phase margin after extraction).
 
 | Load | Corner | UGF, 8c68c8a (MHz) | Phase margin, 8c68c8a (deg) | UGF, adcc1c1 (MHz) | Phase margin, adcc1c1 (deg) |
 |---|---|---|---|---|---|
@@ -442,7 +442,7 @@ Before the resize, the tail ratio doubled in a copy of `sizing.toml` gave 400.2,
 
 ## The OTA's cells and tiles
 
-Every cell that the OTA netlist instantiates is drawn by its primitive's generator from its entry of `blocks/ota/sizing.toml`, under the name that the netlist uses, and is a cell of `signoff/ota.toml`. `make layouts` writes their GDS and netlists after the primitive cells. The capacitors are MIM arrays of one group, a single capacitor in its ring of dummy units, and the sensor's resistors are the poly resistor primitive (legs of res_xhigh_po_0p35 in series). The OTA netlist holds exactly these cells and two tiles, and no kit device of its own. The `ota` cell keeps `layout = ""` until the whole OTA is laid out.
+Every cell that the OTA netlist instantiates is drawn by its primitive's generator from its entry of `blocks/ota/sizing.toml`, under the name that the netlist uses, and is a cell of `signoff/ota.toml`. `make layouts` writes their GDS and netlists after the primitive cells. The capacitors are MIM arrays of one group, a single capacitor in its ring of dummy units, and the sensor's resistors are the poly resistor primitive (legs of res_xhigh_po_0p35 in series). The OTA netlist holds exactly these cells and two tiles, and no kit device of its own. The whole OTA is laid out from them (The OTA laid out whole, below).
 
 The boxes below are read from the written GDS (`make layouts` after the resize before layout, on 2df56e3) and equal the `area_um2` figures of `signoff run signoff/ota.toml`. The count is how often the OTA places the cell at its top level. The tiles' cells are counted in the tiles.
 
@@ -459,6 +459,7 @@ The boxes below are read from the written GDS (`make layouts` after the resize b
 | `ota_vcp` | 1 | 5.22 x 17.27 | 90.1 | 90.1 |
 | `ota_booster_tails` | 1 | 14.78 x 6.16 | 90.9 | 90.9 |
 | `ota_booster_cap` | 2 | 12.24 x 18.32 | 224.2 | 448.4 |
+| `ota_booster_cap` at 5 um, since the layout | 2 | 18.24 x 24.32 | 443.6 | 887.2 |
 | `ota_sense_resistor` | 2 | 5.74 x 119.19 | 684.2 | 1368.4 |
 | `ota_sense_bridge` | 2 | 9.24 x 15.32 | 141.6 | 283.2 |
 | `ota_booster` (tile) | 2 | 20.30 x 26.34 | 534.6 | 1069.2 |
@@ -539,7 +540,134 @@ The four bands give a core of about 146.4 x 116.1 um (16,990 um2). In one row th
 | turned a quarter turn, each a thin band of 119.19 x 5.74 um across the core | 146.4 x 139.5 | 20,420 |
 | legs cut to the heights of the tail, NMOS and CMFB bands, in their spare width, each resistor in three pieces | 146.4 x 116.1 | 16,990 |
 
-The narrower bands leave about 1,900 um2 of spare width beside them, and each resistor needs about 700 um2 with its rings, so the third way fits by area, with legs of about 11, 19 and 26 um on each side. It costs two more rings and two more joins on each resistor, which the layout of the whole OTA weighs against the 3,000 um2 it saves. Every way misses our own target of 10,000 um2. Only the third meets the specification's stretch row of 0.02 mm2 (20,000 um2) by this estimate. The first misses it by 4 % and the second by 2 %. The area row is a stretch row, so it gates nothing, and the layout of the whole OTA will give the figure.
+The narrower bands leave about 1,900 um2 of spare width beside them, and each resistor needs about 700 um2 with its rings, so the third way fits by area, with legs of about 11, 19 and 26 um on each side. It costs two more rings and two more joins on each resistor, which the layout of the whole OTA weighs against the 3,000 um2 it saves. Every way misses our own target of 10,000 um2. Only the third meets the specification's stretch row of 0.02 mm2 (20,000 um2) by this estimate. The first misses it by 4 % and the second by 2 %. The area row is a stretch row, so it gates nothing. The layout of the whole OTA puts the resistors in side columns and measures 19,648 um2 (The OTA laid out whole, Area).
+
+## The OTA laid out whole
+
+The OTA's top cell `ota` is composed by `rombic/blocks/floorplan.py` from the cells and tiles above, with the composer's four steps. It holds exactly the instances of the schematic's `ota` subcircuit, under the same names, so LVS compares device with device and the layout carries no device of its own. `make layouts` writes it after the tiles, and `signoff/ota.toml` judges it at `build/gds/ota.gds` against the netlist that `rombic.blocks.ota` writes from the sizing.
+
+![The OTA's floorplan](ota_floorplan.png)
+
+The picture is drawn from the built GDS by `doc/ota_floorplan.py` (`$PYTHON_EXE doc/ota_floorplan.py`), with each placed cell outlined and named. A cell placed twice is marked (P) on the left half and (N) on the right.
+
+### Floorplan
+
+The P half lies left of the vertical centre line and the N half is its mirror image. Every cell placed twice (sinks, top sources, boosters, booster capacitors, sense resistors and bridges) is placed turned `h` on the right, so the two halves of each mirrored net see the same cells beside them. The cells that serve both halves sit on the centre line.
+
+| Band, bottom to top | Cells | Well and ring |
+|---|---|---|
+| 1 | `ota_bias_sinks`, `ota_tail` (centre), `ota_vcn` | one p-tap ring around bands 1 and 2 |
+| 2 | `ota_sink` (P), `ota_booster_tails` under `ota_pair` (centre), `ota_sink` (N) | |
+| 3 | `ota_booster` (P), then `ota_top` (P), `ota_share` (centre), `ota_top` (N), then `ota_booster` (N) | one n-well with its n-tap ring around the two top sources and the share; each booster tile has its own |
+| 4 | `ota_sense_bridge` (P), `ota_booster_cap` (P), `ota_bias_p` and `ota_vcp`, `ota_cmfb` (centre), `ota_booster_cap` (N), `ota_sense_bridge` (N) | an n-well with its n-tap ring around `ota_bias_p` and `ota_vcp`; the CMFB tile has its own |
+| beside all bands | `ota_sense_resistor` (P) on the left edge, (N) on the right | the resistor's own p-tap ring |
+
+The input pair sits right above the tail and right below the share, and each booster stands beside the top source whose gate it drives, so FP, FN, GCP and GCN stay short. The booster tails sit under the pair, on the centre line between the two boosters that they feed (the design review's finding 14). The bias cells are not matched to anything, so they fill the spare width beside the tail and the CMFB tile. The sense resistors are 118.9 um long, longer than the bands are high, so they stand as columns at the two sides, beside the outputs that they load. They reach under the channels and rails at the top and bottom, which hold no metal1.
+
+Each row of every cell carries its own tap strip under its diffusion, drawn so that no diffusion lies more than 15 um from a tap contact of its own well (LU.2 and LU.3), so the composition draws no tap strip between rows. Magic's rules in `signoff run` check that distance on the whole OTA. Every body is VDD or VSS, and VSS is the only substrate tie.
+
+Between the bands there are 4 um channels for the metal3 trunks, and beside the centre column 6 um corridors, where the risers of the nets that cross from band to band pass. The supplies are metal3 rails 2 um wide along the bottom edge (VSS) and the top edge (VDD). A row of metal2 posts joins the p-tap ring's bottom side to the VSS rail and the bias n-tap ring's top side to the VDD rail, and the other rings and the cells' supply ports are routed to them in groups. In the channel between the NMOS and PMOS regions, the p-tap ring and the n-tap ring each carry a metal1 strap out over the channel, to exactly m1.2 (0.14 um) from each other. That gap is the one that the `metal1_spacing_cut` fault moves, and `tests/test_ota_layout.py` finds it in the built GDS.
+
+The ten pins are labelled on metal in the top cell at the edges and symmetric about the centre line. OUTP is on the left edge and OUTN on the right, on metal3 at the height of the sinks' drains. INP and INN are on the bottom edge 9 um either side of the axis, VCM and IBIAS 3 um either side of it, and CMC and CMX side by side at the top centre, all on metal2. VDD and VSS are labelled on their rails. The bottom and top pins reach through their rail into the channel inside it, and the pads of VCM, IBIAS and CMC reach 1.6 um deeper than their neighbours', so that each pin's first metal3 run lies at its own height.
+
+### Routing
+
+The nets are routed in the plan's order: FP and FN first, then GCP and GCN, then OUTP, OUTN, the sense node SM, CMX and CMC, then the inputs, the tails and the bias nets, and the supplies last. The composer gained what the whole OTA needed, and the two tiles come out of it byte for byte as before.
+
+- A region may be named, and a pad is metal that the block draws for a net before routing (a rail, a pin at an edge, a strap). A net can be routed in groups, each its own trunk joining the named cells, ports, rings and pads. SM is joined inside the CMFB tile first and then to the resistors and bridges, and each supply is routed in groups that each reach a ring or a rail.
+- A pin on metal4 is reached on the cell's own metal3 under its via3, which is how the MIM capacitors' bottom plates are joined. A metal3 pin can also be left by a via2 near its lower or upper edge and a metal2 riser, because each plate is closed in by the capacitor's own dummy units on metal3.
+- The OTA block is routed with care that the tiles did not need. Its vias keep via.2 and via2.2 from the cells' own vias, a via2 keeps capm.8 from every MIM plate, and metal3 keeps capm.11 (1.34 um) from every plate but its own and m3.3cd from metal3 wider than 3 um. A pin whose own height is taken by a neighbour's run may jog up or down on metal2 by 0.7 to 2.1 um first. A metal1 pin that the cell's own via1 already joins to metal2 may be reached on that metal2.
+- Shapes are looked up in 4 um bins, and up to 400 trunk heights are tried instead of 60. Composing the OTA takes about 35 s.
+
+The two halves of each mirrored net are placed as mirror images, but the router is greedy and routes each net on its own, so their routes are not mirror images. The extracted wiring of each pair is in the table below.
+
+### The coarser R-C netlist
+
+Magic's R-C extraction of the OTA holds 21,827 resistors, 92 % of them in the meshes of VDD and VSS. On an early layout of this work one `ac` run took 158.6 s on it against 10.5 s with the supplies shorted, so the whole sign-off would have taken about two hours on two cores. This is the case of the design review's finding 15. `make extract` runs `signoff extract signoff/ota.toml ota -D coarse=`, which writes Magic's netlist while the `coarse` variable is empty, and `rombic/coarse.py` then shorts every piece of VDD and of VSS into its port node. Every device, every resistor of a signal net and every capacitor stays as Magic wrote it, and a capacitor between two pieces of one supply, which now has both ends on one node, is dropped. `signoff/ota.toml` takes the result through the `extracted` key, so signoff checks that it matches the schematic. It holds all 1447.64 fF of Magic's capacitance, which is also the `ota.wiring_fF` figure of the `pex` check, and 1,639 resistors. The supplies carry at most 350 uA, so their mesh drops no voltage that a bench could see.
+
+Both netlists were run with `signoff sim signoff/ota.toml ac slew --corner ff_hot,fs_hot,ss_hot`, once with `-D coarse=` for Magic's own, on the commit that laid the OTA out whole (81cc9ae).
+
+| Corner | dc_gain (dB), Magic / coarser | UGF (MHz) | Phase margin (deg) | Slew (V/us) |
+|---|---|---|---|---|
+| ff_hot | 70.644 / 70.629 | 91.158 / 91.534 | 62.510 / 62.493 | 73.741 / 74.078 |
+| fs_hot | 71.616 / 71.644 | 88.993 / 89.411 | 62.636 / 62.572 | 72.193 / 72.568 |
+| ss_hot | 72.358 / 72.421 | 89.739 / 90.182 | 64.837 / 64.761 | 71.836 / 72.274 |
+
+The coarser netlist reads the UGF 0.41 to 0.49 % high, the slew 0.46 to 0.61 % high and the phase margin 0.02 to 0.08 degrees low. The slew's rising and falling edges differ by 1 % on Magic's netlist and by 0.1 % on the coarser one, because the supply meshes drop a little while the outputs slew. The six runs took 5 min 23 s on Magic's netlist and 24 s on the coarser one, with three jobs.
+
+### Phase margin after extraction
+
+The first extracted OTA missed the phase margin row. With 3 x 3 um booster capacitors and the gate buses as they were, `ac` read 56.56 degrees at fs_hot on Magic's netlist (the first layout of this work). Shorting one group of nets at a time in the coarser netlist, at fs_room on a working copy of this change, showed where it went. The input nets' resistance took 7.3 degrees (54.61 against 61.93 with INP and INN shorted), while shorting FP and FN, GCP and GCN, the outputs, the booster inner nets, the bias nets or the CMFB nets each moved it by less than 0.3 degrees. The `ac` bench closes its loop through the inputs, as the integrator will, so the resistance of the input pair's gate network is a pole inside the loop. From the INN pin to the gates it was 0.76 to 1.33 kOhm, most of it in the locali strip that carries each gate bus of a mirrored row out to its pad past the row end.
+
+Two changes bring the margin back.
+
+- **Wider gate-bus locali.** `rombic/row.py` now draws each pad bus's locali strip 0.23 um wider towards the diffusion and 0.12 um wider away from it, to li.3 from the diffusion columns' locali and from the lower end dummies' locali, alike on the upper and the lower bus, so the two buses of a mirrored row still carry equal metal. From the INN pin to the gates the resistance is now 0.48 to 0.76 kOhm, and the rest is in the poly fingers. The worst phase margin rose from 54.6 to 58.52 degrees (fs_hot) on the coarser netlist. Every primitive and OTA cell was drawn again and passes DRC and LVS in both configurations.
+- **Larger booster capacitors.** The sizing's booster capacitor side went from 3 to 5 um, the fix that the design review names for a margin under 62 degrees. On the same layout before the gate-bus change, 4, 5 and 6 um read 57.0 to 57.3, 58.9 to 59.2 and 60.2 to 60.7 degrees at fs_hot, ff_hot and fs_room. With both changes the worst corner reads 62.51 degrees (ff_hot).
+
+Two other changes were tried and dropped. Turning each booster so that its GC and F pins face the top source lowered GCP's wiring by 2.4 fF but also the margin, from 56.6 to 54.4 degrees at fs_hot, because GCP's capacitance slows the booster, which the margin needs. Drawing the top cascode in 12 fingers of 4.5 um instead of 6 of 9 um left its gate resistance at 0.57 to 0.75 kOhm and the margin where it was (55.0 degrees at fs_hot), because that resistance sits in the gate bus and not in the fingers.
+
+### Figures before and after extraction
+
+The extracted column is `signoff run signoff/ota.toml` on the commit that laid the OTA out whole (81cc9ae), which simulates the coarser R-C netlist. The schematic column is `signoff sim ... --schematic` on the same commit, with the same 5 x 5 um booster capacitors.
+
+| Row | Schematic | Extracted | Limit |
+|---|---|---|---|
+| dc_gain | 70.69 dB (ff_hot) | 70.63 dB (ff_hot) | at least 60 |
+| unity_gain_frequency | 97.64 MHz (fs_hot) | 89.41 MHz (fs_hot) | at least 50 |
+| phase_margin | 69.10 deg (fs_hot) | 62.49 deg (ff_hot) | at least 60 |
+| cmfb_phase_margin | 79.49 deg (ff_hot) | 61.82 deg (ff_hot) | at least 45 (our own) |
+| output_range | 1.486 Vpp (ss_hot) | 1.476 Vpp (ss_hot) | at least 1.0 |
+| supply_current | 349.58 uA (tt_hot) | 349.38 uA (tt_hot) | at most 400 |
+| slew_rate (stretch) | 73.99 V/us (ss_hot) | 72.27 V/us (ss_hot) | at least 50 |
+| input_noise (stretch) | 19.04 nV/rtHz (ss_hot) | 19.76 nV/rtHz (ss_hot) | at most 20 |
+| offset_sigma (stretch) | 1.290 mV (tt_room, 40 samples) | not measured, one of 40 samples void | at most 2 |
+| area (stretch) | | 19,648 um2 | at most 20,000 |
+
+Every binding row is met at every corner after extraction, and the mismatch yield row waits for its bench. The phase margin loses 6.6 degrees and the CMFB loop 17.7 degrees to the wiring, and the input noise at ss_hot is 0.24 nV/rtHz under its stretch limit. In the offset bench, sample 25 at tt_room is void on the extracted OTA, because ngspice prints an error from the body of a res_xhigh_po leg (6.4e183 out of range for ^) during source stepping, which then completes and gives a figure. A working copy of this change with the resistors 1.93 um further out at each side gave all 40 samples and 1.415 mV.
+
+### Wiring and balance
+
+`python -m rombic.checks.wiring ota` reads Magic's netlist (`build/extracted/ota.spice`) against the sizing's budget, each net's wiring being every capacitor between one of its pieces and another net. It counts the cells' own metal too.
+
+| Net | Wiring (fF) | Budget (fF) |
+|---|---|---|
+| FP, FN | 86.34, 86.21 | 25 |
+| GCP, GCN | 31.88, 32.50 | 5 |
+| YA, YB, MB of the P booster | 10.52, 10.60, 9.68 | 3 |
+| YA, YB, MB of the N booster | 11.09, 10.75, 9.59 | 3 |
+| OUTP, OUTN | 39.21, 39.13 | 15 |
+| CMC | 20.86 | |
+
+The budget is missed on every net, and most of it is in the cells. In signoff's own extraction of each cell, FP's pieces carry 67.6 fF (the top cascode's middle node 26.8, the share's drain 26.2, the pair's drain 12.7 and the booster's input 1.9), and the routing adds about 19 fF. The budget is our own, and every binding row is met with this wiring, so the miss is listed in `tests/misses` as `check-wiring:ota`, as the booster tile's is.
+
+The mirrored nets carry this much wiring on each side.
+
+| Pair | P side (fF) | N side (fF) | Difference (fF) | Difference (%) |
+|---|---|---|---|---|
+| FP and FN | 86.34 | 86.21 | 0.13 | 0.1 |
+| GCP and GCN | 31.88 | 32.50 | 0.62 | 1.9 |
+| OUTP and OUTN | 39.21 | 39.13 | 0.08 | 0.2 |
+| INP and INN | 36.36 | 28.59 | 7.77 | 21.4 |
+| XP and XN | 27.47 | 27.44 | 0.03 | 0.1 |
+| TBP and TBN | 18.12 | 14.55 | 3.56 | 19.7 |
+| booster YA | 10.52 | 11.09 | 0.57 | 5.1 |
+
+INP and INN differ because both gate pads of the pair sit at its right end, so INP crosses the centre line to reach its pad, and TBP and TBN because the booster tails bring both drains out on one side. By the plan's balance limit (5 % of the larger and 1 fF) both pairs would fail. The balance check itself comes with the extraction issue.
+
+### Area
+
+The OTA's box is 163.46 x 120.20 um, 19,648 um2 (`ota.area_um2` of `signoff run` on 81cc9ae). It misses our own target of 10,000 um2 by about double and meets the specification's stretch row of 0.02 mm2 (20,000 um2). With the resistors 1.93 um further out at each side it read 20,112 um2, and the first estimate above put it at 20,760 um2 with the resistors as side columns. The 5 um booster capacitors take 443.6 um2 each against 224.2 um2 at 3 um.
+
+### Faults and tests
+
+| Fault | Patch | Fails |
+|---|---|---|
+| `metal1_spacing_cut` | `tests/faults/metal1_spacing_cut.patch`: the two straps 0.07 um apart | `drc` on `ota` |
+| `output_shorted_to_cascode` | `tests/faults/output_shorted_to_cascode.patch`: a metal2 strap in the top cell from the P sink's drain pin (OUTP) down to its upper MID track (XP) | `lvs` on `ota` |
+
+Both are `[[fault]]` entries of `signoff/ota.toml`, each rebuilt with `make layouts`, and `signoff run signoff/ota.toml` on 81cc9ae caught both, in 54 s of its 3 min 24 s.
+
+`tests/test_ota_layout.py` reads the built GDS. It checks that the top cell's own metal1 has a gap at exactly m1.2 and none under it, between two horizontal edges, that the ten pins are labelled once each on metal2 or metal3 at an edge and placed about the centre line as the plan places them, that the top cell places exactly the cells of the schematic's `ota` subcircuit, that every cell placed twice is mirrored about the centre line, and that the built instances are the floorplan's placements with the five shared cells centred. `tests/test_coarse.py` covers the coarser netlist (supply pieces merged in devices, resistors and capacitors, signal nets kept, a capacitor within one supply dropped, a net that only starts like a supply kept, and a continued line, a short element, an unknown element, a missing `.ends` and a netlist without devices or capacitors refused). The tests need `make layouts` first, so CI now builds before it tests.
 
 ## Common-mode feedback study
 
