@@ -583,7 +583,7 @@ The two halves of each mirrored net are placed as mirror images, but the router 
 
 ### The coarser R-C netlist
 
-Magic's R-C extraction of the OTA holds 21,827 resistors, 92 % of them in the meshes of VDD and VSS. On an early layout of this work one `ac` run took 158.6 s on it against 10.5 s with the supplies shorted, so the whole sign-off would have taken about two hours on two cores. This is the case of the design review's finding 15. `make extract` runs `signoff extract signoff/ota.toml ota -D coarse=`, which writes Magic's netlist while the `coarse` variable is empty, and `rombic/coarse.py` then shorts every piece of VDD and of VSS into its port node. Every device, every resistor of a signal net and every capacitor stays as Magic wrote it, and a capacitor between two pieces of one supply, which now has both ends on one node, is dropped. `signoff/ota.toml` takes the result through the `extracted` key, so signoff checks that it matches the schematic. It holds all 1447.64 fF of Magic's capacitance, which is also the `ota.wiring_fF` figure of the `pex` check, and 1,639 resistors. The supplies carry at most 350 uA, so their mesh drops no voltage that a bench could see.
+Magic's R-C extraction of the OTA holds 21,827 resistors, 92 % of them in the meshes of VDD and VSS. On an early layout of this work one `ac` run took 158.6 s on it against 10.5 s with the supplies shorted, so the whole sign-off would have taken about two hours on two cores. This is the case of the design review's finding 15. `make extract` runs `signoff extract signoff/ota.toml ota -D coarse=`, which writes Magic's netlist while the `coarse` variable is empty, and `rombic/coarse.py` then shorts every piece of VDD and of VSS into its port node. Every device, every resistor of a signal net and every capacitor stays as Magic wrote it, and a capacitor between two pieces of one supply, which now has both ends on one node, is dropped. `signoff/ota.toml` takes the result through the `extracted` key, so signoff checks that it matches the schematic. It holds all 1447.64 fF of Magic's capacitance, which is also the `ota.wiring_fF` figure of the `pex` check, and 1,639 resistors. The supplies carry 350 uA at rest, so their meshes drop too little for the DC and small-signal benches to see, and the slew bench sees only a little of it (below).
 
 Both netlists were run with `signoff sim signoff/ota.toml ac slew --corner ff_hot,fs_hot,ss_hot`, once with `-D coarse=` for Magic's own, on the commit that laid the OTA out whole (81cc9ae).
 
@@ -593,7 +593,7 @@ Both netlists were run with `signoff sim signoff/ota.toml ac slew --corner ff_ho
 | fs_hot | 71.616 / 71.644 | 88.993 / 89.411 | 62.636 / 62.572 | 72.193 / 72.568 |
 | ss_hot | 72.358 / 72.421 | 89.739 / 90.182 | 64.837 / 64.761 | 71.836 / 72.274 |
 
-The coarser netlist reads the UGF 0.41 to 0.49 % high, the slew 0.46 to 0.61 % high and the phase margin 0.02 to 0.08 degrees low. The slew's rising and falling edges differ by 1 % on Magic's netlist and by 0.1 % on the coarser one, because the supply meshes drop a little while the outputs slew. The six runs took 5 min 23 s on Magic's netlist and 24 s on the coarser one, with three jobs.
+The coarser netlist reads the UGF 0.41 to 0.49 % high, the slew 0.46 to 0.61 % high and the phase margin 0.02 to 0.08 degrees low. The slew's rising and falling edges differ by 1 % on Magic's netlist and by 0.1 % on the coarser one, which we put down to the supply meshes' drop while the outputs slew. The six runs took 5 min 23 s on Magic's netlist and 24 s on the coarser one, with three jobs.
 
 ### Phase margin after extraction
 
@@ -601,10 +601,10 @@ The first extracted OTA missed the phase margin row. With 3 x 3 um booster capac
 
 Two changes bring the margin back.
 
-- **Wider gate-bus locali.** `rombic/row.py` now draws each pad bus's locali strip 0.23 um wider towards the diffusion and 0.12 um wider away from it, to li.3 from the diffusion columns' locali and from the lower end dummies' locali, alike on the upper and the lower bus, so the two buses of a mirrored row still carry equal metal. From the INN pin to the gates the resistance is now 0.48 to 0.76 kOhm, and the rest is in the poly fingers. The worst phase margin rose from 54.6 to 58.52 degrees (fs_hot) on the coarser netlist. Every primitive and OTA cell was drawn again and passes DRC and LVS in both configurations.
+- **Wider gate-bus locali.** `rombic/row.py` now draws each pad bus's locali strip 0.23 um wider towards the diffusion and 0.12 um wider away from it, to li.3 from the diffusion columns' locali and from the lower end dummies' locali, alike on the upper and the lower bus, so the two buses of a mirrored row still carry equal metal. From the INN pin to the gates the resistance is now 0.48 to 0.76 kOhm, and the rest is in the poly fingers. On the coarser netlist the worst phase margin rose from 54.61 degrees (fs_room) to 58.52 degrees (fs_hot). Every primitive and OTA cell was drawn again and passes DRC and LVS in both configurations.
 - **Larger booster capacitors.** The sizing's booster capacitor side went from 3 to 5 um, the fix that the design review names for a margin under 62 degrees. On the same layout before the gate-bus change, 4, 5 and 6 um read 57.0 to 57.3, 58.9 to 59.2 and 60.2 to 60.7 degrees at fs_hot, ff_hot and fs_room. With both changes the worst corner reads 62.51 degrees (ff_hot).
 
-Two other changes were tried and dropped. Turning each booster so that its GC and F pins face the top source lowered GCP's wiring by 2.4 fF but also the margin, from 56.6 to 54.4 degrees at fs_hot, because GCP's capacitance slows the booster, which the margin needs. Drawing the top cascode in 12 fingers of 4.5 um instead of 6 of 9 um left its gate resistance at 0.57 to 0.75 kOhm and the margin where it was (55.0 degrees at fs_hot), because that resistance sits in the gate bus and not in the fingers.
+Two other changes were tried and dropped. Turning each booster so that its GC and F pins face the top source lowered GCP's wiring by 2.4 fF but also the margin, from 56.6 to 54.4 degrees at fs_hot, because GCP's capacitance slows the booster, which the margin needs. Drawing the top cascode in 12 fingers of 4.5 um instead of 6 of 9 um left its gate resistance at 0.57 to 0.75 kOhm from GCP (0.70 to 0.78 kOhm in the cell's own extraction with 6 fingers) and the margin at 55.0 degrees at fs_hot, because that resistance sits mostly in the gate bus and not in the fingers.
 
 ### Figures before and after extraction
 
@@ -623,7 +623,7 @@ The extracted column is `signoff run signoff/ota.toml` on the commit that laid t
 | offset_sigma (stretch) | 1.290 mV (tt_room, 40 samples) | not measured, one of 40 samples void | at most 2 |
 | area (stretch) | | 19,648 um2 | at most 20,000 |
 
-Every binding row is met at every corner after extraction, and the mismatch yield row waits for its bench. The phase margin loses 6.6 degrees and the CMFB loop 17.7 degrees to the wiring, and the input noise at ss_hot is 0.24 nV/rtHz under its stretch limit. In the offset bench, sample 25 at tt_room is void on the extracted OTA, because ngspice prints an error from the body of a res_xhigh_po leg (6.4e183 out of range for ^) during source stepping, which then completes and gives a figure. A working copy of this change with the resistors 1.93 um further out at each side gave all 40 samples and 1.415 mV.
+Every binding row is met at every corner after extraction, and the mismatch yield row waits for its bench. Worst corner to worst corner, the phase margin loses 6.6 degrees and the CMFB loop 17.7 degrees to extraction, and the input noise at ss_hot is 0.24 nV/rtHz under its stretch limit. In the offset bench, sample 25 at tt_room is void on the extracted OTA, because ngspice prints an error from the body of a res_xhigh_po leg (6.4e183 out of range for ^) during source stepping, which then completes and gives a figure. A working copy of this change with the resistors 1.93 um further out at each side gave all 40 samples and 1.415 mV.
 
 ### Wiring and balance
 
