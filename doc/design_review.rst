@@ -119,7 +119,7 @@ A later review read the plan's section on the OTA layout against the OTA schemat
      - A 400 ns transient runs in 122 s on the R-C netlist against 29 s on the schematic, so slew and the integrator at 15 corners would need about 84 core-minutes against about 70.
      - high
      - Short transient windows, each bench timed on an R-C stand-in before it is added, and a coarser R-C netlist of our own through signoff's ``extracted`` key if still over. No corner or row is dropped.
-     - Covered for the benches that exist. The slew window is 85 ns. ``rombic/coarse.py`` shorts each supply of Magic's R-C netlist into one node (92 % of its 21,827 resistors) and keeps every signal net's resistors and every capacitor, and ``signoff/ota.toml`` takes it through ``extracted``. At ff_hot, fs_hot and ss_hot it reads within 0.61 % of Magic's netlist in UGF and slew and within 0.08 degrees in phase margin, in 24 s against 5 min 23 s (``doc/design.md``, The coarser R-C netlist). The timed runs are in the closing record of the layout issue.
+     - Covered for the benches that exist. The slew window is 85 ns. ``rombic/coarse.py`` shorts each supply of Magic's R-C netlist into one node (92 % of its 21,827 resistors) and keeps every signal net's resistors and every capacitor, and ``signoff/ota.toml`` takes it through ``extracted``. At ff_hot, fs_hot and ss_hot it reads within 0.61 % of Magic's netlist in UGF and slew and within 0.08 degrees in phase margin, in 24 s against 5 min 23 s (``doc/design.md``, The coarser R-C netlist). The timed runs of the whole OTA are in ``doc/design.md`` (Benches).
    * - 16. The centre common-centroid cells are not mirror-symmetric
      - In ``DABBA...ABBAD`` both end dummies and 7 diffusion columns against 4 land on net A, which is FN in ``ota_pair``, about 18 fF more than FP, and ``ota_share`` puts its dummies on FP. INP leaves on the upper bus and INN on a metal1 strap.
      - medium

@@ -257,6 +257,8 @@ On 318c33c, with these benches, `signoff run signoff/ota.toml` under `farm-bench
 
 After the resize before layout, with the `offset` bench's 40 samples and the sensor written as its legs, `signoff run signoff/ota.toml` on a fresh clone of 352f26f under `farm-bench --pin 0,1` took 201.3 and 201.5 s of wall time and 397 s of CPU (two runs, no warm-up), the spec check 200 and 201 s of it. The whole `.ci/run` there, pinned the same way with an empty HOME, took 850 s and 920 s (median 885 s), with 871 tests in 505 and 520 s, over the plan's 5 minutes for the tests and well inside the 60 minutes for the whole run.
 
+With the whole OTA laid out and every bench run on its coarser R-C netlist, `signoff run signoff/ota.toml` on a fresh clone of 3a2f283 under `farm-bench --pin 0,1` took 655 and 703 s of wall time (median 679 s) and 1340 s of CPU (two runs, no warm-up), of which the spec check took 578 and 631 s and the two layout faults 76 and 71 s. The whole `.ci/run` there, pinned the same way with an empty HOME and the clone cleaned before each run, took 1527 and 1544 s (median 1535 s) and 2550 s of CPU, with 900 tests in 542 and 502 s and the OTA's spec check in 543 and 598 s. The extracted OTA makes its spec check about three times as long as the schematic's, and the whole run stays inside its 60 minutes.
+
 **Runs.** Each is `signoff sim` on the schematic of this change, with `-j 8`.
 
 | Run | Deck | Result |
