@@ -315,6 +315,14 @@ def bins(rect):
     return [(x, y) for x in range(rect.x1 // BIN, rect.x2 // BIN + 1) for y in range(rect.y1 // BIN, rect.y2 // BIN + 1)]
 
 
+def take_back(block, mark):
+    """Drop every shape drawn since mark, a count of (routed shapes, painted shapes), from the block and
+    from its index, so that shapes drawn next are binned again."""
+    del block.shapes[mark[0]:]
+    del block.cell.shapes[mark[1]:]
+    block.indexed = min(block.indexed, mark[0])
+
+
 def near(block, layer, rect):
     """The block's shapes on layer whose bins meet rect's. Shapes appended since the last call are binned
     first; an entry left by a shape that was taken back points past the list's end or at a later shape,
@@ -549,8 +557,7 @@ def route_net(block, net, pins):
             trunk = run(*trunk_span(xs), trunk_y)
             if clear(block, [trunk], net):
                 return block.paint(*trunk, net)
-        del block.shapes[mark[0]:]
-        del block.cell.shapes[mark[1]:]
+        take_back(block, mark)
     worst = ", ".join(f"{where} at {count} levels" for where, count in sorted(stuck.items()))
     raise ComposeError(f"net {net}: no clear route joins its {len(pins)} pins on metal2 and metal3 "
                        f"(no way out of {worst or 'the trunk, which is blocked at every level'})")

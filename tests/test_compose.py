@@ -252,3 +252,16 @@ def test_an_escape_never_puts_its_riser_just_past_its_stack_pad():
                     assert gap <= 0 or gap >= R.M2_SPACE
             if abs(x) > 3000:
                 break
+
+
+def test_shapes_drawn_after_a_take_back_are_binned_before_the_next_look():
+    block = compose.Block(tcl.Cell("indexed"), {})
+    far, wall = Rect(90000, 0, 91000, 1000), Rect(0, 0, 1000, 1000)
+    for offset in range(3):
+        block.paint("metal3", far.shift(0, offset * 2000), "A")
+    compose.near(block, "metal3", far)
+    compose.take_back(block, (1, 1))
+    for offset in range(3):
+        block.paint("metal3", wall.shift(0, offset * 2000), "B")
+    assert not compose.clear(block, [("metal3", wall.shift(0, 2000))], "C")
+    assert len(block.cell.shapes) == 4
