@@ -629,6 +629,93 @@ def label_pins(block, ports):
         block.cell.label(net, layer, rect)
 
 
+VIA_PITCH = {"via1": R.VIA1_DRAWN + R.VIA1_SPACE, "via2": R.VIA2_DRAWN + R.VIA2_SPACE}
+VIA_SIDE = {"via1": R.VIA1_DRAWN, "via2": R.VIA2_DRAWN}
+# metal past a drawn via square on every side, enough for the end enclosure of both metals
+VIA_PATCH = max(R.M1_VIA1_ENCLOSURE_END - R.M1_VIA1_ENCLOSURE, R.M2_VIA2_ENCLOSURE_END - R.M2_VIA2_ENCLOSURE,
+                R.M3_VIA2_ENCLOSURE_ADJACENT - R.M2_VIA2_ENCLOSURE)
+STACKED = {"via1": "via2", "via2": "via1"}
+
+
+def via_array(layer, area):
+    """Drawn via squares filling area, centred in it."""
+    side, pitch = VIA_SIDE[layer], VIA_PITCH[layer]
+    places = []
+    for low, high in ((area.x1, area.x2), (area.y1, area.y2)):
+        count = (high - low - side) // pitch + 1
+        if count < 1:
+            return []
+        start = on_grid(low + (high - low - side - (count - 1) * pitch) // 2)
+        places.append([start + index * pitch for index in range(count)])
+    return [Rect(x, y, x + side, y + side) for x in places[0] for y in places[1]]
+
+
+def stacked(block, layer, rect):
+    """True where a via would land on a via of the other level, which Magic's via2.4a refuses."""
+    other = STACKED[layer]
+    return any(found == other and overlap(rect, shape) for found, shape, _ in near(block, other, rect))
+
+
+def draw_vias(block, layer, area, net, least=2):
+    """Paint every clear via of an array over area on net; fails when fewer than least are clear."""
+    drawn = 0
+    for rect in via_array(layer, area):
+        if not stacked(block, layer, rect) and clear(block, [(layer, rect)], net):
+            block.paint(layer, rect, net)
+            drawn += 1
+    if drawn < least:
+        raise ComposeError(f"net {net}: only {drawn} {layer} fit over {area}, not {least}")
+    return drawn
+
+
+def twin_offsets(layer):
+    pitch = VIA_PITCH[layer]
+    return [(pitch, 0), (-pitch, 0), (0, pitch), (0, -pitch), (pitch, pitch), (-pitch, pitch), (pitch, -pitch),
+            (-pitch, -pitch), (2 * pitch, 0), (-2 * pitch, 0), (0, 2 * pitch), (0, -2 * pitch)]
+
+
+def has_twin(block, layer, rect, net):
+    reach = rect.grow(VIA_PITCH[layer] - VIA_SIDE[layer] + R.GRID)
+    return any(found == layer and other == net and shape != rect and overlap(reach, shape)
+               for found, shape, other in near(block, layer, reach))
+
+
+def twin_patch(metal, rect, twin, whole=False):
+    """Metal over a second via beside rect: the via's end enclosure along the step, the drawn square's
+    own across it (metal3 takes its enclosure all round), reaching back to touch the first via's metal,
+    or with whole over the first via too."""
+    dx, dy = twin.x1 - rect.x1, twin.y1 - rect.y1
+    grow_x = VIA_PATCH if dx or metal == "metal3" else 0
+    grow_y = VIA_PATCH if dy or metal == "metal3" else 0
+    grown = twin.grow(grow_x, grow_y)
+    x1 = min(grown.x1, rect.x2) if dx > 0 else grown.x1
+    x2 = max(grown.x2, rect.x1) if dx < 0 else grown.x2
+    y1 = min(grown.y1, rect.y2) if dy > 0 else grown.y1
+    y2 = max(grown.y2, rect.y1) if dy < 0 else grown.y2
+    found = Rect(x1, y1, x2, y2)
+    return found.union(rect.grow(grow_x, grow_y)) if whole else found
+
+
+def double_vias(block, nets):
+    """Give every routed via on nets a second via beside it, with the metal of both levels grown over
+    it, so that no connection of a supply hangs on one via. Fails naming each via left single."""
+    single = []
+    for layer, rect, net in list(block.shapes):
+        if layer not in CUTS or net not in nets or has_twin(block, layer, rect, net):
+            continue
+        for (dx, dy), whole in [(offset, whole) for offset in twin_offsets(layer) for whole in (False, True)]:
+            twin = Rect(rect.x1 + dx, rect.y1 + dy, rect.x2 + dx, rect.y2 + dy)
+            shapes = [(layer, twin)] + [(metal, twin_patch(metal, rect, twin, whole)) for metal in VIAS[layer]]
+            if not stacked(block, layer, twin) and clear(block, shapes, net):
+                for found, shape in shapes:
+                    block.paint(found, shape, net)
+                break
+        else:
+            single.append(f"{net} {layer} at {rect.center[0] / 1000:.3f}, {rect.center[1] / 1000:.3f} um")
+    if single:
+        raise ComposeError(f"{len(single)} supply vias have no room for a second via: " + "; ".join(single[:8]))
+
+
 def subcircuit(name, ports, placements):
     """The block's netlist: each distinct cell's own subcircuit, then one instance per placement."""
     texts, seen = [], set()

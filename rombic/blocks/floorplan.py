@@ -33,12 +33,22 @@ STAGGER = 800
 # the VSS and VDD straps over the channel between the NMOS and PMOS regions, exactly m1.2 apart
 STRAP_GAP = R.M1_SPACE
 
+# supply straps, legs and posts are this wide; legs stand over the sense resistors' columns, and the tail's
+# posts keep clear of the bottom pins
+SUPPLY = 2000
+LEG_INSET = 300
+STEP_IN = 100
+LEG = 2900                  # the VDD legs, under m3.3cd's 3 um
+POST_SPACING = 7000
+TAIL_POSTS = (-27000, -7500, 0, 7500, 27000)
+
 # most sensitive first: the folding nodes, the booster outputs, outputs and CMFB nets, then bias, then
 # the supplies, each supply in groups that each join a ring or a rail
 ORDER = (
     "FP", "FN", "GCP", "GCN", "OUTP", "OUTN", ("SM", ("cmfb",)), ("SM", ("cmfb.SP", "CP", "CN", "RP", "RN")),
     "CMX", "CMC",
-    "INP", "INN", "TAIL", "TBP", "TBN", "VBP", "VCP", "VFR", "VCN", "VCM", "IBIAS",
+    "INP", "INN", "TAIL", "TBP", "TBN", "VBP", "VCP", "VFR", "VCN", "VCM",
+    ("IBIAS", ("tail", "bias_sinks", "booster_tails", "sink_p", "sink_n")), ("IBIAS", ("IBIAS", "cmfb", "sink_n.GL")),
 )
 
 
@@ -207,18 +217,18 @@ def edge_pin(net, x, y, side, deeper=0):
 
 
 def pins(box, block):
-    """OUTP on the left edge and OUTN on the right at the outputs' height, INP and INN either side of the
-    axis on the bottom with VCM and IBIAS between them, CMC and CMX side by side at the top centre."""
-    out_y = block.placements["sink_p"].box.y2
+    """OUTP, INN, INP and OUTN along the bottom, each input beside the output that the integrator feeds back
+    to it and INN and INP on the pair's corridors; VCM, CMC, CMX and IBIAS along the top."""
+    inner = block.placements["pair"].box.x2 + CORRIDOR // 2
     return [
-        edge_pin("INP", -3 * PIN_SPREAD // 2, box.y1, "bottom"),
-        edge_pin("VCM", -PIN_SPREAD // 2, box.y1, "bottom", 1),
-        edge_pin("IBIAS", PIN_SPREAD // 2, box.y1, "bottom", 1),
-        edge_pin("INN", 3 * PIN_SPREAD // 2, box.y1, "bottom"),
+        edge_pin("OUTP", -inner - PIN_SPREAD, box.y1, "bottom", 1),
+        edge_pin("INN", -inner, box.y1, "bottom"),
+        edge_pin("INP", inner, box.y1, "bottom"),
+        edge_pin("OUTN", inner + PIN_SPREAD, box.y1, "bottom", 1),
+        edge_pin("VCM", -3 * PIN_SPREAD // 2, box.y2, "top"),
         edge_pin("CMC", -PIN_SPREAD // 2, box.y2, "top", 1),
         edge_pin("CMX", PIN_SPREAD // 2, box.y2, "top"),
-        edge_pin("OUTP", box.x1, out_y, "left"),
-        edge_pin("OUTN", box.x2, out_y, "right"),
+        edge_pin("IBIAS", 3 * PIN_SPREAD // 2, box.y2, "top"),
     ]
 
 
@@ -239,8 +249,12 @@ def join_rail(block, side, rail, avoid):
     y = compose.middle(side.y1, side.y2)
     rail_y = compose.middle(rail.rect.y1, rail.rect.y2)
     drawn = 0
+    wide = [pad.rect for pad in block.pads.values() if pad.layer == "metal2" and pad.rect.width >= SUPPLY]
     for x in range(side.x1 + POST_PITCH // 2, side.x2 - POST_PITCH // 2, POST_PITCH):
         if any(abs(x - spot) < POST_CLEAR for spot in avoid):
+            continue
+        # a post beside a supply post or leg would close a hole under m2.7 between them
+        if any(rect.x1 - POST_CLEAR < x < rect.x2 + POST_CLEAR for rect in wide):
             continue
         shapes = compose.lift(x, y) + compose.riser(x, y, rail_y, "via1")
         if compose.clear(block, shapes, rail.net):
@@ -252,15 +266,148 @@ def join_rail(block, side, rail, avoid):
     return drawn
 
 
+def track_vias(block, strap, track, net):
+    """A row of via2 along a cell's metal2 source track where a strap covers it."""
+    area = Rect(max(strap.x1, track.x1) + compose.VIA_PATCH, track.y1,
+                min(strap.x2, track.x2) - compose.VIA_PATCH, track.y2)
+    return compose.draw_vias(block, "via2", area, net)
+
+
+def overlap_vias(block, layer, first, second, net):
+    """A via array over the overlap of two supply shapes."""
+    area = Rect(max(first.x1, second.x1), max(first.y1, second.y1), min(first.x2, second.x2),
+                min(first.y2, second.y2))
+    return compose.draw_vias(block, layer, area.grow(-compose.VIA_PATCH), net)
+
+
+def covering(tracks):
+    """Metal3 over every track with a via2's enclosure to spare, and at least a strap's width."""
+    y1 = min(track.y1 for track in tracks) - compose.VIA_PATCH
+    y2 = max(track.y2 for track in tracks) + compose.VIA_PATCH
+    short = max(0, SUPPLY - (y2 - y1))
+    return grid(y1 - short // 2), grid(y2 + short // 2 + R.GRID)
+
+
+def supply_pad(block, name, net, layer, rect):
+    pad = Pad(name, net, layer, rect)
+    if not compose.clear(block, [(layer, rect)], net):
+        raise compose.ComposeError(f"the supply's {name} at {rect} runs into another net")
+    compose.draw_pads(block, [pad])
+    return rect
+
+
+def post(block, name, rail, track, x):
+    """A metal2 post from the rail up to a cell's source track, joined to the rail by a via2 array."""
+    rect = supply_pad(block, name, rail.net, "metal2", Rect(x - SUPPLY // 2, rail.rect.y1, x + SUPPLY // 2, track.y2))
+    overlap_vias(block, "via2", rect, rail.rect, rail.net)
+    return rect
+
+
+def source(block, name):
+    return block.placements[name].pin("S")[1]
+
+
+def nmos_supply(block):
+    """VSS: posts from the bottom rail to band 1's sources; a strap over the sinks' sources, posted to the
+    rail beyond band 1 at both ends; a leg beside each sense resistor up to the channel under band 4, with
+    a stub into the booster tile's VSS."""
+    rail = block.pads["VSS"]
+    tail = source(block, "tail")
+    for index, x in enumerate(TAIL_POSTS):
+        post(block, f"VSS post tail {index + 1}", rail, tail, x)
+    # the bias sinks' post keeps to the right of their lower gate bus, which leaves downwards
+    sinks = source(block, "bias_sinks")
+    post(block, "VSS post bias_sinks", rail, sinks, sinks.x2 - SUPPLY // 2)
+    post(block, "VSS post vcn", rail, source(block, "vcn"), middle_x(source(block, "vcn")))
+
+    # the strap keeps m3.2 off the booster tails' drain tracks, which leave on metal3
+    tracks = [source(block, name) for name in ("sink_p", "sink_n")]
+    tails = block.placements["booster_tails"].box
+    y1 = grid(max(covering(tracks)[1] - SUPPLY, tails.y2 + R.M3_SPACE + R.GRID))
+    strap = supply_pad(block, "VSS strap 2", "VSS", "metal3", Rect(tracks[0].x1, y1, tracks[1].x2, y1 + SUPPLY))
+    for side, track in zip("PN", tracks):
+        track_vias(block, strap, track, "VSS")
+        x = track.x1 + SUPPLY // 2 + STEP_IN if side == "P" else track.x2 - SUPPLY // 2 - STEP_IN
+        overlap_vias(block, "via2", post(block, f"VSS post sink {side}", rail, track, grid(x)), strap, "VSS")
+
+    channel = block.placements["cmfb"].box.y1 - WELL - CHANNEL // 2
+    for side, sense in (("P", -1), ("N", 1)):
+        resistor = block.placements["R" + side].box
+        x = resistor.x2 - LEG_INSET if sense < 0 else resistor.x1 + LEG_INSET - SUPPLY
+        leg = supply_pad(block, f"VSS leg {side}", "VSS", "metal2",
+                         Rect(x, rail.rect.y1, x + SUPPLY, channel + SUPPLY // 2))
+        overlap_vias(block, "via2", leg, rail.rect, "VSS")
+        supply_pad(block, f"VSS leg {side} top", "VSS", "metal2",
+                   Rect(x, channel - SUPPLY // 2, x + SUPPLY, channel + SUPPLY // 2))
+        booster = block.placements["booster_" + side.lower()]
+        pin = booster.pin("VSS")[1]
+        centre = compose.middle(pin.y1, pin.y2)
+        edge = booster.box.x1 - R.M3_SPACE if sense < 0 else booster.box.x2 + R.M3_SPACE
+        stub = supply_pad(block, f"VSS stub {side}", "VSS", "metal3",
+                          Rect(min(leg.x1, edge), centre - SUPPLY // 2, max(leg.x2, edge), centre + SUPPLY // 2))
+        supply_pad(block, f"VSS neck {side}", "VSS", "metal3", Rect(min(edge, pin.x1), pin.y1, max(edge, pin.x2), pin.y2))
+        overlap_vias(block, "via2", leg, stub, "VSS")
+
+
+def band_posts(block, name, track, strap, net):
+    """Metal2 posts from a cell's source track down to a strap under it, spread along the track, each
+    joined to the strap by a via2 array; at least two."""
+    count = max(2, track.width // POST_SPACING)
+    pitch = (track.width - SUPPLY) // count
+    drawn = 0
+    for index in range(count + 1):
+        x = grid(track.x1 + SUPPLY // 2 + index * pitch)
+        rect = Rect(x - SUPPLY // 2, strap.y1, x + SUPPLY // 2, track.y2)
+        if compose.clear(block, [("metal2", rect)], net):
+            compose.draw_pads(block, [Pad(f"{net} post {name} {index + 1}", net, "metal2", rect)])
+            overlap_vias(block, "via2", rect, strap, net)
+            drawn += 1
+    if drawn < 2:
+        raise compose.ComposeError(f"only {drawn} posts join {name}'s source track to the {net} strap")
+    return drawn
+
+
+def pmos_supply(block):
+    """VDD: a metal3 leg over each sense resistor from the top rail down to a strap through the booster
+    tile's VDD, which steps down beside the top source to a strap under the band 3 source tracks, posted up
+    to them."""
+    rail = block.pads["VDD"]
+    tracks = {name: source(block, name) for name in ("top_p", "share", "top_n")}
+    y2 = grid(tracks["share"].y1 - R.M3_SPACE)
+    middle = Rect(0, y2 - SUPPLY, 0, y2)
+    for side, sense in (("P", -1), ("N", 1)):
+        booster = block.placements["booster_" + side.lower()].box
+        top = block.placements["top_" + side.lower()].box
+        pin = block.placements["booster_" + side.lower()].pin("VDD")[1]
+        resistor = block.placements["R" + side].box
+        x = resistor.x1 + LEG_INSET if sense < 0 else resistor.x2 - LEG_INSET - LEG
+        leg = Rect(x, pin.y2 - SUPPLY, x + LEG, rail.rect.y2)
+        step = compose.middle(booster.x2, top.x1) if sense < 0 else compose.middle(top.x2, booster.x1)
+        step = Rect(step - SUPPLY // 2, middle.y1, step + SUPPLY // 2, pin.y2)
+        across = Rect(min(leg.x1, step.x1), pin.y2 - SUPPLY, max(leg.x2, step.x2), pin.y2)
+        for name, rect in (("leg", leg), ("strap", across), ("step", step)):
+            supply_pad(block, f"VDD {name} {side}", "VDD", "metal3", rect)
+        middle = Rect(min(middle.x1, step.x1), middle.y1, max(middle.x2, step.x2), middle.y2)
+    strap = supply_pad(block, "VDD strap 3", "VDD", "metal3", middle)
+    for name, track in tracks.items():
+        band_posts(block, name, track, strap, "VDD")
+
+
+def middle_x(rect):
+    return compose.middle(rect.x1, rect.x2)
+
+
 def supplies(block):
-    """Each supply's pins in groups near their own ring or rail, after every signal."""
+    """The supply pins that no strap or post reaches, in groups near their own ring, strap or rail, after
+    every signal: the cells' body taps, the rings, band 4 and the resistors' rings."""
     return (
-        ("VSS", ("nmos", "bias_sinks", "tail", "vcn")),
+        ("VSS", ("nmos", "bias_sinks.VSS", "tail.VSS", "vcn.VSS")),
         ("VSS", ("nmos", "booster_tails")),
-        ("VSS", ("nmos", "pair", "sink_p", "sink_n")),
-        ("VSS", ("nmos", "booster_p", "booster_n", "RP", "RN")),
-        ("VSS", ("booster_p", "booster_n", "cmfb", "CGP", "CGN", "CP", "CN")),
-        ("VDD", ("pmos", "top_p", "share", "top_n", "booster_p", "booster_n")),
+        ("VSS", ("nmos", "pair.VSS", "sink_p.VSS", "sink_n.VSS")),
+        ("VSS", ("VSS leg P top", "RP")),
+        ("VSS", ("VSS leg N top", "RN")),
+        ("VSS", ("VSS leg P top", "VSS leg N top", "cmfb", "CGP", "CGN", "CP", "CN")),
+        ("VDD", ("pmos", "top_p.VDD", "share.VDD", "top_n.VDD", "VDD strap 3")),
         ("VDD", ("VDD", "pmos", "bias", "bias_p", "vcp", "cmfb", "CGP", "CGN")),
     )
 
@@ -274,10 +421,13 @@ def compose_ota(cells):
     block.boundary = box
     edge = rails(box) + pins(box, block)
     compose.draw_pads(block, edge + straps(block))
+    nmos_supply(block)
+    pmos_supply(block)
     spots = [pad.rect.center[0] for pad in edge[2:]]
     join_rail(block, block.rings["nmos"].metal[0], block.pads["VSS"], spots)
     join_rail(block, block.rings["bias"].metal[1], block.pads["VDD"], spots)
     compose.route(block, ORDER + supplies(block), rings)
+    compose.double_vias(block, ("VDD", "VSS"))
     compose.label_pins(block, PORTS)
     return block, placed
 
