@@ -668,6 +668,19 @@ def draw_vias(block, layer, area, net, least=2):
     return drawn
 
 
+def claim(block, layer, rect, net):
+    """Put a cell's own metal that no port names, but that the cell joins to a port inside, on that
+    port's net, so that routes of the net may land on it. Returns how many shapes were claimed."""
+    found = 0
+    for number, (shape_layer, shape, other) in enumerate(block.shapes):
+        if shape_layer == layer and other is None and overlap(shape, rect):
+            block.shapes[number] = (shape_layer, shape, net)
+            found += 1
+    if not found:
+        raise ComposeError(f"no unnamed {layer} lies at {rect} to put on {net}")
+    return found
+
+
 def twin_offsets(layer):
     pitch = VIA_PITCH[layer]
     return [(pitch, 0), (-pitch, 0), (0, pitch), (0, -pitch), (pitch, pitch), (-pitch, pitch), (pitch, -pitch),

@@ -40,6 +40,9 @@ LEG_INSET = 300
 STEP_IN = 100
 LEG = 2900                  # the VDD legs, under m3.3cd's 3 um
 POST_SPACING = 7000
+UPPER_DROP = 3000           # from the share's upper source track down to the strap under it
+CORRIDOR_SHIFT = 350        # the corridor VSS legs leave room for the inputs beside the pair
+INNER_SHIFT = 200           # the inner VDD legs keep m2.2 off the top sources' drain risers
 TAIL_POSTS = (-27000, -7500, 0, 7500, 27000)
 
 # most sensitive first: the folding nodes, the booster outputs, outputs and CMFB nets, then bias, then
@@ -330,6 +333,30 @@ def nmos_supply(block):
         x = track.x1 + SUPPLY // 2 + STEP_IN if side == "P" else track.x2 - SUPPLY // 2 - STEP_IN
         overlap_vias(block, "via2", post(block, f"VSS post sink {side}", rail, track, grid(x)), strap, "VSS")
 
+    # between band 1's cells, and up each corridor to the ends of the CMFB tile's VSS
+    for side, sense in (("P", -1), ("N", 1)):
+        left = block.placements["bias_sinks" if sense < 0 else "tail"].box.x2
+        right = block.placements["tail" if sense < 0 else "vcn"].box.x1
+        gap = Rect(grid((left + right) // 2) - SUPPLY // 2, rail.rect.y1, grid((left + right) // 2) + SUPPLY // 2,
+                   source(block, "sink_" + side.lower()).y2)
+        supply_pad(block, f"VSS post gap {side}", "VSS", "metal2", gap)
+        overlap_vias(block, "via2", gap, rail.rect, "VSS")
+        overlap_vias(block, "via2", gap, strap, "VSS")
+    cmfb = block.placements["cmfb"]
+    pin = cmfb.pin("VSS")[1]
+    centre = compose.middle(pin.y1, pin.y2)
+    for side, sense in (("P", -1), ("N", 1)):
+        x = grid(sense * ((block.placements["pair"].box.x2 + block.placements["sink_n"].box.x1) // 2 + CORRIDOR_SHIFT))
+        leg = supply_pad(block, f"VSS corridor {side}", "VSS", "metal2",
+                         Rect(x - SUPPLY // 2, strap.y1, x + SUPPLY // 2, centre + SUPPLY // 2))
+        overlap_vias(block, "via2", leg, strap, "VSS")
+        edge = cmfb.box.x1 - R.M3_SPACE if sense < 0 else cmfb.box.x2 + R.M3_SPACE
+        stub = supply_pad(block, f"VSS cmfb stub {side}", "VSS", "metal3",
+                          Rect(min(leg.x1, edge), centre - SUPPLY // 2, max(leg.x2, edge), centre + SUPPLY // 2))
+        supply_pad(block, f"VSS cmfb neck {side}", "VSS", "metal3",
+                   Rect(min(edge, pin.x1), pin.y1, max(edge, pin.x2), pin.y2))
+        overlap_vias(block, "via2", leg, stub, "VSS")
+
     channel = block.placements["cmfb"].box.y1 - WELL - CHANNEL // 2
     for side, sense in (("P", -1), ("N", 1)):
         resistor = block.placements["R" + side].box
@@ -370,7 +397,8 @@ def band_posts(block, name, track, strap, net):
 def pmos_supply(block):
     """VDD: a metal3 leg over each sense resistor from the top rail down to a strap through the booster
     tile's VDD, which steps down beside the top source to a strap under the band 3 source tracks, posted up
-    to them."""
+    to them; two metal2 legs between the bias cells from the rail down through the top sources' tracks to
+    that strap; and a strap under the share's upper row, posted up to its source track."""
     rail = block.pads["VDD"]
     tracks = {name: source(block, name) for name in ("top_p", "share", "top_n")}
     y2 = grid(tracks["share"].y1 - R.M3_SPACE)
@@ -391,6 +419,27 @@ def pmos_supply(block):
     strap = supply_pad(block, "VDD strap 3", "VDD", "metal3", middle)
     for name, track in tracks.items():
         band_posts(block, name, track, strap, "VDD")
+
+    share = block.placements["share"]
+    upper = share.moved(share.cell.rows[1].tracks["S"])
+    compose.claim(block, "metal2", upper, "VDD")
+    y2 = grid(upper.y1 - UPPER_DROP)
+    upper_strap = Rect(0, y2 - SUPPLY, 0, y2)
+    for side, sense in (("P", -1), ("N", 1)):
+        centre = grid(sense * (-(block.placements["bias_p"].box.x2 + block.placements["vcp"].box.x1) // 2 - INNER_SHIFT))
+        leg = supply_pad(block, f"VDD inner leg {side}", "VDD", "metal2",
+                         Rect(centre - SUPPLY // 2, strap.y1, centre + SUPPLY // 2, rail.rect.y2))
+        overlap_vias(block, "via2", leg, rail.rect, "VDD")
+        overlap_vias(block, "via2", leg, strap, "VDD")
+        upper_strap = upper_strap.union(Rect(leg.x1, upper_strap.y1, leg.x2, upper_strap.y2))
+    upper_strap = supply_pad(block, "VDD strap 3 upper", "VDD", "metal3", upper_strap)
+    for side in "PN":
+        leg = block.pads[f"VDD inner leg {side}"].rect
+        overlap_vias(block, "via2", leg, upper_strap, "VDD")
+        for ring_side in block.rings["bias"].metal:
+            if compose.overlap(leg, ring_side) and ring_side.width > ring_side.height:
+                overlap_vias(block, "via1", leg, ring_side.grow(0, compose.VIA_PATCH), "VDD")
+    band_posts(block, "share upper", upper, upper_strap, "VDD")
 
 
 def middle_x(rect):
@@ -425,7 +474,6 @@ def compose_ota(cells):
     pmos_supply(block)
     spots = [pad.rect.center[0] for pad in edge[2:]]
     join_rail(block, block.rings["nmos"].metal[0], block.pads["VSS"], spots)
-    join_rail(block, block.rings["bias"].metal[1], block.pads["VDD"], spots)
     compose.route(block, ORDER + supplies(block), rings)
     compose.double_vias(block, ("VDD", "VSS"))
     compose.label_pins(block, PORTS)
