@@ -43,7 +43,7 @@ def error_lines(log):
             or "unknown subckt" in line.lower() or "is not available" in line]
 
 
-def run(deck_text, run_dir, timeout_count=600):
+def run(deck_text, run_dir, timeout_count=600, init=SPICEINIT):
     if shutil.which("ngspice") is None:
         raise SimulationError("ngspice is not on PATH")
     run_dir = Path(run_dir)
@@ -52,7 +52,7 @@ def run(deck_text, run_dir, timeout_count=600):
     deck.write_text(deck_text)
 
     # ngspice starts two OpenMP threads whatever OMP_NUM_THREADS says
-    (run_dir / ".spiceinit").write_text(SPICEINIT)
+    (run_dir / ".spiceinit").write_text(init)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, capture_output=True, text=True,
                             stdin=subprocess.DEVNULL, env=environment, timeout=timeout_count)
