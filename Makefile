@@ -5,7 +5,8 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 export OMP_NUM_THREADS := 1
 
-.PHONY: all lut sizing cmfb-study wiring-budget layouts netlists extract benches check-centroid check-wiring signoff test clean
+.PHONY: all lut sizing cmfb-study wiring-budget layouts netlists extract benches check-centroid check-wiring \
+	check-supply-drop signoff test clean
 
 all: layouts
 
@@ -60,6 +61,11 @@ check-centroid: $(VENV)/ready
 check-wiring: $(VENV)/ready
 	signoff extract signoff/ota.toml ota_booster
 	$(PYTHON) -m rombic.checks.wiring ota_booster
+
+# the drop of each cell's supply pieces on Magic's full R-C netlist, at the supply bench's operating point at
+# tt_room; reads build/extracted/ota.spice and build/netlist/ota.spice (make layouts, make extract), about 70 s
+check-supply-drop: $(VENV)/ready
+	$(PYTHON) -m rombic.checks.supply_drop
 
 signoff: layouts extract
 	signoff run signoff/primitives.toml
