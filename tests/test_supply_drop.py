@@ -173,6 +173,7 @@ def test_dummy_at_equal_distance_is_unattributed_and_still_counts():
                               ["vdd", "0", "inp", "inn", "outp", "outn", "vcm", "ibias", "cmc", "cmc"])
     assert supply_drop.failures(found) == [
         "left or right: 2.000000 mV drop below the VDD pin at VDD__d1 (device X2), over 1 mV"]
+    assert supply_drop.unattributed_lines(unattributed) == ["unattributed: 1 device fits left or right alike: X2"]
 
 
 def test_device_that_fits_no_cell_is_unattributed():
@@ -180,6 +181,7 @@ def test_device_that_fits_no_cell_is_unattributed():
     given, unattributed = supply_drop.attribute(supply_drop.read_extraction(text), placed())
     assert unattributed == {"X2": set()}
     assert supply_drop.unattributed_label(set()) == "unattributed"
+    assert supply_drop.unattributed_lines(unattributed) == ["unattributed: 1 device fits no cell of the schematic: X2"]
 
 
 def test_inner_nets_are_named_as_magic_flattens_them():

@@ -503,9 +503,14 @@ def worst_lines(found):
     return lines
 
 
+def ordered(found, order):
+    """The cells in the schematic's order, then the rows of unattributed devices."""
+    return [cell for cell in order if cell in found] + sorted(set(found) - set(order))
+
+
 def table(found, order, counts):
     rows = [f"{'cell':<14} {'devices':>7}  {'VDD drop mV':>11}  {'at':<20} {'VSS rise mV':>11}  at"]
-    for cell in [cell for cell in order if cell in found] + sorted(set(found) - set(order)):
+    for cell in ordered(found, order):
         parts = [f"{cell:<14} {counts.get(cell, 0):>7}"]
         for supply, width in (("VDD", 20), ("VSS", 0)):
             worst = found[cell].get(supply)
@@ -513,6 +518,20 @@ def table(found, order, counts):
                          f"{'-':>11}  {'':<{width}}")
         rows.append(" ".join(parts).rstrip())
     return "\n".join(rows)
+
+
+def unattributed_lines(unattributed):
+    """One line for each set of cells that unattributed devices fit alike."""
+    groups = {}
+    for name, cells in unattributed.items():
+        groups.setdefault(unattributed_label(cells), []).append(name)
+    lines = []
+    for label, names in sorted(groups.items()):
+        count = f"{len(names)} devices fit" if len(names) > 1 else "1 device fits"
+        where = "no cell of the schematic" if label == unattributed_label(set()) else f"{label} alike"
+        lines.append(f"unattributed: {count} {where}: "
+                     f"{', '.join(sorted(names, key=lambda name: (len(name), name)))}")
+    return lines
 
 
 def main(argv=None):
@@ -546,12 +565,12 @@ def main(argv=None):
     for cells in unattributed.values():
         counts[unattributed_label(cells)] = counts.get(unattributed_label(cells), 0) + 1
     print(table(found, cells_of(subcircuits), counts))
-    for name, cells in sorted(unattributed.items(), key=lambda item: (unattributed_label(item[1]), item[0])):
-        print(f"unattributed: {name}, which fits {', '.join(sorted(cells)) or 'no cell of the schematic'}")
-    print("\n".join(worst_lines(found)))
+    for line in unattributed_lines(unattributed) + worst_lines(found):
+        print(line)
     print(f"supply drop: {options.netlist} at {CORNER}, {current:.2f} uA from the supply, "
           f"{time.monotonic() - started:.0f} s")
-    return verdict("supply-drop", failures(found), len(found))
+    order = ordered(found, cells_of(subcircuits))
+    return verdict("supply-drop", failures({cell: found[cell] for cell in order}), len(found))
 
 
 if __name__ == "__main__":
