@@ -19,6 +19,7 @@ The library so far holds the row engine, the two differential-pair primitives (`
 | `$PYTHON_EXE doc/ota_floorplan.py` | draws `doc/ota_floorplan.png` from `build/gds/ota.gds` with KLayout |
 | `python -m rombic.checks.wiring ota` | reads the wiring of FP, FN, GCP, GCN and each booster's inner nets in `build/extracted/ota.spice` against the `[wiring]` budget (run `make extract` first) |
 | `make check-wiring` | extracts the booster tile with `signoff extract` and reads the wiring of its inner nets against the `[wiring]` budget of `blocks/ota/sizing.toml` (run `make layouts` first) |
+| `make check-supply-drop` | runs the supply bench's operating point at tt_room on Magic's full R-C netlist, `build/extracted/ota.spice`, and reports for each cell the largest drop below the VDD pin and rise above the VSS pin at any of its devices' supply terminals; fails above 1 mV, or when the netlist cannot be read or run (run `make layouts` and `make extract` first; about 80 s) |
 | `make check-centroid` | reads each matched cell's GDS under `build/gds/` and checks its device centroids (run `make layouts` first) |
 | `python -m rombic.checks.symmetry CELL...` | reads pair cells' GDS under `build/gds/` and compares their two drains' diffusion columns and their two gate buses' metal |
 | `make benches` | writes `benches/pair.sp`, `benches/mirror.sp`, `benches/cascode.sp`, `benches/capacitor.sp` and `benches/switch.sp` again from the parameter sets |
