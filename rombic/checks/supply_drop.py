@@ -321,6 +321,7 @@ def attribute(extraction, placed):
             for node in device.nodes:
                 targets.setdefault(node, set()).add(given[device.name])
 
+    # nearness by resistance, since Magic gives supply pieces no position
     graph = mesh(extraction.resistors)
     unattributed = {}
     for device in extraction.devices:
