@@ -350,6 +350,19 @@ def conflicts(block, layer, rect, net):
                for found, shape, other in near(block, layer, reach))
 
 
+def blocking(block, layer, rect, net):
+    """The first shape that a new shape on net would come too close to, as (layer, rect, net), or None."""
+    reach = rect.grow(SPACE[layer])
+    for found, shape, other in near(block, layer, reach):
+        if found != layer or not overlap(reach, shape):
+            continue
+        if layer in CUTS and (other != net or shape != rect):
+            return found, shape, other
+        if layer not in CUTS and (other != net or not touches(rect, shape)):
+            return found, shape, other
+    return None
+
+
 def clear(block, shapes, net):
     """No shape conflicts, and none leaves the block's boundary where it has one."""
     kept = ROUTED + CUTS if block.cuts else ROUTED
@@ -670,14 +683,14 @@ def draw_vias(block, layer, area, net, least=2):
 
 def claim(block, layer, rect, net):
     """Put a cell's own metal that no port names, but that the cell joins to a port inside, on that
-    port's net, so that routes of the net may land on it. Returns how many shapes were claimed."""
+    port's net, so that routes of the net may land on it. Returns how many shapes lie there on net."""
     found = 0
     for number, (shape_layer, shape, other) in enumerate(block.shapes):
-        if shape_layer == layer and other is None and overlap(shape, rect):
+        if shape_layer == layer and other in (None, net) and overlap(shape, rect):
             block.shapes[number] = (shape_layer, shape, net)
             found += 1
     if not found:
-        raise ComposeError(f"no unnamed {layer} lies at {rect} to put on {net}")
+        raise ComposeError(f"no {layer} that is unnamed or on {net} lies at {rect}")
     return found
 
 

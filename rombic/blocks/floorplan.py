@@ -41,6 +41,9 @@ STEP_IN = 100
 LEG = 2900                  # the VDD legs, under m3.3cd's 3 um
 POST_SPACING = 7000
 UPPER_DROP = 3000           # from the share's upper source track down to the strap under it
+BRIDGE = 300                # a bar under a track, and its joint into the track's end
+BRIDGE_BAR = 600
+BRIDGE_DROPS = (0, 700, 1200)
 CORRIDOR_SHIFT = 350        # the corridor VSS legs leave room for the inputs beside the pair
 INNER_SHIFT = 200           # the inner VDD legs keep m2.2 off the top sources' drain risers
 TAIL_POSTS = (-27000, -7500, 0, 7500, 27000)
@@ -294,7 +297,8 @@ def covering(tracks):
 def supply_pad(block, name, net, layer, rect):
     pad = Pad(name, net, layer, rect)
     if not compose.clear(block, [(layer, rect)], net):
-        raise compose.ComposeError(f"the supply's {name} at {rect} runs into another net")
+        raise compose.ComposeError(f"the supply's {name} at {rect} runs into "
+                                   f"{compose.blocking(block, layer, rect, net)}")
     compose.draw_pads(block, [pad])
     return rect
 
@@ -442,6 +446,66 @@ def pmos_supply(block):
     band_posts(block, "share upper", upper, upper_strap, "VDD")
 
 
+def bridge(block, name, net, leg, track, drops=None):
+    """Metal2 from a supply leg to the near end of a cell's track: at the track's own height where that is
+    clear, or as a wider bar under the track with a joint up into its end."""
+    right = track.x1 >= leg.x2
+    x1, x2 = (leg.x2 - R.M2_WIDTH, track.x1 + BRIDGE) if right else (track.x2 - BRIDGE, leg.x1 + R.M2_WIDTH)
+    joint = (track.x1, track.x1 + BRIDGE) if right else (track.x2 - BRIDGE, track.x2)
+    for drop in drops or BRIDGE_DROPS:
+        if not drop:
+            shapes = [Rect(x1, track.y1, x2, track.y2)]
+        else:
+            top = track.y2 - drop
+            shapes = [Rect(x1, top - BRIDGE_BAR, x2, top), Rect(joint[0], top - BRIDGE_BAR, joint[1], track.y2)]
+        if compose.clear(block, [("metal2", rect) for rect in shapes], net):
+            for index, rect in enumerate(shapes):
+                compose.draw_pads(block, [Pad(f"{name} {index + 1}", net, "metal2", rect)])
+            return shapes
+    raise compose.ComposeError(f"no metal2 bridge reaches {name}'s track at {track}")
+
+
+def tile_track(block, cells, tile, cell, port, net):
+    """A port of one of a composed tile's cells, where the tile places it, in the block, put on the net
+    that the tile joins it to."""
+    placement = block.placements[tile]
+    found = [instance for instance in placement.cell.cell.instances if instance.cell.name == cell]
+    if len(found) != 1:
+        raise compose.ComposeError(f"{tile} places {len(found)} cells {cell}, not one")
+    inner = compose.Placement(cell, cells[cell], found[0].origin, found[0].orientation)
+    rect = placement.moved(inner.pin(port)[1])
+    compose.claim(block, "metal2", rect, net)
+    return rect
+
+
+def rail_posts(block, name, rail, track, count):
+    """Metal2 posts from the rail straight onto a cell's track, each SUPPLY wide, at the first clear places
+    from the track's middle outwards, joined to the rail by via2 arrays."""
+    middle = middle_x(track)
+    places = sorted(range(track.x1 + SUPPLY // 2, track.x2 - SUPPLY // 2 + 1, compose.STEP), key=lambda x: abs(x - middle))
+    drawn = []
+    for x in places:
+        rect = Rect(x - SUPPLY // 2, track.y1, x + SUPPLY // 2, rail.rect.y2)
+        if any(compose.overlap(rect.grow(R.M2_SPACE), other) for other in drawn):
+            continue
+        if compose.clear(block, [("metal2", rect)], rail.net):
+            compose.draw_pads(block, [Pad(f"{name} {len(drawn) + 1}", rail.net, "metal2", rect)])
+            overlap_vias(block, "via2", rect, rail.rect, rail.net)
+            drawn.append(rect)
+            if len(drawn) == count:
+                return drawn
+    raise compose.ComposeError(f"only {len(drawn)} of {count} posts reach {name}'s track from the rail")
+
+
+def band4_supply(block, cells):
+    """The CMFB tile's load posted down from the VDD rail, and its tails bridged on metal2 to the corridor
+    VSS leg on the N side. The bias cells' routes leave on the P side, between them and the tile."""
+    rail_posts(block, "VDD post cmfb", rail=block.pads["VDD"], count=2,
+               track=tile_track(block, cells, "cmfb", "ota_sense_load", "S", "VDD"))
+    bridge(block, "VSS bridge cmfb", "VSS", block.pads["VSS corridor N"].rect,
+           tile_track(block, cells, "cmfb", "ota_sense_tails", "S", "VSS"))
+
+
 def middle_x(rect):
     return compose.middle(rect.x1, rect.x2)
 
@@ -472,6 +536,7 @@ def compose_ota(cells):
     compose.draw_pads(block, edge + straps(block))
     nmos_supply(block)
     pmos_supply(block)
+    band4_supply(block, cells)
     spots = [pad.rect.center[0] for pad in edge[2:]]
     join_rail(block, block.rings["nmos"].metal[0], block.pads["VSS"], spots)
     compose.route(block, ORDER + supplies(block), rings)
