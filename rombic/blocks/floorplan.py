@@ -53,7 +53,7 @@ TAIL_POSTS = (-27000, -7500, 0, 7500, 27000)
 ORDER = (
     "FP", "FN", "GCP", "GCN", "OUTP", "OUTN", ("SM", ("cmfb",)), ("SM", ("cmfb.SP", "CP", "CN", "RP", "RN")),
     "CMX", "CMC",
-    "INP", "INN", "TAIL", "TBP", "TBN", "VBP", "VCP", "VFR", "VCN", "VCM",
+    "INP", "INN", "TAIL", "TBP", "TBN", "VCN", "VBP", "VCP", "VFR", "VCM",
     ("IBIAS", ("tail", "bias_sinks", "booster_tails", "sink_p", "sink_n")), ("IBIAS", ("IBIAS", "cmfb", "sink_n.GL")),
 )
 
@@ -446,12 +446,15 @@ def pmos_supply(block):
     band_posts(block, "share upper", upper, upper_strap, "VDD")
 
 
-def bridge(block, name, net, leg, track, drops=None):
+def bridge(block, name, net, leg, track, drops=None, far=False):
     """Metal2 from a supply leg to the near end of a cell's track: at the track's own height where that is
     clear, or as a wider bar under the track with a joint up into its end."""
     right = track.x1 >= leg.x2
     x1, x2 = (leg.x2 - R.M2_WIDTH, track.x1 + BRIDGE) if right else (track.x2 - BRIDGE, leg.x1 + R.M2_WIDTH)
     joint = (track.x1, track.x1 + BRIDGE) if right else (track.x2 - BRIDGE, track.x2)
+    if far:
+        x1, x2 = (x1, track.x2) if right else (track.x1, x2)
+        joint = (track.x2 - BRIDGE, track.x2) if right else (track.x1, track.x1 + BRIDGE)
     for drop in drops or BRIDGE_DROPS:
         if not drop:
             shapes = [Rect(x1, track.y1, x2, track.y2)]
@@ -504,6 +507,10 @@ def band4_supply(block, cells):
                track=tile_track(block, cells, "cmfb", "ota_sense_load", "S", "VDD"))
     bridge(block, "VSS bridge cmfb", "VSS", block.pads["VSS corridor N"].rect,
            tile_track(block, cells, "cmfb", "ota_sense_tails", "S", "VSS"))
+    vcp = block.placements["vcp"]
+    track = source(block, "vcp")
+    bridge(block, "VDD bridge vcp", "VDD", block.pads["VDD inner leg P"].rect, track,
+           drops=(track.y2 - vcp.box.y1 + R.M2_SPACE + BRIDGE_BAR // 2,), far=True)
 
 
 def middle_x(rect):
