@@ -474,6 +474,26 @@ def draw_well(cell, kind, frame, body, tap):
                                       body.x2 + R.NWELL_DIFF_ENCLOSURE, frame.width + R.NWELL_DIFF_ENCLOSURE))
 
 
+def draw_buses(cell, frame, pattern, gates, top, bottom, mirrored):
+    """Both gate buses; returns the metal1 of each by net, the upper bus's pad first."""
+    start = first_contact_edge(frame, pattern) if mirrored else None
+    metal = {top: draw_upper_bus(cell, frame, pattern, gates, top, start)}
+    if bottom and mirrored:
+        metal[bottom] = draw_pad_bus(cell, frame, pattern, gates, bottom, frame.bottom_bus_y, start)
+    elif bottom:
+        metal[bottom] = draw_lower_bus(cell, frame, pattern, gates, bottom)
+    return metal
+
+
+def route_columns(cell, kind, frame, columns, source, drain_nets, mirrored):
+    """Every diffusion column up to its net's metal2 track; returns the tracks by net."""
+    nets = list(dict.fromkeys([source] + drain_nets))
+    spans = draw_columns(cell, kind, frame, columns, track_levels(frame, nets))
+    if mirrored:
+        spans = even_spans(spans, drain_nets)
+    return draw_tracks(cell, spans)
+
+
 def draw_row(cell: Cell, pattern, flavour, width, length, drains, gates, source, labels=True, mirrored=False,
              order=None):
     """Draw one row into cell with its lower left diffusion corner at the origin.
@@ -489,23 +509,14 @@ def draw_row(cell: Cell, pattern, flavour, width, length, drains, gates, source,
     check_tap_reach(width)
     frame = row_frame(pattern, width, length)
     order, top, bottom = bus_nets(pattern, gates, order)
-    start = first_contact_edge(frame, pattern) if mirrored else None
 
     # place the devices
     diff = draw_diffusion_and_gates(cell, kind, frame, pattern, gates, top)
 
     # connect the poly
-    pad = draw_upper_bus(cell, frame, pattern, gates, top, start)
-    pins = {top: ("metal1", pad)}
-    gate_pads = {top: pad}
-    if bottom and mirrored:
-        lower = draw_pad_bus(cell, frame, pattern, gates, bottom, frame.bottom_bus_y, start)
-        pins[bottom] = ("metal1", lower)
-        gate_pads[bottom] = lower
-    elif bottom:
-        strap = draw_lower_bus(cell, frame, pattern, gates, bottom)
-        pins[bottom] = ("metal1", strap)
-        gate_pads[bottom] = strap
+    gate_pads = draw_buses(cell, frame, pattern, gates, top, bottom, mirrored)
+    pins = {net: ("metal1", metal) for net, metal in gate_pads.items()}
+    pad = gate_pads[top]
 
     # tap the body, tie the dummies to it, set the gate type
     tap, tap_li, rail = draw_tap(cell, kind, frame, diff.x1, pad.x2)
@@ -515,11 +526,7 @@ def draw_row(cell: Cell, pattern, flavour, width, length, drains, gates, source,
 
     # route the sources and drains
     drain_nets = list(dict.fromkeys(drains[letter] for letter in order))
-    nets = list(dict.fromkeys([source] + drain_nets))
-    spans = draw_columns(cell, kind, frame, columns, track_levels(frame, nets))
-    if mirrored:
-        spans = even_spans(spans, drain_nets)
-    tracks = draw_tracks(cell, spans)
+    tracks = route_columns(cell, kind, frame, columns, source, drain_nets, mirrored)
     pins.update((net, ("metal2", track)) for net, track in tracks.items())
     well = draw_well(cell, kind, frame, diff.union(tap).union(pad), tap)
 
