@@ -38,6 +38,13 @@ FLAVOURS = {
 DUMMY = "D"
 TAP_GAP = 300
 
+# where a mirrored row's gate buses leave it: both past the right end, or the upper bus past the right end
+# and the lower past the left, as mirror images about the middle of the row
+RIGHT = "right"
+LEFT = "left"
+OPPOSITE = "opposite"
+GATE_EXITS = (RIGHT, OPPOSITE)
+
 
 @dataclass(frozen=True)
 class Finger:
@@ -225,6 +232,10 @@ class Frame:
         # an odd multiple of the grid has no centre on it, so the contacts sit half a grid to the left
         return self.gate_x[index][0] + self.length // 2 // R.GRID * R.GRID
 
+    def mirror(self, x):
+        """x reflected about the middle of the row."""
+        return self.centers[0] + self.centers[-1] - x
+
 
 def row_frame(pattern, width, length):
     pitch = length + R.LICON + 2 * R.LICON_GATE_SPACE
@@ -345,17 +356,22 @@ BUS_LI_OUTWARD = (R.POLY_SPACE + BUS_HEIGHT + R.POLY_LICON_ENCLOSURE_END) - \
     (R.POLY_LICON_ENCLOSURE_END + R.LICON + R.LI_LICON_ENCLOSURE_END) - R.LI_SPACE
 
 
-def draw_pad_bus(cell, frame, pattern, gates, net, y, start=None):
-    """A gate bus that leaves on locali to a metal1 pad past the row end.
+def draw_pad_bus(cell, frame, pattern, gates, net, y, start=None, side=RIGHT):
+    """A gate bus that leaves on locali to a metal1 pad past the right end of the row, or past the left.
 
-    start moves the left end of the locali strip, so that two buses can carry equal metal.
+    start moves the end of the locali strip away from the pad, so that two buses can carry equal metal.
     """
     _, strip = draw_gate_bus(cell, frame, pattern, gates, net, y)
     pad_x = frame.centers[-1] + (R.VIA1_DRAWN // 2 + R.M1_SPACE) + 200 + 30
+    if side == LEFT:
+        pad_x = frame.mirror(pad_x)
     pad = Rect(pad_x - 200, strip.y1 + R.LICON // 2 - 200, pad_x + 200, strip.y1 + R.LICON // 2 + 200)
-    x1 = strip.x1 if start is None else start
+    if side == LEFT:
+        x1, x2 = pad_x - R.LICON // 2, strip.x2 if start is None else start
+    else:
+        x1, x2 = strip.x1 if start is None else start, pad_x + R.LICON // 2
     below, above = (BUS_LI_INWARD, BUS_LI_OUTWARD) if y == frame.top_bus_y else (BUS_LI_OUTWARD, BUS_LI_INWARD)
-    cell.paint("locali", Rect(x1, strip.y1 - below, pad_x + R.LICON // 2, strip.y2 + above))
+    cell.paint("locali", Rect(x1, strip.y1 - below, x2, strip.y2 + above))
     cell.paint("mcon", Rect(pad_x - R.LICON // 2, strip.y1, pad_x + R.LICON // 2, strip.y2))
     cell.paint("metal1", pad)
     return pad
@@ -474,11 +490,23 @@ def draw_well(cell, kind, frame, body, tap):
                                       body.x2 + R.NWELL_DIFF_ENCLOSURE, frame.width + R.NWELL_DIFF_ENCLOSURE))
 
 
-def draw_buses(cell, frame, pattern, gates, top, bottom, mirrored):
+def check_exits(pattern, exits, mirrored, bottom):
+    if exits not in GATE_EXITS:
+        raise LayoutError(f"gate_exits = {exits!r}: the gate buses leave past the right end ({RIGHT!r}) "
+                          f"or at opposite ends ({OPPOSITE!r})")
+    if exits == OPPOSITE and not (mirrored and bottom):
+        raise LayoutError(f"pattern {pattern!r}: gate buses leave at opposite ends only from a mirrored row "
+                          f"with two of them")
+
+
+def draw_buses(cell, frame, pattern, gates, top, bottom, mirrored, exits=RIGHT):
     """Both gate buses; returns the metal1 of each by net, the upper bus's pad first."""
     start = first_contact_edge(frame, pattern) if mirrored else None
     metal = {top: draw_upper_bus(cell, frame, pattern, gates, top, start)}
-    if bottom and mirrored:
+    if exits == OPPOSITE:
+        # the lower strip is the upper one reflected in x, so both carry equal metal
+        metal[bottom] = draw_pad_bus(cell, frame, pattern, gates, bottom, frame.bottom_bus_y, frame.mirror(start), LEFT)
+    elif bottom and mirrored:
         metal[bottom] = draw_pad_bus(cell, frame, pattern, gates, bottom, frame.bottom_bus_y, start)
     elif bottom:
         metal[bottom] = draw_lower_bus(cell, frame, pattern, gates, bottom)
@@ -495,11 +523,12 @@ def route_columns(cell, kind, frame, columns, source, drain_nets, mirrored):
 
 
 def draw_row(cell: Cell, pattern, flavour, width, length, drains, gates, source, labels=True, mirrored=False,
-             order=None):
+             order=None, gate_exits=RIGHT):
     """Draw one row into cell with its lower left diffusion corner at the origin.
 
     A mirrored row brings both gate buses out alike, on locali to a metal1 pad past the right end,
-    and gives every drain track the same length, so that the two devices carry equal metal.
+    and gives every drain track the same length, so that the two devices carry equal metal. With
+    gate_exits = OPPOSITE the lower bus leaves past the left end instead, the upper one's mirror image.
     The first device of order, by default the first the pattern names, takes the upper gate bus
     and the lower drain track.
     """
@@ -509,17 +538,20 @@ def draw_row(cell: Cell, pattern, flavour, width, length, drains, gates, source,
     check_tap_reach(width)
     frame = row_frame(pattern, width, length)
     order, top, bottom = bus_nets(pattern, gates, order)
+    check_exits(pattern, gate_exits, mirrored, bottom)
 
     # place the devices
     diff = draw_diffusion_and_gates(cell, kind, frame, pattern, gates, top)
 
     # connect the poly
-    gate_pads = draw_buses(cell, frame, pattern, gates, top, bottom, mirrored)
+    gate_pads = draw_buses(cell, frame, pattern, gates, top, bottom, mirrored, gate_exits)
     pins = {net: ("metal1", metal) for net, metal in gate_pads.items()}
-    pad = gate_pads[top]
+    span = diff.union(gate_pads[top])
+    if gate_exits == OPPOSITE:
+        span = span.union(gate_pads[bottom])
 
-    # tap the body, tie the dummies to it, set the gate type
-    tap, tap_li, rail = draw_tap(cell, kind, frame, diff.x1, pad.x2)
+    # tap the body under the row and its pads, tie the dummies to it, set the gate type
+    tap, tap_li, rail = draw_tap(cell, kind, frame, span.x1, span.x2)
     pins[kind.rail] = ("metal1", rail)
     draw_dummy_gates(cell, frame, pattern, tap_li)
     draw_implants(cell, kind, frame)
@@ -528,7 +560,7 @@ def draw_row(cell: Cell, pattern, flavour, width, length, drains, gates, source,
     drain_nets = list(dict.fromkeys(drains[letter] for letter in order))
     tracks = route_columns(cell, kind, frame, columns, source, drain_nets, mirrored)
     pins.update((net, ("metal2", track)) for net, track in tracks.items())
-    well = draw_well(cell, kind, frame, diff.union(tap).union(pad), tap)
+    well = draw_well(cell, kind, frame, span.union(tap), tap)
 
     # add the pins
     if labels:

@@ -150,6 +150,7 @@ def test_a_bus_grown_by_other_widths_is_refused():
     (common_centroid_pair, "common_centroid_pair_4", {"rows": 2, "fingers": 4}, "rows = 2 .*AABBBBAA units.* has 1$"),
     (common_centroid_pair, "common_centroid_pair_4", {"rows": 2, "fingers": 12}, "rows = 2 .*AABBBBAA units.* has 3$"),
     (interdigitated_pair, "interdigitated_pair_1", {"rows": 2}, "rows = 2: an interdigitated pair"),
+    (common_centroid_pair, "common_centroid_pair_5", {"gate_exits": "opposite"}, "a pair in two rows joins its gates"),
 ])
 def test_bad_rows_stop_and_write_nothing(tmp_path, monkeypatch, module, name, change, words):
     builds_nothing(tmp_path, monkeypatch, module, name, replace(module.PARAMETER_SETS[name], **change), words)

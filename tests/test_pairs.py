@@ -41,7 +41,12 @@ def test_interdigitated_pattern_alternates_in_pairs():
     (common_centroid_pair, {"unit": "AABB"}, "repeats ABBA or AABBBBAA"),
     (common_centroid_pair, {"unit": "AABBBBAA", "fingers": 2}, "four fingers of each device"),
     (common_centroid_pair, {"unit": "AABBBBAA", "fingers": 6}, "four fingers of each device"),
+    (common_centroid_pair, {"gate_exits": "opposite"}, "only a row of AABBBBAA units is mirrored"),
+    (common_centroid_pair, {"gate_exits": "left"}, "gate_exits = 'left'"),
+    (common_centroid_pair, {"unit": "AABBBBAA", "fingers": 4, "gate_exits": "both"}, "gate_exits = 'both'"),
     (interdigitated_pair, {"unit": "AABBBBAA"}, "repeats AABB only"),
+    (interdigitated_pair, {"gate_exits": "opposite"}, "not drawn as a mirrored row"),
+    (interdigitated_pair, {"gate_exits": "left"}, "gate_exits = 'left'"),
 ])
 def test_bad_parameters_stop_and_write_nothing(tmp_path, monkeypatch, module, change, words):
     name = f"{module.__name__.rsplit('.', 1)[1]}_2"
@@ -75,3 +80,4 @@ def test_mirrored_row_brings_both_gates_out_alike():
     assert lower.y2 < 0 < upper.y1
     first, second = built.row.tracks["DA"], built.row.tracks["DB"]
     assert (first.x1, first.x2) == (second.x1, second.x2)
+

@@ -1,8 +1,9 @@
 import pytest
 
 from rombic import rules as R
-from rombic.row import LayoutError, assign_nets, check_parameters, draw_row, lower_levels, tie_gate_to_track
-from rombic.tcl import Cell
+from rombic.row import (OPPOSITE, RIGHT, LayoutError, assign_nets, check_parameters, draw_row, lower_levels,
+                        tie_gate_to_track)
+from rombic.tcl import Cell, script
 
 DRAINS = {"A": "DA", "B": "DB"}
 GATES = {"A": "GA", "B": "GB"}
@@ -221,3 +222,98 @@ def test_given_order_takes_the_upper_bus_and_the_lower_track():
 def test_order_that_does_not_name_the_devices_fails(order):
     with pytest.raises(LayoutError, match=f"device order '{order}' does not name its devices AB"):
         draw_row(Cell("t"), "DABBAD", "nfet_01v8", 1000, 150, DRAINS, GATES, "S", order=order)
+
+
+# gate buses that leave at opposite ends
+
+MIRRORED_ROW = "DAABBBBAAD"
+
+
+def mirrored_row(exits=OPPOSITE, flavour="nfet_01v8", length=500):
+    cell = Cell("row")
+    row = draw_row(cell, MIRRORED_ROW, flavour, 1000, length, DRAINS, GATES, "S", mirrored=True, gate_exits=exits)
+    return cell, row
+
+
+def pad_strip(cell, pad):
+    """The locali strip that runs to a gate pad's contact."""
+    x, y = pad.center
+    found = [rect for rect in cell.layers("locali") if rect.x1 <= x <= rect.x2 and rect.y1 <= y <= rect.y2]
+    assert len(found) == 1
+    return found[0]
+
+
+@pytest.mark.parametrize("length", [155, 500, 1000])
+def test_opposite_exits_put_the_pads_past_both_ends_as_mirror_images(length):
+    cell, row = mirrored_row(length=length)
+    diff = cell.layers("ndiff")[0]
+    upper, lower = row.gate_pads["GA"], row.gate_pads["GB"]
+    assert row.pins["GA"] == ("metal1", upper) and row.pins["GB"] == ("metal1", lower)
+    assert upper.x1 > diff.x2 and lower.x2 < diff.x1
+    assert upper.y1 > 0 > lower.y2
+
+    # reflected about the middle of the diffusion, within the grid
+    middle = diff.x1 + diff.x2
+    assert abs(upper.x1 + lower.x2 - middle) <= R.GRID and abs(upper.x2 + lower.x1 - middle) <= R.GRID
+    assert (upper.width, upper.height) == (lower.width, lower.height)
+
+
+@pytest.mark.parametrize("length", [155, 500, 1000])
+def test_opposite_exits_give_both_buses_equal_locali(length):
+    cell, row = mirrored_row(length=length)
+    upper, lower = (pad_strip(cell, row.gate_pads[net]) for net in ("GA", "GB"))
+    assert (upper.width, upper.height) == (lower.width, lower.height)
+    assert upper.width * upper.height == lower.width * lower.height
+    diff = cell.layers("ndiff")[0]
+    assert abs(upper.x1 + lower.x2 - (diff.x1 + diff.x2)) <= R.GRID
+
+
+@pytest.mark.parametrize("flavour, tap", [("nfet_01v8", "psd"), ("pfet_01v8", "nsd")])
+def test_tap_rail_and_well_reach_under_both_pads(flavour, tap):
+    cell, row = mirrored_row(flavour=flavour)
+    upper, lower = row.gate_pads["GA"], row.gate_pads["GB"]
+    drawn = cell.layers(tap)[0]
+    assert (drawn.x1, drawn.x2) == (lower.x1, upper.x2)
+    assert row.rail.x1 <= lower.x1 + R.TAP_LICON_ENCLOSURE and row.rail.x2 >= upper.x2 - R.TAP_LICON_ENCLOSURE
+    if row.well:
+        assert row.well.x1 <= drawn.x1 - R.NWELL_TAP_ENCLOSURE and row.well.x2 >= drawn.x2 + R.NWELL_TAP_ENCLOSURE
+
+
+@pytest.mark.parametrize("length", [150, 155, 505, 1000, 1005])
+def test_opposite_exits_keep_every_shape_on_the_grid(length):
+    cell, _ = mirrored_row(length=length)
+    for shape in cell.shapes:
+        rect = shape.rect
+        assert all(value % R.GRID == 0 for value in (rect.x1, rect.y1, rect.x2, rect.y2)), (shape.layer, rect)
+
+
+def test_opposite_exits_move_only_the_lower_bus_and_the_tap():
+    right, _ = mirrored_row(RIGHT)
+    opposite, _ = mirrored_row(OPPOSITE)
+    before = [(shape.layer, shape.rect) for shape in right.shapes]
+    after = [(shape.layer, shape.rect) for shape in opposite.shapes]
+    moved = [shape for shape in before if shape not in after]
+    # the lower bus's locali, contact and pad, and the tap with its contact, locali, mcon and rail
+    assert sorted(layer for layer, _ in moved) == sorted(["locali", "mcon", "metal1", "psd", "psc", "locali",
+                                                          "mcon", "metal1"])
+    assert len(after) == len(before)
+
+
+def test_default_exits_draw_the_row_as_before():
+    default = Cell("row")
+    draw_row(default, MIRRORED_ROW, "nfet_01v8", 1000, 500, DRAINS, GATES, "S", mirrored=True)
+    right, _ = mirrored_row(RIGHT)
+    assert script(default, "row.gds") == script(right, "row.gds")
+
+
+@pytest.mark.parametrize("mirrored, gates, exits, words", [
+    (False, GATES, OPPOSITE, "opposite ends only from a mirrored row"),
+    (True, {"A": "IN", "B": "IN"}, OPPOSITE, "opposite ends only from a mirrored row with two"),
+    (True, GATES, "left", "gate_exits = 'left'"),
+    (True, GATES, None, "gate_exits = None"),
+])
+def test_gate_exits_refused_where_they_make_no_sense(mirrored, gates, exits, words):
+    cell = Cell("row")
+    with pytest.raises(LayoutError, match=words):
+        draw_row(cell, MIRRORED_ROW, "nfet_01v8", 1000, 500, DRAINS, gates, "S", mirrored=mirrored, gate_exits=exits)
+    assert not cell.shapes

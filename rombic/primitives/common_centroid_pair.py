@@ -2,7 +2,7 @@
 
 from rombic.primitives import pair
 from rombic.primitives.pair import PairParameters
-from rombic.row import LayoutError
+from rombic.row import OPPOSITE, LayoutError
 
 MATCHING = "common_centroid"
 
@@ -36,6 +36,12 @@ def build(name, parameters):
         raise LayoutError(f"unit = {parameters.unit!r}: a common-centroid pair repeats ABBA or {MIRRORED}")
     if parameters.unit == MIRRORED and parameters.fingers % 4:
         raise LayoutError(f"fingers = {parameters.fingers}: the {MIRRORED} unit holds four fingers of each device")
+    if parameters.gate_exits == OPPOSITE and parameters.unit != MIRRORED:
+        raise LayoutError(f"gate_exits = {parameters.gate_exits!r}: only a row of {MIRRORED} units is mirrored, "
+                          f"so that its gate buses may leave at opposite ends")
+    if parameters.gate_exits == OPPOSITE and parameters.rows == 2:
+        raise LayoutError(f"gate_exits = {parameters.gate_exits!r}: a pair in two rows joins its gates on risers "
+                          f"past the right end, so both leave there")
     if parameters.rows == 2:
         return pair.build_stacked(name, parameters, (parameters.unit, UPPER_UNITS[parameters.unit]))
     if parameters.unit == "ABBA":

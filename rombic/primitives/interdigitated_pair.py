@@ -2,7 +2,7 @@
 
 from rombic.primitives import pair
 from rombic.primitives.pair import PairParameters
-from rombic.row import LayoutError
+from rombic.row import OPPOSITE, LayoutError
 
 MATCHING = "interdigitated"
 
@@ -22,4 +22,7 @@ def build(name, parameters):
         raise LayoutError(f"unit = {parameters.unit!r}: an interdigitated pair repeats AABB only")
     if parameters.rows != 1:
         raise LayoutError(f"rows = {parameters.rows!r}: an interdigitated pair is drawn in one row")
+    if parameters.gate_exits == OPPOSITE:
+        raise LayoutError(f"gate_exits = {parameters.gate_exits!r}: an interdigitated pair is not drawn as a "
+                          f"mirrored row, so its gate buses cannot leave at opposite ends")
     return pair.build(name, parameters, unit_pattern)

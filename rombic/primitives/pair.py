@@ -6,7 +6,7 @@ from rombic import rules as R
 from rombic.primitives.base import Primitive, check_count, label_ports, nanometres
 from rombic.primitives.cascode_stack import merge_wells, tie_rails
 from rombic.primitives.template import render
-from rombic.row import DUMMY, LayoutError, draw_row
+from rombic.row import DUMMY, GATE_EXITS, RIGHT, LayoutError, draw_row
 from rombic.tcl import Cell, Rect
 
 
@@ -16,7 +16,8 @@ class PairParameters:
 
     current is the design current of each half in uA, at which the pair bench measures it. unit is
     the repeated finger pattern of a common-centroid pair, and rows = 2 stacks half of its units in
-    a second row above the first.
+    a second row above the first. gate_exits = "opposite" brings a mirrored row's A gate out past
+    the right end and its B gate past the left, where "right" brings both out past the right end.
     """
 
     flavour: str
@@ -28,6 +29,7 @@ class PairParameters:
     dummies: int = 1
     unit: str = "ABBA"
     rows: int = 1
+    gate_exits: str = RIGHT
 
 
 DRAINS = {"A": "DA", "B": "DB"}
@@ -50,6 +52,9 @@ def check_counts(parameters):
     rows = parameters.rows
     if not isinstance(rows, int) or isinstance(rows, bool) or rows not in (1, 2):
         raise LayoutError(f"rows = {rows!r}: a pair is drawn in one row or in two stacked rows")
+    if parameters.gate_exits not in GATE_EXITS:
+        raise LayoutError(f"gate_exits = {parameters.gate_exits!r}: a pair's gate buses leave past the right "
+                          f"end or at opposite ends, {' or '.join(map(repr, GATE_EXITS))}")
 
 
 def ports(flavour_rail):
@@ -69,7 +74,7 @@ def build(name, parameters, unit_pattern, mirrored=False):
     pattern = DUMMY * parameters.dummies + core + DUMMY * parameters.dummies
     cell = Cell(name)
     row = draw_row(cell, pattern, parameters.flavour, width, length,
-                   drains=DRAINS, gates=GATES, source="S", mirrored=mirrored)
+                   drains=DRAINS, gates=GATES, source="S", mirrored=mirrored, gate_exits=parameters.gate_exits)
     rail = [finger.body for finger in row.fingers][0]
     return Primitive(cell, netlist(name, [row], ports(rail), width, length), [row], ports(rail), row.pins)
 
