@@ -84,6 +84,15 @@ VGB8 gb8 gate_p 0 ac 1
 ITAIL8 vdd s8 160u
 CHOLD8 s8 0 1
 
+* common_centroid_pair_6: 20 uA in each half
+X9 da9 db9 ga9 gb9 s9 0 common_centroid_pair_6
+VDA9 drain_n da9 0
+VDB9 drain_n db9 0
+VGA9 ga9 gate_n 0 ac 1
+VGB9 gb9 gate_n 0 ac 1
+ITAIL9 s9 0 40u
+CHOLD9 s9 0 1
+
 .control
 ac lin 1 1k 1k
 * interdigitated_pair_1
@@ -124,6 +133,11 @@ print gm_mismatch_pct
 * common_centroid_pair_5
 let gm_a = mag(i(vda8))
 let gm_b = mag(i(vdb8))
+let gm_mismatch_pct = real(100 * abs(gm_a - gm_b) / (0.5 * (gm_a + gm_b)))
+print gm_mismatch_pct
+* common_centroid_pair_6
+let gm_a = mag(i(vda9))
+let gm_b = mag(i(vdb9))
 let gm_mismatch_pct = real(100 * abs(gm_a - gm_b) / (0.5 * (gm_a + gm_b)))
 print gm_mismatch_pct
 .endc

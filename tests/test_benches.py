@@ -6,7 +6,7 @@ from tests.cases.benches import deck_text, run_deck, write_netlists
 
 # generator, figure it prints, cells it measures, and the cell left out in the missing-cell case
 BENCHES = {
-    "pair": (pair, "gm_mismatch_pct", 8, "common_centroid_pair_1"),
+    "pair": (pair, "gm_mismatch_pct", 9, "common_centroid_pair_1"),
     "mirror": (mirror, "ratio_error_pct", 4, "current_mirror_1"),
     "cascode": (cascode, "rout_ratio", 4, "cascode_stack_1"),
     "capacitor": (capacitor, "ratio_error_pct", 3, "mim_array_2"),

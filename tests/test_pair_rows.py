@@ -151,6 +151,7 @@ def test_a_bus_grown_by_other_widths_is_refused():
     (common_centroid_pair, "common_centroid_pair_4", {"rows": 2, "fingers": 12}, "rows = 2 .*AABBBBAA units.* has 3$"),
     (interdigitated_pair, "interdigitated_pair_1", {"rows": 2}, "rows = 2: an interdigitated pair"),
     (common_centroid_pair, "common_centroid_pair_5", {"gate_exits": "opposite"}, "a pair in two rows joins its gates"),
+    (common_centroid_pair, "common_centroid_pair_6", {"rows": 2, "fingers": 8}, "a pair in two rows joins its gates"),
 ])
 def test_bad_rows_stop_and_write_nothing(tmp_path, monkeypatch, module, name, change, words):
     builds_nothing(tmp_path, monkeypatch, module, name, replace(module.PARAMETER_SETS[name], **change), words)
@@ -207,6 +208,23 @@ def test_centroid_check_finds_an_upper_row_that_breaks_the_centroid(tmp_path, mo
     lines, failures = centroid.check_cell("rows_abba", "common_centroid", tuple(built.row.device_nets().values()),
                                           written(tmp_path, "rows_abba", built))
     assert len(failures) == 1 and "in x" in failures[0]
+
+
+# a one-row pair whose gates leave at opposite ends
+
+def test_centroid_and_symmetry_checks_pass_the_pair_leaving_at_both_ends(tmp_path):
+    name = "common_centroid_pair_6"
+    built = common_centroid_pair.build(name, PARAMETER_SETS[name])
+    gds = written(tmp_path, name, built)
+    lines, failures = centroid.check_cell(name, "common_centroid", tuple(built.row.device_nets().values()), gds)
+    print("\n".join(lines))
+    assert failures == []
+
+    first, second = symmetry.measure(gds, SIDES)
+    print("\n".join(symmetry.report(name, (first, second))))
+    assert first.columns == second.columns == 2
+    assert first.gate_metal == second.gate_metal > 0
+    assert symmetry.differences(first, second) == []
 
 
 # the sizing file

@@ -81,3 +81,26 @@ def test_mirrored_row_brings_both_gates_out_alike():
     first, second = built.row.tracks["DA"], built.row.tracks["DB"]
     assert (first.x1, first.x2) == (second.x1, second.x2)
 
+
+def test_opposite_pair_brings_its_gates_out_at_both_ends_alike():
+    parameters = common_centroid_pair.PARAMETER_SETS["common_centroid_pair_6"]
+    assert parameters.gate_exits == "opposite"
+    built = common_centroid_pair.build("common_centroid_pair_6", parameters)
+    diff = built.cell.layers("ndiff")[0]
+    upper, lower = built.pins["GA"][1], built.pins["GB"][1]
+    assert built.pins["GA"][0] == built.pins["GB"][0] == "metal1"
+    assert upper.x1 > diff.x2 and lower.x2 < diff.x1
+    assert (upper.x1 + lower.x2, upper.x2 + lower.x1) == (diff.x1 + diff.x2,) * 2
+    assert (upper.width, upper.height) == (lower.width, lower.height)
+    assert lower.y2 < 0 < upper.y1
+    first, second = built.row.tracks["DA"], built.row.tracks["DB"]
+    assert (first.x1, first.x2) == (second.x1, second.x2)
+
+
+def test_opposite_pair_keeps_the_netlist_of_the_same_pair_leaving_right():
+    parameters = common_centroid_pair.PARAMETER_SETS["common_centroid_pair_6"]
+    opposite = common_centroid_pair.build("pair", parameters)
+    right = common_centroid_pair.build("pair", replace(parameters, gate_exits="right"))
+    assert opposite.netlist == right.netlist
+    assert opposite.ports == right.ports
+    assert right.pins["GA"] == opposite.pins["GA"] and right.pins["GB"] != opposite.pins["GB"]

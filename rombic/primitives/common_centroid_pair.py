@@ -20,6 +20,8 @@ PARAMETER_SETS = {
     "common_centroid_pair_4": PairParameters("pfet_01v8_lvt", w=2.6, l=0.5, fingers=8, current=40, unit=MIRRORED),
     "common_centroid_pair_5": PairParameters("pfet_01v8_lvt", w=5.15, l=1.0, fingers=16, current=80, unit=MIRRORED,
                                              rows=2),
+    "common_centroid_pair_6": PairParameters("nfet_01v8", w=3.0, l=1.0, fingers=4, current=20, unit=MIRRORED,
+                                             gate_exits=OPPOSITE),
 }
 
 
