@@ -238,14 +238,14 @@ def test_sizing_entry_passes_rows_to_the_pair():
     assert module is common_centroid_pair and parameters.rows == 2
 
 
-def sizing_with(tmp_path, cell, line):
-    """The committed sizing file with line in place of the cell's rows line, or added to the cell."""
+def sizing_with(tmp_path, cell, line, key="rows"):
+    """The committed sizing file with line in place of the cell's line of key, or added to the cell."""
     text = block.SIZING.read_text()
     marker = f"[cell.{cell}]\n"
     assert marker in text
     head, rest = text.split(marker, 1)
     body, sep, tail = rest.partition("\n\n")
-    body = "\n".join(entry for entry in body.splitlines() if not entry.startswith("rows = "))
+    body = "\n".join(entry for entry in body.splitlines() if not entry.startswith(f"{key} = "))
     path = tmp_path / "sizing.toml"
     path.write_text(head + marker + line + "\n" + body + sep + tail)
     return path
@@ -274,3 +274,42 @@ def test_sizing_file_without_rows_draws_one_row(tmp_path):
 def test_sizing_file_with_bad_rows_fails(tmp_path, cell, line, words):
     with pytest.raises(block.SizingFileError, match=words):
         block.netlist(sizing_with(tmp_path, cell, line))
+
+
+# the input pair's gate exits
+
+def test_sizing_entry_passes_gate_exits_to_the_pair():
+    entry = dict(block.load()["cell"]["pair"])
+    assert block.parameters(entry)[1].gate_exits == "opposite"
+    entry.pop("gate_exits")
+    assert block.parameters(entry)[1].gate_exits == "right"
+    assert block.parameters(dict(block.load()["cell"]["share"]))[1].gate_exits == "right"
+
+
+def test_committed_sizing_brings_the_input_pairs_gates_out_at_opposite_ends():
+    built = block.cells(block.load())["ota_pair"]
+    diff = built.cell.layers("ndiff")[0]
+    upper, lower = built.pins["GA"][1], built.pins["GB"][1]
+    assert upper.x1 > diff.x2 and lower.x2 < diff.x1
+    assert (upper.x1 + lower.x2, upper.x2 + lower.x1) == (diff.x1 + diff.x2,) * 2
+
+
+def test_sizing_file_without_gate_exits_draws_the_pads_on_the_right(tmp_path):
+    path = sizing_with(tmp_path, "pair", "", key="gate_exits")
+    assert "gate_exits" not in block.load(path)["cell"]["pair"]
+    built = block.cells(block.load(path))["ota_pair"]
+    diff = built.cell.layers("ndiff")[0]
+    assert built.pins["GA"][1].x1 == built.pins["GB"][1].x1 > diff.x2
+
+
+@pytest.mark.parametrize("cell, line, words", [
+    ("pair", 'gate_exits = "left"', "cell pair: gate_exits = 'left'"),
+    ("pair", "gate_exits = true", "cell pair: gate_exits = True"),
+    ("share", 'gate_exits = "opposite"', "cell share: gate_exits = 'opposite': a pair in two rows"),
+    ("sense_tails", 'gate_exits = "opposite"', "cell sense_tails: gate_exits = 'opposite': only a row of AABBBBAA"),
+    ("pair", 'gate_exit = "opposite"', "cell pair .* has keys"),
+    ("tail", 'gate_exits = "opposite"', "cell tail .* has keys"),
+])
+def test_sizing_file_with_bad_gate_exits_fails(tmp_path, cell, line, words):
+    with pytest.raises(block.SizingFileError, match=words):
+        block.netlist(sizing_with(tmp_path, cell, line, key="gate_exits"))

@@ -41,7 +41,7 @@ def test_ota_pairs_on_mirrored_nets_are_symmetric(tmp_path, cell):
 
 @pytest.mark.parametrize("sides", [SIDES, SIDES[::-1]])
 def test_abba_input_pair_is_found_unequal_from_either_side(tmp_path, sides):
-    module, parameters = ota_pair("pair", unit="ABBA")
+    module, parameters = ota_pair("pair", unit="ABBA", gate_exits="right")
     first, second = symmetry.measure(written(tmp_path, "ota_pair", module, parameters), sides)
     found = symmetry.differences(first, second)
     assert len(found) == 3
@@ -100,7 +100,7 @@ def test_net_that_is_not_drawn_fails(tmp_path):
 
 
 def test_command_fails_on_an_unequal_cell_and_passes_a_symmetric_one(tmp_path, capsys):
-    module, parameters = ota_pair("pair", unit="ABBA")
+    module, parameters = ota_pair("pair", unit="ABBA", gate_exits="right")
     written(tmp_path, "ota_abba", module, parameters)
     module, parameters = ota_pair("pair")
     written(tmp_path, "ota_pair", module, parameters)

@@ -19,7 +19,7 @@ from rombic.primitives.current_mirror import MirrorParameters
 from rombic.primitives.mim_array import ArrayParameters
 from rombic.primitives.pair import PairParameters
 from rombic.primitives.poly_resistor import ResistorParameters
-from rombic.row import LayoutError
+from rombic.row import RIGHT, LayoutError
 
 BLOCK = Path(__file__).resolve().parents[2] / "blocks" / "ota"
 SIZING = BLOCK / "sizing.toml"
@@ -42,7 +42,7 @@ KEYS = {
     "cascode_stack": {"kind", "current", "lower", "upper"},
 }
 # keys an entry may leave out, each for its primitive's default
-OPTIONAL = {"common_centroid_pair": {"rows"}}
+OPTIONAL = {"common_centroid_pair": {"rows", "gate_exits"}}
 
 
 class SizingFileError(ValueError):
@@ -105,7 +105,8 @@ def parameters(entry):
     kind = entry["kind"]
     if kind == "common_centroid_pair":
         return common_centroid_pair, PairParameters(entry["flavour"], entry["w"], entry["l"], entry["fingers"],
-                                                    entry["current"], unit=entry["unit"], rows=entry.get("rows", 1))
+                                                    entry["current"], unit=entry["unit"], rows=entry.get("rows", 1),
+                                                    gate_exits=entry.get("gate_exits", RIGHT))
     if kind == "current_mirror":
         return current_mirror, MirrorParameters(entry["flavour"], entry["w"], entry["l"], entry["fingers"],
                                                 entry["ratio"], entry["current"])

@@ -41,6 +41,9 @@ MIRRORED_PAIRS = ("pair", "share", "sense", "sense_load")
 TWO_ROW_PAIRS = ("share",)
 SENSE_FINGERS = 4
 
+# the input pair's gates leave at opposite ends, so INP and INN reach it alike from either side
+OPPOSITE_EXIT_PAIRS = ("pair",)
+
 # wiring that the layout may add, in fF per net: the folding nodes, the booster outputs, the outputs and
 # each booster's inner nets
 WIRING_FF = {"FP": 25.0, "FN": 25.0, "GCP": 5.0, "GCN": 5.0, "OUTP": 15.0, "OUTN": 15.0,
@@ -314,6 +317,8 @@ def set_units(cells):
             entry["unit"] = MIRRORED_UNIT if name in MIRRORED_PAIRS else "ABBA"
             if name in TWO_ROW_PAIRS:
                 entry["rows"] = 2
+            if name in OPPOSITE_EXIT_PAIRS:
+                entry["gate_exits"] = "opposite"
 
 
 def size(candidate, tables):
