@@ -17,7 +17,7 @@ The row is drawn bottom to top as follows.
 
 In the code, `draw_row` is this recipe as a list of named steps over `rombic/rules.py`: the row's frame (column centres, gate edges and the levels of the table), diffusion and gates, the upper and lower gate bus, the tap, the dummy gates, the gate implants, the source and drain columns, the tracks and the well. Each step is a short function of its own.
 
-A mirrored row (`draw_row(..., mirrored=True)`) brings both gate buses out the same way, each on a locali strip from the first device finger to a metal1 pad past the right end, and stretches both drain tracks to one length. The common-centroid pair uses it for its `AABBBBAA` unit (see Pair cells).
+A mirrored row (`draw_row(..., mirrored=True)`) brings both gate buses out the same way, each on a locali strip from the first device finger to a metal1 pad past the right end, and stretches both drain tracks to one length. The common-centroid pair uses it for its `AABBBBAA` unit (see Pair cells). With `gate_exits=OPPOSITE` the lower bus leaves past the left end instead, as the upper bus reflected about the middle of the row.
 
 Every finger's junctions come from the same frame. A diffusion column is a rectangle W high and as wide as the gap between its gates (0.28 um) or, at an end of the row, from the gate to the diffusion's edge (0.285 um). Its area and its whole perimeter, gate edges included, go to the fingers on either side, half each for an inner column and whole for an end one. That is how Magic's extraction shares them, so the schematic carries the junctions that the layout has. `tests/test_junctions.py` compares every non-dummy finger of `common_centroid_pair_1` with Magic's `ext2spice` output and finds them equal. Magic gives a dummy whose drain and source are one net a different split, so dummies are left out of that comparison, while the per-net totals of ours equal the drawn diffusion area.
 
@@ -35,6 +35,7 @@ The contacted poly pitch is L + 0.28 um (licon.1 and twice licon.11). PMOS rows 
 | common_centroid_pair_3 | nfet_01v8_lvt | 2 | 0.5 | 4 (m = 2) | 20 |
 | common_centroid_pair_4 | pfet_01v8_lvt | 2.6 | 0.5 | 8, `AABBBBAA` units | 40 |
 | common_centroid_pair_5 | pfet_01v8_lvt | 5.15 | 1 | 16, `AABBBBAA` units in two rows | 80 |
+| common_centroid_pair_6 | nfet_01v8 | 3 | 1 | 4, one `AABBBBAA` unit, gates leaving at opposite ends | 20 |
 
 The first set of each kind is close to the OTA's input pair. The pair bench (`benches/pair.sp`, written by `benches/pair.py`) holds each cell's source at AC ground, sets the tail to twice the design current and drives both gates with the same signal, so each drain's AC current is the gm of its half. Its arithmetic was checked on schematic pairs whose halves differ only in finger count (10 and 11), where the hand value is 1 / 10.5 = 9.524 % in either order (`tests/test_pair_bench.py`).
 
@@ -44,6 +45,10 @@ A common-centroid pair with `rows = 2` is drawn in two stacked rows, each with h
 
 `common_centroid_pair_5` is the OTA's new CMFB share in two rows. Its box is 26.27 x 18.66 um, where the same devices in one row take 44.725 x 9.26 um. In `signoff run signoff/primitives.toml --only drc,lvs` on the commit that added it, it has no DRC violation and its 36 devices and 6 ports match, and `signoff sim signoff/primitives.toml pair` reads a mismatch of 0.164 % at tt_room and at most 0.203 % (sf_cold) on its extracted netlist. The centroid and symmetry checks read a two-row cell without any change, since both take every gate, column and gate-bus shape of the cell. In `make check-centroid` the set reads 0 um in both axes, with both devices at y = 7.275 um, halfway between the middles of its rows. The same devices in `ABBA` units over `BAAB` read 0 um too, and give 11 drain columns of 15.9135 um2 and 10.283 um2 of gate-bus metal on each side (`tests/test_pair_rows.py`). Within each row a strap to the DB track is still one track pitch longer than a strap to the DA track, as in a one-row pair.
 
+A one-row pair of `AABBBBAA` units may bring its gates out at opposite ends (`gate_exits = "opposite"`; the default, `"right"`, brings both out past the right end). The upper bus, A's gate GA, leaves past the right end as before. The lower bus, B's gate GB, leaves past the left end, and its locali strip, contact and metal1 pad are those of the upper bus reflected in x about the middle of the row, so both strips have one length and width and the two pads stand at the same distance from the diffusion, at the heights of the upper and the lower bus. The tap and its rail run from the left pad to the right one, and the n-well of a PMOS pair follows them. The devices, drain tracks, netlist and ports are those of the same pair leaving right. An `ABBA` or interdigitated row is not mirrored, and a two-row pair joins its gates on risers past the right end, so the build stops on either with `gate_exits` named. `common_centroid_pair_6` signs the form off. Its box is 14.2 x 6.93 um, the pads' centres lie 6.9 um either side of the middle of its row, and in `signoff run signoff/primitives.toml` on the commit that added it it has no DRC violation, its 10 devices and 6 ports match, and the pair bench reads 0.216 % at tt_room and at most 0.258 % (ff_cold) on its extracted netlist. `make check-centroid` reads 0 um in both axes, and the symmetry check reads 2 drain columns of 1.680 um2 and 6.208 um2 of gate-bus metal on each side.
+
+The OTA's input pair is drawn this way (`gate_exits = "opposite"` in its sizing entry), so that INP and INN reach the pair alike, GA at its right end and GB at its left, and neither has to pass over the other's gate fingers. `ota_pair` keeps its devices and netlist, and its box grows from 23.885 to 24.44 um wide.
+
 `rombic/checks/symmetry.py` reads a pair's GDS with KLayout, traces the labelled nets through the contacts, and counts each drain's diffusion columns and the area of locali and metal1 on each gate net. It fails a cell whose two sides differ in any of them.
 
 | Cell | Drain columns | Drain diffusion (um2) | Gate-bus locali and metal1 (um2) |
@@ -51,6 +56,7 @@ A common-centroid pair with `rows = 2` is drawn in two stacked rows, each with h
 | `common_centroid_pair_1` (`ABBA`) | DA 7, DB 4 | 9.850, 5.600 | 3.878, 6.779 |
 | `common_centroid_pair_4` (`AABBBBAA`) | 4, 4 | 2.912, 2.912 | 2.475, 2.475 |
 | `common_centroid_pair_5` (`AABBBBAA`, two rows) | 8, 8 | 11.536, 11.536 | 10.283, 10.283 |
+| `common_centroid_pair_6` (`AABBBBAA`, gates at opposite ends) | 2, 2 | 1.680, 1.680 | 6.208, 6.208 |
 
 On the extracted netlists the worst mismatch is 0.495 % (interdigitated_pair_2 at ff_cold, `signoff run signoff/primitives.toml`). That cell has a single contact in each 0.5 um column, so each source column reaches the port through about 430 ohms. An operating point added to signoff's tt_room run of the pair bench shows the two halves of the extracted cell carrying 4.994 and 5.006 uA, and the source network that Magic's resistance extraction builds differs between them (one dummy's source node joins the port through 152 ohms, while the other dummy's two nodes join it through 233 and 433 ohms). `common_centroid_pair_4` reads 0.278 % at tt_room and 0.346 % at sf_cold in the same run on adcc1c1, more than the `ABBA` cells but within the 1 % row. We have not traced where its difference comes from.
 
@@ -187,7 +193,7 @@ The first-integrator OTA is a fully differential folded cascode with an nfet_01v
 
 | Cell | Primitive | Devices | Nets |
 |---|---|---|---|
-| `ota_pair` | common-centroid pair, `AABBBBAA` | nfet_01v8 9.5/1 um x 8 per side, 60 uA | INP, INN into FN, FP over TAIL |
+| `ota_pair` | common-centroid pair, `AABBBBAA`, gates leaving at opposite ends | nfet_01v8 9.5/1 um x 8 per side, 60 uA | INP, INN into FN, FP over TAIL |
 | `ota_tail` | current mirror 1:12 | nfet_01v8 4.25/2 um, 2 reference fingers | IBIAS (the pin is the diode) into TAIL |
 | `ota_sink` (two) | cascode stack | nfet_01v8 4.25/2 x 14 under nfet_01v8 10.7/1 x 4, 70 uA | gates IBIAS and VCN |
 | `ota_top` (two) | cascode stack | pfet_01v8 6.95/2 x 10 under pfet_01v8_lvt 9/0.5 x 6 | gates VBP and the booster output GCP or GCN |
