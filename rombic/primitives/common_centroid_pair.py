@@ -2,7 +2,7 @@
 
 from rombic.primitives import pair
 from rombic.primitives.pair import PairParameters
-from rombic.row import LayoutError
+from rombic.row import OPPOSITE, LayoutError
 
 MATCHING = "common_centroid"
 
@@ -20,6 +20,8 @@ PARAMETER_SETS = {
     "common_centroid_pair_4": PairParameters("pfet_01v8_lvt", w=2.6, l=0.5, fingers=8, current=40, unit=MIRRORED),
     "common_centroid_pair_5": PairParameters("pfet_01v8_lvt", w=5.15, l=1.0, fingers=16, current=80, unit=MIRRORED,
                                              rows=2),
+    "common_centroid_pair_6": PairParameters("nfet_01v8", w=3.0, l=1.0, fingers=4, current=20, unit=MIRRORED,
+                                             gate_exits=OPPOSITE),
 }
 
 
@@ -36,6 +38,12 @@ def build(name, parameters):
         raise LayoutError(f"unit = {parameters.unit!r}: a common-centroid pair repeats ABBA or {MIRRORED}")
     if parameters.unit == MIRRORED and parameters.fingers % 4:
         raise LayoutError(f"fingers = {parameters.fingers}: the {MIRRORED} unit holds four fingers of each device")
+    if parameters.gate_exits == OPPOSITE and parameters.unit != MIRRORED:
+        raise LayoutError(f"gate_exits = {parameters.gate_exits!r}: only a row of {MIRRORED} units is mirrored, "
+                          f"so that its gate buses may leave at opposite ends")
+    if parameters.gate_exits == OPPOSITE and parameters.rows == 2:
+        raise LayoutError(f"gate_exits = {parameters.gate_exits!r}: a pair in two rows joins its gates on risers "
+                          f"past the right end, so both leave there")
     if parameters.rows == 2:
         return pair.build_stacked(name, parameters, (parameters.unit, UPPER_UNITS[parameters.unit]))
     if parameters.unit == "ABBA":
