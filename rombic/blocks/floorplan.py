@@ -45,6 +45,8 @@ BRIDGE = 300                # a bar under a track, and its joint into the track'
 BRIDGE_BAR = 600
 BRIDGE_DROPS = (0, 700, 1200)
 CORRIDOR_SHIFT = 350        # the corridor VSS legs leave room for the inputs beside the pair
+INPUT_LIFT = 1000           # INP and INN leave metal3 this far above the tail
+PAIR_BODY = ("ndiff", "pdiff", "poly", "nfet", "nfetlvt", "pfet", "pfetlvt")
 INNER_SHIFT = 200           # the inner VDD legs keep m2.2 off the top sources' drain risers
 TAIL_POSTS = (-27000, -7500, 0, 7500, 27000)
 
@@ -53,7 +55,7 @@ TAIL_POSTS = (-27000, -7500, 0, 7500, 27000)
 ORDER = (
     "FP", "FN", "GCP", "GCN", "OUTP", "OUTN", ("SM", ("cmfb",)), ("SM", ("cmfb.SP", "CP", "CN", "RP", "RN")),
     "CMX", "CMC",
-    "INP", "INN", "TAIL", "TBP", "TBN", "VCN", "VBP", "VCP", "VFR", "VCM",
+    "TAIL", "TBP", "TBN", "VCN", "VBP", "VCP", "VFR", "VCM",
     ("IBIAS", ("tail", "bias_sinks", "booster_tails", "sink_p", "sink_n")), ("IBIAS", ("IBIAS", "cmfb", "sink_n.GL")),
 )
 
@@ -222,10 +224,15 @@ def edge_pin(net, x, y, side, deeper=0):
     return Pad(net, net, "metal3", Rect(x1, grid(y - along // 2), x1 + into, grid(y - along // 2) + along))
 
 
+def input_line(block):
+    """Where INP's line runs up beside the pair, right of the centre line; INN's is its mirror image."""
+    return grid(block.placements["pair"].box.x2 + R.M2_SPACE + compose.RISER)
+
+
 def pins(box, block):
     """OUTP, INN, INP and OUTN along the bottom, each input beside the output that the integrator feeds back
     to it and INN and INP on the pair's corridors; VCM, CMC, CMX and IBIAS along the top."""
-    inner = block.placements["pair"].box.x2 + CORRIDOR // 2
+    inner = input_line(block)
     return [
         edge_pin("OUTP", -inner - PIN_SPREAD, box.y1, "bottom", 1),
         edge_pin("INN", -inner, box.y1, "bottom"),
@@ -517,6 +524,49 @@ def middle_x(rect):
     return compose.middle(rect.x1, rect.x2)
 
 
+def inputs(block):
+    """INP and INN from their pins straight up beside the pair, as mirror images: metal3 over the tail, then
+    metal2 up to the height of the higher gate pad, with a metal2 jog into each pad at its own height."""
+    pair = block.placements["pair"]
+    pads = {net: pair.pin(port)[1] for port, net in pair.nets.items() if net in ("INP", "INN")}
+    top = max(compose.middle(pad.y1, pad.y2) for pad in pads.values())
+    lift = block.placements["tail"].box.y2 + INPUT_LIFT
+    for net, pad in pads.items():
+        x = input_line(block) * (1 if pad.x1 > 0 else -1)
+        pin = block.pads[net].rect
+        if not pin.x1 < x < pin.x2:
+            raise compose.ComposeError(f"{net}'s pin at {pin} is not under its line at x = {x}")
+        low = pin.y2 - compose.RISER_END - compose.RISER // 2 - R.GRID
+        level = compose.middle(pad.y1, pad.y2)
+        reach = compose.RISER // 2 + compose.RISER_END
+        shapes = [
+            ("via2", compose.square(x, low, R.VIA2_DRAWN)),
+            ("metal3", Rect(x - compose.RUN // 2, low - compose.RUN // 2, x + compose.RUN // 2, lift + compose.RUN // 2)),
+            ("via2", compose.square(x, lift, R.VIA2_DRAWN)),
+            ("metal2", Rect(x - compose.RISER // 2, lift - reach, x + compose.RISER // 2, top + reach)),
+            ("metal2", Rect(min(x, compose.middle(pad.x1, pad.x2)) - reach, level - compose.RISER // 2,
+                            max(x, compose.middle(pad.x1, pad.x2)) + reach, level + compose.RISER // 2)),
+        ] + compose.lift(compose.middle(pad.x1, pad.x2), level)
+        if not compose.clear(block, shapes, net):
+            found = [compose.blocking(block, layer, rect, net) for layer, rect in shapes]
+            raise compose.ComposeError(f"{net}'s line is blocked: {[each for each in found if each]}")
+        for layer, rect in shapes:
+            block.paint(layer, rect, net)
+        block.pins.setdefault(net, ("metal2", pin))
+
+
+def keep_off_pair(block):
+    """No route of any net may cross the input pair's diffusion and gates on metal2 or metal3."""
+    pair = block.placements["pair"]
+    found = [pair.moved(rect) for layer, rect in compose.flat_shapes(pair.cell.cell) if layer in PAIR_BODY]
+    body = found[0]
+    for rect in found[1:]:
+        body = body.union(rect)
+    for layer in ("metal2", "metal3"):
+        block.shapes.append((layer, body, "pair body"))
+    return body
+
+
 def supplies(block):
     """The supply pins that no strap or post reaches, in groups near their own ring, strap or rail, after
     every signal: the cells' body taps, the rings, band 4 and the resistors' rings."""
@@ -544,6 +594,8 @@ def compose_ota(cells):
     nmos_supply(block)
     pmos_supply(block)
     band4_supply(block, cells)
+    keep_off_pair(block)
+    inputs(block)
     spots = [pad.rect.center[0] for pad in edge[2:]]
     join_rail(block, block.rings["nmos"].metal[0], block.pads["VSS"], spots)
     compose.route(block, ORDER + supplies(block), rings)
