@@ -45,6 +45,10 @@ BRIDGE = 300                # a bar under a track, and its joint into the track'
 BRIDGE_BAR = 600
 BRIDGE_DROPS = (0, 700, 1200)
 CORRIDOR_SHIFT = 350        # the corridor VSS legs leave room for the inputs beside the pair
+# TAIL's risers, this far outside INN's and INP's lines. The pair's upper gate bus, INP's, lies under its
+# drain and source straps and the lower one does not, so INN's line takes more of TAIL to balance them.
+TAIL_STEPS = (560, 1200)
+TAIL_LIFT = 1700            # and the metal3 that joins them, above the tail
 INPUT_LIFT = 1000           # INP and INN leave metal3 this far above the tail
 PAIR_BODY = ("ndiff", "pdiff", "poly", "nfet", "nfetlvt", "pfet", "pfetlvt")
 INNER_SHIFT = 200           # the inner VDD legs keep m2.2 off the top sources' drain risers
@@ -55,7 +59,7 @@ TAIL_POSTS = (-27000, -7500, 0, 7500, 27000)
 ORDER = (
     "FP", "FN", "GCP", "GCN", "OUTP", "OUTN", ("SM", ("cmfb",)), ("SM", ("cmfb.SP", "CP", "CN", "RP", "RN")),
     "CMX", "CMC",
-    "TAIL", "TBP", "TBN", "VCN", "VBP", "VCP", "VFR", "VCM",
+    "TBP", "TBN", "VCN", "VBP", "VCP", "VFR", "VCM",
     ("IBIAS", ("tail", "bias_sinks", "booster_tails", "sink_p", "sink_n")), ("IBIAS", ("IBIAS", "cmfb", "sink_n.GL")),
 )
 
@@ -555,6 +559,31 @@ def inputs(block):
         block.pins.setdefault(net, ("metal2", pin))
 
 
+def tail_route(block):
+    """TAIL from each end of the pair's source track down the corridors just outside the input lines: the
+    P side's runs on to the tail's output track, and the N side's joins it on metal3 above the tail, where
+    the IBIAS track keeps it off the output track."""
+    source = block.placements["pair"].pin("S")[1]
+    output = block.placements["tail"].pin("OUT")[1]
+    level = block.placements["tail"].box.y2 + TAIL_LIFT
+    reach = compose.RISER // 2 + compose.RISER_END
+    x, left = input_line(block) + TAIL_STEPS[1], -input_line(block) - TAIL_STEPS[0]
+    shapes = [
+        ("metal2", Rect(left - compose.RISER // 2, output.y1, left + compose.RISER // 2, source.y2)),
+        ("metal2", Rect(left - compose.RISER // 2, source.y1, source.x1 + R.M2_WIDTH, source.y2)),
+        ("metal2", Rect(source.x2 - R.M2_WIDTH, source.y1, x + compose.RISER // 2, source.y2)),
+        ("metal2", Rect(x - compose.RISER // 2, level - reach, x + compose.RISER // 2, source.y2)),
+        ("via2", compose.square(x, level, R.VIA2_DRAWN)),
+        ("via2", compose.square(left, level, R.VIA2_DRAWN)),
+        ("metal3", Rect(left - reach, level - compose.RUN // 2, x + reach, level + compose.RUN // 2)),
+    ]
+    if not compose.clear(block, shapes, "TAIL"):
+        found = [compose.blocking(block, layer, rect, "TAIL") for layer, rect in shapes]
+        raise compose.ComposeError(f"TAIL's risers are blocked: {[each for each in found if each]}")
+    for layer, rect in shapes:
+        block.paint(layer, rect, "TAIL")
+
+
 def keep_off_pair(block):
     """No route of any net may cross the input pair's diffusion and gates on metal2 or metal3."""
     pair = block.placements["pair"]
@@ -596,6 +625,7 @@ def compose_ota(cells):
     band4_supply(block, cells)
     keep_off_pair(block)
     inputs(block)
+    tail_route(block)
     spots = [pad.rect.center[0] for pad in edge[2:]]
     join_rail(block, block.rings["nmos"].metal[0], block.pads["VSS"], spots)
     compose.route(block, ORDER + supplies(block), rings)
