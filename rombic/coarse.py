@@ -13,8 +13,20 @@ IN = Path("build/extracted/ota.spice")
 OUT = Path("build/extracted/ota_coarse.spice")
 
 
+# Magic's netlist and the coarser one agree on the offset bench's nominal point within this much
+OFFSET_AGREEMENT_MV = 0.1
+
+
 class CoarseError(ValueError):
     pass
+
+
+def offsets_agree(full, coarser, limit=OFFSET_AGREEMENT_MV):
+    """True when the nominal offsets in mV read on Magic's netlist and on the coarser one lie within limit."""
+    for value in (full, coarser):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or value != value:
+            raise CoarseError(f"an offset of {value!r} is not a number")
+    return abs(full - coarser) <= limit + 1e-12
 
 
 def supply_of(node, supplies):

@@ -1,6 +1,11 @@
+import subprocess
+from pathlib import Path
+
 import pytest
 
+from rombic import coarse as coarse_module
 from rombic.coarse import CoarseError, coarse
+from rombic.studies import cmfb_study
 
 HEAD = ".subckt ota VDD VSS OUT IN\n"
 TAIL = ".ends ota\n"
@@ -63,3 +68,43 @@ def test_a_netlist_without_its_ends_fails():
 def test_a_netlist_without_a_device_or_a_capacitor_fails(lines):
     with pytest.raises(CoarseError, match="not an extraction"):
         coarse(netlist(*lines))
+
+
+# the coarser netlist's fidelity: sign-off simulates it, so its nominal offset must be Magic's
+
+def test_offsets_within_the_limit_agree_in_both_orders():
+    assert coarse_module.offsets_agree(-0.05, 0.05)
+    assert coarse_module.offsets_agree(0.05, -0.05)
+    assert coarse_module.offsets_agree(1.0, 1.0 + coarse_module.OFFSET_AGREEMENT_MV)
+
+
+@pytest.mark.parametrize("full, coarser", [(0.0, 0.1001), (0.1001, 0.0), (-0.6525, -0.0428)])
+def test_offsets_just_past_the_limit_or_far_apart_disagree(full, coarser):
+    assert not coarse_module.offsets_agree(full, coarser)
+
+
+@pytest.mark.parametrize("value", [float("nan"), None, "0.1"])
+def test_an_offset_that_is_not_a_number_fails(value):
+    with pytest.raises(coarse_module.CoarseError):
+        coarse_module.offsets_agree(value, 0.0)
+
+
+def nominal_offset(netlist, out):
+    """The offset bench's nominal point at tt_room on an extracted netlist, through signoff sim."""
+    if not Path(netlist).is_file():
+        pytest.fail(f"{netlist} is not built; run make extract before the tests")
+    command = ["signoff", "sim", "signoff/ota.toml", "offset", "--corner", "tt_room", "--samples", "0",
+               "-D", f"coarse={netlist}", "--out", str(out)]
+    result = subprocess.run(command, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    if result.returncode not in (0, 1):
+        pytest.fail(f"{' '.join(command)} exited {result.returncode}: {result.stderr[-400:]}")
+    runs = cmfb_study.figures(out, "offset", ["vos_mv"])
+    assert list(runs) == ["tt_room"], f"expected the tt_room run alone, found {sorted(runs)}"
+    return runs["tt_room"]["vos_mv"]
+
+
+def test_the_coarser_netlist_gives_magics_nominal_offset(tmp_path):
+    full = nominal_offset(coarse_module.IN, tmp_path / "full")
+    coarser = nominal_offset(coarse_module.OUT, tmp_path / "coarse")
+    print(f"nominal offset at tt_room: {full:.4f} mV on Magic's netlist, {coarser:.4f} mV on the coarser one")
+    assert coarse_module.offsets_agree(full, coarser), f"{full:.4f} mV on Magic's netlist, {coarser:.4f} mV on the coarser"

@@ -90,24 +90,44 @@ def test_the_pins_lie_as_the_plan_places_them(top):
     layout, cell = top
     found = {net: places[0][1:] for net, places in labels(layout, cell).items()}
     box = metal_box(layout, cell)
-    centre = 0
-    for left, right in {"INP": "INN", "VCM": "IBIAS", "CMC": "CMX", "OUTP": "OUTN"}.items():
+    bottom = [net for net, (x, y) in found.items() if y < box.bottom + 8 * NM and net != "VSS"]
+    top_edge = [net for net, (x, y) in found.items() if y > box.top - 8 * NM and net != "VDD"]
+    # each input beside the output that the integrator feeds back to it
+    assert sorted(bottom, key=lambda net: found[net][0]) == ["OUTP", "INN", "INP", "OUTN"]
+    assert sorted(top_edge, key=lambda net: found[net][0]) == ["VCM", "CMC", "CMX", "IBIAS"]
+    for left, right in {"INN": "INP", "OUTP": "OUTN", "VCM": "IBIAS", "CMC": "CMX"}.items():
         (x1, y1), (x2, y2) = found[left], found[right]
-        assert x1 < centre < x2, f"{left} is not left of the centre line, or {right} not right of it"
-        assert abs((centre - x1) - (x2 - centre)) <= 2 * R.GRID, f"{left} and {right} are not mirrored in x"
-    # the pads of CMC and VCM reach deeper than their neighbours', so their labels sit lower or higher
-    for left, right in {"INP": "INN", "VCM": "IBIAS", "OUTP": "OUTN"}.items():
+        assert x1 < 0 < x2, f"{left} is not left of the centre line, or {right} not right of it"
+        assert abs(x1 + x2) <= 2 * R.GRID, f"{left} and {right} are not mirrored in x"
+    # CMC's pad reaches deeper than its neighbours', so its label sits lower
+    for left, right in {"INN": "INP", "OUTP": "OUTN", "VCM": "IBIAS"}.items():
         assert found[left][1] == found[right][1], f"{left} and {right} are not at one height"
-    reach = floorplan.SIDE_PIN[1] // 2
-    assert found["OUTP"][0] == box.left + reach and found["OUTN"][0] == box.right - reach
-    for net in ("INP", "INN", "VCM", "IBIAS"):
-        assert found[net][1] < box.bottom + 6 * NM, f"{net} is not on the bottom edge"
-    for net in ("CMC", "CMX"):
-        assert found[net][1] > box.top - 6 * NM, f"{net} is not on the top edge"
-    # CMC and CMX side by side: no other signal pin between them (VDD's label sits mid-rail)
-    between = [net for net, (x, y) in found.items()
-               if net not in ("VDD", "VSS") and found["CMC"][0] < x < found["CMX"][0] and y > box.top - 6 * NM]
-    assert between == []
+
+
+def gates(layout, instance):
+    """The gates of a placed cell, poly over diffusion, where the top cell places them."""
+    index = {name: layout.layer(*R.GDS_LAYERS[name]) for name in ("poly", "diff")}
+    poly = db.Region(instance.cell.begin_shapes_rec(index["poly"])).transformed(instance.trans)
+    diff = db.Region(instance.cell.begin_shapes_rec(index["diff"])).transformed(instance.trans)
+    return (poly & diff).merged()
+
+
+def metal_over_pair(layout, cell):
+    """The top cell's own metal1 to metal3 shapes that lie over the input pair's gates, as boxes in um."""
+    pairs = [instance for instance in cell.each_inst() if instance.cell.name == "ota_pair"]
+    assert len(pairs) == 1, f"the top cell places ota_pair {len(pairs)} times"
+    body = gates(layout, pairs[0])
+    assert not body.is_empty(), "the placed ota_pair has no gates"
+    found = []
+    for layer in ("met1", "met2", "met3"):
+        over = own_region(layout, cell, layer) & body
+        found += [(layer, box.left / NM, box.bottom / NM) for box in (shape.bbox() for shape in over.each())]
+    return found
+
+
+def test_no_route_lies_over_the_input_pairs_gates(top):
+    layout, cell = top
+    assert metal_over_pair(layout, cell) == []
 
 
 def schematic_cells():
