@@ -195,3 +195,33 @@ The whole OTA was extracted (R-C) and run through every bench. The failing case 
      - high
      - Each pad bus's locali strip is widened by 0.23 um towards the diffusion and 0.12 um away from it, alike on both buses, and the booster capacitors go from 3 x 3 to 5 x 5 um, the fix of finding 13 for a margin under 62 degrees.
      - Covered on the extracted OTA. From INN to the gates the resistance is 0.48 to 0.76 kOhm. ``signoff run signoff/ota.toml`` reads 62.51 degrees at its worst (ff_hot) and meets every binding row at all 15 corners. The primitives and the OTA's cells pass DRC and LVS as drawn again, and ``tests/test_symmetry.py`` still finds equal locali on both buses of each pair cell.
+
+Review of the OTA layout
+------------------------
+
+The whole OTA as laid out on e9d4009 was measured before its extraction and balance work, on the built GDS and on Magic's two R-C netlists. The failing cases below are those measurements, and the covering runs were made on the repair.
+
+.. list-table:: Findings of the review of the OTA layout
+   :header-rows: 1
+   :widths: 16 32 8 24 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 25. The PMOS core hangs on one riser, and the coarser netlist hides its drop
+     - Every connection from the VDD rail lay left of x = -13 um, and the top sources, the share and both boosters reached VDD through one 0.28 um metal2 riser with one via1 and one via2. On Magic's full netlist at tt_room the share's sources read 12.42 mV below the VDD pin and the tail's 3.46 mV above the VSS pin, and the nominal offset read -0.6525 mV on Magic's netlist against -0.0428 mV on the coarser one.
+     - high
+     - Straps, posts and legs at least 2 um wide, joined to the rails on both sides of the centre line, with via arrays at every overlap, a VSS strap across both halves, and a second via beside every routed supply via. Our own supply-drop measurement on Magic's netlist, and a test that the two netlists' nominal offsets agree within 0.1 mV.
+     - Covered in CI except for one cell. ``make check-supply-drop`` on bf00aa9 reads at most 0.814 mV below VDD and 0.970 mV above VSS in every cell but the VCP generator, whose 1.473 mV is mostly the 106 Ohm of its lower device's own source contacts, a miss listed in ``tests/misses`` with three recorded attempts. ``tests/test_coarse.py`` reads the nominal offset at -0.1658 and -0.1126 mV on the two netlists (460f6ed). The composition stops on a supply via it cannot double, and ``tests/test_compose.py`` covers that step.
+   * - 26. INP runs over an INN gate finger, and the inputs see different neighbours
+     - Both gate pads of the pair sat at its right end, so INP climbed on metal2 over an INN gate (2.66 um2) and crossed the centre line. INP carried 36.36 fF of wiring and INN 28.59 fF (21 %), and VCM and IBIAS ran 24 um beside one input each.
+     - high
+     - The pair form whose gates leave at opposite ends (``common_centroid_pair_6`` signs it off), INP and INN drawn as mirror images beside the pair, no route over the pair's body, TAIL's risers placed to balance the two inputs, and the bias pins moved to the top edge.
+     - Covered. ``tests/test_ota_layout.py`` fails when any metal of the top cell lies over the pair's gates; on e9d4009's GDS it finds INP's metal2 at (-7.745, 29.26) um, and on this layout none. ``make extract`` on bf00aa9 gives INP 23.26 fF and INN 22.71 fF (2.4 %).
+   * - 27. The pin plan does not suit the switched-capacitor integrator
+     - The feedback capacitors join OUTN to INP and OUTP to INN. With the outputs on the side edges and the inputs at the bottom centre, each feedback path was about 137 um and the two crossed under the pair, and the outputs left across the sensor resistor columns.
+     - medium
+     - OUTP, INN, INP and OUTN along the bottom edge, symmetric, each input beside the output that feeds it back, and VCM, CMC, CMX and IBIAS along the top edge with CMC and CMX side by side.
+     - Covered by ``tests/test_ota_layout.py``, which reads the order and the mirror image of the pins on both edges from the built GDS. The integrator bench's layout comes later.

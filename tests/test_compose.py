@@ -265,3 +265,91 @@ def test_shapes_drawn_after_a_take_back_are_binned_before_the_next_look():
         block.paint("metal3", wall.shift(0, offset * 2000), "B")
     assert not compose.clear(block, [("metal3", wall.shift(0, 2000))], "C")
     assert len(block.cell.shapes) == 4
+
+
+# supply vias
+
+def careful_block():
+    block = compose.Block(tcl.Cell("supply"), {}, jogs=True, cuts=True)
+    return block
+
+
+def route_via(block, layer, x, y, net="VDD"):
+    """A routed via on net with its two metals, as a route leaves it."""
+    via = block.paint(layer, compose.square(x, y, compose.VIA_SIDE[layer]), net)
+    for metal in compose.VIAS[layer]:
+        block.paint(metal, via.grow(compose.VIA_PATCH), net)
+    return via
+
+
+def vias(block, layer, net):
+    return [rect for found, rect, other in block.shapes if found == layer and other == net]
+
+
+@pytest.mark.parametrize("layer", ["via1", "via2"])
+def test_a_single_supply_via_gets_a_second_one_a_pitch_away(layer):
+    block = careful_block()
+    first = route_via(block, layer, 0, 0)
+    compose.double_vias(block, ("VDD", "VSS"))
+    found = vias(block, layer, "VDD")
+    assert len(found) == 2
+    second = [rect for rect in found if rect != first][0]
+    assert max(abs(second.x1 - first.x1), abs(second.y1 - first.y1)) == compose.VIA_PITCH[layer]
+    for metal in compose.VIAS[layer]:
+        covering = [rect for found_layer, rect, net in block.shapes if found_layer == metal and net == "VDD"]
+        assert any(compose.inside(second, rect.grow(0)) for rect in covering), f"no {metal} covers the second via"
+
+
+def test_a_signal_via_is_left_single():
+    block = careful_block()
+    route_via(block, "via2", 0, 0, "FP")
+    compose.double_vias(block, ("VDD", "VSS"))
+    assert len(vias(block, "via2", "FP")) == 1
+
+
+def test_a_supply_via_boxed_in_by_another_net_is_refused_by_place():
+    block = careful_block()
+    route_via(block, "via2", 0, 0, "VSS")
+    for metal in ("metal2", "metal3"):
+        for dx in (-900, 900):
+            block.paint(metal, Rect(dx - 150, -3000, dx + 150, 3000), "FP")
+        for dy in (-900, 900):
+            block.paint(metal, Rect(-3000, dy - 150, 3000, dy + 150), "FP")
+    with pytest.raises(ComposeError, match=r"1 supply vias have no room for a second via: VSS via2 at 0.000, 0.000 um"):
+        compose.double_vias(block, ("VDD", "VSS"))
+
+
+def test_a_via_array_fills_its_area_and_keeps_the_via_spacing():
+    area = Rect(0, 0, 2000, 1000)
+    found = compose.via_array("via2", area)
+    pitch = compose.VIA_PITCH["via2"]
+    assert len(found) == ((2000 - R.VIA2_DRAWN) // pitch + 1) * ((1000 - R.VIA2_DRAWN) // pitch + 1)
+    assert all(compose.inside(rect, area) for rect in found)
+    xs = sorted({rect.x1 for rect in found})
+    assert all(later - earlier == pitch for earlier, later in zip(xs, xs[1:]))
+
+
+def test_an_area_too_small_for_a_via_gets_none_and_draw_vias_refuses_it():
+    block = careful_block()
+    small = Rect(0, 0, R.VIA2_DRAWN - R.GRID, 2000)
+    assert compose.via_array("via2", small) == []
+    with pytest.raises(ComposeError, match="only 0 via2 fit"):
+        compose.draw_vias(block, "via2", small, "VSS")
+
+
+def test_a_via2_is_never_stacked_on_a_via1():
+    block = careful_block()
+    block.paint("via1", compose.square(0, 0, R.VIA1_DRAWN), None)
+    assert compose.stacked(block, "via2", compose.square(0, 0, R.VIA2_DRAWN))
+    assert not compose.stacked(block, "via2", compose.square(R.VIA2_DRAWN, 0, R.VIA2_DRAWN))
+
+
+def test_claim_puts_unnamed_cell_metal_on_a_net_and_refuses_an_empty_place():
+    block = careful_block()
+    track = Rect(0, 0, 5000, 280)
+    block.shapes.append(("metal2", track, None))
+    assert compose.claim(block, "metal2", track, "VDD") == 1
+    assert compose.claim(block, "metal2", track, "VDD") == 1
+    assert block.shapes[-1] == ("metal2", track, "VDD")
+    with pytest.raises(ComposeError, match="no metal2 that is unnamed or on VDD"):
+        compose.claim(block, "metal2", track.shift(0, 5000), "VDD")

@@ -24,7 +24,7 @@ The library so far holds the row engine, the two differential-pair primitives (`
 | `python -m rombic.checks.symmetry CELL...` | reads pair cells' GDS under `build/gds/` and compares their two drains' diffusion columns and their two gate buses' metal |
 | `make benches` | writes `benches/pair.sp`, `benches/mirror.sp`, `benches/cascode.sp`, `benches/capacitor.sp` and `benches/switch.sp` again from the parameter sets |
 
-Each target installs what it needs into a local virtual environment (`.venv`, from `requirements.txt`) on first use. CI runs `.ci/run`, which checks the tools, builds the gm/Id tables, builds every cell, the OTA and the OTA netlist from source, extracts the OTA, runs `make test`, the centroid check and the wiring checks of the booster tile and of the whole OTA, then the sign-off of both configurations, and prints the pending list. The wiring misses our own budget in both, so CI accepts those misses while `tests/misses` lists them as `check-wiring:ota_booster` and `check-wiring:ota`, and fails once one is met and its row is still there. CI prints both lists at the end.
+Each target installs what it needs into a local virtual environment (`.venv`, from `requirements.txt`) on first use. CI runs `.ci/run`, which checks the tools, builds the gm/Id tables, builds every cell, the OTA and the OTA netlist from source, extracts the OTA, runs `make check-supply-drop`, `make test`, the centroid check and the wiring checks of the booster tile and of the whole OTA, then the sign-off of both configurations, and prints the pending list. The wiring misses our own budget in both, and the VCP generator's supply drop misses our own 1 mV, so CI accepts those misses while `tests/misses` lists them as `check-wiring:ota_booster`, `check-wiring:ota` and `check-supply-drop:ota`, and fails once one is met and its row is still there. CI prints both lists at the end.
 
 ## Sign-off
 

@@ -574,24 +574,78 @@ The input pair sits right above the tail and right below the share, and each boo
 
 Each row of every cell carries its own tap strip under its diffusion, drawn so that no diffusion lies more than 15 um from a tap contact of its own well (LU.2 and LU.3), so the composition draws no tap strip between rows. Magic's rules in `signoff run` check that distance on the whole OTA. Every body is VDD or VSS, and VSS is the only substrate tie.
 
-Between the bands there are 4 um channels for the metal3 trunks, and beside the centre column 6 um corridors, where the risers of the nets that cross from band to band pass. The supplies are metal3 rails 2 um wide along the bottom edge (VSS) and the top edge (VDD). A row of metal2 posts joins the p-tap ring's bottom side to the VSS rail and the bias n-tap ring's top side to the VDD rail, and the other rings and the cells' supply ports are routed to them in groups. In the channel between the NMOS and PMOS regions, the p-tap ring and the n-tap ring each carry a metal1 strap out over the channel, to exactly m1.2 (0.14 um) from each other. That gap is the one that the `metal1_spacing_cut` fault moves, and `tests/test_ota_layout.py` finds it in the built GDS.
+Between the bands there are 4 um channels for the metal3 trunks, and beside the centre column 6 um corridors, where the risers of the nets that cross from band to band pass. The supplies are metal3 rails 2 um wide along the bottom edge (VSS) and the top edge (VDD), and they reach the cells through the straps, posts and legs of the supply feed below. A row of metal2 posts joins the p-tap ring's bottom side to the VSS rail, and the other rings and the cells' body taps are routed to the rails, straps and legs in groups. In the channel between the NMOS and PMOS regions, the p-tap ring and the n-tap ring each carry a metal1 strap out over the channel, to exactly m1.2 (0.14 um) from each other. That gap is the one that the `metal1_spacing_cut` fault moves, and `tests/test_ota_layout.py` finds it in the built GDS.
 
-The ten pins are labelled on metal in the top cell at the edges and symmetric about the centre line. OUTP is on the left edge and OUTN on the right, on metal3 at the height of the sinks' drains. INP and INN are on the bottom edge 9 um either side of the axis, VCM and IBIAS 3 um either side of it, and CMC and CMX side by side at the top centre, all on metal2. VDD and VSS are labelled on their rails. The bottom and top pins reach through their rail into the channel inside it, and the pads of VCM, IBIAS and CMC reach 1.6 um deeper than their neighbours', so that each pin's first metal3 run lies at its own height.
+The ten pins are labelled on metal in the top cell at the edges, symmetric about the centre line (the design review's finding 27). The integrator's feedback capacitors join OUTN to INP and OUTP to INN, so each input sits beside the output that feeds it back.
+
+| Pin | Edge | x (um) | Layer | Notes |
+|---|---|---|---|---|
+| OUTP, OUTN | bottom | -18.64, 18.64 | metal2 | |
+| INN, INP | bottom | -12.64, 12.64 | metal2 | under the lines that climb to the pair's gate pads |
+| VCM, IBIAS | top | -9, 9 | metal2 | |
+| CMC, CMX | top | -3, 3 | metal2 | side by side, so that one short wire ties them |
+| VSS, VDD | bottom, top | 0 | metal3 | labelled on their rails |
+
+The bottom and top pins reach through their rail into the channel inside it, and the pads of OUTP, OUTN and CMC reach 1.6 um deeper than their neighbours', so that each pin's first metal3 run lies at its own height.
 
 ### Routing
 
-The nets are routed in the plan's order: FP and FN first, then GCP and GCN, then OUTP, OUTN, the sense node SM, CMX and CMC, then the inputs, the tails and the bias nets, and the supplies last. The composer gained what the whole OTA needed, and the two tiles come out of it byte for byte as before.
+The nets are routed in the plan's order: FP and FN first, then GCP and GCN, then OUTP, OUTN, the sense node SM, CMX and CMC, then the booster tails and the bias nets, and the supplies last. INP, INN and TAIL are drawn before any route (below). The composer gained what the whole OTA needed, and the two tiles come out of it byte for byte as before.
 
 - A region may be named, and a pad is metal that the block draws for a net before routing (a rail, a pin at an edge, a strap). A net can be routed in groups, each its own trunk joining the named cells, ports, rings and pads. SM is joined inside the CMFB tile first and then to the resistors and bridges, and each supply is routed in groups that each reach a ring or a rail.
 - A pin on metal4 is reached on the cell's own metal3 under its via3, which is how the MIM capacitors' bottom plates are joined. A metal3 pin can also be left by a via2 near its lower or upper edge and a metal2 riser, because each plate is closed in by the capacitor's own dummy units on metal3.
 - The OTA block is routed with care that the tiles did not need. Its vias keep via.2 and via2.2 from the cells' own vias, a via2 keeps capm.8 from every MIM plate, and metal3 keeps capm.11 (1.34 um) from every plate but its own and m3.3cd from metal3 wider than 3 um. A pin whose own height is taken by a neighbour's run may jog up or down on metal2 by 0.7 to 2.1 um first. A metal1 pin that the cell's own via1 already joins to metal2 may be reached on that metal2.
-- Shapes are looked up in 4 um bins, and up to 400 trunk heights are tried instead of 60. Composing the OTA takes about 35 s.
+- Shapes are looked up in 4 um bins, and up to 400 trunk heights are tried instead of 60. Composing the OTA takes 15 to 45 s.
 
 The two halves of each mirrored net are placed as mirror images, but the router is greedy and routes each net on its own, so their routes are not mirror images. The extracted wiring of each pair is in the table below.
 
+### The supply feed
+
+On the layout of e9d4009 every connection from the VDD rail lay left of x = -13 um, and the top sources, the share and both boosters (about 280 uA) reached VDD through one 0.28 um metal2 riser with one via1 and one via2 (the design review's finding 25). Each supply now reaches its cells through metal at least 2 um wide, joined to its rail on both sides of the centre line.
+
+| Supply | Part | Layer | Joins |
+|---|---|---|---|
+| VSS | posts from the rail, five under the tail, one under each of the bias sinks and VCN | metal2, 2 um | the cells' source tracks |
+| VSS | a strap over the sinks' source tracks, across both halves | metal3, 2 um | via2 rows along both tracks |
+| VSS | a post from the rail at each end of that strap, and one in each gap of band 1 | metal2, 2 um | the strap and the sinks' tracks |
+| VSS | a leg up each corridor from the strap to the CMFB tile's VSS, and a bar into the N end of the tile's sense-tail track | metal2, 2 um | the tile's VSS at both ends |
+| VSS | a leg beside each sense resistor, with a stub into the booster tile's VSS | metal2 and metal3, 2 um | the booster tiles and band 4's capacitors |
+| VDD | a leg over each sense resistor from the rail down to a strap through the booster tile's VDD, which steps down beside the top source | metal3, 2.9 and 2 um | the boosters' VDD |
+| VDD | a strap under the band 3 source tracks, posted up to the tops' and the share's tracks | metal3 and metal2, 2 um | every band 3 source |
+| VDD | a leg between the bias cells on each side, from the rail down through the top sources' tracks to that strap | metal2, 2 um | the tops' tracks, the strap, the bias n-tap ring and the VCP generator |
+| VDD | a strap under the share's upper row, posted up to its source track | metal3 and metal2, 2 um | the share's upper row, which fed through one riser before |
+| VDD | two posts from the rail down onto the CMFB tile's load track | metal2, 2 um | the tile's load |
+
+Every overlap of two of these parts carries an array of vias. The rings, the cells' body taps and band 4's bias and capacitor ports are routed to them in groups as before, and `compose.double_vias` then gives every routed via on VDD and VSS a second via beside it, with both metals grown over the pair, or stops the build and names the via left single. The composer's `claim` puts a tile's inner source track, which no port names, on the net that the tile joins it to, so that a post or bar may land on it.
+
+`make check-supply-drop` (`rombic/checks/supply_drop.py`) runs the supply bench's operating point at tt_room on Magic's full R-C netlist and reads, for each cell, the largest drop below the VDD pin and rise above the VSS pin at any of its devices' supply terminals, against our own 1 mV. Each extracted device is matched to its cell by model, size and signal nets, and a dummy that fits several cells goes to the nearest matched device through the resistor network; the 24 MIM dummy units fit two cells alike and are reported as such. CI runs it after `make extract`.
+
+| Cell | VDD drop, e9d4009 (mV) | VDD drop, now (mV) | VSS rise, e9d4009 (mV) | VSS rise, now (mV) |
+|---|---|---|---|---|
+| share | 12.416 | 0.814 | | |
+| top_p, top_n | 8.875, 9.287 | 0.696, 0.691 | | |
+| booster_p, booster_n | 8.294, 8.714 | 0.513, 0.477 | 2.117, 2.179 | 0.767, 0.770 |
+| cmfb | 4.460 | 0.562 | 3.252 | 0.704 |
+| vcp | 4.295 | 1.473 | | |
+| bias_p | 3.552 | 0.791 | | |
+| tail | | | 3.457 | 0.361 |
+| sink_p, sink_n | | | 3.046, 2.655 | 0.458, 0.459 |
+| vcn | | | 1.878 | 0.970 |
+| pair, booster_tails | | | 1.214, 1.734 | 0.196, 0.446 |
+
+The "now" column is `make check-supply-drop` on bf00aa9, 346.67 uA from the supply, and the e9d4009 column the same check on that commit's extraction. Every cell but the VCP generator is within 1 mV. Its worst terminal is the source of its lower device X5, 1.473 mV below the pin, while the supply network at its source track reads 0.25 mV. The rest lies in the device's own source column: Magic's netlist puts 106 Ohm between the column's diffusion node and its via on the track, which is five p+ diffusion contacts at the 585 Ohm each of the kit's Magic technology. By hand, 585 / 5 = 117 Ohm times X5's 10.13 uA (the same operating point) is 1.19 mV, and with the network's 0.25 mV it gives 1.44 mV against the check's 1.473 mV. Three supply networks were tried for it: a routed connection (2269f84, 1.80 mV), the CMFB load posted from the rail so that it no longer shares that route (409cb06, 1.54 mV), and a metal2 bar from the inner VDD leg into the far end of its source track (001b213, 1.47 mV). Only a lower current density in the device would help, which is a sizing change, so the miss is listed in `tests/misses` as `check-supply-drop:ota`.
+
+The straps were also checked by hand. The P side's inner VDD leg is 2 um of metal2 over 21.47 um between its nodes at y = 77.98 and 56.51 um, 10.7 squares or 1.34 Ohm at 0.125 Ohm per square, where Magic's netlist has 1.78 Ohm between the same nodes. The operating point puts 40.46 uA through it, so the hand sum gives 0.054 mV against the 0.072 mV between the two nodes' voltages.
+
+### Input pads and TAIL
+
+The input pair is drawn in the form whose gates leave at opposite ends (`gate_exits = "opposite"`, `common_centroid_pair_6` among the primitives): GA, which is INP, leaves past the right end on the upper bus, and GB, which is INN, past the left end on the lower bus, with locali strips of one size. INP and INN are drawn before any route as mirror images, each from its bottom pin on metal3 over the tail, then on metal2 straight up just outside the pair's box (0.28 um from its edge) to the height of the upper pad, with a metal2 jog into each pad at its own height. Every route is kept off the pair's diffusion and gates on metal2 and metal3, and `tests/test_ota_layout.py` fails if any metal of the top cell lies over the pair's gates. On e9d4009's GDS that test finds INP's metal2 over an INN gate at (-7.745, 29.26) um, the place of the design review's finding 26, and on this layout it finds none. VCM and IBIAS now leave from the top edge, so no bias line runs beside an input.
+
+The pair's TAIL leaves both ends of its source track and runs down the corridors outside the input lines. The upper gate bus lies under the pair's drain and source straps and the lower one does not, so with TAIL's risers at equal distance INP still carried 1.75 fF more than INN (23.76 against 22.01 fF). TAIL's riser on INN's side therefore runs 0.28 um from INN's line and the one on INP's side 0.92 um from INP's, which brings the two within 0.55 fF.
+
 ### The coarser R-C netlist
 
-Magic's R-C extraction of the OTA holds 21,827 resistors, 92 % of them in the meshes of VDD and VSS. On an early layout of this work one `ac` run took 158.6 s on it against 10.5 s with the supplies shorted, so the whole sign-off would have taken about two hours on two cores. This is the case of the design review's finding 15. `make extract` runs `signoff extract signoff/ota.toml ota -D coarse=`, which writes Magic's netlist while the `coarse` variable is empty, and `rombic/coarse.py` then shorts every piece of VDD and of VSS into its port node. Every device, every resistor of a signal net and every capacitor stays as Magic wrote it, and a capacitor between two pieces of one supply, which now has both ends on one node, is dropped. `signoff/ota.toml` takes the result through the `extracted` key, so signoff checks that it matches the schematic. It holds all 1447.64 fF of Magic's capacitance, which is also the `ota.wiring_fF` figure of the `pex` check, and 1,639 resistors. The supplies carry 350 uA at rest, so their meshes drop too little for the DC and small-signal benches to see, and the slew bench sees only a little of it (below).
+Magic's R-C extraction of the OTA holds 21,827 resistors, 92 % of them in the meshes of VDD and VSS. On an early layout of this work one `ac` run took 158.6 s on it against 10.5 s with the supplies shorted, so the whole sign-off would have taken about two hours on two cores. This is the case of the design review's finding 15. `make extract` runs `signoff extract signoff/ota.toml ota -D coarse=`, which writes Magic's netlist while the `coarse` variable is empty, and `rombic/coarse.py` then shorts every piece of VDD and of VSS into its port node. Every device, every resistor of a signal net and every capacitor stays as Magic wrote it, and a capacitor between two pieces of one supply, which now has both ends on one node, is dropped. `signoff/ota.toml` takes the result through the `extracted` key, so signoff checks that it matches the schematic. It held all 1447.64 fF of Magic's capacitance on 81cc9ae, which is also the `ota.wiring_fF` figure of the `pex` check, and 1,639 resistors. Shorting the supplies hides their drop from every bench. On e9d4009 the offset bench's nominal point at tt_room (`signoff sim signoff/ota.toml offset --corner tt_room --samples 0`) read -0.6525 mV on Magic's netlist and -0.0428 mV on the coarser one, because the PMOS core hung on one riser. With the supply feed above it reads -0.1658 mV on Magic's netlist and -0.1126 mV on the coarser one (`tests/test_coarse.py` on 460f6ed), and that test fails CI when the two differ by more than 0.1 mV.
 
 Both netlists were run with `signoff sim signoff/ota.toml ac slew --corner ff_hot,fs_hot,ss_hot`, once with `-D coarse=` for Magic's own, on the commit that laid the OTA out whole (81cc9ae).
 
@@ -616,51 +670,53 @@ Two other changes were tried and dropped. Turning each booster so that its GC an
 
 ### Figures before and after extraction
 
-The extracted column is `signoff run signoff/ota.toml` on the commit that laid the OTA out whole (81cc9ae), which simulates the coarser R-C netlist. The schematic column is `signoff sim ... --schematic` on the same commit, with the same 5 x 5 um booster capacitors.
+The first extracted column is `signoff run signoff/ota.toml` on the commit that laid the OTA out whole (81cc9ae, the layout of e9d4009), and the second the same run on bf00aa9, with the supply feed, the input pads and the pin plan. Both simulate the coarser R-C netlist. The schematic column is `signoff sim ... --schematic` on 81cc9ae, with the same 5 x 5 um booster capacitors.
 
-| Row | Schematic | Extracted | Limit |
-|---|---|---|---|
-| dc_gain | 70.69 dB (ff_hot) | 70.63 dB (ff_hot) | at least 60 |
-| unity_gain_frequency | 97.64 MHz (fs_hot) | 89.41 MHz (fs_hot) | at least 50 |
-| phase_margin | 69.10 deg (fs_hot) | 62.49 deg (ff_hot) | at least 60 |
-| cmfb_phase_margin | 79.49 deg (ff_hot) | 61.82 deg (ff_hot) | at least 45 (our own) |
-| output_range | 1.486 Vpp (ss_hot) | 1.476 Vpp (ss_hot) | at least 1.0 |
-| supply_current | 349.58 uA (tt_hot) | 349.38 uA (tt_hot) | at most 400 |
-| slew_rate (stretch) | 73.99 V/us (ss_hot) | 72.27 V/us (ss_hot) | at least 50 |
-| input_noise (stretch) | 19.04 nV/rtHz (ss_hot) | 19.76 nV/rtHz (ss_hot) | at most 20 |
-| offset_sigma (stretch) | 1.290 mV (tt_room, 40 samples) | not measured, one of 40 samples void | at most 2 |
-| area (stretch) | | 19,648 um2 | at most 20,000 |
+| Row | Schematic | Extracted, 81cc9ae | Extracted, bf00aa9 | Limit |
+|---|---|---|---|---|
+| dc_gain | 70.69 dB (ff_hot) | 70.63 dB (ff_hot) | 70.627 dB (ff_hot) | at least 60 |
+| unity_gain_frequency | 97.64 MHz (fs_hot) | 89.41 MHz (fs_hot) | 88.828 MHz (fs_hot) | at least 50 |
+| phase_margin | 69.10 deg (fs_hot) | 62.49 deg (ff_hot) | 62.516 deg (ff_hot) | at least 60 |
+| cmfb_phase_margin | 79.49 deg (ff_hot) | 61.82 deg (ff_hot) | 61.505 deg (ff_hot) | at least 45 (our own) |
+| output_range | 1.486 Vpp (ss_hot) | 1.476 Vpp (ss_hot) | 1.4753 Vpp (ss_hot) | at least 1.0 |
+| supply_current | 349.58 uA (tt_hot) | 349.38 uA (tt_hot) | 349.99 uA (tt_hot) | at most 400 |
+| slew_rate (stretch) | 73.99 V/us (ss_hot) | 72.27 V/us (ss_hot) | 71.314 V/us (ss_hot) | at least 50 |
+| input_noise (stretch) | 19.04 nV/rtHz (ss_hot) | 19.76 nV/rtHz (ss_hot) | 19.740 nV/rtHz (ss_hot) | at most 20 |
+| offset_sigma (stretch) | 1.290 mV (tt_room, 40 samples) | not measured, one of 40 samples void | 1.2324 mV (tt_room, 40 samples) | at most 2 |
+| area (stretch) | | 19,648 um2 | 19,648 um2 | at most 20,000 |
+| nominal offset, Magic's netlist and the coarser one | | -0.6525 and -0.0428 mV (e9d4009) | -0.1658 and -0.1126 mV | within 0.1 mV of each other (our own) |
+| worst supply drop, VDD and VSS | | 12.416 mV (share) and 3.457 mV (tail), e9d4009 | 1.473 mV (vcp) and 0.970 mV (vcn) | 1 mV (our own) |
 
-Every binding row is met at every corner after extraction, and the mismatch yield row waits for its bench. Worst corner to worst corner, the phase margin loses 6.6 degrees and the CMFB loop 17.7 degrees to extraction, and the input noise at ss_hot is 0.24 nV/rtHz under its stretch limit. In the offset bench, sample 25 at tt_room is void on the extracted OTA, because ngspice prints an error from the body of a res_xhigh_po leg (6.4e183 out of range for ^) during source stepping, which then completes and gives a figure. A working copy of this change with the resistors 1.93 um further out at each side gave all 40 samples and 1.415 mV.
+Every binding row is met at every corner after extraction, and the mismatch yield row waits for its bench. Worst corner to worst corner, the phase margin loses 6.6 degrees and the CMFB loop 18.0 degrees to extraction, and the input noise at ss_hot is 0.26 nV/rtHz under its stretch limit. On 81cc9ae sample 25 of the offset bench at tt_room was void, because ngspice printed an error from the body of a res_xhigh_po leg (6.4e183 out of range for ^) during source stepping. On bf00aa9 all 40 samples give figures, so the offset row is measured after extraction. The swing bench's operating point is still found only by ngspice's transient fallback at some corners, which signoff notes.
 
 ### Wiring and balance
 
-`python -m rombic.checks.wiring ota` reads Magic's netlist (`build/extracted/ota.spice`) against the sizing's budget, each net's wiring being every capacitor between one of its pieces and another net. It counts the cells' own metal too.
+`python -m rombic.checks.wiring ota` reads Magic's netlist (`build/extracted/ota.spice`) against the sizing's budget, each net's wiring being every capacitor between one of its pieces and another net. It counts the cells' own metal too. The figures are `make extract` on bf00aa9, and on 81cc9ae in brackets.
 
 | Net | Wiring (fF) | Budget (fF) |
 |---|---|---|
-| FP, FN | 86.34, 86.21 | 25 |
-| GCP, GCN | 31.88, 32.50 | 5 |
-| YA, YB, MB of the P booster | 10.52, 10.60, 9.68 | 3 |
-| YA, YB, MB of the N booster | 11.09, 10.75, 9.59 | 3 |
-| OUTP, OUTN | 39.21, 39.13 | 15 |
-| CMC | 20.86 | |
+| FP, FN | 89.28, 91.58 (86.34, 86.21) | 25 |
+| GCP, GCN | 32.45, 32.66 (31.88, 32.50) | 5 |
+| YA, YB, MB of the P booster | 10.68, 10.93, 9.80 (10.52, 10.60, 9.68) | 3 |
+| YA, YB, MB of the N booster | 11.12, 10.84, 9.74 (11.09, 10.75, 9.59) | 3 |
+| OUTP, OUTN | 62.66, 62.67 (39.21, 39.13) | 15 |
+| CMC | 21.33 (20.86) | |
 
-The budget is missed on every net, and most of it is in the cells. In signoff's own extraction of each cell, FP's pieces carry 67.6 fF (the top cascode's middle node 26.8, the share's drain 26.2, the pair's drain 12.7 and the booster's input 1.9), and the routing adds about 19 fF. The budget is our own, and every binding row is met with this wiring, so the miss is listed in `tests/misses` as `check-wiring:ota`, as the booster tile's is.
+The budget is missed on every net, and most of it is in the cells. In signoff's own extraction of each cell, FP's pieces carry 67.6 fF (the top cascode's middle node 26.8, the share's drain 26.2, the pair's drain 12.7 and the booster's input 1.9), and the routing adds about 22 fF. The outputs gained 23.5 fF each, because they now run from the bottom edge to the sinks, the top sources, the bridges and the resistors' lower ends. The budget is our own, and every binding row is met with this wiring, so the miss is listed in `tests/misses` as `check-wiring:ota`, as the booster tile's is.
 
-The mirrored nets carry this much wiring on each side.
+The mirrored nets carry this much wiring on each side (bf00aa9, 81cc9ae in brackets).
 
 | Pair | P side (fF) | N side (fF) | Difference (fF) | Difference (%) |
 |---|---|---|---|---|
-| FP and FN | 86.34 | 86.21 | 0.13 | 0.1 |
-| GCP and GCN | 31.88 | 32.50 | 0.62 | 1.9 |
-| OUTP and OUTN | 39.21 | 39.13 | 0.08 | 0.2 |
-| INP and INN | 36.36 | 28.59 | 7.77 | 21.4 |
-| XP and XN | 27.47 | 27.44 | 0.03 | 0.1 |
-| TBP and TBN | 18.12 | 14.55 | 3.56 | 19.7 |
-| booster YA | 10.52 | 11.09 | 0.57 | 5.1 |
+| FP and FN | 89.28 | 91.58 | 2.30 (0.13) | 2.5 (0.1) |
+| GCP and GCN | 32.45 | 32.66 | 0.21 (0.62) | 0.6 (1.9) |
+| OUTP and OUTN | 62.66 | 62.67 | 0.01 (0.08) | 0.0 (0.2) |
+| INP and INN | 23.26 | 22.71 | 0.55 (7.77) | 2.4 (21.4) |
+| XP and XN | 30.63 | 30.60 | 0.03 (0.03) | 0.1 (0.1) |
+| TBP and TBN | 19.76 | 16.05 | 3.71 (3.56) | 18.8 (19.7) |
+| booster YA | 10.68 | 11.12 | 0.44 (0.57) | 4.0 (5.1) |
 
-INP and INN differ because both gate pads of the pair sit at its right end, so INP crosses the centre line to reach its pad, and TBP and TBN because the booster tails bring both drains out on one side. By the plan's balance limit (5 % of the larger and 1 fF) both pairs would fail. The balance check itself comes with the extraction issue.
+INP and INN now differ by 0.55 fF, within the plan's balance limit (5 % of the larger or 1 fF). TBP and TBN still differ by 3.71 fF, because the booster tails bring both drains out on one side, and FP and FN by 2.30 fF, under 5 %. The balance check itself comes with the extraction issue.
 
 ### Area
 
@@ -673,9 +729,9 @@ The OTA's box is 163.46 x 120.20 um, 19,648 um2 (`ota.area_um2` of `signoff run`
 | `metal1_spacing_cut` | `tests/faults/metal1_spacing_cut.patch`: the two straps 0.07 um apart | `drc` on `ota` |
 | `output_shorted_to_cascode` | `tests/faults/output_shorted_to_cascode.patch`: a metal2 strap in the top cell from the P sink's drain pin (OUTP) down to its upper MID track (XP) | `lvs` on `ota` |
 
-Both are `[[fault]]` entries of `signoff/ota.toml`, each rebuilt with `make layouts`, and `signoff run signoff/ota.toml` on 81cc9ae caught both, in 54 s of its 3 min 24 s.
+Both are `[[fault]]` entries of `signoff/ota.toml`, each rebuilt with `make layouts`, and `signoff run signoff/ota.toml` on 81cc9ae caught both, in 54 s of its 3 min 24 s. The output short's patch was written again for the supply feed, and `signoff run signoff/ota.toml --only faults` on 460f6ed caught both in 54 s.
 
-`tests/test_ota_layout.py` reads the built GDS. It checks that the top cell's own metal1 has a gap at exactly m1.2 and none under it, between two horizontal edges, that the ten pins are labelled once each on metal2 or metal3 at an edge and placed about the centre line as the plan places them, that the top cell places exactly the cells of the schematic's `ota` subcircuit, that every cell placed twice is mirrored about the centre line, and that the built instances are the floorplan's placements with the five shared cells centred. `tests/test_coarse.py` covers the coarser netlist (supply pieces merged in devices, resistors and capacitors, signal nets kept, a capacitor within one supply dropped, a net that only starts like a supply kept, and a continued line, a short element, an unknown element, a missing `.ends` and a netlist without devices or capacitors refused). The tests need `make layouts` first, so CI now builds before it tests.
+`tests/test_ota_layout.py` reads the built GDS. It checks that the top cell's own metal1 has a gap at exactly m1.2 and none under it, between two horizontal edges, that the ten pins are labelled once each on metal2 or metal3 at an edge, with OUTP, INN, INP and OUTN along the bottom and VCM, CMC, CMX and IBIAS along the top in that order and mirrored about the centre line, that no metal of the top cell lies over the input pair's gates, that the top cell places exactly the cells of the schematic's `ota` subcircuit, that every cell placed twice is mirrored about the centre line, and that the built instances are the floorplan's placements with the five shared cells centred. `tests/test_coarse.py` covers the coarser netlist (supply pieces merged in devices, resistors and capacitors, signal nets kept, a capacitor within one supply dropped, a net that only starts like a supply kept, and a continued line, a short element, an unknown element, a missing `.ends` and a netlist without devices or capacitors refused), and runs the offset bench's nominal point on both netlists. `tests/test_supply_drop.py` covers the supply-drop check on small netlists of our own: a drop just inside and just past 1 mV on either supply, two cells with unequal drops in both orders, and a missing netlist, a netlist without its supply ports, an ngspice error and a garbled line, each of which fails. The tests need `make layouts` and `make extract` first, so CI builds and extracts before it tests.
 
 ## Common-mode feedback study
 
