@@ -325,11 +325,19 @@ def source(block, name):
     return block.placements[name].pin("S")[1]
 
 
-def nmos_supply(block):
-    """VSS: posts from the bottom rail to band 1's sources; a strap over the sinks' sources, posted to the
-    rail beyond band 1 at both ends; a leg beside each sense resistor up to the channel under band 4, with
-    a stub into the booster tile's VSS."""
-    rail = block.pads["VSS"]
+def stub_into(block, name, leg, placement, pin, sense):
+    """A metal3 stub SUPPLY high from a leg to the edge of a tile, and a neck of the pin's own height from
+    there into the tile's supply pin, which the tile's other metal3 closes in."""
+    centre = compose.middle(pin.y1, pin.y2)
+    edge = placement.box.x1 - R.M3_SPACE if sense < 0 else placement.box.x2 + R.M3_SPACE
+    stub = supply_pad(block, f"{name} stub", "VSS", "metal3",
+                      Rect(min(leg.x1, edge), centre - SUPPLY // 2, max(leg.x2, edge), centre + SUPPLY // 2))
+    supply_pad(block, f"{name} neck", "VSS", "metal3", Rect(min(edge, pin.x1), pin.y1, max(edge, pin.x2), pin.y2))
+    overlap_vias(block, "via2", leg, stub, "VSS")
+
+
+def band1_posts(block, rail):
+    """VSS posts from the bottom rail to the tail's, the bias sinks' and VCN's source tracks."""
     tail = source(block, "tail")
     for index, x in enumerate(TAIL_POSTS):
         post(block, f"VSS post tail {index + 1}", rail, tail, x)
@@ -338,6 +346,10 @@ def nmos_supply(block):
     post(block, "VSS post bias_sinks", rail, sinks, sinks.x2 - SUPPLY // 2)
     post(block, "VSS post vcn", rail, source(block, "vcn"), middle_x(source(block, "vcn")))
 
+
+def sink_strap(block, rail):
+    """A VSS strap over both sinks' source tracks, posted down to the rail at both ends of the block and in
+    the gaps of band 1."""
     # the strap keeps m3.2 off the booster tails' drain tracks, which leave on metal3
     tracks = [source(block, name) for name in ("sink_p", "sink_n")]
     tails = block.placements["booster_tails"].box
@@ -347,8 +359,6 @@ def nmos_supply(block):
         track_vias(block, strap, track, "VSS")
         x = track.x1 + SUPPLY // 2 + STEP_IN if side == "P" else track.x2 - SUPPLY // 2 - STEP_IN
         overlap_vias(block, "via2", post(block, f"VSS post sink {side}", rail, track, grid(x)), strap, "VSS")
-
-    # between band 1's cells, and up each corridor to the ends of the CMFB tile's VSS
     for side, sense in (("P", -1), ("N", 1)):
         left = block.placements["bias_sinks" if sense < 0 else "tail"].box.x2
         right = block.placements["tail" if sense < 0 else "vcn"].box.x1
@@ -357,21 +367,26 @@ def nmos_supply(block):
         supply_pad(block, f"VSS post gap {side}", "VSS", "metal2", gap)
         overlap_vias(block, "via2", gap, rail.rect, "VSS")
         overlap_vias(block, "via2", gap, strap, "VSS")
+    return strap
+
+
+def corridor_legs(block, strap):
+    """A VSS leg up each corridor from the sinks' strap to a stub into the CMFB tile's VSS."""
     cmfb = block.placements["cmfb"]
     pin = cmfb.pin("VSS")[1]
-    centre = compose.middle(pin.y1, pin.y2)
+    top = compose.middle(pin.y1, pin.y2) + SUPPLY // 2
+    middle = (block.placements["pair"].box.x2 + block.placements["sink_n"].box.x1) // 2 + CORRIDOR_SHIFT
     for side, sense in (("P", -1), ("N", 1)):
-        x = grid(sense * ((block.placements["pair"].box.x2 + block.placements["sink_n"].box.x1) // 2 + CORRIDOR_SHIFT))
+        x = grid(sense * middle)
         leg = supply_pad(block, f"VSS corridor {side}", "VSS", "metal2",
-                         Rect(x - SUPPLY // 2, strap.y1, x + SUPPLY // 2, centre + SUPPLY // 2))
+                         Rect(x - SUPPLY // 2, strap.y1, x + SUPPLY // 2, top))
         overlap_vias(block, "via2", leg, strap, "VSS")
-        edge = cmfb.box.x1 - R.M3_SPACE if sense < 0 else cmfb.box.x2 + R.M3_SPACE
-        stub = supply_pad(block, f"VSS cmfb stub {side}", "VSS", "metal3",
-                          Rect(min(leg.x1, edge), centre - SUPPLY // 2, max(leg.x2, edge), centre + SUPPLY // 2))
-        supply_pad(block, f"VSS cmfb neck {side}", "VSS", "metal3",
-                   Rect(min(edge, pin.x1), pin.y1, max(edge, pin.x2), pin.y2))
-        overlap_vias(block, "via2", leg, stub, "VSS")
+        stub_into(block, f"VSS cmfb {side}", leg, cmfb, pin, sense)
 
+
+def resistor_legs(block, rail):
+    """A VSS leg beside each sense resistor from the rail up to the channel under band 4, with a stub into
+    the booster tile's VSS and a pad at its top for band 4's routes."""
     channel = block.placements["cmfb"].box.y1 - WELL - CHANNEL // 2
     for side, sense in (("P", -1), ("N", 1)):
         resistor = block.placements["R" + side].box
@@ -382,13 +397,16 @@ def nmos_supply(block):
         supply_pad(block, f"VSS leg {side} top", "VSS", "metal2",
                    Rect(x, channel - SUPPLY // 2, x + SUPPLY, channel + SUPPLY // 2))
         booster = block.placements["booster_" + side.lower()]
-        pin = booster.pin("VSS")[1]
-        centre = compose.middle(pin.y1, pin.y2)
-        edge = booster.box.x1 - R.M3_SPACE if sense < 0 else booster.box.x2 + R.M3_SPACE
-        stub = supply_pad(block, f"VSS stub {side}", "VSS", "metal3",
-                          Rect(min(leg.x1, edge), centre - SUPPLY // 2, max(leg.x2, edge), centre + SUPPLY // 2))
-        supply_pad(block, f"VSS neck {side}", "VSS", "metal3", Rect(min(edge, pin.x1), pin.y1, max(edge, pin.x2), pin.y2))
-        overlap_vias(block, "via2", leg, stub, "VSS")
+        stub_into(block, f"VSS booster {side}", leg, booster, booster.pin("VSS")[1], sense)
+
+
+def nmos_supply(block):
+    """VSS, from the bottom rail: band 1 posted, the sinks strapped, the corridors and resistor sides legged."""
+    rail = block.pads["VSS"]
+    band1_posts(block, rail)
+    strap = sink_strap(block, rail)
+    corridor_legs(block, strap)
+    resistor_legs(block, rail)
 
 
 def band_posts(block, name, track, strap, net):
