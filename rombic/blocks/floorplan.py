@@ -27,7 +27,6 @@ POST_CLEAR = 2000           # no post this close to a pin pad's centre
 # a pin pad at an edge, along it and into the block: on the bottom and top it reaches past the rail, so
 # that a via2 at its middle opens onto the channel inside the rail
 PIN = (600, 2 * RAIL + 1000)
-SIDE_PIN = (1000, 1000)     # on the left and right edges, on metal3
 PIN_SPREAD = 6000           # between the pins that share the bottom or top edge
 STAGGER = 800
 # the VSS and VDD straps over the channel between the NMOS and PMOS regions, exactly m1.2 apart
@@ -215,17 +214,14 @@ def rails(box):
 
 
 def edge_pin(net, x, y, side, deeper=0):
-    """A pin pad at an edge: metal2 on the bottom and top, metal3 on the left and right. A pad that reaches
-    deeper by 2 * STAGGER opens onto the channel STAGGER further in, so that pins beside it get out on
-    metal3 at other heights."""
+    """A metal2 pin pad at the bottom or top edge. A pad that reaches deeper by 2 * STAGGER opens onto the
+    channel STAGGER further in, so that pins beside it get out on metal3 at other heights."""
+    if side not in ("bottom", "top"):
+        raise compose.ComposeError(f"pin {net}: pins stand on the bottom and top edges, not the {side}")
     along, into = PIN
     into += 2 * STAGGER * deeper
-    if side in ("bottom", "top"):
-        y1 = y if side == "bottom" else y - into
-        return Pad(net, net, "metal2", Rect(grid(x - along // 2), y1, grid(x - along // 2) + along, y1 + into))
-    along, into = SIDE_PIN
-    x1 = x if side == "left" else x - into
-    return Pad(net, net, "metal3", Rect(x1, grid(y - along // 2), x1 + into, grid(y - along // 2) + along))
+    y1 = y if side == "bottom" else y - into
+    return Pad(net, net, "metal2", Rect(grid(x - along // 2), y1, grid(x - along // 2) + along, y1 + into))
 
 
 def input_line(block):
