@@ -96,14 +96,19 @@ def supply_of(node):
     return net if net in SUPPLIES else None
 
 
-def value_of(word, line_number, line):
+def finite(word, where):
+    """A finite number, or an error that says where the word stood."""
     try:
         value = float(word)
     except ValueError:
-        raise SupplyDropError(f"line {line_number}: {word!r} is not a number: {line}") from None
+        raise SupplyDropError(f"{where}: {word!r} is not a number") from None
     if not math.isfinite(value):
-        raise SupplyDropError(f"line {line_number}: {word!r} is not a finite number: {line}")
+        raise SupplyDropError(f"{where}: {word!r} is not a finite number")
     return value
+
+
+def value_of(word, line_number, line):
+    return finite(word, f"line {line_number} ({line})")
 
 
 def instance(line, line_number):
@@ -420,12 +425,7 @@ def read_raw(text):
         raise SupplyDropError(f"the rawfile holds {len(values) - 1} values of {count} variables")
     found = {}
     for (name, kind), word in zip(names, values[1:]):
-        try:
-            value = float(word)
-        except ValueError:
-            raise SupplyDropError(f"{name} is {word!r} in the rawfile") from None
-        if not math.isfinite(value):
-            raise SupplyDropError(f"{name} is {word} in the rawfile")
+        value = finite(word, f"{name} in the rawfile")
         if kind == "voltage" and name.startswith("v(") and name.endswith(")"):
             found[name[2:-1].lower()] = value
     return found

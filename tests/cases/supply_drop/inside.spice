@@ -1,4 +1,4 @@
-* ota, written by hand as Magic writes it: the left cell's dummies sit 1.000 mV from each pin, the right
+* ota, a small netlist in the form Magic writes: the left cell's dummies sit 1.000 mV from each pin, the right
 * cell's at the pins
 .subckt ota VDD VSS INP INN OUTP OUTN VCM IBIAS CMC CMX
 X0 VDD__a1 VDD__a1 VDD__a1 VDD__a1 sky130_fd_pr__pfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=1

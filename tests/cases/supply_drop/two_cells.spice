@@ -1,4 +1,4 @@
-* ota, written by hand as Magic writes it: 1 uA through each cell's own VDD strap, 2 kohm to the left cell
+* ota, a small netlist in the form Magic writes: 1 uA through each cell's own VDD strap, 2 kohm to the left cell
 * and 0.5 kohm to the right
 .subckt ota VDD VSS INP INN OUTP OUTN VCM IBIAS CMC CMX
 X0 VDD__a1 VDD__a1 VDD__a1 VDD__a1 sky130_fd_pr__pfet_01v8 w=1 l=1

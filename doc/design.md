@@ -635,7 +635,7 @@ Every overlap of two of these parts carries an array of vias. The rings, the cel
 
 The "now" column is `make check-supply-drop` on bf00aa9, 346.67 uA from the supply, and the e9d4009 column the same check on that commit's extraction. Every cell but the VCP generator is within 1 mV. Its worst terminal is the source of its lower device X5, 1.473 mV below the pin, while the supply network at its source track reads 0.25 mV. The rest lies in the device's own source column: Magic's netlist puts 106 Ohm between the column's diffusion node and its via on the track, which is five p+ diffusion contacts at the 585 Ohm each of the kit's Magic technology. By hand, 585 / 5 = 117 Ohm times X5's 10.13 uA (the same operating point) is 1.19 mV, and with the network's 0.25 mV it gives 1.44 mV against the check's 1.473 mV. Three supply networks were tried for it: a routed connection (2269f84, 1.80 mV), the CMFB load posted from the rail so that it no longer shares that route (409cb06, 1.54 mV), and a metal2 bar from the inner VDD leg into the far end of its source track (001b213, 1.47 mV). Only a lower current density in the device would help, which is a sizing change, so the miss is listed in `tests/misses` as `check-supply-drop:ota`.
 
-The straps were also checked by hand. The P side's inner VDD leg is 2 um of metal2 over 21.47 um between its nodes at y = 77.98 and 56.51 um, 10.7 squares or 1.34 Ohm at 0.125 Ohm per square, where Magic's netlist has 1.78 Ohm between the same nodes. The operating point puts 40.46 uA through it, so the hand sum gives 0.054 mV against the 0.072 mV between the two nodes' voltages.
+For a hand sum of one strap, the P side's inner VDD leg is 2 um of metal2 over 21.47 um between its nodes at y = 77.98 and 56.51 um, 10.7 squares or 1.34 Ohm at 0.125 Ohm per square, where Magic's netlist has 1.78 Ohm between the same nodes. The operating point puts 40.46 uA through it, so the hand sum gives 0.054 mV against the 0.072 mV between the two nodes' voltages.
 
 ### Input pads and TAIL
 
