@@ -96,19 +96,19 @@ def supply_of(node):
     return net if net in SUPPLIES else None
 
 
-def finite(word, where):
+def finite(word, where, after=""):
     """A finite number, or an error that says where the word stood."""
     try:
         value = float(word)
     except ValueError:
-        raise SupplyDropError(f"{where}: {word!r} is not a number") from None
+        raise SupplyDropError(f"{where}: {word!r} is not a number{after}") from None
     if not math.isfinite(value):
-        raise SupplyDropError(f"{where}: {word!r} is not a finite number")
+        raise SupplyDropError(f"{where}: {word!r} is not a finite number{after}")
     return value
 
 
 def value_of(word, line_number, line):
-    return finite(word, f"line {line_number} ({line})")
+    return finite(word, f"line {line_number}", f": {line}")
 
 
 def instance(line, line_number):
