@@ -342,12 +342,7 @@ def conflicts(block, layer, rect, net):
     """True when a new shape comes closer than the layer's spacing to metal of another net, or to metal of
     its own net that it does not touch. A via comes no closer than its spacing to any other via of its
     layer, of any net, unless it is the same square on the same net."""
-    reach = rect.grow(SPACE[layer])
-    if layer in CUTS:
-        return any(found == layer and overlap(reach, shape) and (other != net or shape != rect)
-                   for found, shape, other in near(block, layer, reach))
-    return any(found == layer and overlap(reach, shape) and (other != net or not touches(rect, shape))
-               for found, shape, other in near(block, layer, reach))
+    return blocking(block, layer, rect, net) is not None
 
 
 def blocking(block, layer, rect, net):
