@@ -641,7 +641,7 @@ For a hand sum of one strap, the P side's inner VDD leg is 2 um of metal2 over 2
 
 The input pair is drawn in the form whose gates leave at opposite ends (`gate_exits = "opposite"`, `common_centroid_pair_6` among the primitives): GA, which is INP, leaves past the right end on the upper bus, and GB, which is INN, past the left end on the lower bus, with locali strips of one size. INP and INN are drawn before any route as mirror images, each from its bottom pin on metal3 over the tail, then on metal2 straight up just outside the pair's box (0.28 um from its edge) to the height of the upper pad, with a metal2 jog into each pad at its own height. Every route is kept off the pair's diffusion and gates on metal2 and metal3, and `tests/test_ota_layout.py` fails if any metal of the top cell lies over the pair's gates. On e9d4009's GDS that test finds INP's metal2 over an INN gate at (-7.745, 29.26) um, the place of the design review's finding 26, and on this layout it finds none. VCM and IBIAS now leave from the top edge, so no bias line runs beside an input.
 
-The pair's TAIL leaves both ends of its source track and runs down the corridors outside the input lines. The upper gate bus lies under the pair's drain and source straps and the lower one does not, so with TAIL's risers at equal distance INP still carried 1.75 fF more than INN (23.76 against 22.01 fF). TAIL's riser on INN's side therefore runs 0.28 um from INN's line and the one on INP's side 0.92 um from INP's, which brings the two within 0.55 fF.
+The pair's TAIL leaves both ends of its source track and runs down the corridors outside the input lines. The upper gate bus lies under the pair's drain and source straps and the lower one does not, so with TAIL's risers at equal distance INP still carried 1.75 fF more than INN (23.76 against 22.01 fF, `make extract` on a working copy of bf00aa9 with both risers 0.52 um from the lines). TAIL's riser on INN's side therefore runs 0.28 um from INN's line and the one on INP's side 0.92 um from INP's, which brings the two within 0.55 fF.
 
 ### The coarser R-C netlist
 
