@@ -293,14 +293,6 @@ def overlap_vias(block, layer, first, second, net):
     return compose.draw_vias(block, layer, area.grow(-compose.VIA_PATCH), net)
 
 
-def covering(tracks):
-    """Metal3 over every track with a via2's enclosure to spare, and at least a strap's width."""
-    y1 = min(track.y1 for track in tracks) - compose.VIA_PATCH
-    y2 = max(track.y2 for track in tracks) + compose.VIA_PATCH
-    short = max(0, SUPPLY - (y2 - y1))
-    return grid(y1 - short // 2), grid(y2 + short // 2 + R.GRID)
-
-
 def supply_pad(block, name, net, layer, rect):
     pad = Pad(name, net, layer, rect)
     if not compose.clear(block, [(layer, rect)], net):
@@ -349,7 +341,8 @@ def sink_strap(block, rail):
     # the strap keeps m3.2 off the booster tails' drain tracks, which leave on metal3
     tracks = [source(block, name) for name in ("sink_p", "sink_n")]
     tails = block.placements["booster_tails"].box
-    y1 = grid(max(covering(tracks)[1] - SUPPLY, tails.y2 + R.M3_SPACE + R.GRID))
+    top = max(track.y2 for track in tracks) + compose.VIA_PATCH
+    y1 = grid(max(grid(top + R.GRID) - SUPPLY, tails.y2 + R.M3_SPACE + R.GRID))
     strap = supply_pad(block, "VSS strap 2", "VSS", "metal3", Rect(tracks[0].x1, y1, tracks[1].x2, y1 + SUPPLY))
     for side, track in zip("PN", tracks):
         track_vias(block, strap, track, "VSS")
@@ -570,7 +563,6 @@ def inputs(block):
             raise compose.ComposeError(f"{net}'s line is blocked: {[each for each in found if each]}")
         for layer, rect in shapes:
             block.paint(layer, rect, net)
-        block.pins.setdefault(net, ("metal2", pin))
 
 
 def tail_route(block):
