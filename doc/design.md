@@ -189,7 +189,7 @@ The MIM arrays are checked by the same command. Their groups are told apart by t
 
 ## The OTA at schematic level
 
-The first-integrator OTA is a fully differential folded cascode with an nfet_01v8 input pair, PMOS top sources split into a fixed part and a CMFB share, gain-boosted PMOS cascodes, and NMOS cascodes on NMOS sinks. It is built from the primitive cells only. `rombic.sizing.ota` sizes it from the gm/Id tables and writes `blocks/ota/sizing.toml`, and `rombic.blocks.ota` builds every cell of that file with its primitive's generator and renders `blocks/ota/ota.spice.j2` into `build/netlist/ota.spice` (`make netlists`). Its cells and its two tiles are laid out and signed off one by one (below), but the OTA as a whole is not, so `signoff/ota.toml` names the `ota` cell with `layout = ""` and the sign-off holds the schematic to each row.
+The first-integrator OTA is a fully differential folded cascode with an nfet_01v8 input pair, PMOS top sources split into a fixed part and a CMFB share, gain-boosted PMOS cascodes, and NMOS cascodes on NMOS sinks. It is built from the primitive cells only. `rombic.sizing.ota` sizes it from the gm/Id tables and writes `blocks/ota/sizing.toml`, and `rombic.blocks.ota` builds every cell of that file with its primitive's generator and renders `blocks/ota/ota.spice.j2` into `build/netlist/ota.spice` (`make netlists`). Its cells and its two tiles are laid out and signed off one by one (below), and the OTA is laid out whole and signed off on its extracted netlist (The OTA laid out whole).
 
 | Cell | Primitive | Devices | Nets |
 |---|---|---|---|
