@@ -2,7 +2,7 @@
 
 RombicCells is a Python library of SKY130 layout primitives and the analog blocks made from them, for the switched-capacitor front end of a 1.8 V delta-sigma modulator that must still work at 1.62 V. Each primitive is a Jinja2 SPICE template and a Python generator that writes Magic Tcl. Magic draws the cell, and the machine's sign-off command judges layout and netlist together.
 
-The library so far holds the row engine, the two differential-pair primitives (`interdigitated_pair_1..3`, `common_centroid_pair_1..6`, the fourth with units that end on the common source column, the fifth, the OTA's new CMFB share, in two stacked rows, and the sixth with its two gates leaving at opposite ends), the ratioed current mirrors (`current_mirror_1..4`), the cascode stacks (`cascode_stack_1..4`), the p-tap and n-well guard rings (`ptap_ring_1..3`, `nwell_ring_1..3`, each drawn around another primitive), the transmission gates (`transmission_gate_1..3`, an nfet and a pfet row each in its own guard ring), the MIM capacitor arrays (`mim_array_1..3`, cap_mim_m3_1 units in mirror-symmetric columns inside a ring of dummy units), the poly resistors (`poly_resistor_1..3`, straight legs of res_xhigh_po_0p35 joined in series at alternate ends inside a p-tap ring, drawn by the generator that also draws the OTA's two 791 um sensor resistors, `ota_sense_resistor`) and the centroid check, which reads the written GDS back and compares the centroids of the two devices of each pair and each mirror and of the groups of each MIM array. The sizing code holds the folded-cascode lecture's design example and the gm/Id tables of the kit's four 1.8 V transistor flavours at every corner of the specification. The first block, the first-integrator OTA, is sized from those tables (`rombic/sizing/ota.py`, which writes `blocks/ota/sizing.toml` and `doc/ota_sizing.md`) and its schematic is built from the primitive cells (`blocks/ota/ota.spice.j2`). Every cell that it instantiates is drawn by its primitive's generator from its sizing entry and signed off on its own in `signoff/ota.toml`, and the composer (`rombic/compose.py`) places, rings, routes and labels cells into two signed-off tiles, the booster `ota_booster` and the CMFB amplifier `ota_cmfb` (`rombic/blocks/tiles.py`). The OTA's top cell `ota` is composed whole from those cells and tiles by its floorplan (`rombic/blocks/floorplan.py`, pictured in `doc/ota_floorplan.png`), clean in DRC and LVS, and `signoff run signoff/ota.toml` judges it on its extracted netlist with the `ac`, `supply`, `cmfb`, `swing`, `slew` and `noise` benches at every corner and the `offset` bench over 40 mismatch samples at tt_room. That netlist is Magic's R-C extraction with each supply shorted into one node (`rombic/coarse.py`, `make extract`), which signoff takes through its `extracted` key. The CMFB share and its sense-load diode run at L = 1 um and the booster pair at W = 1 um, and the sizing code chooses the sensor's resistance (5.83 MOhm, seven legs) by the gain budget. Every bench that runs the OTA starts its operating point from the outputs and the sense node at VCM, finds it by source stepping where Newton's method fails, and voids the run when the output common mode strays more than 0.2 V from VCM; the `swing` bench sweeps by slow transient ramps from the centre outward. Every transistor of the schematic carries the junction areas and perimeters of its drawn diffusion, and `make wiring-budget` runs the `ac` bench with the sizing's wiring budget hung on the sensitive nets. Its CMFB sensor, resistive averaging, was chosen by the CMFB study (`rombic/studies/cmfb_study.py`, `make cmfb-study`), which runs both candidate sensors through `signoff sim`. The design is described in `doc/design.md`, and `doc/design_review.rst` records the design review and what covers each finding.
+The library so far holds the row engine, the two differential-pair primitives (`interdigitated_pair_1..3`, `common_centroid_pair_1..6`, the fourth with units that end on the common source column, the fifth, the OTA's new CMFB share, in two stacked rows, and the sixth with its two gates leaving at opposite ends), the ratioed current mirrors (`current_mirror_1..4`), the cascode stacks (`cascode_stack_1..4`), the p-tap and n-well guard rings (`ptap_ring_1..3`, `nwell_ring_1..3`, each drawn around another primitive), the transmission gates (`transmission_gate_1..3`, an nfet and a pfet row each in its own guard ring), the MIM capacitor arrays (`mim_array_1..3`, cap_mim_m3_1 units in mirror-symmetric columns inside a ring of dummy units), the poly resistors (`poly_resistor_1..3`, straight legs of res_xhigh_po_0p35 joined in series at alternate ends inside a p-tap ring) and the centroid check, which reads the written GDS back and compares the centroids of the two devices of each pair and each mirror and of the groups of each MIM array. The sizing code holds the folded-cascode lecture's design example and the gm/Id tables of the kit's four 1.8 V transistor flavours at every corner of the specification. The first block, the first-integrator OTA, is sized from those tables (`rombic/sizing/ota.py`, which writes `blocks/ota/sizing.toml` and `doc/ota_sizing.md`) and its schematic is built from the primitive cells (`blocks/ota/ota.spice.j2`). Every cell that it instantiates is drawn by its primitive's generator from its sizing entry and signed off on its own in `signoff/ota.toml`, and the composer (`rombic/compose.py`) places, rings, routes and labels cells into two signed-off tiles, the booster `ota_booster` and the CMFB amplifier `ota_cmfb` (`rombic/blocks/tiles.py`). The OTA's top cell `ota` is composed whole from those cells and tiles by its floorplan (`rombic/blocks/floorplan.py`, pictured in `doc/ota_floorplan.png`), clean in DRC and LVS, and `signoff run signoff/ota.toml` judges it on its extracted netlist with the `ac`, `supply`, `cmfb`, `swing`, `slew` and `noise` benches at every corner and the `offset` bench over 40 mismatch samples at tt_room. That netlist is Magic's R-C extraction with each supply shorted into one node (`rombic/coarse.py`, `make extract`), which signoff takes through its `extracted` key. The CMFB share and its sense-load diode run at L = 1 um and the booster pair at W = 1 um, and the sizing code chooses the sensor's resistance (5.83 MOhm, seven legs) by the gain budget. Every bench that runs the OTA starts its operating point from the outputs and the sense node at VCM, finds it by source stepping where Newton's method fails, and voids the run when the output common mode strays more than 0.2 V from VCM; the `swing` bench sweeps by slow transient ramps from the centre outward. Every transistor of the schematic carries the junction areas and perimeters of its drawn diffusion, and `make wiring-budget` runs the `ac` bench with the sizing's wiring budget hung on the sensitive nets. Its CMFB sensor, resistive averaging, was chosen by the CMFB study (`rombic/studies/cmfb_study.py`, `make cmfb-study`), which runs both candidate sensors through `signoff sim`. The design is described in `doc/design.md`, and `doc/design_review.rst` records the design review and what covers each finding.
 
 ## Use
 
